@@ -1,0 +1,46 @@
+* snipe-synth top: every analog block of the loop, with the logic's control and status pins as ports
+.subckt synth VDDO VDDC VDD VSS REF OUTP OUTN bias_en osc_en cml_en pump_en t0 t1 hold preset run load
++ b0 b1 b2 s0 s1 f0 f1 f2 near fb4s0 fb4s1 lclk
+
+* BIAS
+xbias VDDC VDD VSS bias_en vmid icp ivco ibuf ipsc ic2c iob bias
+
+* OSCILLATOR
+xcoil tp tn VDDO coil
+xvco VDDO VDD VSS osc_en b0 b1 b2 vctrl vmid ivco tp tn vco
+xvcobuf VDDC VDD VSS cml_en ibuf tp tn bp bn vcobuf
+
+* FEEDBACK DIVIDER
+xrstinv prst run VDD VSS synth_inv
+xprescaler VDDC VDD VSS cml_en ipsc bp bn mc prst pp pn prescaler
+xcml2cmos VDDC VDD VSS cml_en ic2c pp pn pclk cml2cmos
+xcounters VDD VSS pclk run sa0 sa1 carry mc fb counters
+xaccumulator VDD VSS fb run load s0 s1 f0 f1 f2 sa0 sa1 carry accumulator
+xfbdiv4 VDD VSS fb run fb4s0 fb4s1 fbdiv4
+xrefdiv2 VDD VSS REF lclk refdiv2
+
+* DETECTOR, PUMP AND FILTER
+xpfd VDD VSS REF fb run up upb dn dnb pfd
+xlockwin VDD VSS REF up dn near lockwin
+xpump VDD VSS pump_en t0 t1 icp up upb dn dnb vmid cpout pump
+xfilter VDD VSS hold preset vmid cpout vctrl filter
+
+* OUTPUT
+xoutbuf VDDC VDD VSS cml_en iob bp bn OUTP OUTN outbuf
+
+* WIRE LOAD ESTIMATES
+* about 0.2 fF/um of routing on the long nets between blocks
+cw_tp tp VSS 8f
+cw_tn tn VSS 8f
+cw_bp bp VSS 10f
+cw_bn bn VSS 10f
+cw_fb fb VSS 6f
+cw_ref REF VSS 8f
+cw_vctrl vctrl VSS 4f
+.ends synth
+
+* prescaler reset is the inverse of run
+.subckt synth_inv y a VDD VSS
+xp y a VDD VDD sg13_lv_pmos w=1u l=0.13u
+xn y a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends synth_inv

@@ -1,0 +1,1 @@
+"""Simulation drivers and waveform measurements of snipe-synth."""

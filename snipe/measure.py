@@ -1,0 +1,115 @@
+"""Edge, frequency, tuning and lock measurements on simulated waveforms."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError("time and value must be one-dimensional and of equal length")
+    if t.size < 2:
+        raise MeasureError("waveform too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, interpolated linearly between samples."""
+    t, v = _checked(t, v)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level, t_from=0.0):
+    """Mean frequency over the whole periods between rising crossings after t_from."""
+    edges = crossings(t, v, level)
+    edges = edges[edges >= t_from]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} rising crossings of {level} after {t_from}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def band_overlap_pct(bands):
+    """Smallest overlap of neighbouring bands as a share of the narrower one, in percent."""
+    bands = [tuple(float(x) for x in band) for band in bands]
+    if len(bands) < 2:
+        raise MeasureError("need at least two bands")
+    for low, high in bands:
+        if not (np.isfinite(low) and np.isfinite(high)) or high <= low:
+            raise MeasureError(f"band ({low}, {high}) is empty or inverted")
+    ordered = sorted(bands, key=lambda band: band[0] + band[1])
+    worst = None
+    for (low_a, high_a), (low_b, high_b) in zip(ordered, ordered[1:]):
+        overlap = min(high_a, high_b) - max(low_a, low_b)
+        share = 100.0 * overlap / min(high_a - low_a, high_b - low_b)
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def kvco_window(v, f, v_lo, v_hi):
+    """Least and greatest slope df/dv of neighbouring points in the window, and where the greatest lies."""
+    v, f = _checked(v, f)
+    inside = (v >= v_lo - 1e-12) & (v <= v_hi + 1e-12)
+    v, f = v[inside], f[inside]
+    if v.size < 2:
+        raise MeasureError(f"fewer than two tuning points in {v_lo} to {v_hi} V")
+    slopes = np.diff(f) / np.diff(v)
+    peak = int(np.argmax(slopes))
+    return float(slopes.min()), float(slopes.max()), float(0.5 * (v[peak] + v[peak + 1]))
+
+
+def phase_errors(ref_edges, fb_edges):
+    """For each reference edge, the nearest feedback edge minus the reference edge."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("no edges")
+    if not (np.all(np.isfinite(ref_edges)) and np.all(np.isfinite(fb_edges))):
+        raise MeasureError("an edge time is not finite")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise MeasureError("edge times are not increasing")
+    after = np.clip(np.searchsorted(fb_edges, ref_edges), 1, fb_edges.size - 1) if fb_edges.size > 1 else None
+    if after is None:
+        return fb_edges[0] - ref_edges
+    before_error = fb_edges[after - 1] - ref_edges
+    after_error = fb_edges[after] - ref_edges
+    return np.where(np.abs(before_error) <= np.abs(after_error), before_error, after_error)
+
+
+def lock_error(errors, group=8, last=64):
+    """Largest magnitude of the means of consecutive groups over the last errors."""
+    errors = np.asarray(errors, dtype=float)
+    if last % group:
+        raise MeasureError("last must be a whole number of groups")
+    if errors.size < last:
+        raise MeasureError(f"only {errors.size} phase errors, need {last}")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a phase error is not finite")
+    means = errors[-last:].reshape(-1, group).mean(axis=1)
+    return float(np.abs(means).max())
+
+
+def average_power(t, pairs):
+    """Time-averaged power drawn from the supplies, each given as (voltage, current into the circuit)."""
+    if not pairs:
+        raise MeasureError("no supplies")
+    total = 0.0
+    for volts, amps in pairs:
+        t_checked, p = _checked(t, np.asarray(volts, dtype=float) * np.asarray(amps, dtype=float))
+        total += np.trapezoid(p, t_checked) / (t_checked[-1] - t_checked[0])
+    return float(total)

@@ -1,0 +1,143 @@
+"""Run ngspice decks at a sign-off corner and read their tables."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+# CORNERS
+CORNERS = {
+    "tt": dict(mos="tt", rc="typ", temp=25.0, vdd=1.2, vdd_osc=1.5, vdd_cml=2.5),
+    "slow": dict(mos="ss", rc="wcs", temp=85.0, vdd=1.14, vdd_osc=1.425, vdd_cml=2.375),
+    "fast": dict(mos="ff", rc="bcs", temp=-20.0, vdd=1.26, vdd_osc=1.575, vdd_cml=2.625),
+}
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}/mosvar.osdi
+osdi {osdi}/psp103.osdi
+osdi {osdi}/psp103_nqs.osdi
+osdi {osdi}/r3_cmc.osdi
+"""
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|timestep too small|"
+                        r"could not find|unknown subckt|no such vector", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Name, temperature and supplies of the corner this run stands for."""
+    if os.environ.get("SIGNOFF_CORNER"):
+        return dict(name=os.environ["SIGNOFF_CORNER"],
+                    temp=float(os.environ["SIGNOFF_TEMP"]),
+                    vdd=float(os.environ["SIGNOFF_VDD"]),
+                    vdd_osc=float(os.environ["SIGNOFF_VDD_OSC"]),
+                    vdd_cml=float(os.environ["SIGNOFF_VDD_CML"]))
+    name = os.environ.get("SNIPE_CORNER", "tt")
+    if name not in CORNERS:
+        raise SimulationError(f"unknown corner {name!r}")
+    entry = CORNERS[name]
+    temp = float(os.environ.get("SNIPE_TEMP", entry["temp"]))
+    return dict(name=name, temp=temp, vdd=entry["vdd"], vdd_osc=entry["vdd_osc"], vdd_cml=entry["vdd_cml"])
+
+
+def header():
+    """Model libraries, temperature and supply parameters of the corner."""
+    env = corner()
+    if os.environ.get("SIGNOFF_HEADER"):
+        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        return re.sub(r"^\.temp .*$", f".temp {env['temp']:g}", text, flags=re.MULTILINE)
+    entry = CORNERS[env["name"]]
+    models = KIT_MODELS / "models"
+    lines = [f"* {env['name']}"]
+    for lib, section in (("cornerMOSlv.lib", "mos_" + entry["mos"]), ("cornerMOShv.lib", "mos_" + entry["mos"]),
+                         ("cornerRES.lib", "res_" + entry["rc"]), ("cornerCAP.lib", "cap_" + entry["rc"]),
+                         ("cornerHBT.lib", "hbt_" + entry["rc"]), ("cornerDIO.lib", "dio_" + entry["mos"])):
+        lines.append(f".lib {models / lib} {section}")
+    lines.append(f".temp {env['temp']:g}")
+    for key in ("vdd", "vdd_osc", "vdd_cml"):
+        lines.append(f".param {key}={env[key]:g}")
+    return "\n".join(lines) + "\n"
+
+
+def cells():
+    """The block netlist: the sign-off's copy, or every circuit file but the top."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    parts = [path.read_text() for path in sorted((ROOT / "circuits").glob("*.spice")) if path.name != "synth.spice"]
+    if not parts:
+        raise SimulationError("no circuit files found")
+    return "\n".join(parts)
+
+
+def workdir(bench="hand"):
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        env = corner()
+        folder = ROOT / "build" / "hand" / bench / f"{env['name']}_{env['temp']:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def run(deck, folder, name, timeout_s=3600):
+    """Run one deck in batch mode and return its log; any error is raised."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT_MODELS / "osdi"))
+    deck_path = folder / f"{name}.cir"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout_s, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from exc
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if ERROR_LINE.search(line):
+            raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
+    return log_path
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing table {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"table {path} is empty")
+    names = lines[0].lower().split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise SimulationError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        rows.append([float(field) for field in fields])
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"table {path} holds a value that is not finite")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def measures(log_path):
+    """name = value lines that .meas or print left in a log."""
+    values = {}
+    for line in Path(log_path).read_text().splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values

@@ -1,0 +1,179 @@
+import numpy as np
+import pytest
+
+from snipe.measure import (MeasureError, average_power, band_overlap_pct, crossings, frequency, kvco_window,
+                           lock_error, phase_errors)
+
+
+def sine(freq, cycles=20, steps=50, phase=0.0):
+    t = np.arange(cycles * steps + 1) / (steps * freq)
+    return t, np.sin(2 * np.pi * freq * t + phase)
+
+
+# CROSSINGS
+def test_rising_crossings_of_a_sine():
+    t, v = sine(1e9, phase=-0.3)
+    edges = crossings(t, v, 0.0)
+    expected = (0.3 / (2 * np.pi) + np.arange(edges.size)) * 1e-9
+    assert np.allclose(edges, expected, atol=1e-13)
+
+
+def test_falling_crossings_lie_half_a_period_later():
+    t, v = sine(1e9, phase=-0.3)
+    rise, fall = crossings(t, v, 0.0), crossings(t, v, 0.0, "fall")
+    assert np.allclose(fall[: rise.size - 1] - rise[: rise.size - 1], 0.5e-9, atol=1e-13)
+
+
+def test_crossings_refuse_garbled_waveforms():
+    t, v = sine(1e9)
+    with pytest.raises(MeasureError):
+        crossings(t[::-1], v, 0.0)
+    v_nan = v.copy()
+    v_nan[7] = np.nan
+    with pytest.raises(MeasureError):
+        crossings(t, v_nan, 0.0)
+    with pytest.raises(MeasureError):
+        crossings(t, v[:-1], 0.0)
+    with pytest.raises(MeasureError):
+        crossings(t, v, 0.0, "both")
+
+
+# FREQUENCY
+def test_frequency_of_a_known_sine():
+    t, v = sine(5.925e9, cycles=30)
+    assert frequency(t, v, 0.0) == pytest.approx(5.925e9, rel=1e-6)
+    assert frequency(t, v, 0.0, t_from=10 / 5.925e9) == pytest.approx(5.925e9, rel=1e-6)
+
+
+def test_frequency_needs_enough_edges():
+    t, v = sine(1e9, cycles=1)
+    with pytest.raises(MeasureError):
+        frequency(t, v, 0.0)
+    with pytest.raises(MeasureError):
+        frequency(np.array([]), np.array([]), 0.0)
+
+
+# BAND OVERLAP
+def test_overlap_of_known_bands_in_either_order():
+    bands = [(5.40, 5.62), (5.51, 5.73), (5.66, 5.86)]
+    # pairs overlap 0.11 of 0.22 (50 %) and 0.07 of 0.20 (35 %)
+    assert band_overlap_pct(bands) == pytest.approx(35.0)
+    assert band_overlap_pct(bands[::-1]) == pytest.approx(35.0)
+    assert band_overlap_pct([(5.66, 5.86), (5.40, 5.62), (5.51, 5.73)]) == pytest.approx(35.0)
+
+
+def test_overlap_picks_the_worst_pair_wherever_it_lies():
+    first_worse = [(1.0, 2.0), (1.9, 2.9), (2.4, 3.4)]
+    last_worse = [(1.0, 2.0), (1.5, 2.5), (2.4, 3.4)]
+    assert band_overlap_pct(first_worse) == pytest.approx(10.0)
+    assert band_overlap_pct(last_worse) == pytest.approx(10.0)
+
+
+def test_gap_between_bands_is_negative():
+    assert band_overlap_pct([(1.0, 2.0), (2.5, 3.5)]) == pytest.approx(-50.0)
+
+
+def test_overlap_refuses_bad_bands():
+    with pytest.raises(MeasureError):
+        band_overlap_pct([(1.0, 2.0)])
+    with pytest.raises(MeasureError):
+        band_overlap_pct([(1.0, 2.0), (3.0, 2.5)])
+    with pytest.raises(MeasureError):
+        band_overlap_pct([(1.0, 2.0), (float("nan"), 2.5)])
+
+
+# KVCO
+def test_kvco_of_a_straight_line():
+    v = np.linspace(0.3, 0.9, 13)
+    k_min, k_max, _ = kvco_window(v, 5.8e9 + 400e6 * v, 0.43, 0.77)
+    assert k_min == pytest.approx(400e6)
+    assert k_max == pytest.approx(400e6)
+
+
+def test_kvco_finds_its_peak_at_either_end():
+    v = np.linspace(0.4, 0.8, 9)
+    rising = 5.8e9 + 300e6 * v + 200e6 * v ** 2
+    falling = 5.8e9 + 500e6 * v - 200e6 * v ** 2
+    _, k_max, at = kvco_window(v, rising, 0.4, 0.8)
+    assert at == pytest.approx(0.775)
+    assert k_max == pytest.approx(300e6 + 200e6 * 2 * 0.775)
+    k_min, _, at = kvco_window(v, falling, 0.4, 0.8)
+    assert at == pytest.approx(0.425)
+    assert k_min == pytest.approx(500e6 - 200e6 * 2 * 0.775)
+
+
+def test_kvco_sign_follows_the_curve():
+    v = np.linspace(0.3, 0.9, 7)
+    k_min, k_max, _ = kvco_window(v, 6e9 - 400e6 * v, 0.3, 0.9)
+    assert k_max == pytest.approx(-400e6)
+
+
+def test_kvco_needs_two_points_in_the_window():
+    with pytest.raises(MeasureError):
+        kvco_window([0.3, 0.9], [5.8e9, 6.0e9], 0.43, 0.77)
+
+
+# PHASE ERROR AND LOCK
+def test_phase_error_sign():
+    ref = np.arange(10) * 5e-9
+    assert np.allclose(phase_errors(ref, ref + 200e-12), 200e-12)
+    assert np.allclose(phase_errors(ref, ref - 200e-12), -200e-12)
+
+
+def test_phase_error_pairs_the_nearest_edge():
+    ref = np.arange(10) * 5e-9
+    fb = np.arange(-1, 12) * 5e-9 + 1e-9
+    assert np.allclose(phase_errors(ref, fb), 1e-9)
+
+
+def test_phase_error_refuses_missing_edges():
+    with pytest.raises(MeasureError):
+        phase_errors(np.arange(5) * 5e-9, [])
+    with pytest.raises(MeasureError):
+        phase_errors(np.array([2e-9, 1e-9]), np.array([1e-9, 2e-9]))
+
+
+def test_lock_error_averages_each_accumulator_cycle():
+    pattern = np.array([60, -20, 40, -80, 30, -10, 20, -40]) * 1e-12
+    assert pattern.mean() == pytest.approx(0.0)
+    errors = np.tile(pattern, 10) + 5e-12
+    assert lock_error(errors) == pytest.approx(5e-12)
+
+
+def test_lock_error_takes_the_largest_group_in_either_order():
+    groups = np.repeat([10e-12, -30e-12, 20e-12, 0, 0, 0, 0, 0], 8)
+    assert lock_error(groups) == pytest.approx(30e-12)
+    assert lock_error(groups[::-1]) == pytest.approx(30e-12)
+
+
+def test_lock_error_uses_the_last_cycles_only():
+    settling = np.full(64, 500e-12)
+    settled = np.full(64, 10e-12)
+    assert lock_error(np.concatenate([settling, settled])) == pytest.approx(10e-12)
+
+
+def test_lock_error_refuses_short_or_garbled_input():
+    with pytest.raises(MeasureError):
+        lock_error(np.zeros(63))
+    with pytest.raises(MeasureError):
+        lock_error(np.full(64, np.nan))
+    with pytest.raises(MeasureError):
+        lock_error(np.zeros(64), group=7, last=64)
+
+
+# POWER
+def test_power_of_two_supplies():
+    t = np.linspace(0, 1e-6, 101)
+    power = average_power(t, [(np.full(101, 2.5), np.full(101, 8e-3)), (np.full(101, 1.2), np.full(101, 1e-3))])
+    assert power == pytest.approx(21.2e-3)
+
+
+def test_power_averages_over_time():
+    t = np.linspace(0, 1e-6, 1001)
+    current = np.where(t < 0.5e-6, 2e-3, 0.0)
+    assert average_power(t, [(np.full(t.size, 1.5), current)]) == pytest.approx(1.5e-3, rel=2e-3)
+
+
+def test_power_refuses_no_supply():
+    with pytest.raises(MeasureError):
+        average_power(np.linspace(0, 1, 3), [])
