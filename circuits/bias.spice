@@ -1,0 +1,84 @@
+* Junction areas are left at 0 so that the kit models compute them.
+.subckt bias VDDC VDD VSS en vmid icp ivco ibuf ipsc ic2c iob
+
+* LEVEL SHIFTER
+* xlsn2 takes en on its source with VDD on its gate, which saves an inverter. en therefore
+* sinks the latch current for the short time that the latch flips.
+xlsn1 enb_hv en VSS VSS sg13_hv_nmos w=2u l=0.45u          $ overpowers xlsp1 at 1.14 V gate drive
+xlsn2 en_hv VDD en VSS sg13_hv_nmos w=2u l=0.45u           $ same as xlsn1
+xlsp1 enb_hv en_hv VDDC VDDC sg13_hv_pmos w=0.5u l=1u      $ weak, so the latch flips at slow
+xlsp2 en_hv enb_hv VDDC VDDC sg13_hv_pmos w=0.5u l=1u      $ same as xlsp1
+
+* POWER DOWN
+xoff pgate en_hv VDDC VDDC sg13_hv_pmos w=2u l=0.45u       $ holds every mirror off against leakage
+
+* START-UP
+* While nodea sits below one threshold the kick pushes current into amp. Its drain is en_hv, so
+* with en low the same device holds amp at ground and xdrv cannot draw current through xoff.
+xkickpull kick VSS VDDC VDDC sg13_hv_pmos w=0.5u l=40u     $ about 0.5 uA, the only start-up current left on
+xkicksense kick nodea VSS VSS sg13_hv_nmos w=10u l=1u      $ wide, so nodea at one Vbe pulls kick well below threshold
+xkick en_hv kick amp VSS sg13_hv_nmos w=0.5u l=2u          $ charges amp in about 0.2 us without a large overshoot
+
+* BANDGAP CORE
+* Both branches carry Vbe/R plus dVbe/R2, so the branch current is Vbg over the rppd of xrctata.
+* The PTAT share is set above the flat point on purpose. Vbg then rises with temperature, which
+* offsets the rppd corners in icp (slow is hot with high rppd, fast is cold with low rppd) while
+* vmid moves by about 1.5 % either way.
+xpa pa pgate VDDC VDDC sg13_hv_pmos w=8u l=1u              $ 5 uA unit, wide for 0.3 V of saturation headroom
+xpac nodea pcasc pa VDDC sg13_hv_pmos w=8u l=1u            $ cascode, same unit as xpa
+xpb pb pgate VDDC VDDC sg13_hv_pmos w=8u l=1u              $ matches xpa
+xpbc nodeb pcasc pb VDDC sg13_hv_pmos w=8u l=1u            $ matches xpac
+xqa nodea nodea VSS VSS npn13G2 Nx=1                      $ unit emitter
+xqb nodeq nodeq VSS VSS npn13G2 Nx=8                      $ emitter ratio 8 for dVbe of 54 mV
+xrptat nodeb nodeq VSS rppd w=1u l=110.8u                  $ 28.5 kohm, sets the PTAT share
+xrctata nodea VSS VSS rppd w=1u l=868.6u                   $ 223 kohm, Vbg/R gives 5 uA per branch
+xrctatb nodeb VSS VSS rppd w=1u l=868.6u                   $ matches xrctata
+
+* ERROR AMPLIFIER
+* The amplifier drives the mirror gate through xdrv and xdiode, because its own output cannot reach
+* the 1.55 to 1.8 V that the wide mirror devices need. The pair bulks sit at VDDC for more Vsg.
+xatail atail pgate VDDC VDDC sg13_hv_pmos w=4u l=1u        $ half unit, 2.5 uA tail
+xain ngate nodea atail VDDC sg13_hv_pmos w=16u l=4u         $ input pair, large area because its offset is multiplied into Vbg
+xaip amp nodeb atail VDDC sg13_hv_pmos w=16u l=4u           $ matches xain
+xaload ngate ngate VSS VSS sg13_hv_nmos w=2u l=2u          $ long for gain and for the ngate copies
+xaout amp ngate VSS VSS sg13_hv_nmos w=2u l=2u             $ matches xaload
+xdrv pgate amp VSS VSS sg13_hv_nmos w=4u l=1u              $ turns amp into mirror current, about 5 uA
+xdiode pgate pgate VDDC VDDC sg13_hv_pmos w=8u l=1u        $ one unit, keeps the pgate pole above the loop crossover
+xcomp amp VSS cap_cmim w=40u l=40u                        $ 2.4 pF dominant pole, at least 65 deg of phase margin at every corner
+cwgate pgate VSS 30f                                      $ wire load estimate, mirror gate bus along the output row
+
+* CASCODE BIAS
+xcascd pcasc pcasc VDDC VDDC sg13_hv_pmos w=1u l=4u        $ long, puts the mirror drains about 0.3 V below VDDC
+xcascs pcasc ngate VSS VSS sg13_hv_nmos w=2u l=2u          $ copies xaload, about 1.3 uA
+cwcasc pcasc VSS 30f                                      $ wire load estimate, cascode bus along the output row
+
+* VMID
+* xreplica and xfollow run at the same current density, so vmid copies vref. xfeed and the
+* 1:10 mirror xdrived/xdrive close a local loop that sources mA into the preset load and
+* sinks up to about 8 uA.
+xpv pv pgate VDDC VDDC sg13_hv_pmos w=8u l=1u              $ one unit, 5 uA into the replica
+xpvc vgate pcasc pv VDDC sg13_hv_pmos w=8u l=1u            $ cascode, same unit
+xreplica vgate vgate vref VSS sg13_hv_nmos w=5u l=1u       $ 1 uA/um, density shared with xfollow
+xrmid vref VSS VSS rppd w=1u l=467.1u                      $ 120 kohm, 5 uA gives 0.6 V
+xfollow drive vgate vmid VSS sg13_hv_nmos w=8.5u l=1u      $ carries about 8.5 uA at 1 uA/um
+xfeed drive pgate VDDC VDDC sg13_hv_pmos w=12u l=1u        $ 7.5 uA, sets the follower gm and so the output resistance
+xdrived drive drive VDDC VDDC sg13_hv_pmos w=1u l=0.5u     $ about 1 uA, the low-impedance node of the local loop
+xdrive vmid drive VDDC VDDC sg13_hv_pmos w=10u l=0.5u      $ ten times xdrived, sources the preset charge
+xsink vmid ngate VSS VSS sg13_hv_nmos w=28u l=2u           $ about 18 uA, sets the sink capability
+xcmid vmid VSS cap_cmim w=100u l=100u                     $ 15 pF, keeps the local loop stable with no load
+cwvmid vmid VSS 100f                                      $ wire load estimate, vmid route to filter, pump and oscillator
+
+* OUTPUTS
+xpicp picp pgate VDDC VDDC sg13_hv_pmos w=16u l=1u         $ two units, 10 uA
+xpicpc icp pcasc picp VDDC sg13_hv_pmos w=16u l=1u         $ cascode, same width
+xpvco pvco pgate VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2    $ four units, 20 uA
+xpvcoc ivco pcasc pvco VDDC sg13_hv_pmos w=32u l=1u ng=2   $ cascode, same width
+xpbuf pbuf pgate VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2    $ four units, 20 uA
+xpbufc ibuf pcasc pbuf VDDC sg13_hv_pmos w=32u l=1u ng=2   $ cascode, same width
+xppsc ppsc pgate VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2    $ four units, 20 uA
+xppscc ipsc pcasc ppsc VDDC sg13_hv_pmos w=32u l=1u ng=2   $ cascode, same width
+xpc2c pc2c pgate VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2    $ four units, 20 uA
+xpc2cc ic2c pcasc pc2c VDDC sg13_hv_pmos w=32u l=1u ng=2   $ cascode, same width
+xpob pob pgate VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2      $ four units, 20 uA
+xpobc iob pcasc pob VDDC sg13_hv_pmos w=32u l=1u ng=2      $ cascode, same width
+.ends
