@@ -1,0 +1,196 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from snipe import measure, spice
+
+BANDS = range(8)
+EDGES = (0.3, 0.9)
+WINDOW = (0.43, 0.77)
+LANDING = (0.43, 0.515, 0.6, 0.685, 0.77)
+VMID = 0.6
+OUTPUT_RANGE = (5.80e9, 6.05e9)
+LANDING_TARGET = 5.925e9
+
+# TRANSIENT
+F_CEILING = 7.0e9      # every band stays below this, which the run checks
+STEP = 1.0 / (50 * F_CEILING)
+START = 3.0e-9         # the swing is within 1 % of its final value by then at every corner
+STOP = START + 20 / 5.2e9
+MIN_SWING = 0.2        # differential peak to peak, below which the run counts as not oscillating
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def deck(band, vctrl_points):
+    """One deck that runs every vctrl point of one band and writes a table for each."""
+    bits = "".join(f"vb{i} b{i}_drive 0 {{{(band >> i) & 1}*vdd}}\nrb{i} b{i}_drive b{i} 1k\n" for i in range(3))
+    runs = []
+    for index, vctrl in enumerate(vctrl_points):
+        runs.append(f"alterparam vc={vctrl}\nreset\ntran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}\n"
+                    f"wrdata point{index}.txt v(tp) v(tn) v(outp) v(outn) i(vddo) i(vddc)\n")
+    return f"""* oscillator bench, band {band}
+{spice.header()}
+{spice.cells()}
+.param vc={vctrl_points[0]}
+
+* SUPPLIES
+vddo VDDO 0 {{vdd_osc}}
+vddc VDDC 0 {{vdd_cml}}
+vdd VDD 0 {{vdd}}
+vbias BIAS 0 {{vdd_cml}}
+
+* BIAS STAND-INS
+* The bias block is not in this bench. Each ib pin gets a 20 uA source with a 10 kohm series
+* resistor standing for the bias PMOS, and vmid comes from 0.6 V through 1 kohm.
+iosc BIAS ib_osc_src 20u
+rosc ib_osc_src ib_osc 10k
+ibuf BIAS ib_buf_src 20u
+rbuf ib_buf_src ib_buf 10k
+vmid vmid_src 0 {VMID}
+rmid vmid_src vmid 1k
+
+* CONTROLS
+* vctrl comes through 10 kohm, the output resistor of the loop filter.
+ven en_drive 0 {{vdd}}
+ren en_drive en 1k
+{bits}vctrl vctrl_src 0 {{vc}}
+rctrl vctrl_src vctrl 10k
+
+* OSCILLATOR AND BUFFER
+xcoil tp tn VDDO coil
+xvco VDDO VDD 0 en b0 b1 b2 vctrl vmid ib_osc tp tn vco
+xbuf VDDC VDD 0 en ib_buf tp tn outp outn vcobuf
+
+* LOADS
+cpsc_p outp 0 30f   ; estimate, prescaler input
+cpsc_n outn 0 30f   ; estimate, prescaler input
+cob_p outp 0 30f    ; estimate, output buffer input
+cob_n outn 0 30f    ; estimate, output buffer input
+
+* KICK
+* The devices are silent in a transient, so a 10 fC triangle (0.5 mA peak, 40 ps) across
+* the tank starts it.
+ikick tp tn pwl(0 0 20p 0 40p 0.5m 60p 0)
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{''.join(runs)}.endc
+.end
+"""
+
+
+def simulate(band, vctrl_points, folder):
+    """Frequency, tank swing, buffer swing and supply currents at each vctrl point of one band."""
+    folder = Path(folder) / f"band{band}"
+    spice.run(deck(band, list(vctrl_points)), folder, f"band{band}")
+    points = []
+    for index, vctrl in enumerate(vctrl_points):
+        table = spice.read_table(folder / f"point{index}.txt")
+        time = table["time"]
+        tank = table["v(tp)"] - table["v(tn)"]
+        late = time >= START
+        if np.count_nonzero(late) < 100:
+            raise BenchError(f"band {band} at {vctrl} V: run ended before the measurement")
+        swing = float(np.ptp(tank[late]))
+        if swing < MIN_SWING:
+            raise BenchError(f"band {band} at {vctrl} V: tank swing {swing:.3f} V, not oscillating")
+        frequency = measure.frequency(time, tank, 0.0, START)
+        if frequency > F_CEILING:
+            raise BenchError(f"band {band} at {vctrl} V: {frequency / 1e9:.3f} GHz is above the step's ceiling")
+        output = table["v(outp)"] - table["v(outn)"]
+        points.append(dict(vctrl=vctrl, frequency=frequency, swing=swing, output_swing=float(np.ptp(output[late])),
+                           osc_current=-float(np.mean(table["i(vddo)"][late])),
+                           buf_current=-float(np.mean(table["i(vddc)"][late]))))
+    return points
+
+
+def tuning_curve(band, vctrl_points, folder):
+    """Frequencies in Hz of one band at the current corner, transistor oscillator."""
+    return [float(point["frequency"]) for point in simulate(band, vctrl_points, folder)]
+
+
+def landing_band(folder):
+    """Band whose frequency at vmid is nearest the middle of the output range, as the search picks it."""
+    centres = [tuning_curve(band, [VMID], Path(folder) / "centre")[0] for band in BANDS]
+    return int(np.argmin(np.abs(np.array(centres) - LANDING_TARGET)))
+
+
+def landing_kvco(folder):
+    """Largest Kvco in Hz/V over the landing window of the band that holds 5.925 GHz."""
+    band = landing_band(folder)
+    frequencies = tuning_curve(band, LANDING, folder)
+    return measure.kvco_window(LANDING, frequencies, *WINDOW)[1]
+
+
+def main():
+    env = spice.corner()
+    folder = spice.workdir("vco")
+
+    # BAND EDGES
+    edges = {band: simulate(band, EDGES, folder / "edges") for band in BANDS}
+    bands = [(edges[band][0]["frequency"], edges[band][1]["frequency"]) for band in BANDS]
+    for band in BANDS:
+        low, high = bands[band]
+        if high <= low:
+            raise BenchError(f"band {band} does not rise with vctrl")
+
+    # LANDING WINDOW
+    curves = {}
+    for band in BANDS:
+        low, high = bands[band]
+        if high < OUTPUT_RANGE[0] or low > OUTPUT_RANGE[1]:
+            continue
+        points = simulate(band, LANDING, folder / "window")
+        window = (points[0]["frequency"], points[-1]["frequency"])
+        if window[1] >= OUTPUT_RANGE[0] and window[0] <= OUTPUT_RANGE[1]:
+            curves[band] = points
+    if not curves:
+        raise BenchError("no band holds the output range inside the landing window")
+    slopes = []
+    for band, points in curves.items():
+        k_min, k_max, v_max = measure.kvco_window(LANDING, [p["frequency"] for p in points], *WINDOW)
+        slopes.append((k_min, k_max, v_max, band))
+    k_min = min(entry[0] for entry in slopes)
+    k_max, v_peak = max((entry[1], entry[2]) for entry in slopes)
+
+    # CURRENT AND SWING
+    every = [point for points in edges.values() for point in points]
+    every += [point for points in curves.values() for point in points]
+    centre_band = min(curves, key=lambda band: abs(curves[band][2]["frequency"] - LANDING_TARGET))
+    centre = curves[centre_band][2]
+
+    report = folder / "tuning.txt"
+    with report.open("w") as handle:
+        handle.write(f"# {env['name']} {env['temp']:g} C\n# band vctrl f_ghz swing_v out_swing_v i_vddo_ma i_vddc_ma\n")
+        for band in BANDS:
+            for point in edges[band] + curves.get(band, []):
+                handle.write(f"{band} {point['vctrl']:.3f} {point['frequency'] / 1e9:.4f} {point['swing']:.3f} "
+                             f"{point['output_swing']:.3f} {point['osc_current'] * 1e3:.3f} "
+                             f"{point['buf_current'] * 1e3:.3f}\n")
+
+    print(f"f_min_ghz = {min(low for low, _ in bands) / 1e9:.4f}")
+    print(f"f_max_ghz = {max(high for _, high in bands) / 1e9:.4f}")
+    print(f"overlap_min_pct = {measure.band_overlap_pct(bands):.2f}")
+    print(f"kvco_min_mhz_v = {k_min / 1e6:.1f}")
+    print(f"kvco_max_mhz_v = {k_max / 1e6:.1f}")
+    print(f"kvco_peak_v = {v_peak:.3f}")
+    print(f"vco_current_ma = {centre['osc_current'] * 1e3:.3f}")
+    print(f"swing_v = {min(point['swing'] for point in every):.3f}")
+    print(f"band {centre_band} at vmid: tank {centre['swing']:.3f} V pp, buffer {centre['output_swing']:.3f} V pp, "
+          f"VDDC {centre['buf_current'] * 1e3:.3f} mA; smallest buffer swing "
+          f"{min(point['output_swing'] for point in every):.3f} V pp; table in {report}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, BenchError) as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
