@@ -1,0 +1,47 @@
+* Junction areas are left at 0 so that the kit model computes them.
+
+.subckt pfd_half VDD VSS clk rst q qb latch wedge=2u
+* ARMING NODE
+* arm rises once clk is low with reset released, so a reset while clk is still high waits for the next edge
+xp_arm1 arm1 clk VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xp_arm2 arm rst arm1 VDD sg13_lv_pmos w=0.5u l=0.13u
+xn_arm arm rst VSS VSS sg13_lv_nmos w=0.4u l=0.13u  ; sets most of the reset pulse with the latch pull-up
+
+* EDGE LATCH
+xp_hold latch arm VDD VDD sg13_lv_pmos w=2u l=0.13u
+xn_edge latch clk mid VSS sg13_lv_nmos w={wedge} l=0.13u
+xn_armed mid arm VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* OUTPUT DRIVERS
+* q goes through a pass gate and qb through an inverter, so both outputs take two stages and cross together
+xp_inv inv latch VDD VDD sg13_lv_pmos w=1u l=0.13u
+xn_inv inv latch VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xn_pass pass VDD latch VSS sg13_lv_nmos w=0.5u l=0.13u
+xp_pass pass VSS latch VDD sg13_lv_pmos w=1u l=0.13u
+xp_q q pass VDD VDD sg13_lv_pmos w=3u l=0.13u  ; pump switch gates and route
+xn_q q pass VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xp_qb qb inv VDD VDD sg13_lv_pmos w=3u l=0.13u
+xn_qb qb inv VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+.ends
+
+.subckt pfd VDD VSS ref fb run up upb dn dnb
+* HALVES
+* The reference half evaluates through a narrower edge device, about 20 ps slower, which cancels
+* the net charge that the pump's steering transients leave at zero phase error.
+xref VDD VSS ref rst up upb ref_latch pfd_half wedge=1u
+xfb VDD VSS fb rst dn dnb fb_latch pfd_half
+cwire_up up VSS 5f    ; estimate, route to the pump
+cwire_upb upb VSS 5f  ; estimate, route to the pump
+cwire_dn dn VSS 5f    ; estimate, route to the pump
+cwire_dnb dnb VSS 5f  ; estimate, route to the pump
+
+* RESET GATE
+* reset = (up and dn) or not run, taken from the latch nodes, which are low while asserted
+xp_ra r0a ref_latch VDD VDD sg13_lv_pmos w=2u l=0.13u
+xp_rb rst fb_latch r0a VDD sg13_lv_pmos w=2u l=0.13u
+xp_run rst run VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xn_ra rst ref_latch r0n VSS sg13_lv_nmos w=0.5u l=0.13u
+xn_rb rst fb_latch r0n VSS sg13_lv_nmos w=0.5u l=0.13u
+xn_run r0n run VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+.ends
