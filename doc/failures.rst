@@ -56,3 +56,27 @@ Oscillator
 - The rppd contact heads add about 64 ohm um / w, so a 220 ohm load came out at 253 ohm. Resistor lengths now include
   the head term.
 - Varactors drawn with ng above 1 had half the Q of ng = 1 in the rfmode model, so every varactor is ng = 1 with m.
+
+Detector, pump and filter
+-------------------------
+
+- The pump mirror ratio came out 15 % high, because the PSP sg13_lv_nmos output conductance is about 15 %/V even at
+  2 um length. Every branch is now cascoded, with shared cascode biases.
+- The cascode bias was derived from the mirror gate, which needed the cascode bias in turn, so a state with no
+  current existed. The NMOS cascode bias now mirrors from the PMOS one, which comes from the reference input.
+- The thick-oxide enable switch in the ib path passed less than 10 uA at slow and -20 C, and the pin rose to 4.5 V.
+  It was widened to 80 um and the reference gate voltage lowered.
+- DN was 13 % low because the short NMOS cascodes needed more gate voltage than the reference cascodes. The cascodes
+  now match in current density at 0.5 um length.
+- The UP switch was driven one inverter later than its dummy, which left 3.4 fC a cycle (about 40 ps of static
+  offset). Both detector outputs now pass two matched stages.
+- Steering transients left 1.7 fC a cycle (about 20 ps of offset). The reference half's edge device is narrower
+  than the feedback half's, and the offset is now -8 to +2 ps over the corners.
+- A two-inverter delay in the reset path gave 290 ps of reset pulse at slow, and 88 ps at fast without it. The delay
+  pair was removed and the reset path resized, for 102 to 234 ps.
+- The tri-state pump leaked 5.8 nA with DN high through the low-threshold output devices. The output cascode sources
+  are parked at the far rail when the pump is off. With UP high it still leaks 1.02 nA at 85 C.
+- The lock window threshold followed the MOS corners because the charging PMOS resistance was comparable to the
+  timing resistor. The charger was widened; the 20 % that remains follows rppd and cap_cmim.
+- In the spur bench the operating point lost its initial conditions at slow and -20 C (gmin and source stepping
+  failed), putting vctrl at 0.24 V. A 1 Tohm shunt option (rshunt) lets it converge.
