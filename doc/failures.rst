@@ -80,3 +80,36 @@ Detector, pump and filter
   timing resistor. The charger was widened; the 20 % that remains follows rppd and cap_cmim.
 - In the spur bench the operating point lost its initial conditions at slow and -20 C (gmin and source stepping
   failed), putting vctrl at 0.24 V. A 1 Tohm shunt option (rshunt) lets it converge.
+
+Divider
+-------
+
+- The load pulse of the applied s and f registers was too short (its delay inverter was 0.6 um long), so the
+  registers were never written and every count was 28. The delay device is now 1.5 um long, for a pulse of about
+  330 ps at tt and 480 ps at slow.
+- The prescaler reset pulled its reference only 0.1 V down, because the thick-oxide NMOS with a 17 kohm source
+  resistor acted as a follower. A plain 2 um thick-oxide NMOS to the footer node gives about 0.45 V.
+- The converter's 5.8 kohm level-shift resistors, loaded by the NMOS gates, and a saturated tail gave about 250 ps
+  of delay and a partial swing. A diode under each follower and a tail-less NMOS pair with a mirror load bring it to
+  about 150 ps at tt.
+- The combinational mc decode settled 600 ps after the clock edge (fb in a stack of four, 22 fF of thick-oxide gate
+  load), so the wrong cycle was swallowed. mc is now registered from a decode one state early, on a seven-state
+  twisted ring that needs no inverted inputs.
+- The DC operating point of the CML latches with TSPC dynamic nodes fails at random. The divider bench ramps the
+  supplies from zero and starts without an operating point.
+- In the divider bench the reset inverter's pins were swapped, so the prescaler reset floated.
+- At slow the mc path (counter register, inverter, mode shifter, retiming flip-flop) is longer than one prescaler
+  output period above 6.0 GHz, so mc is taken a cycle late and the extra /5 cycle moves into the next fb period.
+  Halving the shifter resistors moved the limit from below 6.0 GHz to 6.0 GHz. The row divider_speed is still
+  missed at slow.
+
+Loop bring-up
+-------------
+
+- The bias stand-in's reference outputs were left open in the first stand-in stage, and ngspice crashed with a
+  segmentation fault while applying the initial conditions. Each stand-in output now has a 1 Mohm path to ground.
+- The stand-in oscillator's phase integrator was charged to I R by the operating point, which put its phase near
+  6e15 cycles. Its current is now gated off at time zero.
+- The operating point of the whole loop fails when the bandgap and the CML latches are solved together (the search
+  ends in NaN at the bandgap core). Each loop and tuning deck now starts from a .nodeset made of two partial
+  operating points: the deck with a stand-in bias, and the bias block alone with diode loads.
