@@ -4,6 +4,7 @@ Run from the project root as `python3 -m benches.loop loop`.
 """
 
 import argparse
+import re
 import resource
 import sys
 import time
@@ -26,8 +27,8 @@ CONTROLS = ["bias_en", "osc_en", "cml_en", "pump_en", "t0", "t1", "hold", "prese
             "b0", "b1", "b2", "s0", "s1", "f0", "f1", "f2"]
 STATUS = ["near", "fb4s0", "fb4s1", "lclk"]
 
-# filter nodes preset with vctrl; the pump node and R1C1 node settle to vctrl in lock
-FILTER_PRESET_NODES = ["xs.vctrl", "xs.cpout"]
+# filter nodes preset with vctrl, every capacitor of the network sits at vctrl in lock
+FILTER_PRESET_NODES = ["xs.vctrl", "xs.cpout", "xs.xfilter.net", "xs.xfilter.zero"]
 
 
 def bits(value, count):
@@ -44,6 +45,40 @@ def level(env, name, value):
     """A static control level through the output resistance of a logic gate."""
     volts = env["vdd"] if value else 0.0
     return f"v_{name} {name}_src 0 {volts}\nr_{name} {name}_src {name} 1k\n"
+
+
+# OPERATING POINT
+# The bandgap and the CML latches together defeat the operating-point search at some corners and bands, so
+# each deck starts from a guess: the deck's own operating point with a stand-in bias, and the bias block's own
+# operating point with diode loads on its outputs.
+STANDINS = (spice.ROOT / "benches" / "standins.spice").read_text()
+
+
+def bias_deck(env):
+    loads = "".join(f"x{pin} {pin} {pin} 0 0 sg13_hv_nmos w=20u l=1u\n"
+                    for pin in ("icp", "ivco", "ibuf", "ipsc", "ic2c", "iob"))
+    return f"""bias block alone
+{spice.header()}
+{spice.cells()}
+{supplies(env)}
+{level(env, 'en', 1)}
+xbias VDDC VDD 0 en vmid icp ivco ibuf ipsc ic2c iob bias
+{loads}.end
+"""
+
+
+def with_guess(deck, env, folder, name, bias_prefix):
+    """The deck with a .nodeset from the two partial operating points."""
+    standin = re.sub(r"^(xbias .*) bias\s*$", r"\1 bias_standin", deck, count=1, flags=re.MULTILINE)
+    if standin == deck:
+        raise spice.SimulationError(f"{name}: no bias instance to stand in for")
+    standin = standin.replace(".control", STANDINS + "\n.control", 1)
+    guess = {key: value for key, value in spice.operating_point(standin, folder, f"{name}_guess").items()
+             if not key.startswith(bias_prefix)}
+    for key, value in spice.operating_point(bias_deck(env), folder, f"{name}_bias").items():
+        if key.startswith("xbias."):
+            guess[bias_prefix + key[len("xbias."):]] = value
+    return deck.replace(".control", spice.nodeset(guess) + ".control", 1)
 
 
 # OPEN-LOOP TUNING
@@ -76,6 +111,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+option rshunt=1e12
+option klu
 tran {STEP_S:.4g} 8n 0 {STEP_S:.4g}
 wrdata tuning.txt v(tp) v(tn)
 .endc
@@ -85,7 +122,8 @@ wrdata tuning.txt v(tp) v(tn)
 
 def oscillator_frequency(env, folder, band, vctrl):
     name = f"tune_b{band}_{vctrl:.3f}"
-    spice.run(tuning_deck(env, band, vctrl).replace("tuning.txt", f"{name}.txt"), folder, name)
+    deck = tuning_deck(env, band, vctrl).replace("tuning.txt", f"{name}.txt")
+    spice.run(with_guess(deck, env, folder, name, "xbias."), folder, name)
     table = spice.read_table(folder / f"{name}.txt")
     return measure.frequency(table["time"], table["v(tp)"] - table["v(tn)"], 0.0, t_from=4e-9)
 
@@ -142,6 +180,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+option rshunt=1e12
+option klu
 save v(REF) v(xs.fb) v(xs.vctrl) v(run) i(vddo) i(vddc) i(vdd)
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 wrdata loop.txt v(REF) v(xs.fb) v(xs.vctrl) v(run) i(vddo) i(vddc) i(vdd)
@@ -175,7 +215,8 @@ def run_loop():
     started = time.time()
     band, vctrl, at_mid, curve = preset_from_tuning(env, folder, entry["f_out_hz"])
     print(f"* band frequencies at {BAND_PROBE_V} V: " + " ".join(f"{f / 1e9:.4f}" for f in at_mid), file=sys.stderr)
-    spice.run(loop_deck(env, band, vctrl, entry), folder, "loop", timeout_s=3 * 3600)
+    deck = with_guess(loop_deck(env, band, vctrl, entry), env, folder, "loop", "xs.xbias.")
+    spice.run(deck, folder, "loop", timeout_s=3 * 3600)
     figures = lock_figures(env, spice.read_table(folder / "loop.txt"))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"band = {band}")

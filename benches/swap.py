@@ -63,8 +63,10 @@ def run_stage(env, index, folder):
     else:
         band, vctrl = 0, 0.6
     step = loop.STEP_S if index >= 5 else 20e-12
-    spice.run(loop.loop_deck(env, band, vctrl, entry, top=top_for(index, vctrl), step=step), folder, "loop",
-              timeout_s=3 * 3600)
+    deck = loop.loop_deck(env, band, vctrl, entry, top=top_for(index, vctrl), step=step)
+    if index >= 4:
+        deck = loop.with_guess(deck, env, folder, "loop", "xs.xbias.")
+    spice.run(deck, folder, "loop", timeout_s=3 * 3600)
     return loop.lock_figures(env, spice.read_table(folder / "loop.txt"))
 
 

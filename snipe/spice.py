@@ -112,6 +112,37 @@ def run(deck, folder, name, timeout_s=3600):
     return log_path
 
 
+def operating_point(deck, folder, name):
+    """Node voltages of the deck's operating point, from its circuit with an op in place of its control block."""
+    circuit = re.sub(r"^\.control.*?^\.endc\s*$", "", deck, flags=re.MULTILINE | re.DOTALL)
+    circuit = re.sub(r"^\.end\s*$", "", circuit, flags=re.MULTILINE)
+    control = ".control\nset num_threads=1\noption rshunt=1e12\n{}op\nprint all > {}.op\n.endc\n.end\n"
+    try:
+        run(circuit + control.format("", name), folder, name)
+    except SimulationError:
+        # a pseudo-transient from zero, with 10 ps steps over 50 ns, where the Newton search fails
+        run(circuit + control.format("optran 0 0 0 10p 50n 0\n", name), folder, name)
+    path = Path(folder) / f"{name}.op"
+    values = {}
+    for line in path.read_text().splitlines():
+        key, _, value = line.partition(" = ")
+        key = key.strip()
+        if not value or "#" in key or key.startswith(("@", "i(")):
+            continue
+        values[key] = float(value)
+    if not values:
+        raise SimulationError(f"{name}: the operating point gave no node voltages")
+    return values
+
+
+def nodeset(values):
+    """.nodeset lines that start the solver from the given node voltages."""
+    pairs = [f"v({key})={value:.6g}" for key, value in values.items()]
+    lines = [(".nodeset " if index == 0 else "+ ") + " ".join(pairs[index:index + 8])
+             for index in range(0, len(pairs), 8)]
+    return "\n".join(lines) + "\n"
+
+
 def read_table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -130,6 +161,11 @@ def read_table(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"table {path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SimulationError(f"table {path} goes back in time")
+    # event-driven iterations repeat a time point; the last solution at that time stands
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    data = data[keep]
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
