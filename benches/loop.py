@@ -69,6 +69,10 @@ xbias VDDC VDD 0 en vmid icp ivco ibuf ipsc ic2c iob bias
 
 def with_guess(deck, env, folder, name, bias_prefix):
     """The deck with a .nodeset from the two partial operating points."""
+    return deck.replace(".control", guess_for(deck, env, folder, name, bias_prefix) + ".control", 1)
+
+
+def guess_for(deck, env, folder, name, bias_prefix):
     standin = re.sub(r"^(xbias .*) bias\s*$", r"\1 bias_standin", deck, count=1, flags=re.MULTILINE)
     if standin == deck:
         raise spice.SimulationError(f"{name}: no bias instance to stand in for")
@@ -78,7 +82,7 @@ def with_guess(deck, env, folder, name, bias_prefix):
     for key, value in spice.operating_point(bias_deck(env), folder, f"{name}_bias").items():
         if key.startswith("xbias."):
             guess[bias_prefix + key[len("xbias."):]] = value
-    return deck.replace(".control", spice.nodeset(guess) + ".control", 1)
+    return spice.nodeset(guess)
 
 
 # OPEN-LOOP TUNING
@@ -147,7 +151,7 @@ def preset_from_tuning(env, folder, target_hz):
 
 
 # CLOSED LOOP
-def loop_deck(env, band, vctrl, entry, top=None, step=STEP_S):
+def loop_deck(env, band, vctrl, entry, top=None, step=STEP_S, ref_delay=None, stop=None):
     values = dict(bias_en=1, osc_en=1, cml_en=1, pump_en=1, hold=0, preset=0, load=1)
     values.update(zip(["t0", "t1"], bits(entry["trim"], 2)))
     values.update(zip(["b0", "b1", "b2"], bits(band, 3)))
@@ -155,11 +159,12 @@ def loop_deck(env, band, vctrl, entry, top=None, step=STEP_S):
     values.update(zip(["f0", "f1", "f2"], bits(entry["f"], 3)))
     levels = "".join(level(env, name, values[name]) for name in CONTROLS if name != "run")
     period = 1 / REF_HZ
-    # reference leads the first feedback edge, which lands one reference period after release
-    ref_delay = (RELEASE_S + period - PHASE_STEP_S) % period
+    if ref_delay is None:
+        # reference leads the first feedback edge, taken one reference period after release
+        ref_delay = (RELEASE_S + period - PHASE_STEP_S) % period
     presets = " ".join(f"v({node})={vctrl:.5f}" for node in FILTER_PRESET_NODES)
     swing = 0.1
-    stop = RELEASE_S + RUN_S
+    stop = stop or RELEASE_S + RUN_S
     return f"""closed loop on channel {N_FRAC}, band {band}
 {spice.header()}
 {spice.cells()}
@@ -208,6 +213,27 @@ def lock_figures(env, table):
                 power_mw=1e3 * power, cycles=errors.size)
 
 
+def reference_delay(env, folder, band, vctrl, entry, guess, top=None, step=STEP_S):
+    """Reference phase that puts the first reference edge PHASE_STEP_S ahead of the first feedback edge.
+
+    The divider's release latency depends on the corner, so a short run up to the first feedback edge finds it.
+    """
+    period = 1 / REF_HZ
+    stop = RELEASE_S + 1.5 * period
+    deck = loop_deck(env, band, vctrl, entry, top=top, step=step, stop=stop).replace(".control", guess + ".control", 1)
+    spice.run(deck.replace("loop.txt", "release.txt"), folder, "release")
+    table = spice.read_table(folder / "release.txt")
+    edges = measure.crossings(table["time"], table["v(xs.fb)"], env["vdd"] / 2)
+    edges = edges[edges > RELEASE_S]
+    if edges.size == 0:
+        raise measure.MeasureError("no feedback edge within 1.5 reference periods of release")
+    first = edges[0]
+    if not RELEASE_S + 100e-12 < first - PHASE_STEP_S < RELEASE_S + period:
+        raise measure.MeasureError(f"first feedback edge at {first * 1e9:.3f} ns leaves no single reference edge "
+                                   f"{PHASE_STEP_S * 1e12:.0f} ps ahead of it after release")
+    return (first - PHASE_STEP_S) % period
+
+
 def run_loop():
     env = spice.corner()
     folder = spice.workdir("loop")
@@ -215,7 +241,9 @@ def run_loop():
     started = time.time()
     band, vctrl, at_mid, curve = preset_from_tuning(env, folder, entry["f_out_hz"])
     print(f"* band frequencies at {BAND_PROBE_V} V: " + " ".join(f"{f / 1e9:.4f}" for f in at_mid), file=sys.stderr)
-    deck = with_guess(loop_deck(env, band, vctrl, entry), env, folder, "loop", "xs.xbias.")
+    guess = guess_for(loop_deck(env, band, vctrl, entry), env, folder, "loop", "xs.xbias.")
+    ref_delay = reference_delay(env, folder, band, vctrl, entry, guess)
+    deck = loop_deck(env, band, vctrl, entry, ref_delay=ref_delay).replace(".control", guess + ".control", 1)
     spice.run(deck, folder, "loop", timeout_s=3 * 3600)
     figures = lock_figures(env, spice.read_table(folder / "loop.txt"))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -63,10 +63,12 @@ def run_stage(env, index, folder):
     else:
         band, vctrl = 0, 0.6
     step = loop.STEP_S if index >= 5 else 20e-12
-    deck = loop.loop_deck(env, band, vctrl, entry, top=top_for(index, vctrl), step=step)
-    if index >= 4:
-        deck = loop.with_guess(deck, env, folder, "loop", "xs.xbias.")
-    spice.run(deck, folder, "loop", timeout_s=3 * 3600)
+    top = top_for(index, vctrl)
+    deck = loop.loop_deck(env, band, vctrl, entry, top=top, step=step)
+    guess = loop.guess_for(deck, env, folder, "loop", "xs.xbias.") if index >= 4 else ""
+    ref_delay = loop.reference_delay(env, folder, band, vctrl, entry, guess, top=top, step=step)
+    deck = loop.loop_deck(env, band, vctrl, entry, top=top, step=step, ref_delay=ref_delay)
+    spice.run(deck.replace(".control", guess + ".control", 1), folder, "loop", timeout_s=3 * 3600)
     return loop.lock_figures(env, spice.read_table(folder / "loop.txt"))
 
 

@@ -3,25 +3,25 @@
 .subckt pfd_half VDD VSS clk rst q qb latch wedge=2u
 * ARMING NODE
 * arm rises once clk is low with reset released, so a reset while clk is still high waits for the next edge
-xp_arm1 arm1 clk VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xp_arm2 arm rst arm1 VDD sg13_lv_pmos w=0.5u l=0.13u
+xp_arm1 arm1 clk VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; small, arm has half a period to rise
+xp_arm2 arm rst arm1 VDD sg13_lv_pmos w=0.5u l=0.13u  ; matches xp_arm1, series stack
 xn_arm arm rst VSS VSS sg13_lv_nmos w=0.4u l=0.13u  ; sets most of the reset pulse with the latch pull-up
 
 * EDGE LATCH
-xp_hold latch arm VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn_edge latch clk mid VSS sg13_lv_nmos w={wedge} l=0.13u
-xn_armed mid arm VSS VSS sg13_lv_nmos w=2u l=0.13u
+xp_hold latch arm VDD VDD sg13_lv_pmos w=2u l=0.13u  ; 2 um, restores the latch to end reset
+xn_edge latch clk mid VSS sg13_lv_nmos w={wedge} l=0.13u  ; set per half, sets the edge delay
+xn_armed mid arm VSS VSS sg13_lv_nmos w=2u l=0.13u  ; 2 um, keeps the edge path fast
 
 * OUTPUT DRIVERS
 * q goes through a pass gate and qb through an inverter, so both outputs take two stages and cross together
-xp_inv inv latch VDD VDD sg13_lv_pmos w=1u l=0.13u
-xn_inv inv latch VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xn_pass pass VDD latch VSS sg13_lv_nmos w=0.5u l=0.13u
-xp_pass pass VSS latch VDD sg13_lv_pmos w=1u l=0.13u
+xp_inv inv latch VDD VDD sg13_lv_pmos w=1u l=0.13u  ; 1.5 um inverter drives 4.5 um, fanout 3
+xn_inv inv latch VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; half of xp_inv, balanced edges
+xn_pass pass VDD latch VSS sg13_lv_nmos w=0.5u l=0.13u  ; same as xn_inv, delay matches the inverter
+xp_pass pass VSS latch VDD sg13_lv_pmos w=1u l=0.13u  ; same as xp_inv, delay matches the inverter
 xp_q q pass VDD VDD sg13_lv_pmos w=3u l=0.13u  ; pump switch gates and route
-xn_q q pass VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-xp_qb qb inv VDD VDD sg13_lv_pmos w=3u l=0.13u
-xn_qb qb inv VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xn_q q pass VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; half of xp_q, balanced edges
+xp_qb qb inv VDD VDD sg13_lv_pmos w=3u l=0.13u  ; matches xp_q
+xn_qb qb inv VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; matches xn_q
 .ends
 
 .subckt pfd VDD VSS ref fb run up upb dn dnb
@@ -37,11 +37,11 @@ cwire_dnb dnb VSS 5f  ; estimate, route to the pump
 
 * RESET GATE
 * reset = (up and dn) or not run, taken from the latch nodes, which are low while asserted
-xp_ra r0a ref_latch VDD VDD sg13_lv_pmos w=2u l=0.13u
-xp_rb rst fb_latch r0a VDD sg13_lv_pmos w=2u l=0.13u
-xp_run rst run VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xn_ra rst ref_latch r0n VSS sg13_lv_nmos w=0.5u l=0.13u
-xn_rb rst fb_latch r0n VSS sg13_lv_nmos w=0.5u l=0.13u
-xn_run r0n run VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xp_ra r0a ref_latch VDD VDD sg13_lv_pmos w=2u l=0.13u  ; 2 um series pair, fast reset rise
+xp_rb rst fb_latch r0a VDD sg13_lv_pmos w=2u l=0.13u  ; matches xp_ra
+xp_run rst run VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; small, run is static
+xn_ra rst ref_latch r0n VSS sg13_lv_nmos w=0.5u l=0.13u  ; small, its fall only re-arms the halves
+xn_rb rst fb_latch r0n VSS sg13_lv_nmos w=0.5u l=0.13u  ; matches xn_ra
+xn_run r0n run VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; small, run is static
 
 .ends

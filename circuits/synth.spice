@@ -30,17 +30,17 @@ xoutbuf VDDC VDD VSS cml_en iob bp bn OUTP OUTN outbuf
 
 * WIRE LOAD ESTIMATES
 * about 0.2 fF/um of routing on the long nets between blocks
-cw_tp tp VSS 8f
-cw_tn tn VSS 8f
-cw_bp bp VSS 10f
-cw_bn bn VSS 10f
-cw_fb fb VSS 6f
-cw_ref REF VSS 8f
-cw_vctrl vctrl VSS 4f
+cw_tp tp VSS 8f        $ about 40 um, tank to buffer inputs
+cw_tn tn VSS 8f        $ about 40 um, tank to buffer inputs
+cw_bp bp VSS 10f       $ about 50 um, to prescaler and output buffer
+cw_bn bn VSS 10f       $ about 50 um, to prescaler and output buffer
+cw_fb fb VSS 6f        $ about 30 um, fb to detector, accumulator, divider
+cw_ref REF VSS 8f      $ about 40 um, to detector, lock window, divider
+cw_vctrl vctrl VSS 4f  $ about 20 um, filter to oscillator
 .ends synth
 
 * prescaler reset is the inverse of run
 .subckt synth_inv y a VDD VSS
-xp y a VDD VDD sg13_lv_pmos w=1u l=0.13u
-xn y a VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xp y a VDD VDD sg13_lv_pmos w=1u l=0.13u    $ twice xn, balanced edges
+xn y a VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ small, prst drives one gate
 .ends synth_inv

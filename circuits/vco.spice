@@ -4,95 +4,95 @@
 * TAIL REFERENCE
 * Every mirror device and the enable switch are thick oxide, because ib rises to the
 * bias PMOS level (up to VDDC) and ns follows it while en is low.
-xref ib ib ns VSS sg13_hv_nmos w=2u l=1u
+xref ib ib ns VSS sg13_hv_nmos w=2u l=1u               ; 20 uA unit, long for a steady ratio
 xtail tail ib ns VSS sg13_hv_nmos w=2u l=1u m=146      ; 3 mA while oscillating
 xsink pg ib ns VSS sg13_hv_nmos w=2u l=4u              ; about 4.3 uA for the replica
 xoff ns en VSS VSS sg13_hv_nmos w=600u l=0.45u ng=30   ; under 40 mV at 3 mA and VDD 1.14 V
 
 * CORE
-xq1 tp tn tail VSS npn13G2 Nx=2
-xq2 tn tp tail VSS npn13G2 Nx=2
+xq1 tp tn tail VSS npn13G2 Nx=2  ; Nx=2 for the 3 mA tail
+xq2 tn tp tail VSS npn13G2 Nx=2  ; matches xq1
 
 * VARACTOR BIAS
 * The replica sits at vmid plus one threshold of the varactor device, and the ladder
 * steps the five slice levels 129 mV apart around it. The top level reaches 1.34 V at
 * the cold slow corner, where the PMOS source is at the edge of triode with VDDO at
 * 1.425 V and the steps shrink by about 10 %, so the ladder must not grow upwards.
-xpd pg pg VDDO VDDO sg13_hv_pmos w=32u l=1u ng=4
-xps t4 pg VDDO VDDO sg13_hv_pmos w=32u l=1u ng=4
-xrs4 t4 t3 VSS rppd w=0.5u l=57.45u
-xrs3a t3 rg VSS rppd w=0.5u l=40.14u
-xrs3b rg t2 VSS rppd w=0.5u l=17.06u
-xrs2 t2 t1 VSS rppd w=0.5u l=57.45u
-xrs1 t1 t0 VSS rppd w=0.5u l=57.45u
-xrep t0 rg vmid VSS sg13_lv_nmos w=2u l=0.25u
+xpd pg pg VDDO VDDO sg13_hv_pmos w=32u l=1u ng=4  ; diode for the 4.3 uA replica current
+xps t4 pg VDDO VDDO sg13_hv_pmos w=32u l=1u ng=4  ; matches xpd, wide for headroom at t4
+xrs4 t4 t3 VSS rppd w=0.5u l=57.45u               ; 29 kohm, one 129 mV step
+xrs3a t3 rg VSS rppd w=0.5u l=40.14u              ; 20.5 kohm, one step with xrs3b
+xrs3b rg t2 VSS rppd w=0.5u l=17.06u              ; 8.8 kohm, rg 0.3 step above t2
+xrs2 t2 t1 VSS rppd w=0.5u l=57.45u               ; 29 kohm, one 129 mV step
+xrs1 t1 t0 VSS rppd w=0.5u l=57.45u               ; 29 kohm, one 129 mV step
+xrep t0 rg vmid VSS sg13_lv_nmos w=2u l=0.25u     ; varactor unit size, tracks its threshold
 
 * VARACTOR SLICES
 * The outer slices are larger, so the summed C-V slope is flat over vctrl 0.43 to 0.77 V.
-xccp0 tp gp0 cap_cmim w=9.6u l=9.6u
-xccn0 tn gn0 cap_cmim w=9.6u l=9.6u
-xrbp0 gp0 t0 VSS rppd w=0.5u l=38.22u
-xrbn0 gn0 t0 VSS rppd w=0.5u l=38.22u
-xvp0 vctrl gp0 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=14 rfmode=1
-xvn0 vctrl gn0 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=14 rfmode=1
+xccp0 tp gp0 cap_cmim w=9.6u l=9.6u                               ; 138 fF, series C trims Kvco
+xccn0 tn gn0 cap_cmim w=9.6u l=9.6u                               ; matches xccp0
+xrbp0 gp0 t0 VSS rppd w=0.5u l=38.22u                             ; 20 kohm, 100x xccp reactance at 6 GHz
+xrbn0 gn0 t0 VSS rppd w=0.5u l=38.22u                             ; matches xrbp0
+xvp0 vctrl gp0 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=14 rfmode=1  ; 14 units, outer slice at low vctrl
+xvn0 vctrl gn0 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=14 rfmode=1  ; matches xvp0
 
-xccp1 tp gp1 cap_cmim w=9.6u l=9.6u
-xccn1 tn gn1 cap_cmim w=9.6u l=9.6u
-xrbp1 gp1 t1 VSS rppd w=0.5u l=38.22u
-xrbn1 gn1 t1 VSS rppd w=0.5u l=38.22u
-xvp1 vctrl gp1 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1
-xvn1 vctrl gn1 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1
+xccp1 tp gp1 cap_cmim w=9.6u l=9.6u                              ; 138 fF, series C trims Kvco
+xccn1 tn gn1 cap_cmim w=9.6u l=9.6u                              ; matches xccp1
+xrbp1 gp1 t1 VSS rppd w=0.5u l=38.22u                            ; 20 kohm, 100x xccp reactance at 6 GHz
+xrbn1 gn1 t1 VSS rppd w=0.5u l=38.22u                            ; matches xrbp1
+xvp1 vctrl gp1 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1  ; 9 units, inner slice sets mid Kvco
+xvn1 vctrl gn1 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1  ; matches xvp1
 
-xccp2 tp gp2 cap_cmim w=9.6u l=9.6u
-xccn2 tn gn2 cap_cmim w=9.6u l=9.6u
-xrbp2 gp2 t2 VSS rppd w=0.5u l=38.22u
-xrbn2 gn2 t2 VSS rppd w=0.5u l=38.22u
-xvp2 vctrl gp2 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1
-xvn2 vctrl gn2 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1
+xccp2 tp gp2 cap_cmim w=9.6u l=9.6u                              ; 138 fF, series C trims Kvco
+xccn2 tn gn2 cap_cmim w=9.6u l=9.6u                              ; matches xccp2
+xrbp2 gp2 t2 VSS rppd w=0.5u l=38.22u                            ; 20 kohm, 100x xccp reactance at 6 GHz
+xrbn2 gn2 t2 VSS rppd w=0.5u l=38.22u                            ; matches xrbp2
+xvp2 vctrl gp2 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1  ; 9 units, inner slice sets mid Kvco
+xvn2 vctrl gn2 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1  ; matches xvp2
 
-xccp3 tp gp3 cap_cmim w=9.6u l=9.6u
-xccn3 tn gn3 cap_cmim w=9.6u l=9.6u
-xrbp3 gp3 t3 VSS rppd w=0.5u l=38.22u
-xrbn3 gn3 t3 VSS rppd w=0.5u l=38.22u
-xvp3 vctrl gp3 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1
-xvn3 vctrl gn3 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1
+xccp3 tp gp3 cap_cmim w=9.6u l=9.6u                              ; 138 fF, series C trims Kvco
+xccn3 tn gn3 cap_cmim w=9.6u l=9.6u                              ; matches xccp3
+xrbp3 gp3 t3 VSS rppd w=0.5u l=38.22u                            ; 20 kohm, 100x xccp reactance at 6 GHz
+xrbn3 gn3 t3 VSS rppd w=0.5u l=38.22u                            ; matches xrbp3
+xvp3 vctrl gp3 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1  ; 9 units, inner slice sets mid Kvco
+xvn3 vctrl gn3 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1  ; matches xvp3
 
-xccp4 tp gp4 cap_cmim w=9.6u l=9.6u
-xccn4 tn gn4 cap_cmim w=9.6u l=9.6u
-xrbp4 gp4 t4 VSS rppd w=0.5u l=38.22u
-xrbn4 gn4 t4 VSS rppd w=0.5u l=38.22u
-xvp4 vctrl gp4 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=18 rfmode=1
-xvn4 vctrl gn4 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=18 rfmode=1
+xccp4 tp gp4 cap_cmim w=9.6u l=9.6u                               ; 138 fF, series C trims Kvco
+xccn4 tn gn4 cap_cmim w=9.6u l=9.6u                               ; matches xccp4
+xrbp4 gp4 t4 VSS rppd w=0.5u l=38.22u                             ; 20 kohm, 100x xccp reactance at 6 GHz
+xrbn4 gn4 t4 VSS rppd w=0.5u l=38.22u                             ; matches xrbp4
+xvp4 vctrl gp4 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=18 rfmode=1  ; 18 units, outer slice at high vctrl
+xvn4 vctrl gn4 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=18 rfmode=1  ; matches xvp4
 
 * BAND BANK
 * A low bit switches its pair in. The plates are pulled to the bit itself, so an open
 * switch has its junctions reverse biased at VDD and adds the least capacitance.
-xb0_n bb0 b0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xb0_p bb0 b0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xcbp0 tp xp0 cap_cmim w=6.9u l=6.9u
-xcbn0 tn xn0 cap_cmim w=6.9u l=6.9u
-xsw0 xp0 bb0 xn0 VSS sg13_lv_nmos w=20u l=0.13u ng=2
-xrxp0 xp0 b0 VSS rppd w=0.5u l=38.22u
-xrxn0 xn0 b0 VSS rppd w=0.5u l=38.22u
+xb0_n bb0 b0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; small, drives a static gate
+xb0_p bb0 b0 VDD VDD sg13_lv_pmos w=1u l=0.13u        ; small, drives a static gate
+xcbp0 tp xp0 cap_cmim w=6.9u l=6.9u                   ; 71 fF, LSB of the binary bank
+xcbn0 tn xn0 cap_cmim w=6.9u l=6.9u                   ; matches xcbp0
+xsw0 xp0 bb0 xn0 VSS sg13_lv_nmos w=20u l=0.13u ng=2  ; 20 um, low Ron keeps the LSB Q
+xrxp0 xp0 b0 VSS rppd w=0.5u l=38.22u                 ; 20 kohm, sets plate DC without loading Q
+xrxn0 xn0 b0 VSS rppd w=0.5u l=38.22u                 ; matches xrxp0
 
-xb1_n bb1 b1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xb1_p bb1 b1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xcbp1 tp xp1 cap_cmim w=9.758u l=9.758u
-xcbn1 tn xn1 cap_cmim w=9.758u l=9.758u
-xsw1 xp1 bb1 xn1 VSS sg13_lv_nmos w=40u l=0.13u ng=4
-xrxp1 xp1 b1 VSS rppd w=0.5u l=38.22u
-xrxn1 xn1 b1 VSS rppd w=0.5u l=38.22u
+xb1_n bb1 b1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; small, drives a static gate
+xb1_p bb1 b1 VDD VDD sg13_lv_pmos w=1u l=0.13u        ; small, drives a static gate
+xcbp1 tp xp1 cap_cmim w=9.758u l=9.758u               ; 143 fF, twice the LSB
+xcbn1 tn xn1 cap_cmim w=9.758u l=9.758u               ; matches xcbp1
+xsw1 xp1 bb1 xn1 VSS sg13_lv_nmos w=40u l=0.13u ng=4  ; twice xsw0, same Ron times C
+xrxp1 xp1 b1 VSS rppd w=0.5u l=38.22u                 ; 20 kohm, sets plate DC without loading Q
+xrxn1 xn1 b1 VSS rppd w=0.5u l=38.22u                 ; matches xrxp1
 
-xb2_n bb2 b2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xb2_p bb2 b2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xcbp2 tp xp2 cap_cmim w=13.8u l=13.8u
-xcbn2 tn xn2 cap_cmim w=13.8u l=13.8u
-xsw2 xp2 bb2 xn2 VSS sg13_lv_nmos w=80u l=0.13u ng=8
-xrxp2 xp2 b2 VSS rppd w=0.5u l=38.22u
-xrxn2 xn2 b2 VSS rppd w=0.5u l=38.22u
+xb2_n bb2 b2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; small, drives a static gate
+xb2_p bb2 b2 VDD VDD sg13_lv_pmos w=1u l=0.13u        ; small, drives a static gate
+xcbp2 tp xp2 cap_cmim w=13.8u l=13.8u                 ; 286 fF, four times the LSB
+xcbn2 tn xn2 cap_cmim w=13.8u l=13.8u                 ; matches xcbp2
+xsw2 xp2 bb2 xn2 VSS sg13_lv_nmos w=80u l=0.13u ng=8  ; four times xsw0, same Ron times C
+xrxp2 xp2 b2 VSS rppd w=0.5u l=38.22u                 ; 20 kohm, sets plate DC without loading Q
+xrxn2 xn2 b2 VSS rppd w=0.5u l=38.22u                 ; matches xrxp2
 
 * FIXED TANK CAPACITANCE
-xcf tp tn cap_cmim w=17.6u l=17.6u
+xcf tp tn cap_cmim w=17.6u l=17.6u  ; 465 fF, places the bands with the coil
 
 * WIRE LOADS
 cwp tp VSS 15f   ; estimate, tank routing across pair, varactors and bank
