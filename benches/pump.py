@@ -146,13 +146,8 @@ def zero_offset(env, folder):
 
 def ripple_amplitude(table, cycles):
     """Amplitude of the reference-frequency component of vctrl over the last whole cycles, ramp removed."""
-    t = table["time"]
-    start, stop = window(t, cycles)
-    grid = np.linspace(start, stop, cycles * 400, endpoint=False)
-    v = np.interp(grid, t, table["v(vctrl)"])
-    v = v - np.polyval(np.polyfit(grid - start, v, 1), grid - start)
-    phase = 2 * np.pi * REF_HZ * (grid - start)
-    return 2 * abs(np.mean(v * np.exp(-1j * phase)))
+    start, stop = window(table["time"], cycles)
+    return measure.tone_amplitude(table["time"], table["v(vctrl)"], REF_HZ, start, stop)
 
 
 def main():
@@ -173,7 +168,7 @@ def main():
     start, stop = window(table["time"], FOURIER_CYCLES)
     supply_a = -np.mean(np.interp(np.linspace(start, stop, 20001), table["time"], table["i(vdd)"]))
 
-    spur_dbc = 20 * np.log10(kvco_hz_v * ripple_v / (2 * REF_HZ))
+    spur_dbc = measure.fm_spur_dbc(kvco_hz_v, ripple_v, REF_HZ)
     print(f"offset_ps = {offset_s * 1e12:.4f}")
     if np.isfinite(slope):
         print(f"detector_gain_ua = {slope * 1e6:.3f}")

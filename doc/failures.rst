@@ -113,3 +113,7 @@ Loop bring-up
 - The operating point of the whole loop fails when the bandgap and the CML latches are solved together (the search
   ends in NaN at the bandgap core). Each loop and tuning deck now starts from a .nodeset made of two partial
   operating points: the deck with a stand-in bias, and the bias block alone with diode loads.
+- At the slow corner the operating point of the whole loop still fails, even from the .nodeset of the two partial
+  operating points, with the bias nodes pinned by .ic, with KLU or the default solver, with or without the shunt
+  conductance, and with a pseudo-transient operating point. The search ends with NaN at the self-heating node of
+  an npn13G2. The loop bench therefore gives no figure at slow yet, and lock_corners stays open.

@@ -113,3 +113,30 @@ def average_power(t, pairs):
         t_checked, p = _checked(t, np.asarray(volts, dtype=float) * np.asarray(amps, dtype=float))
         total += np.trapezoid(p, t_checked) / (t_checked[-1] - t_checked[0])
     return float(total)
+
+
+def tone_amplitude(t, v, freq, start, stop, samples_per_cycle=400):
+    """Amplitude of the component at freq over a whole number of its cycles, linear trend removed."""
+    t, v = _checked(t, v)
+    cycles = (stop - start) * freq
+    if not (freq > 0 and stop > start and abs(cycles - round(cycles)) < 1e-6 and round(cycles) >= 1):
+        raise MeasureError("the window must hold a whole number of cycles")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("the window lies outside the waveform")
+    grid = np.linspace(start, stop, int(round(cycles)) * samples_per_cycle, endpoint=False)
+    samples = np.interp(grid, t, v)
+    # the trend comes from the mean of each cycle, which every harmonic of freq leaves untouched
+    count = int(round(cycles))
+    centres = start + (np.arange(count) + 0.5) / freq
+    means = samples.reshape(count, samples_per_cycle).mean(axis=1)
+    trend = np.polyfit(centres - start, means, 1) if count > 1 else np.array([0.0, means[0]])
+    samples = samples - np.polyval(trend, grid - start)
+    return float(2 * abs(np.mean(samples * np.exp(-2j * np.pi * freq * (grid - start)))))
+
+
+def fm_spur_dbc(kvco_hz_v, amplitude_v, f_mod_hz):
+    """First sideband of an oscillator whose control voltage carries a small tone, relative to the carrier."""
+    if not (kvco_hz_v > 0 and amplitude_v > 0 and f_mod_hz > 0):
+        raise MeasureError("Kvco, tone amplitude and tone frequency must be positive")
+    beta = kvco_hz_v * amplitude_v / f_mod_hz
+    return float(20 * np.log10(beta / 2))

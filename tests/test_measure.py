@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from snipe.measure import (MeasureError, average_power, band_overlap_pct, crossings, frequency, kvco_window,
-                           lock_error, phase_errors)
+from snipe.measure import (MeasureError, average_power, band_overlap_pct, crossings, fm_spur_dbc, frequency,
+                           kvco_window, lock_error, phase_errors, tone_amplitude)
 
 
 def sine(freq, cycles=20, steps=50, phase=0.0):
@@ -177,3 +177,35 @@ def test_power_averages_over_time():
 def test_power_refuses_no_supply():
     with pytest.raises(MeasureError):
         average_power(np.linspace(0, 1, 3), [])
+
+
+# SPURS
+def test_tone_amplitude_of_a_known_ripple_on_a_ramp():
+    t = np.linspace(0, 20e-9, 20001)
+    v = 0.6 + 1e3 * t + 10e-6 * np.sin(2 * np.pi * 200e6 * t + 0.4) + 30e-6 * np.sin(2 * np.pi * 400e6 * t)
+    assert tone_amplitude(t, v, 200e6, 5e-9, 20e-9) == pytest.approx(10e-6, rel=0.01)
+    harmonic_only = 0.6 + 1e3 * t + 30e-6 * np.sin(2 * np.pi * 400e6 * t)
+    assert tone_amplitude(t, harmonic_only, 200e6, 5e-9, 20e-9) < 0.1e-6
+
+
+def test_tone_amplitude_needs_whole_cycles_inside_the_waveform():
+    t = np.linspace(0, 20e-9, 2001)
+    v = np.sin(2 * np.pi * 200e6 * t)
+    with pytest.raises(MeasureError):
+        tone_amplitude(t, v, 200e6, 5e-9, 17.5e-9)
+    with pytest.raises(MeasureError):
+        tone_amplitude(t, v, 200e6, 5e-9, 25e-9)
+    with pytest.raises(MeasureError):
+        tone_amplitude(t[::-1], v, 200e6, 5e-9, 15e-9)
+
+
+def test_fm_spur_of_a_known_tone():
+    # 10 mV at 200 MHz on 400 MHz/V gives a modulation index of 0.02, so each sideband is at -40 dBc
+    assert fm_spur_dbc(400e6, 10e-3, 200e6) == pytest.approx(-40.0)
+    assert fm_spur_dbc(400e6, 20e-3, 200e6) == pytest.approx(-40.0 + 20 * np.log10(2))
+
+
+def test_fm_spur_refuses_nonsense():
+    for args in ((0, 1e-3, 200e6), (400e6, -1e-3, 200e6), (400e6, 1e-3, 0)):
+        with pytest.raises(MeasureError):
+            fm_spur_dbc(*args)

@@ -21,6 +21,21 @@ def test_garbled_table_fails(tmp_path):
         spice.read_table(path)
 
 
+def test_repeated_time_points_keep_the_last_solution(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-9 2\n 1e-9 3\n 2e-9 4\n")
+    table = spice.read_table(path)
+    assert list(table["time"]) == [0, 1e-9, 2e-9]
+    assert list(table["v(a)"]) == [1, 3, 4]
+
+
+def test_table_going_back_in_time_fails(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" time v(a)\n 0 1\n 2e-9 2\n 1e-9 3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path)
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.read_table(tmp_path / "absent.txt")
@@ -53,3 +68,16 @@ def test_signoff_header_takes_the_bench_temperature(monkeypatch, tmp_path):
 def test_failing_deck_raises(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("broken deck\nx1 a b nosuchcell\n.end\n", tmp_path, "broken")
+
+
+def test_operating_point_of_a_divider(tmp_path):
+    deck = "divider\nv1 top 0 1.2\nr1 top mid 1k\nr2 mid 0 1k\n.control\ntran 1n 2n\n.endc\n.end\n"
+    values = spice.operating_point(deck, tmp_path, "divider")
+    assert values["mid"] == pytest.approx(0.6, rel=1e-6)
+    assert values["top"] == pytest.approx(1.2, rel=1e-6)
+
+
+def test_nodeset_lists_every_node():
+    text = spice.nodeset({f"n{k}": k / 10 for k in range(10)})
+    assert text.startswith(".nodeset v(n0)=0 ")
+    assert text.count("v(") == 10 and "\n+ " in text

@@ -1,0 +1,90 @@
+# snipe-synth
+
+snipe-synth is a fractional-N clock synthesizer IP on IHP SG13G2. It makes the 5.80 to 6.05 GHz sampling clock of a
+high-speed DAC from a 200 MHz reference. The feedback divider is a pulse-swallow divider: an HBT CML /4/5 prescaler
+feeds TSPC swallow and program counters (N = 4P + S, P = 7, S = 1 to 3), and a 3-bit accumulator adds F each
+reference cycle and selects N+1 on overflow, so N_frac = N + F/8 in eleven channels from 29.000 to 30.250. The loop
+is a charge-pump type-II loop with a third-order passive filter and a 2 MHz bandwidth. A cross-coupled npn13G2 LC
+oscillator with a 3-bit cap_cmim bank covers the range in eight overlapping bands.
+
+```
+ REF 200 MHz ──┬─────────────► PFD ──► pump ──► filter ──vctrl──► oscillator ──► osc buffer ──┬──► output buffer ──► OUTP/OUTN
+               │                ▲  └► lock window      ▲ hold, preset     ▲ band[2:0]          │
+               └► /2 (TSPC) ─► logic clock             │                                      ▼
+                                │ fb                   trim[1:0]            /4/5 prescaler (CML) ◄── mc
+                                └── swallow S, program P (TSPC) ◄── CML-to-CMOS ◄──────────┘
+                                      ▲ N+1          └──► /4 (TSPC) ──► fb4
+                                      accumulator F/8 (TSPC, clocked by fb, static s and f registers)
+```
+
+The varactors are inversion-mode sg13_lv_nmos devices (rfmode=1), AC-coupled to the tank, because the kit's
+accumulation varactor (svaricap) stops a transient above 50 °C.
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet) and names the bench that made it. Hand runs
+were made with `SNIPE_CORNER=<corner> python3 -m benches.<bench>` (loop: `make loop`), and they are the same decks
+that `signoff run` runs at each corner. Rows not listed here are open (signoff/pending).
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| range_low, lowest frequency (GHz) | at most 5.80 | 5.412 / 5.409 / 5.410 | 5.180 / 5.178 | 5.669 / 5.665 | vco bench, schematic; tt at 25 / -20 / 85 C, slow at 85 / -20 C, fast at -20 / 85 C |
+| range_high, highest frequency (GHz) | at least 6.05 | 6.429 / 6.433 / 6.418 | 6.197 / 6.214 | 6.675 / 6.666 | vco bench, schematic, as above |
+| band_overlap (%) | at least 20 | 46.1 / 48.3 / 43.6 | 39.4 / 44.2 | 53.4 / 49.6 | vco bench, schematic, as above |
+| ref_spur (dBc) | at most -40 | -100.8 | -98.3 | -101.5 | pump bench, schematic |
+| ref_spur_mismatch (dBc) | at most -40 | -95.3 (worst of 8) | | | `signoff sim signoff/snipe.toml pump --samples 8`, schematic |
+| output_swing (mV pp) | at least 400 | 529.8 | 463.0 | 595.6 | outbuf bench, schematic |
+| divider_speed (GHz) | at least 6.5 | 8.0 (top of grid) | 6.0, missed | 8.0 (top of grid) | divider bench, schematic |
+| lock_typical (ps) | at most 50 | LOCK_TT | | | loop bench, schematic |
+| lock_corners (ps) | at most 50 | LOCK_TT | no figure | LOCK_FAST | loop bench, schematic |
+| active_power (mW) | at most 45 | POWER_TT | | | loop bench, schematic |
+
+Other figures of the same runs:
+
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| Kvco over vctrl 0.43 to 0.77 V (MHz/V) | 387 to 423 (25 C), 408 to 455 (-20 C), 358 to 399 (85 C) | 368 to 414 (85 C), 412 to 470 (-20 C) | 403 to 466 (-20 C), 363 to 413 (85 C) | vco bench, schematic |
+| oscillator current from VDDO (mA) | 3.04 | 2.98 | 3.10 | vco bench, schematic |
+| divider restart error (ps) | -64.3 | +72.7 | -142.4 | divider bench, schematic |
+| static phase offset of detector and pump (ps) | -2.5 | -7.2 | +2.0 | pump bench, schematic |
+| first phase error of the loop run (ps) | START_TT | | START_FAST | loop bench, schematic |
+| CPU time of the loop bench (min) | CPU_TT | | CPU_FAST | loop bench, one thread |
+
+Kvco leaves the 352 to 448 MHz/V that the loop budget assumes at -20 C on every corner. The bandwidth rows that
+depend on it are judged by the loop model, which is not built yet.
+
+The loop bench measures the transistor oscillator's tuning curve with its real loads at its corner, presets the
+band and vctrl from it, releases the divider with the reference 200 ps ahead of the first feedback edge, and runs
+the whole transistor loop for 0.6 us on channel N_frac = 29.625 (N = 29, F = 5). Its lock figure is the detector
+phase error averaged over each accumulator cycle of 8 reference cycles, the largest over the last 64 cycles.
+The transistor loop takes longer than 30 minutes a corner. The specification then allows a settling run with a
+behavioural oscillator and dividers plus ten reference cycles on transistors, which needs the loop model; until it
+exists the bench runs the whole transistor loop, and CI allows it 110 minutes.
+
+## Use
+
+Two commands do all the set-up and checking:
+
+| command | what it does |
+|---|---|
+| `make loop` | runs the transistor closed loop at typical (the loop bench) and prints its lock figures |
+| `make test` | runs the unit tests of the measurement code and `signoff run signoff/snipe.toml` |
+
+`make swaps` repeats the bring-up of the loop from behavioural stand-ins to transistors, one block at a time
+(doc/swaps.rst). `CORNER=slow` or `CORNER=fast` selects another corner for `make loop` and `make swaps`.
+
+The project needs `signoff`, the sign-off command installed on the machine, as well as ngspice, Python 3 with NumPy
+and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. signoff judges every locked row of the specification at the
+tt, slow and fast corners. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
+is on the list of open items in `signoff/pending`, which CI prints.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block, and synth.spice, the top |
+| benches/ | the sign-off benches (vco, divider, pump, outbuf, loop), the stand-ins and the swap bench |
+| snipe/ | measurement and simulation code (edges, frequency, band overlap, Kvco, phase error, power, channel codes) |
+| tests/ | unit tests of snipe/ with known-answer signals |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| doc/ | design review, bring-up notes and design failures |
