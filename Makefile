@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test unit signoff loop swaps clean
+.PHONY: test unit signoff loop swaps plots clean
 
 test: unit signoff
 
@@ -16,6 +16,11 @@ loop:
 
 swaps:
 	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.swap
+
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib
+	SNIPE_CORNER=tt $(PYTHON) -m benches.vco
+	$(PYTHON) -m benches.plots
 
 clean:
 	rm -rf build

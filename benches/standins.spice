@@ -72,9 +72,11 @@ rib ib VSS 50k
 
 * FILTER
 .subckt filter_standin VDD VSS hold preset vmid in vctrl
-r1 in n1 9k
-c1 n1 VSS 180p
-c2 in VSS 1.5p
-r3 in vctrl 10k
+* internal nodes named as in the transistor filter, so one preset serves both
+rlink in net 1
+r1 net zero 9k
+c1 zero VSS 180p
+c2 net VSS 1.5p
+r3 net vctrl 10k
 c3 vctrl VSS 0.6p
 .ends filter_standin
