@@ -43,13 +43,16 @@ xn y a VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * A short pulse after each rising edge of clk while load is high; it writes the applied registers.
 xdlp clkd clk VDD VDD sg13_lv_pmos w=0.3u l=1.5u
 xdln clkd clk VSS VSS sg13_lv_nmos w=0.3u l=1.5u
-xpn1 pb clk pn1 VSS sg13_lv_nmos w=1u l=0.13u
-xpn2 pn1 clkd pn2 VSS sg13_lv_nmos w=1u l=0.13u
-xpn3 pn2 load VSS VSS sg13_lv_nmos w=1u l=0.13u
+* The pulse must open the latches early in the cycle, because sa0 is decoded one prescaler
+* cycle after the fb edge.
+xpn1 pb clk pn1 VSS sg13_lv_nmos w=2u l=0.13u
+xpn2 pn1 clkd pn2 VSS sg13_lv_nmos w=2u l=0.13u
+xpn3 pn2 load VSS VSS sg13_lv_nmos w=2u l=0.13u
 xpp1 pb clk VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xpp2 pb clkd VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xpp3 pb load VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xpi pb p VDD VSS accumulator_inv
+xpip p pb VDD VDD sg13_lv_pmos w=2u l=0.13u
+xpin p pb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * APPLIED REGISTERS
 xls0 s0 sa0 sa0n p pb VDD VSS accumulator_latch

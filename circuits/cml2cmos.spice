@@ -9,16 +9,17 @@ xoffref sref en VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * INPUT PAIR WITH MIRROR LOAD
 * The inputs come two base-emitter drops below the prescaler rail, so the low side leaves its
-* NMOS nearly off and no tail is needed.
-xoff s en VSS VSS sg13_lv_nmos w=4u l=0.13u
-xinp a inp s VSS sg13_lv_nmos w=2u l=0.13u
-xinn b inn s VSS sg13_lv_nmos w=2u l=0.13u
-xlda a a VDD VDD sg13_lv_pmos w=2u l=0.13u
-xldb b a VDD VDD sg13_lv_pmos w=2u l=0.13u
+* NMOS nearly off and no tail is needed. The pair is crossed so that b falls on the rising edge
+* of inp, which lets a single inverter drive out.
+xoff s en VSS VSS sg13_lv_nmos w=5u l=0.13u
+xinp a inn s VSS sg13_lv_nmos w=2.5u l=0.13u
+xinn b inp s VSS sg13_lv_nmos w=2.5u l=0.13u
+xlda a a VDD VDD sg13_lv_pmos w=2.5u l=0.13u
+xldb b a VDD VDD sg13_lv_pmos w=2.5u l=0.13u
 
 * OUTPUT DRIVER
-xi1p c b VDD VDD sg13_lv_pmos w=1u l=0.13u
-xi1n c b VSS VSS sg13_lv_nmos w=1u l=0.13u
-xi2p out c VDD VDD sg13_lv_pmos w=4u l=0.13u
-xi2n out c VSS VSS sg13_lv_nmos w=2u l=0.13u
+* Equal widths skew the threshold low against the slow rise of b, which keeps the clock near
+* 50 % duty. The counters' decode needs the whole low phase at slow.
+xop out b VDD VDD sg13_lv_pmos w=3u l=0.13u
+xon out b VSS VSS sg13_lv_nmos w=3u l=0.13u
 .ends cml2cmos

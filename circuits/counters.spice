@@ -39,8 +39,8 @@ xff2 x1 x2 clk VDD VSS counters_dff
 xff3 x2 x3 clk VDD VSS counters_dff
 
 * FEEDBACK OUTPUT
-xfbp fb x3 VDD VDD sg13_lv_pmos w=3u l=0.13u
-xfbn fb x3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+xfbp fb x3 VDD VDD sg13_lv_pmos w=6u l=0.13u   ; fb clocks the accumulator, which loads sa within the next cycle
+xfbn fb x3 VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * SWALLOW DECODE AND MODE REGISTER
 * The decode of state s sets mc for the state after it, registered here, and mc of a state sets the
@@ -48,6 +48,8 @@ xfbn fb x3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 * the whole decode sits between the mc register and the next clock edge. sa0 is read a full
 * prescaler cycle after the fb edge and carry three cycles after it, once the accumulator has settled.
 * The first stage of the register is the complex gate !(fb (sa0 x0 + sa1 x1) + carry x0 x1).
+* Its pull-up stack is up to four deep and can only act while clk is low, so its PMOS are twice
+* the NMOS width to restore xm within that half period at slow.
 xgn0 xm fb g1 VSS sg13_lv_nmos w=1u l=0.13u
 xgn1 g1 sa0 g2 VSS sg13_lv_nmos w=1u l=0.13u
 xgn2 g2 x0 VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -56,23 +58,23 @@ xgn4 g3 x1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xgn5 xm carry g4 VSS sg13_lv_nmos w=1u l=0.13u
 xgn6 g4 x0 g5 VSS sg13_lv_nmos w=1u l=0.13u
 xgn7 g5 x1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xgp0 h1 fb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xgp1 h2 sa0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xgp2 h2 x0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-xgp3 h1 sa1 h2 VDD sg13_lv_pmos w=1u l=0.13u
-xgp4 h1 x1 h2 VDD sg13_lv_pmos w=1u l=0.13u
-xgp5 h3 carry h1 VDD sg13_lv_pmos w=1u l=0.13u
-xgp6 h3 x0 h1 VDD sg13_lv_pmos w=1u l=0.13u
-xgp7 h3 x1 h1 VDD sg13_lv_pmos w=1u l=0.13u
-xgpc xm clk h3 VDD sg13_lv_pmos w=1u l=0.13u
+xgp0 h1 fb VDD VDD sg13_lv_pmos w=2u l=0.13u
+xgp1 h2 sa0 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xgp2 h2 x0 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xgp3 h1 sa1 h2 VDD sg13_lv_pmos w=2u l=0.13u
+xgp4 h1 x1 h2 VDD sg13_lv_pmos w=2u l=0.13u
+xgp5 h3 carry h1 VDD sg13_lv_pmos w=2u l=0.13u
+xgp6 h3 x0 h1 VDD sg13_lv_pmos w=2u l=0.13u
+xgp7 h3 x1 h1 VDD sg13_lv_pmos w=2u l=0.13u
+xgpc xm clk h3 VDD sg13_lv_pmos w=2u l=0.13u
 xmp3 ym clk VDD VDD sg13_lv_pmos w=1u l=0.13u
 xmn2 ym xm m2 VSS sg13_lv_nmos w=1u l=0.13u
 xmn3 m2 clk VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmp4 mcb ym VDD VDD sg13_lv_pmos w=1u l=0.13u
-xmn4 mcb clk m3 VSS sg13_lv_nmos w=1u l=0.13u
-xmn5 m3 ym VSS VSS sg13_lv_nmos w=1u l=0.13u
-xmop mc mcb VDD VDD sg13_lv_pmos w=2u l=0.13u
-xmon mc mcb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmp4 mcb ym VDD VDD sg13_lv_pmos w=2u l=0.13u
+xmn4 mcb clk m3 VSS sg13_lv_nmos w=2u l=0.13u
+xmn5 m3 ym VSS VSS sg13_lv_nmos w=2u l=0.13u
+xmop mc mcb VDD VDD sg13_lv_pmos w=4u l=0.13u   ; drives the shifter gate
+xmon mc mcb VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * HOLD
 * run=0 holds s0 with mc=0 while the prescaler is reset and clk rests low; the first count after

@@ -66,18 +66,17 @@ xrst vref rst vssx VSS sg13_hv_nmos w=2u l=0.45u
 
 * OUTPUT FOLLOWERS
 * A diode below each follower brings outp and outn two base-emitter drops below q1, the level the
-* converter's NMOS pair needs; ep and epn clock the retiming flip-flop.
+* converter's NMOS pair needs; ep and epn clock the retiming flip-flop. Plain resistors load the
+* followers, about 80 uA at slow and 110 uA at fast.
 xefp VDDC q1 ep VSS npn13G2 Nx=1
 xefn VDDC q1n epn VSS npn13G2 Nx=1
 xshp ep ep outp VSS npn13G2 Nx=1
 xshn epn epn outn VSS npn13G2 Nx=1
-xfp outp ib efp VSS npn13G2 Nx=1
-xfn outn ib efn VSS npn13G2 Nx=1
-xrfp efp vssx VSS rppd w=1u l=4.75u
-xrfn efn vssx VSS rppd w=1u l=4.75u
+xrfp outp vssx VSS rppd w=1u l=30u
+xrfn outn vssx VSS rppd w=1u l=30u
 
 * MODE SHIFTER
-* Single ended against vref: mc=1 pulls mcs about 0.6 V below VDDC.
+* Single ended against vref: mc=1 pulls mcs 0.35 V (slow) to 0.8 V (fast) below VDDC.
 xmcs mcs mc nmcs VSS sg13_hv_nmos w=10u l=0.45u
 xrmcs nmcs vssx VSS rppd w=1u l=7.5u
 xrmcl mcs VDDC VSS rppd w=1u l=19.18u
@@ -85,8 +84,7 @@ xrmcl mcs VDDC VSS rppd w=1u l=19.18u
 * MODE RETIMING
 * Clocked by the rising edge of q1, the output edge. The mode is read at the second and third
 * input edges after it, so mc from the counters has a whole output period to arrive.
-xqrt rtail ib ertail VSS npn13G2 Nx=1
-xrrt ertail vssx VSS rppd w=1u l=3.74u
+xrrt rtail vssx VSS rppd w=1u l=27u   ; tail set by VDDC less two Vbe, 100 to 130 uA
 xrm mcs vref rm rmn epn ep rtail VDDC VSS prescaler_rnorlatch
 xrs rm rmn mcr mcrn ep epn rtail VDDC VSS prescaler_rlatch
 .ends prescaler

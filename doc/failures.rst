@@ -98,10 +98,52 @@ Divider
 - The DC operating point of the CML latches with TSPC dynamic nodes fails at random. The divider bench ramps the
   supplies from zero and starts without an operating point.
 - In the divider bench the reset inverter's pins were swapped, so the prescaler reset floated.
-- At slow the mc path (counter register, inverter, mode shifter, retiming flip-flop) is longer than one prescaler
-  output period above 6.0 GHz, so mc is taken a cycle late and the extra /5 cycle moves into the next fb period.
-  Halving the shifter resistors moved the limit from below 6.0 GHz to 6.0 GHz. The row divider_speed is still
-  missed at slow.
+- At slow the mc path (converter 240 ps, counter register up to 220 ps, mode shifter up to 177 ps) was longer than
+  one prescaler output period at 6.5 GHz, so mc was taken a cycle late and the extra /5 cycle moved into the next fb
+  period. Halving the shifter resistors moved the limit from below 6.0 GHz to 6.0 GHz. The converter is now one
+  stage shorter (the clock follows the prescaler about 170 ps later) and the mc register and inverter are stronger.
+- A one-inverter converter with unequal edges (132 and 215 ps) shortened the clock's low phase, and the decode
+  gate's clocked pull-up could not raise its node in time, so mc stayed high a second cycle. The output inverter
+  now has equal widths and the decode pull-up is twice the pull-down width.
+- At 7.0 GHz and slow, the applied swallow bit arrived 458 ps after its clock edge, after the decode's last chance,
+  which gave an extra /5 at a channel change. The fb inverter and the load pulse gates were strengthened.
+- A 3 um converter pair drew 0.62 mA at fast. A 2.5 um pair and mirror draw 0.53 mA and still pass 7.0 GHz at slow.
+- While the supplies ramp with the prescaler held in reset, one npn13G2 reaches 1.57 V of Vce at fast for a moment
+  (1.55 V before these changes). It stays under 1.22 V in operation. This is not fixed.
+
+The attempts on the slow-corner speed, each with the highest input of the divider bench at slow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - slow, highest input
+   * - 0
+     - first cut
+     - below 6.0 GHz
+   * - 1
+     - shifter resistors halved
+     - 6.0 GHz
+   * - 2
+     - one-inverter converter, stronger mc register and inverter
+     - fails at 6.5 and 7.0 GHz
+   * - 3
+     - smaller shifter devices, halved load or degeneration (delay only, rejected because mc sat only 30 to 80 mV
+       below the reference)
+     - not counted
+   * - 4
+     - attempt 2 with equal converter output edges
+     - fails at 6.5 GHz
+   * - 5
+     - and decode pull-up twice as wide
+     - 6.5 GHz
+   * - 6
+     - and stronger fb inverter and load pulse gates
+     - 7.0 GHz
+   * - 7
+     - and three current-source npn13G2 replaced by rppd, converter pair 2.5 um
+     - 7.0 GHz (tt and fast 8.0 GHz)
 
 Loop bring-up
 -------------
