@@ -34,7 +34,7 @@ that `signoff run` runs at each corner. Rows not listed here are open (signoff/p
 | ref_spur (dBc) | at most -40 | -100.8 | -98.3 | -101.5 | pump bench, schematic |
 | ref_spur_mismatch (dBc) | at most -40 | -95.3 (worst of 8) | | | `signoff sim signoff/snipe.toml pump --samples 8`, schematic |
 | output_swing (mV pp) | at least 400 | 529.8 | 463.0 | 595.6 | outbuf bench, schematic |
-| divider_speed (GHz) | at least 6.5 | 8.0 (top of grid) | 6.0, missed | 8.0 (top of grid) | divider bench, schematic |
+| divider_speed (GHz) | at least 6.5 | 8.0 (top of grid) | 7.0 | 8.0 (top of grid) | divider bench, schematic |
 | lock_typical (ps) | at most 50 | LOCK_TT | | | loop bench, schematic |
 | lock_corners (ps) | at most 50 | LOCK_TT | no figure | LOCK_FAST | loop bench, schematic |
 | active_power (mW) | at most 45 | POWER_TT | | | loop bench, schematic |
@@ -45,7 +45,7 @@ Other figures of the same runs:
 |---|---|---|---|---|
 | Kvco over vctrl 0.43 to 0.77 V (MHz/V) | 387 to 423 (25 C), 408 to 455 (-20 C), 358 to 399 (85 C) | 368 to 414 (85 C), 412 to 470 (-20 C) | 403 to 466 (-20 C), 363 to 413 (85 C) | vco bench, schematic |
 | oscillator current from VDDO (mA) | 3.04 | 2.98 | 3.10 | vco bench, schematic |
-| divider restart error (ps) | -64.3 | +72.7 | -142.4 | divider bench, schematic |
+| divider restart error (ps) | -64.7 | +51.9 | -143.4 | divider bench, schematic |
 | static phase offset of detector and pump (ps) | -2.5 | -7.2 | +2.0 | pump bench, schematic |
 | first phase error of the loop run (ps) | START_TT | | START_FAST | loop bench, schematic |
 | CPU time of the loop bench (min) | CPU_TT | | CPU_FAST | loop bench, one thread |
