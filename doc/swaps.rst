@@ -47,15 +47,20 @@ The stand-ins have the real blocks' ports:
      - and oscillator buffer, prescaler, converter, counters, accumulator
      - -928.3
      - 37.35
-   * - 6
-     - and oscillator with its coil
-     - see the loop bench
-     - see the loop bench
+   * - 6 and 7
+     - and oscillator with its coil, then the blocks outside the loop (the loop bench)
+     - 174.0
+     - 148.9, missed
 
 Stage 5 ran before the reference phase was taken from the first feedback edge. Its first feedback edge came
 1.1 ns earlier than one reference period after release, so it started from -928 ps and was still settling at the
-end of the run. The lock error roughly doubles when the transistor pump goes in. We have not separated the causes; the pump bench
-gives a static offset of -8 to +2 ps and a detector gain near lock of 1.2 to 1.45 times Icp. The whole transistor loop, stage 6 and the blocks
-outside the loop, is the loop bench itself (README, results).
+end of the run.
+
+The lock error roughly doubles when the transistor pump goes in. We have not separated the causes; the pump bench
+gives a static offset of -8 to +2 ps and a detector gain near lock of 1.2 to 1.45 times Icp.
+
+Stage 7 is the loop bench itself, run by hand at tt with the divider before its last speed change. Stage 6 was not
+run on its own. With the transistor oscillator in, the loop no longer settles within the run (doc/failures.rst,
+Loop bring-up).
 
 Failures met on the way are in doc/failures.rst under Loop bring-up.
