@@ -160,10 +160,11 @@ Loop bring-up
   conductance, and with a pseudo-transient operating point. The search ends with NaN at the self-heating node of
   an npn13G2. The loop bench therefore gives no figure at slow yet, and lock_corners stays open.
 - The first whole transistor loop at tt did not settle within the run: 148.9 ps against the 50 ps of lock_typical.
-  The oscillator in the loop settles at a mean vctrl of 0.567 V, 41 mV above the preset of 0.526 V from its
-  open-loop tuning curve, so the loop spends the run slewing C1 with a mean error of 110 to 190 ps. The open-loop
-  frequency at the preset holds within 0.6 MHz over 60 ns, so a slow thermal drift of the tuning run is ruled out.
-  The vmid seen by the varactor replica stays at 0.598 to 0.601 V in the loop. The cause is not found yet. We
-  also see a ripple of about 55 mV peak at twice the oscillator frequency (11.9 GHz) on vctrl, likely because the varactor currents of
-  the two tank halves add there and the filter has no drawn C3; the tuning decks drive vctrl through the same
-  10 kohm, so this alone does not explain the offset.
+  The oscillator in the loop settled at a mean vctrl of 0.567 V, 41 mV above the preset of 0.526 V from its
+  open-loop tuning curve, so the loop spent the run slewing C1 with a mean error of 110 to 190 ps. The tuning decks
+  left out the top level's wire-load estimates (8 fF on each tank node, 10 fF on each buffer output, 4 fF on vctrl).
+  With vctrl forced to 0.526 V through 10 kohm, the whole synth deck oscillates at 5.9085 GHz against 5.9248 GHz in
+  the tuning deck, and a tuning deck with those loads places the preset at 0.566 V. The fix is to take the wire
+  loads from synth.spice into the tuning deck; the whole loop has not been rerun with it yet.
+- vctrl carries a ripple of about 55 mV peak at twice the oscillator frequency (11.9 GHz), likely because the
+  varactor currents of the two tank halves add there and the filter has no drawn C3.
