@@ -165,6 +165,8 @@ Loop bring-up
   left out the top level's wire-load estimates (8 fF on each tank node, 10 fF on each buffer output, 4 fF on vctrl).
   With vctrl forced to 0.526 V through 10 kohm, the whole synth deck oscillates at 5.9085 GHz against 5.9248 GHz in
   the tuning deck, and a tuning deck with those loads places the preset at 0.566 V. The fix is to take the wire
-  loads from synth.spice into the tuning deck; the whole loop has not been rerun with it yet.
+  loads from synth.spice into the tuning deck. A 150 ns hand run of the whole loop at tt from the 0.566 V preset
+  brought the accumulator-cycle mean from 90 ps to 5 ps within 0.12 us; the bench does not carry the fix yet, and
+  the full 0.6 us run with it has not been made.
 - vctrl carries a ripple of about 55 mV peak at twice the oscillator frequency (11.9 GHz), likely because the
   varactor currents of the two tank halves add there and the filter has no drawn C3.
