@@ -158,7 +158,8 @@ Loop bring-up
 - At the slow corner the operating point of the whole loop still fails, even from the .nodeset of the two partial
   operating points, with the bias nodes pinned by .ic, with KLU or the default solver, with or without the shunt
   conductance, and with a pseudo-transient operating point. The search ends with NaN at the self-heating node of
-  an npn13G2. The loop bench therefore gives no figure at slow yet, and lock_corners stays open.
+  an npn13G2. With the present divider the operating point at slow converged in the sign-off run of CI, but the
+  search stays fragile there.
 - The first whole transistor loop at tt did not settle within the run: 148.9 ps against the 50 ps of lock_typical.
   The oscillator in the loop settled at a mean vctrl of 0.567 V, 41 mV above the preset of 0.526 V from its
   open-loop tuning curve, so the loop spent the run slewing C1 with a mean error of 110 to 190 ps. The tuning decks

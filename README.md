@@ -35,9 +35,9 @@ that `signoff run` runs at each corner. Rows not listed here are open (signoff/p
 | ref_spur_mismatch (dBc) | at most -40 | -95.3 (worst of 8) | | | `signoff sim signoff/snipe.toml pump --samples 8`, schematic |
 | output_swing (mV pp) | at least 400 | 529.8 | 463.0 | 595.6 | outbuf bench, schematic |
 | divider_speed (GHz) | at least 6.5 | 8.0 (top of grid) | 7.0 | 8.0 (top of grid) | divider bench, schematic |
-| lock_typical (ps) | at most 50 | 148.9, missed | | | loop bench, schematic, hand run (note 1) |
-| lock_corners (ps) | at most 50 | 148.9, missed | no figure (note 2) | not run to the end | loop bench, schematic, hand run (note 1) |
-| active_power (mW) | at most 45 | 32.5 | | | loop bench, schematic, hand run (note 1) |
+| lock_typical (ps) | at most 50 | 166.4, missed | | | loop bench, schematic, sign-off run of CI |
+| lock_corners (ps) | at most 50 | 166.4, missed | 149.1, missed | see the sign-off report | loop bench, schematic, sign-off run of CI |
+| active_power (mW) | at most 45 | 32.7 | | | loop bench, schematic, sign-off run of CI |
 
 Other figures of the same runs:
 
@@ -47,12 +47,12 @@ Other figures of the same runs:
 | oscillator current from VDDO (mA) | 3.04 | 2.98 | 3.10 | vco bench, schematic |
 | divider restart error (ps) | -64.7 | +51.9 | -143.4 | divider bench, schematic |
 | static phase offset of detector and pump (ps) | -2.5 | -7.2 | +2.0 | pump bench, schematic |
-| first phase error of the loop run (ps) | 174.0 | | | loop bench, schematic, hand run (note 1) |
-| CPU time of the loop bench (min) | 55.3 | | | loop bench, one thread, hand run on a loaded machine |
+| first phase error of the loop run (ps) | 174.7 | 174.3 | | loop bench, schematic, sign-off run of CI |
+| CPU time of the loop bench (min) | 51.4 | 48.9 | over 54 | loop bench, one thread, sign-off run of CI |
 
-Note 1: the hand run of the loop bench at tt (`make loop`) was made with the divider before its last speed
-changes (mc path and converter); the sign-off run of CI uses the present divider. Note 2: at slow the operating
-point of the whole transistor loop does not converge, so the bench stops before the run (doc/failures.rst).
+The sign-off run of CI is `signoff run signoff/snipe.toml` from .ci/run on a clean clone. An earlier hand run at
+tt (`make loop`, with the divider before its last speed change) gave 148.9 ps and 32.5 mW, and the figures of the
+prose below come from it.
 
 The transistor loop does not settle within the run yet. The first detector error is 174 ps. The mean over each
 accumulator cycle reaches 189 ps and then decays with a time constant near 1 us, to 110 ps at the end. In the loop
