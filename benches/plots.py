@@ -61,7 +61,7 @@ def lock(path, target):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     tuning(spice.ROOT / "build/hand/vco/tt_25/tuning.txt", OUT / "tuning_tt.png")
-    lock(spice.ROOT / "build/hand/loop/tt_25/loop.txt", OUT / "lock_tt.png")
+    lock(spice.ROOT / "build/hand/loop/tt_25/loop/loop.txt", OUT / "lock_tt.png")
     return 0
 
 

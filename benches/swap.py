@@ -56,20 +56,20 @@ def top_for(stage_index, vctrl):
 
 
 def run_stage(env, index, folder):
-    name, _ = STAGES[index]
     entry = codes(loop.N_FRAC)
-    if index >= 6:
-        band, vctrl, _, _ = loop.preset_from_tuning(env, folder, entry["f_out_hz"])
-    else:
-        band, vctrl = 0, 0.6
     step = loop.STEP_S if index >= 5 else 20e-12
-    top = top_for(index, vctrl)
-    deck = loop.loop_deck(env, band, vctrl, entry, top=top, step=step)
-    guess = loop.guess_for(deck, env, folder, "loop", "xs.xbias.") if index >= 4 else ""
-    ref_delay = loop.reference_delay(env, folder, band, vctrl, entry, guess, top=top, step=step)
-    deck = loop.loop_deck(env, band, vctrl, entry, top=top, step=step, ref_delay=ref_delay)
-    spice.run(deck.replace(".control", guess + ".control", 1), folder, "loop", timeout_s=3 * 3600)
-    return loop.lock_figures(env, spice.read_table(folder / "loop.txt"))
+
+    # the oscillator stand-in runs at v0 = 0.6 V, so only the transistor oscillator needs a tuned preset
+    band, vctrl = 0, 0.6
+    files = loop.bench_files(folder, top_for(index, vctrl))
+    solved = {}
+    if index >= 6:
+        preset = loop.preset_from_tuning(folder, files, solved, entry)
+        band, vctrl = preset["band"], preset["vctrl"]
+    params = loop.deck_params(entry, band, vctrl, step=step)
+    params["ref_delay"] = loop.reference_delay(folder, files, params, solved)
+    table = loop.run_top(folder, "loop", files, params, solved, timeout_s=3 * 3600)
+    return loop.lock_figures(env, table)
 
 
 def main():

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed. The reviewers had no part in the plan and worked from the
-requirements and the plan alone. A second set of cases came later from a reading of the plan. Each case that held
+requirements and the plan alone. A second set of cases came later from a reading of the plan, and the L cases from a review of the first loop. Each case that held
 is kept here with its fix and the bench or run that covers it. Parts marked *not built yet* stand in
 ``signoff/pending`` until they exist.
 
@@ -64,7 +64,7 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
    * - R8
      - A 2 us transistor loop from a far preset takes 20 to 48 minutes a corner.
      - medium
-     - The loop starts in lock from its own oscillator's tuning curve with a 200 ps step and runs 0.6 us.
+     - The loop starts in lock from its own oscillator's tuning curve with a 200 ps step and runs 0.5 us.
      - rows lock_typical and lock_corners: loop bench, CPU time in the README
    * - R9
      - With REF gone the detector holds DN, vctrl rails and the logic still reports lock.
@@ -114,3 +114,11 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
      - Icp falls as 1/N_frac squared, 80 uA at N_frac = 29 down to 72.5 uA at 30.25. One table gives the trim
        code of every channel to the logic and to the benches.
      - snipe.channel and its test, pump trim levels in the pump bench
+   * - L1
+     - The loop's preset came from tuning decks without the top's wire-load estimates (8 fF on each tank node), so
+       the oscillator in the loop sat 16 MHz (41 mV) above its preset and the R1C1 tail held the error near 166 ps
+       through the 0.6 us run.
+     - high
+     - The preset comes from tuning runs of synth.spice itself in the loop's own deck, with the pump off and the
+       filter holding vctrl, at the loop's own time step.
+     - rows lock_typical and lock_corners: loop bench

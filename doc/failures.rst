@@ -165,9 +165,21 @@ Loop bring-up
   open-loop tuning curve, so the loop spent the run slewing C1 with a mean error of 110 to 190 ps. The tuning decks
   left out the top level's wire-load estimates (8 fF on each tank node, 10 fF on each buffer output, 4 fF on vctrl).
   With vctrl forced to 0.526 V through 10 kohm, the whole synth deck oscillates at 5.9085 GHz against 5.9248 GHz in
-  the tuning deck, and a tuning deck with those loads places the preset at 0.566 V. The fix is to take the wire
-  loads from synth.spice into the tuning deck. A 150 ns hand run of the whole loop at tt from the 0.566 V preset
-  brought the accumulator-cycle mean from 90 ps to 5 ps within 0.12 us; the bench does not carry the fix yet, and
-  the full 0.6 us run with it has not been made.
+  the tuning deck. The preset now comes from the top itself: the loop bench tunes benches/loop.sp with the pump off
+  and the filter holding vctrl from its initial condition, at the loop's own time step, and takes out the fit's
+  residual with up to two Newton steps.
+- The operating point of the top with the pump off failed at fast, and at tt with the pump on it failed for band 3
+  from the guess of the two partial operating points, although band 4 converged. Every run of the top now starts
+  with the pump on, which a tuning run turns off 100 ps later. A run starts from the initial transient solution of
+  the bench's previous run, and falls back to the partial guess only where that fails.
+- With the preset from the top, the hand runs of the loop bench over 0.6 us settled the 200 ps step within about
+  0.3 us and gave 48.4, 57.1 and 132.2 ps of lock error at tt, slow and fast, and took 87, 83 and 104 minutes of
+  CPU, against 51 to 54 minutes in the sign-off run before. A 33 ns run of the old and the new deck took the same
+  time on this machine, so the decks did not get slower. Because the fast corner alone would have taken most of
+  CI's time, the run now ends 0.5 us after release, which gives 48.7 ps at tt from the same waveform.
+- At tt and slow the loop holds a static accumulator-cycle mean of -46 and -55 ps (review L9). At fast the loop
+  settles 7 mV of vctrl below the preset tuned with the pump off (5 mV above it at slow, 1 mV at tt), so an offset
+  of about 3 MHz decays through the R1C1 tail and the error is still -129 ps at the end of the run. Whether turning
+  the pump off moves the bias of the varactors has not been checked yet.
 - vctrl carries a ripple of about 55 mV peak at twice the oscillator frequency (11.9 GHz), likely because the
   varactor currents of the two tank halves add there and the filter has no drawn C3.

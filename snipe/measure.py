@@ -61,6 +61,33 @@ def band_overlap_pct(bands):
     return worst
 
 
+def nearest_band(frequency_of, target, bits=3):
+    """Band whose frequency lies nearest target, found by successive approximation over the band bits.
+
+    The frequency must rise with the band code. Returns the band and every frequency that was measured.
+    """
+    measured = {}
+
+    def at(band):
+        if band not in measured:
+            value = float(frequency_of(band))
+            if not np.isfinite(value):
+                raise MeasureError(f"band {band} gave no finite frequency")
+            measured[band] = value
+        return measured[band]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        if at(code | 1 << bit) <= target:
+            code |= 1 << bit
+    candidates = [code, code + 1] if code + 1 < 1 << bits else [code]
+    best = min(candidates, key=lambda band: abs(at(band) - target))
+    ordered = sorted(measured)
+    if any(measured[a] >= measured[b] for a, b in zip(ordered, ordered[1:])):
+        raise MeasureError(f"band frequencies do not rise with the band code: {measured}")
+    return best, measured
+
+
 def kvco_window(v, f, v_lo, v_hi):
     """Least and greatest slope df/dv of neighbouring points in the window, and where the greatest lies."""
     v, f = _checked(v, f)

@@ -1,5 +1,6 @@
 """Run ngspice decks at a sign-off corner and read their tables."""
 
+import math
 import os
 import re
 import subprocess
@@ -33,6 +34,10 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation\(s\) aborted|t
 
 class SimulationError(RuntimeError):
     pass
+
+
+class OperatingPointError(SimulationError):
+    """The run stopped because its initial operating point was not found."""
 
 
 def corner():
@@ -80,6 +85,41 @@ def cells():
     return "\n".join(parts)
 
 
+def fill(path, includes=(), params=None):
+    """A plain deck from benches/ with .include and .param lines put in below its title line."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing deck {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or lines[0].startswith(".") or not lines[0].strip():
+        raise SimulationError(f"deck {path} has no title line")
+    added = []
+    for include in includes:
+        include = Path(include).resolve()
+        if not include.exists():
+            raise SimulationError(f"missing include {include}")
+        added.append(f".include {include}")
+    for key, value in (params or {}).items():
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            number = None
+        if not re.fullmatch(r"[A-Za-z_]\w*", key) or isinstance(value, bool) or number is None \
+                or not math.isfinite(number):
+            raise SimulationError(f"bad parameter {key!r} = {value!r}")
+        added.append(f".param {key}={number:.10g}")
+    return "\n".join([lines[0], *added, *lines[1:]]) + "\n"
+
+
+def write_includes(folder):
+    """The corner's header and the block netlist as files in the run folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header())
+    (folder / "cells.spice").write_text(cells())
+    return [folder / "header.spice", folder / "cells.spice"]
+
+
 def workdir(bench="hand"):
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -103,13 +143,41 @@ def run(deck, folder, name, timeout_s=3600):
                                 timeout=timeout_s, env={**os.environ, "OMP_NUM_THREADS": "1"})
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from exc
-    log_path.write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    log_path.write_text(text)
+    failure = OperatingPointError if "operating point could not be simulated" in text.lower() else SimulationError
     if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
-    for line in (result.stdout + result.stderr).splitlines():
+        raise failure(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    for line in text.splitlines():
         if ERROR_LINE.search(line):
-            raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
+            raise failure(f"{name}: {line.strip()} (see {log_path})")
     return log_path
+
+
+def initial_solution(log_path):
+    """Node voltages of the initial transient solution that ngspice printed in a log."""
+    lines = Path(log_path).read_text().splitlines()
+    try:
+        start = lines.index("Initial Transient Solution")
+    except ValueError as exc:
+        raise SimulationError(f"{log_path}: no initial transient solution") from exc
+    values = {}
+    for line in lines[start + 2:]:
+        fields = line.split()
+        if not fields or fields[0] in ("Node", "----"):
+            if values:
+                break
+            continue
+        if len(fields) != 2:
+            raise SimulationError(f"{log_path}: unreadable solution line {line!r}")
+        if "#" not in fields[0]:
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError as exc:
+                raise SimulationError(f"{log_path}: unreadable solution line {line!r}") from exc
+    if not values:
+        raise SimulationError(f"{log_path}: the initial transient solution is empty")
+    return values
 
 
 def operating_point(deck, folder, name):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from snipe.measure import (MeasureError, average_power, band_overlap_pct, crossings, fm_spur_dbc, frequency,
-                           kvco_window, lock_error, phase_errors, tone_amplitude)
+                           kvco_window, lock_error, nearest_band, phase_errors, tone_amplitude)
 
 
 def sine(freq, cycles=20, steps=50, phase=0.0):
@@ -51,6 +51,48 @@ def test_frequency_needs_enough_edges():
         frequency(t, v, 0.0)
     with pytest.raises(MeasureError):
         frequency(np.array([]), np.array([]), 0.0)
+
+
+# BAND SEARCH
+BANDS_GHZ = [5.45, 5.56, 5.67, 5.79, 5.90, 6.02, 6.13, 6.25]
+
+
+def probe(frequencies):
+    asked = []
+
+    def frequency_of(band):
+        asked.append(band)
+        return frequencies[band]
+    return frequency_of, asked
+
+
+def test_search_picks_the_nearer_of_two_bands_either_way():
+    frequency_of, asked = probe(BANDS_GHZ)
+    assert nearest_band(frequency_of, 5.93)[0] == 4
+    assert len(set(asked)) <= 4
+    assert nearest_band(probe(BANDS_GHZ)[0], 5.99)[0] == 5
+    assert nearest_band(probe(BANDS_GHZ)[0], 5.58)[0] == 1
+    assert nearest_band(probe(BANDS_GHZ)[0], 5.65)[0] == 2
+
+
+def test_search_returns_what_it_measured():
+    band, measured = nearest_band(probe(BANDS_GHZ)[0], 5.93)
+    assert measured == {b: BANDS_GHZ[b] for b in measured}
+    assert band in measured and band + 1 in measured
+
+
+def test_search_stops_at_either_end():
+    frequency_of, asked = probe(BANDS_GHZ)
+    assert nearest_band(frequency_of, 5.0)[0] == 0
+    assert 0 in asked
+    assert nearest_band(probe(BANDS_GHZ)[0], 7.0)[0] == 7
+
+
+def test_search_refuses_bands_that_do_not_rise():
+    with pytest.raises(MeasureError):
+        nearest_band(probe(BANDS_GHZ[::-1])[0], 5.93)
+    with pytest.raises(MeasureError):
+        nearest_band(probe(BANDS_GHZ[:4] + [float("nan")] + BANDS_GHZ[5:])[0], 5.93)
 
 
 # BAND OVERLAP

@@ -81,3 +81,67 @@ def test_nodeset_lists_every_node():
     text = spice.nodeset({f"n{k}": k / 10 for k in range(10)})
     assert text.startswith(".nodeset v(n0)=0 ")
     assert text.count("v(") == 10 and "\n+ " in text
+
+
+def test_deck_is_filled_below_its_title(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench title\nv1 a 0 {level}\n.end\n")
+    include = tmp_path / "cells.spice"
+    include.write_text("* cells\n")
+    lines = spice.fill(deck, [include], dict(level=0.6, band=3)).splitlines()
+    assert lines[0] == "bench title"
+    assert lines[1] == f".include {include.resolve()}"
+    assert lines[2:4] == [".param level=0.6", ".param band=3"]
+    assert lines[4:] == ["v1 a 0 {level}", ".end"]
+
+
+def test_fill_refuses_missing_files_and_bad_parameters(tmp_path):
+    deck = tmp_path / "bench.sp"
+    with pytest.raises(spice.SimulationError):
+        spice.fill(deck)
+    deck.write_text(".param a=1\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.fill(deck)
+    deck.write_text("bench title\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.fill(deck, [tmp_path / "missing.spice"])
+    for params in (dict(level="high"), dict(level=float("nan")), {"1st": 1.0}, dict(on=True)):
+        with pytest.raises(spice.SimulationError):
+            spice.fill(deck, params=params)
+
+
+SOLUTION_LOG = """Circuit: closed loop
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.2
+xs.vctrl                                 0.566
+xs.xbias.vbe                           0.71254
+vdd#branch                        -0.000332599
+
+No. of Data Rows : 2471
+"""
+
+
+def test_initial_solution_is_read_without_branch_currents(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(SOLUTION_LOG)
+    assert spice.initial_solution(log) == {"vdd": 1.2, "xs.vctrl": 0.566, "xs.xbias.vbe": 0.71254}
+
+
+def test_missing_or_garbled_initial_solution_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: closed loop\nNo. of Data Rows : 0\n")
+    with pytest.raises(spice.SimulationError):
+        spice.initial_solution(log)
+    log.write_text(SOLUTION_LOG.replace("0.566", "0.566 *"))
+    with pytest.raises(spice.SimulationError):
+        spice.initial_solution(log)
+    log.write_text(SOLUTION_LOG.replace("0.566", "high"))
+    with pytest.raises(spice.SimulationError):
+        spice.initial_solution(log)
+    log.write_text(SOLUTION_LOG.split("----                                   -------")[0])
+    with pytest.raises(spice.SimulationError):
+        spice.initial_solution(log)
