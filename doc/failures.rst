@@ -177,9 +177,10 @@ Loop bring-up
   CPU, against 51 to 54 minutes in the sign-off run before. A 33 ns run of the old and the new deck took the same
   time on this machine, so the decks did not get slower. Because the fast corner alone would have taken most of
   CI's time, the run now ends 0.5 us after release, which gives 48.7 ps at tt from the same waveform.
-- At tt and slow the loop holds a static accumulator-cycle mean of -46 and -55 ps (review L9). At fast the loop
+- At tt and slow the loop holds a static accumulator-cycle mean of -46 and -56 ps (review L9). At fast the loop
   settles 7 mV of vctrl below the preset tuned with the pump off (5 mV above it at slow, 1 mV at tt), so an offset
-  of about 3 MHz decays through the R1C1 tail and the error is still -129 ps at the end of the run. Whether turning
-  the pump off moves the bias of the varactors has not been checked yet.
+  of about 3 MHz decays through the R1C1 tail and the error is still -129 ps at the end of the run. Turning the
+  pump off is not the cause: at fast, on band 2 at 0.5196 V and with the dividers held, the top runs at
+  5.92480 GHz with the pump off and 5.92487 GHz with it on. The cause is not found yet.
 - vctrl carries a ripple of about 55 mV peak at twice the oscillator frequency (11.9 GHz), likely because the
   varactor currents of the two tank halves add there and the filter has no drawn C3.

@@ -3,8 +3,10 @@ Loop bring-up
 
 The loop was first closed on behavioural stand-ins (benches/standins.spice) and then moved to transistors one
 block at a time, keeping it locked after each step. Every stage runs the loop bench's deck on channel
-N_frac = 29.625 at tt for 0.6 us after release, with the reference phase set from a short run up to the first
-feedback edge. `make swaps` repeats the stages; the figures below come from `python3 -m benches.swap` at tt.
+N_frac = 29.625 at tt, with the reference phase set from a short run up to the first feedback edge. `make swaps`
+repeats the stages. The figures below come from `python3 -m benches.swap` at tt when the run lasted 0.6 us after
+release and the transistor oscillator was preset from tuning decks without the top's wire loads; the stages now run
+0.5 us, and a transistor oscillator is preset from tuning runs of the stage's own top.
 
 The stand-ins have the real blocks' ports:
 
