@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test unit signoff loop swaps plots clean
+.PHONY: test unit signoff loop transistor-loop swaps plots clean
 
 test: unit signoff
 
@@ -13,6 +13,9 @@ signoff:
 
 loop:
 	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.loop loop
+
+transistor-loop:
+	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.loop transistor
 
 swaps:
 	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.swap

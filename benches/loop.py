@@ -1,11 +1,13 @@
-"""Closed-loop bench of the transistor synthesizer at one sign-off corner.
+"""Closed-loop bench of the synthesizer at one sign-off corner: the loop model's settling run and a short run of
+the transistor top from lock, or the whole transistor loop.
 
-Run from the project root as `python3 -m benches.loop loop`.
+Run from the project root as `python3 -m benches.loop loop` or `python3 -m benches.loop transistor`.
 """
 
 import argparse
 import re
 import resource
+import subprocess
 import sys
 import time
 
@@ -17,7 +19,9 @@ from snipe.channel import REF_HZ, codes
 N_FRAC = 29.625
 PHASE_STEP_S = 200e-12
 RELEASE_S = 3e-9
-RUN_S = 0.5e-6  # the loop has settled by 0.3 us at tt, and the slowest corner fits the CI time
+RUN_S = 0.6e-6  # the whole transistor loop, a make target
+SHORT_RUN_S = 0.1e-6  # twenty reference cycles of the transistor top from lock
+MODEL_RUN_S = 0.6e-6  # the model has settled by 0.3 us, and 64 reference cycles follow
 STEP_S = 1 / (6.05e9 * 50)  # 50 time steps a cycle at the top of the range
 TUNING_POINTS_V = (0.45, 0.6, 0.75)
 BAND_PROBE_V = 0.6
@@ -27,6 +31,10 @@ PRESET_TOLERANCE_HZ = 0.3e6  # 5.5 ps of held phase error
 PRESET_TRIES = 3
 
 DECK = spice.ROOT / "benches" / "loop.sp"
+MODEL_DECK = spice.ROOT / "benches" / "model.sp"
+DETECTOR_DECK = spice.ROOT / "benches" / "detector.sp"
+LOAD_DECK = spice.ROOT / "benches" / "vctrl_load.sp"
+MODEL = spice.ROOT / "model"
 BIAS_DECK = spice.ROOT / "benches" / "bias_alone.sp"
 TOP = spice.ROOT / "circuits" / "synth.spice"
 STANDINS = (spice.ROOT / "benches" / "standins.spice").read_text()
@@ -59,7 +67,7 @@ def bench_files(folder, top_text=None):
     return files + [top]
 
 
-def run_top(folder, name, files, params, solved, timeout_s=3600):
+def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK):
     """One run of benches/loop.sp in its own folder, and its table.
 
     The run starts from the bench's last initial solution where it has one, and from the two partial operating
@@ -72,7 +80,7 @@ def run_top(folder, name, files, params, solved, timeout_s=3600):
             nodeset.write_text(spice.nodeset(solved))
         else:
             nodeset = guess_for(folder, name, files, params)
-        deck = spice.fill(DECK, files + ([nodeset] if nodeset else []), params)
+        deck = spice.fill(deck_path, files + ([nodeset] if nodeset else []), params)
         try:
             log = spice.run(deck, folder / name, name, timeout_s=timeout_s)
         except spice.OperatingPointError:
@@ -137,39 +145,53 @@ def preset_from_tuning(folder, files, solved, entry):
     # the fit's residual is taken out by Newton steps on the fitted slope
     vctrl = min(roots, key=lambda r: abs(r - BAND_PROBE_V))
     error = oscillator_frequency(folder, files, solved, entry, band, vctrl) - target
+    tuned = list(zip(TUNING_POINTS_V, curve)) + [(vctrl, target + error)]
     for _ in range(PRESET_TRIES - 1):
         if abs(error) <= PRESET_TOLERANCE_HZ:
             break
         vctrl -= error / np.polyval(np.polyder(fit), vctrl)
         error = oscillator_frequency(folder, files, solved, entry, band, vctrl) - target
-    return dict(band=band, vctrl=vctrl, error_hz=error, at_mid=at_mid, curve=curve)
+        tuned.append((vctrl, target + error))
+    return dict(band=band, vctrl=vctrl, error_hz=error, at_mid=at_mid, curve=curve, points=sorted(tuned))
 
 
-def lock_figures(env, table):
+def phase_errors(env, table, release=RELEASE_S):
+    """Detector phase error of every reference cycle after release, fb edge minus reference edge."""
     t = table["time"]
     half = env["vdd"] / 2
     ref_edges = measure.crossings(t, table["v(ref)"], half)
     fb_edges = measure.crossings(t, table["v(xs.fb)"], half)
-    ref_edges = ref_edges[ref_edges > RELEASE_S]
-    fb_edges = fb_edges[fb_edges > RELEASE_S]
+    ref_edges = ref_edges[ref_edges > release]
+    fb_edges = fb_edges[fb_edges > release]
+    if fb_edges.size == 0:
+        raise measure.MeasureError("no feedback edge after release")
     ref_edges = ref_edges[ref_edges < fb_edges[-1] + 0.5 / REF_HZ]
-    errors = measure.phase_errors(ref_edges, fb_edges)
-    window = t >= t[-1] - 100e-9
-    power = measure.average_power(t[window], [
+    return measure.phase_errors(ref_edges, fb_edges), fb_edges
+
+
+def supply_power(env, table, window_s):
+    t = table["time"]
+    window = t >= t[-1] - window_s
+    return measure.average_power(t[window], [
         (env["vdd_osc"], -table["i(vddo)"][window]),
         (env["vdd_cml"], -table["i(vddc)"][window]),
         (env["vdd"], -table["i(vdd)"][window])])
+
+
+def lock_figures(env, table):
+    errors, _ = phase_errors(env, table)
     return dict(lock_error_ps=1e12 * measure.lock_error(errors), start_error_ps=1e12 * errors[0],
-                power_mw=1e3 * power, cycles=errors.size)
+                power_mw=1e3 * supply_power(env, table, 100e-9), cycles=errors.size)
 
 
-def reference_delay(folder, files, params, solved):
+def reference_delay(folder, files, params, solved, deck_path=DECK):
     """Reference phase that puts the first reference edge PHASE_STEP_S ahead of the first feedback edge.
 
     The divider's release latency depends on the corner, so a short run up to the first feedback edge finds it.
     """
     period = 1 / REF_HZ
-    table = run_top(folder, "release", files, {**params, "tstop": RELEASE_S + 1.5 * period}, solved)
+    table = run_top(folder, "release" if deck_path == DECK else "model_release", files,
+                    {**params, "tstop": RELEASE_S + 1.5 * period}, solved, deck_path=deck_path)
     edges = measure.crossings(table["time"], table["v(xs.fb)"], spice.corner()["vdd"] / 2)
     edges = edges[edges > RELEASE_S]
     if edges.size == 0:
@@ -181,11 +203,163 @@ def reference_delay(folder, files, params, solved):
     return (first - PHASE_STEP_S) % period
 
 
-def run_loop():
-    env = spice.corner()
-    folder = spice.workdir("loop")
-    entry = codes(N_FRAC)
-    started = time.time()
+# SHORT RUN FROM LOCK
+# Every fb period must hold the accumulator's ratio in oscillator cycles, and the loop must take the step back
+# towards zero.
+def count_errors(env, table, entry):
+    errors, fb_edges = phase_errors(env, table)
+    oscillator = measure.crossings(table["time"], table["v(xs.tp)"] - table["v(xs.tn)"], 0.0)
+    counts = measure.counts_between(oscillator, fb_edges)
+    expected = measure.accumulator_ratios(entry["s"], entry["f"], counts.size)
+    return int(np.count_nonzero(counts != expected)), counts.size
+
+
+def correction_ps(errors, group=8):
+    """How far the accumulator-cycle mean has come back from its first value towards zero, in picoseconds."""
+    means = measure.running_means(errors, group)
+    return 1e12 * (abs(means[0]) - abs(means[-1])) * (1 if np.sign(means[-1]) in (0, np.sign(means[0])) else -1)
+
+
+# MODEL VIEWS
+def compile_views(folder):
+    """The oscillator view through OpenVAF and the divider view through Icarus, into the bench's folder."""
+    commands = [["openvaf", str(MODEL / "oscillator.va"), "-o", str(folder / "oscillator.osdi")],
+                ["iverilog", "-g2012", "-o", str(folder / "divider.vvp"), str(MODEL / "divider.v")]]
+    for command in commands:
+        try:
+            result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise spice.SimulationError(f"{command[0]} did not run: {error}") from error
+        if result.returncode != 0:
+            raise spice.SimulationError(f"{command[0]} failed: {result.stdout}{result.stderr}")
+
+
+def varactor_load(folder, files, band, vctrl):
+    """Small-signal capacitance of the oscillator on vctrl, with the tank at rest."""
+    common = files[:2]
+    params = dict(vctrl=vctrl, **dict(zip(["b0", "b1", "b2"], bits(band, 3))))
+    log = spice.run(spice.fill(LOAD_DECK, common, params), folder / "varactors", "varactors")
+    values = spice.measures(log)
+    if "c_vctrl" not in values or not 0.1e-12 < values["c_vctrl"] < 5e-12:
+        raise measure.MeasureError(f"no sensible vctrl load in {log}")
+    return values["c_vctrl"]
+
+
+SWEEP_CYCLES = 13
+SWEEP_FIRST_S = -180e-12  # applied fb offset in the first cycle; the output stage adds about 30 ps
+SWEEP_STEP_S = 25e-12
+X3_EDGE_S = 30e-12  # estimate, the TSPC output edge into the counters' output stage
+SWEEP_START_S = 1e-9
+
+
+def detector_curve(folder, files, entry, vctrl, c_vctrl):
+    """Net charge per reference cycle against the phase of fb, on transistors with the loop's own edges."""
+    period = 1 / REF_HZ
+    common = files[:2]
+    params = dict(vctrl=vctrl, c_vctrl=c_vctrl, start=SWEEP_START_S, phase=SWEEP_FIRST_S, period=period,
+                  sweep_step=SWEEP_STEP_S, x3_edge=X3_EDGE_S, tstep=STEP_S,
+                  tstop=SWEEP_START_S + (SWEEP_CYCLES + 0.5) * period)
+    params.update(zip(["t0", "t1"], bits(entry["trim"], 2)))
+    params.update(zip(["s0", "s1"], bits(entry["s"], 2)))
+    params.update(zip(["f0", "f1", "f2"], bits(entry["f"], 3)))
+    # the operating point starts from the same two partial operating points as the top's
+    standins = folder / "standins.spice"
+    standins.write_text(STANDINS)
+    standin = re.sub(r"^(xbias .*) bias\s*$", r"\1 bias_standin",
+                     spice.fill(DETECTOR_DECK, common + [standins], params), count=1, flags=re.MULTILINE)
+    guess = {key: value for key, value in spice.operating_point(standin, folder, "detector_guess").items()
+             if not key.startswith("xbias.")}
+    for key, value in spice.operating_point(spice.fill(BIAS_DECK, common), folder, "detector_bias").items():
+        if key.startswith("xbias."):
+            guess[key] = value
+    nodeset = folder / "detector_nodeset.spice"
+    nodeset.write_text(spice.nodeset(guess))
+    log = spice.run(spice.fill(DETECTOR_DECK, common + [nodeset], params), folder / "detector", "detector")
+    table = spice.read_table(folder / "detector" / "detector.txt")
+    start = spice.initial_solution(log)
+    if "vmid" not in start or abs(start.get("vctrl", 0.0) - vctrl) > 5e-3:
+        raise measure.MeasureError(f"the detector run did not start at vctrl {vctrl:.4f} V with a vmid")
+    vmid = start["vmid"]
+    t = table["time"]
+    half = spice.corner()["vdd"] / 2
+    ref_edges = measure.crossings(t, table["v(ref)"], half)
+    fb_edges = measure.crossings(t, table["v(fb)"], half)
+
+    # every cycle from the second on, from half a period before its reference edge to half a period after
+    phase, charge, reset = [], [], []
+    for edge in ref_edges[1:]:
+        if edge + period / 2 > t[-1]:
+            break
+        inside = (t >= edge - period / 2) & (t <= edge + period / 2)
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        phase.append(nearest - edge)
+        charge.append(np.trapezoid(table["i(vsense)"][inside], t[inside]))
+        if nearest - edge > 50e-12:
+            # fb late: the dn pulse is the reset pulse alone
+            rises = measure.crossings(t[inside], table["v(dn)"][inside], half, "rise")
+            falls = measure.crossings(t[inside], table["v(dn)"][inside], half, "fall")
+            if rises.size and falls.size and falls[-1] > rises[0]:
+                reset.append(falls[-1] - rises[0])
+    if len(phase) < 8 or not reset:
+        raise measure.MeasureError(f"the detector sweep gave {len(phase)} cycles and {len(reset)} reset pulses")
+    rises = measure.crossings(t, table["v(fb)"], 0.2 * 2 * half)
+    tops = measure.crossings(t, table["v(fb)"], 0.8 * 2 * half)
+    count = min(rises.size, tops.size)
+    fb_rise = float(np.median(tops[-count:] - rises[-count:])) / 0.6
+    return dict(phase=np.array(phase), charge=np.array(charge), reset=float(np.median(reset)), vmid=vmid,
+                fb_rise=fb_rise)
+
+
+def model_params(entry, tuning, curve, c_vctrl, vctrl):
+    """Parameters of benches/model.sp: the views fitted to the transistor runs of this corner."""
+    v, f = np.array(tuning["points"]).T
+    v0 = tuning["vctrl"]
+    order = min(3, v.size - 1)
+    coef = np.polyfit(v - v0, f, order)[::-1]
+    coef = np.concatenate([coef, np.zeros(4 - coef.size)])
+    fit = measure.kinked_line(curve["phase"], curve["charge"])
+    period = 1 / REF_HZ
+    base = 1e-12
+    params = deck_params(entry, tuning["band"], vctrl)
+    params.update(osc_f0=coef[0], osc_v0=v0, osc_k1=coef[1], osc_k2=coef[2], osc_k3=coef[3], c_vctrl=c_vctrl,
+                  vmid=curve["vmid"], fb_rise=curve["fb_rise"], reset_pulse=curve["reset"], pump_edge=X3_EDGE_S,
+                  ref_in_delay=base + max(fit["kink"], 0.0), fb_in_delay=base + max(-fit["kink"], 0.0),
+                  i_up=fit["up"], i_dn=fit["dn"],
+                  i_off=(fit["offset"] - (fit["up"] - fit["dn"]) * curve["reset"]) / period)
+    return params, fit
+
+
+def table_frequency(params, vctrl):
+    dv = vctrl - params["osc_v0"]
+    return params["osc_f0"] + dv * (params["osc_k1"] + dv * (params["osc_k2"] + dv * params["osc_k3"]))
+
+
+def model_frequency(folder, files, params, vctrl, name):
+    table = run_top(folder, name, files, {**params, "vctrl": vctrl, "pump_en": 0, "tstop": TUNING_STOP_S},
+                    {}, deck_path=MODEL_DECK)
+    return measure.frequency(table["time"], table["v(xs.x)"], 0.0, t_from=TUNING_FROM_S)
+
+
+def model_preset(folder, files, params, target):
+    """vctrl at which the model runs at the channel's frequency, at its own step, and its table error."""
+    vctrl = params["osc_v0"]
+    for tries in range(PRESET_TRIES):
+        f = model_frequency(folder, files, params, vctrl, f"model_tune{tries}")
+        table_error = (f - table_frequency(params, vctrl)) / table_frequency(params, vctrl)
+        error = f - target
+        if abs(error) <= PRESET_TOLERANCE_HZ:
+            break
+        vctrl -= error / params["osc_k1"]
+    return vctrl, error, table_error
+
+
+# LOOP BENCH
+def cpu_minutes():
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (cpu.ru_utime + cpu.ru_stime) / 60
+
+
+def transistor_setup(env, folder, entry):
     files = bench_files(folder)
     solved = {}
     preset = preset_from_tuning(folder, files, solved, entry)
@@ -193,8 +367,62 @@ def run_loop():
           + " ".join(f"{band}:{f / 1e9:.4f}" for band, f in sorted(preset["at_mid"].items())), file=sys.stderr)
     params = deck_params(entry, preset["band"], preset["vctrl"])
     params["ref_delay"] = reference_delay(folder, files, params, solved)
+    return files, solved, preset, params
+
+
+def run_two(env, folder, entry, started):
+    """The model's settling run, and the transistor top's short run from lock."""
+    files, solved, preset, params = transistor_setup(env, folder, entry)
+
+    # MODEL
+    compile_views(folder)
+    c_vctrl = varactor_load(folder, files, preset["band"], preset["vctrl"])
+    curve = detector_curve(folder, files, entry, preset["vctrl"], c_vctrl)
+    model_files = files + [MODEL / "synth_model.spice"]
+    mparams, fit = model_params(entry, preset, curve, c_vctrl, preset["vctrl"])
+    mvctrl, merror, table_error = model_preset(folder, model_files, mparams, entry["f_out_hz"])
+    mparams["vctrl"] = mvctrl
+    mparams["ref_delay"] = reference_delay(folder, model_files, mparams, {}, deck_path=MODEL_DECK)
+    mtable = run_top(folder, "model", model_files, {**mparams, "tstop": RELEASE_S + MODEL_RUN_S}, {},
+                     deck_path=MODEL_DECK)
+    merrors, _ = phase_errors(env, mtable)
+
+    # TRANSISTORS FROM LOCK
+    table = run_top(folder, "loop", files, {**params, "tstop": RELEASE_S + SHORT_RUN_S}, solved,
+                    timeout_s=3 * 3600)
+    errors, _ = phase_errors(env, table)
+    wrong, counted = count_errors(env, table, entry)
+
+    print(f"* lock_error_ps comes from the model's settling run; count, correction, agreement and power from the "
+          f"transistor top's run of {SHORT_RUN_S * 1e6:g} us", file=sys.stderr)
+    print(f"* detector fit: up {fit['up'] * 1e6:.1f} uA, dn {fit['dn'] * 1e6:.1f} uA, kink {fit['kink'] * 1e12:.1f} ps,"
+          f" {fit['offset'] * 1e15:.3f} fC there, reset pulse {curve['reset'] * 1e12:.0f} ps", file=sys.stderr)
+    print(f"band = {preset['band']}")
+    print(f"vctrl_preset_v = {preset['vctrl']:.4f}")
+    print(f"preset_error_mhz = {preset['error_hz'] / 1e6:.3f}")
+    print(f"model_preset_v = {mvctrl:.4f}")
+    print(f"model_preset_error_mhz = {merror / 1e6:.3f}")
+    print(f"model_table_error_pct = {100 * abs(table_error):.4f}")
+    print(f"varactor_load_pf = {c_vctrl * 1e12:.3f}")
+    print(f"detector_up_ua = {fit['up'] * 1e6:.2f}")
+    print(f"detector_dn_ua = {fit['dn'] * 1e6:.2f}")
+    print(f"model_start_error_ps = {1e12 * merrors[0]:.1f}")
+    print(f"lock_error_ps = {1e12 * measure.lock_error(merrors):.2f}")
+    print(f"start_error_ps = {1e12 * errors[0]:.1f}")
+    print(f"reference_cycles = {errors.size}")
+    print(f"count_errors = {wrong}")
+    print(f"counted_cycles = {counted}")
+    print(f"correction_ps = {correction_ps(errors):.1f}")
+    print(f"agreement_pct = {measure.agreement_pct(merrors, errors, PHASE_STEP_S):.2f}")
+    print(f"power_mw = {1e3 * supply_power(env, table, 50e-9):.2f}")
+    print(f"cpu_min = {cpu_minutes():.1f}")
+    print(f"wall_min = {(time.time() - started) / 60:.1f}")
+
+
+def run_transistor(env, folder, entry, started):
+    """The whole transistor loop from its tuned preset."""
+    files, solved, preset, params = transistor_setup(env, folder, entry)
     figures = lock_figures(env, run_top(folder, "loop", files, params, solved, timeout_s=3 * 3600))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"band = {preset['band']}")
     print(f"vctrl_preset_v = {preset['vctrl']:.4f}")
     print(f"preset_error_mhz = {preset['error_hz'] / 1e6:.3f}")
@@ -202,16 +430,24 @@ def run_loop():
     print(f"reference_cycles = {figures['cycles']}")
     print(f"lock_error_ps = {figures['lock_error_ps']:.2f}")
     print(f"power_mw = {figures['power_mw']:.2f}")
-    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.1f}")
+    print(f"cpu_min = {cpu_minutes():.1f}")
     print(f"wall_min = {(time.time() - started) / 60:.1f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["loop"], help="the model and relock modes are not built yet")
-    parser.parse_args()
+    parser.add_argument("mode", choices=["loop", "transistor"],
+                        help="loop: the model's settling run and the transistor top from lock; transistor: the "
+                             "whole transistor loop")
+    args = parser.parse_args()
+    env = spice.corner()
+    entry = codes(N_FRAC)
+    started = time.time()
     try:
-        run_loop()
+        if args.mode == "loop":
+            run_two(env, spice.workdir("loop"), entry, started)
+        else:
+            run_transistor(env, spice.workdir("transistor"), entry, started)
     except (spice.SimulationError, measure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

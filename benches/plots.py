@@ -1,6 +1,7 @@
 """Figures for the datasheet from the hand runs of the tuning and loop benches.
 
-Run from the project root as `python3 -m benches.plots` after `make loop` and a hand run of benches.vco at tt.
+Run from the project root as `python3 -m benches.plots` after `make transistor-loop` and a hand run of benches.vco at
+tt.
 """
 
 import sys
@@ -61,7 +62,7 @@ def lock(path, target):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     tuning(spice.ROOT / "build/hand/vco/tt_25/tuning.txt", OUT / "tuning_tt.png")
-    lock(spice.ROOT / "build/hand/loop/tt_25/loop/loop.txt", OUT / "lock_tt.png")
+    lock(spice.ROOT / "build/hand/transistor/tt_25/loop/loop.txt", OUT / "lock_tt.png")
     return 0
 
 

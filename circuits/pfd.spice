@@ -26,9 +26,11 @@ xn_qb qb inv VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; matches xn_q
 
 .subckt pfd VDD VSS ref fb run up upb dn dnb
 * HALVES
-* The reference half evaluates through a narrower edge device, about 20 ps slower, which cancels
-* the net charge that the pump's steering transients leave at zero phase error.
-xref VDD VSS ref rst up upb ref_latch pfd_half wedge=1u
+* The reference half evaluates through a narrower edge device, about 65 ps slower than the fb half at tt. In the
+* loop fb comes from the counters' output stage with a slower edge than the reference, and the pump's steering
+* transients add charge near zero phase error. With the loop's own edges the net charge per cycle is zero with fb
+* 16 to 19 ps after REF.
+xref VDD VSS ref rst up upb ref_latch pfd_half wedge=0.5u
 xfb VDD VSS fb rst dn dnb fb_latch pfd_half
 cwire_up up VSS 5f    ; estimate, route to the pump
 cwire_upb upb VSS 5f  ; estimate, route to the pump

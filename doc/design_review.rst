@@ -122,3 +122,21 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
      - The preset comes from tuning runs of synth.spice itself in the loop's own deck, with the pump off and the
        filter holding vctrl, at the loop's own time step.
      - rows lock_typical and lock_corners: loop bench
+   * - L7
+     - The whole transistor loop takes 60 to 105 minutes of CPU a corner for 0.5 to 0.6 us, over the 30 minutes a
+       corner that the specification allows, and the loop bench at fast ran past its 110 minutes in CI.
+     - high
+     - The loop bench takes the specification's two runs. The settling run is the loop model, fitted at the
+       corner, and gives lock_error_ps. The transistor top runs 0.1 us (twenty reference cycles) from its own tuned
+       preset with the 200 ps step, and must hold the accumulator's ratio in every fb period and take the step back
+       towards zero. The whole transistor loop is the make target ``transistor-loop``.
+     - rows lock_typical, lock_corners, transistor_counts, transistor_correction, model_table: loop bench
+   * - L9
+     - The loop held a static accumulator-cycle mean of -46 ps at tt and -56 ps at slow. The pump bench drives ref
+       and fb through one driver type and put the zero of net charge at -2.5 ps, but in the loop fb rises more
+       slowly, from the counters' output stage, than the reference from its 50 ohm source.
+     - high
+     - A sweep of the detector and pump with the loop's own edges (benches/detector.sp) put the zero of net charge
+       per cycle at fb 33 ps ahead of REF at tt and 62 ps ahead at slow and fast. The reference half's edge device
+       went from 1 to 0.5 um, which moves the zero to 19, 16 and -9 ps after REF at tt, slow and fast.
+     - the loop bench's detector sweep, and rows lock_typical and lock_corners

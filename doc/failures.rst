@@ -184,3 +184,28 @@ Loop bring-up
   5.92480 GHz with the pump off and 5.92487 GHz with it on. The cause is not found yet.
 - vctrl carries a ripple of about 55 mV peak at twice the oscillator frequency (11.9 GHz), likely because the
   varactor currents of the two tank halves add there and the filter has no drawn C3.
+
+The two runs of the loop bench
+------------------------------
+
+- CI failed on the commit that ran the whole transistor loop for 0.5 us at every corner: signoff ended in SIGNOFF
+  FAIL after 7136 s. The part of CI's output that we could read gave only the verdict. The run's length matches the
+  loop bench at fast reaching its 110-minute limit, which signoff counts as a failure; that bench took 79 minutes of
+  CPU on this machine. The loop bench now takes the specification's two runs: the loop model settles the step, and
+  the transistor top runs 0.1 us from lock.
+- The first loop model kept the transistor detector, pump and bias around the behavioural oscillator and divider.
+  The oscillator's 3.3 ps step then made every time point cost 12 ms of device evaluation, and 0.5 us would have
+  taken about 30 minutes. The detector and pump are now views fitted to a transistor sweep, and the model runs
+  0.6 us in under a minute.
+- The transistor sweep of the detector and pump with the loop's own edges showed a curve of net charge against
+  phase that bends near its zero: 82 uA of slope below it and 107 uA just above at tt. Because the fractional
+  pattern spans more than 100 ps, the loop's mean settles further from zero than the curve's own zero (-49 ps in
+  the model against -33 ps for the zero at tt). The view uses two slopes that meet at a fitted kink.
+- The sweep's operating point failed at slow with NaN at the thermal node of an npn13G2 in the bias block, also
+  with a .nodeset from the bias block's own operating point. It now starts from the same two partial operating
+  points as the top.
+- One sweep started with vctrl at 0.30 V, not at its .ic of 0.5666 V, and its curve had no zero. The bench now
+  refuses a sweep whose initial solution is more than 5 mV from the requested vctrl. Sweeps run before that check
+  (among them a wider edge device in the fb half) are not used.
+- The reference half's edge device was trimmed with the sweep. With 1 um the model's loop settled to -49, -71 and
+  -79 ps at tt, slow and fast, with 0.7 um to -25 ps at tt, and with 0.5 um to +7, +7 and -29 ps. The trim is 0.5 um.

@@ -167,3 +167,80 @@ def fm_spur_dbc(kvco_hz_v, amplitude_v, f_mod_hz):
         raise MeasureError("Kvco, tone amplitude and tone frequency must be positive")
     beta = kvco_hz_v * amplitude_v / f_mod_hz
     return float(20 * np.log10(beta / 2))
+
+
+def kinked_line(phase, charge, steps=2001):
+    """Fit of charge = up (phase - kink) above the kink and dn (phase - kink) below it, plus offset.
+
+    Returns up, dn, kink and offset. The kink is searched between the third lowest and third highest phase, so
+    that each slope rests on at least three points.
+    """
+    phase, charge = _checked(*(np.asarray(a, dtype=float) for a in zip(*sorted(zip(phase, charge)))))
+    if phase.size < 6:
+        raise MeasureError(f"only {phase.size} points, need 6")
+    best = None
+    for kink in np.linspace(phase[2], phase[-3], steps):
+        above = np.maximum(phase - kink, 0.0)
+        below = np.minimum(phase - kink, 0.0)
+        basis = np.column_stack([above, below, np.ones_like(phase)])
+        coef, *_ = np.linalg.lstsq(basis, charge, rcond=None)
+        residual = float(np.sum((basis @ coef - charge) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, kink, coef)
+    _, kink, (up, dn, offset) = best
+    return dict(up=float(up), dn=float(dn), kink=float(kink), offset=float(offset))
+
+
+def counts_between(clock_edges, marks):
+    """Number of clock edges in each interval (marks[k], marks[k + 1]]."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if marks.size < 2:
+        raise MeasureError("need at least two marks")
+    if not (np.all(np.isfinite(clock_edges)) and np.all(np.isfinite(marks))):
+        raise MeasureError("an edge time is not finite")
+    if np.any(np.diff(marks) <= 0) or np.any(np.diff(clock_edges) <= 0):
+        raise MeasureError("edge times are not increasing")
+    if clock_edges.size == 0 or clock_edges[0] > marks[0] or clock_edges[-1] < marks[-1]:
+        raise MeasureError("the clock edges do not cover the marks")
+    return np.diff(np.searchsorted(clock_edges, marks, side="right"))
+
+
+def accumulator_ratios(s, f, count, program=7):
+    """Ratio of each fb period from the first fb edge after release, with the accumulator cleared at release.
+
+    Each fb edge adds f to the accumulator, and the period that starts at that edge takes one more cycle when the sum
+    overflows.
+    """
+    if not (0 <= f < 8 and 0 <= s < 4 and count > 0):
+        raise MeasureError(f"no such channel s={s} f={f} or count {count}")
+    acc = 0
+    ratios = []
+    for _ in range(count):
+        ratios.append(4 * program + s + int(acc + f >= 8))
+        acc = (acc + f) % 8
+    return np.array(ratios)
+
+
+def running_means(errors, group=8):
+    """Mean of every run of group consecutive errors, one for each last member from index group - 1 on."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < group:
+        raise MeasureError(f"only {errors.size} errors, need {group}")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("an error is not finite")
+    sums = np.cumsum(np.concatenate(([0.0], errors)))
+    return (sums[group:] - sums[:-group]) / group
+
+
+def agreement_pct(model_errors, transistor_errors, step, group=8):
+    """Largest difference of the running accumulator-cycle means of two step responses, as a share of the step.
+
+    The two responses are compared cycle by cycle over the shorter one.
+    """
+    if not step or not np.isfinite(step):
+        raise MeasureError("the step must be finite and non-zero")
+    count = min(len(model_errors), len(transistor_errors))
+    model = running_means(np.asarray(model_errors, dtype=float)[:count], group)
+    transistor = running_means(np.asarray(transistor_errors, dtype=float)[:count], group)
+    return float(100.0 * np.max(np.abs(model - transistor)) / abs(step))

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from snipe import measure
 from snipe.measure import (MeasureError, average_power, band_overlap_pct, crossings, fm_spur_dbc, frequency,
                            kvco_window, lock_error, nearest_band, phase_errors, tone_amplitude)
 
@@ -251,3 +252,78 @@ def test_fm_spur_refuses_nonsense():
     for args in ((0, 1e-3, 200e6), (400e6, -1e-3, 200e6), (400e6, 1e-3, 0)):
         with pytest.raises(MeasureError):
             fm_spur_dbc(*args)
+
+
+# DETECTOR CURVE FIT
+def test_kinked_line_recovers_known_slopes_and_kink():
+    phase = np.linspace(-150e-12, 100e-12, 11)
+    kink = -30e-12
+    charge = np.where(phase > kink, 110e-6 * (phase - kink), 85e-6 * (phase - kink)) + 1.5e-15
+    fit = measure.kinked_line(phase, charge)
+    assert fit["up"] == pytest.approx(110e-6, rel=1e-3)
+    assert fit["dn"] == pytest.approx(85e-6, rel=1e-3)
+    assert fit["kink"] == pytest.approx(kink, abs=0.5e-12)
+    assert fit["offset"] == pytest.approx(1.5e-15, rel=1e-2)
+
+
+def test_kinked_line_keeps_slopes_apart_in_either_order():
+    phase = np.linspace(-150e-12, 100e-12, 11)
+    charge = np.where(phase > 0, 60e-6 * phase, 120e-6 * phase)
+    fit = measure.kinked_line(phase[::-1], charge[::-1])
+    assert fit["up"] == pytest.approx(60e-6, rel=1e-3)
+    assert fit["dn"] == pytest.approx(120e-6, rel=1e-3)
+
+
+def test_kinked_line_refuses_short_or_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.kinked_line([0, 1, 2], [0, 1, 2])
+    with pytest.raises(measure.MeasureError):
+        measure.kinked_line(np.arange(8.0), [0, 1, 2, np.nan, 4, 5, 6, 7])
+
+
+# COUNTS AND RATIOS
+def test_counts_between_counts_each_interval():
+    clock = np.arange(100) * 1.0 - 0.5
+    marks = np.array([0.0, 29.0, 59.0, 88.0])
+    assert list(measure.counts_between(clock, marks)) == [29, 30, 29]
+
+
+def test_counts_between_refuses_uncovered_or_garbled_marks():
+    with pytest.raises(measure.MeasureError):
+        measure.counts_between(np.arange(10.0), [2.0, 20.0])
+    with pytest.raises(measure.MeasureError):
+        measure.counts_between(np.arange(10.0), [5.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.counts_between(np.arange(10.0), [2.0])
+
+
+def test_accumulator_ratios_of_five_eighths():
+    ratios = measure.accumulator_ratios(1, 5, 16)
+    assert list(ratios[:8]) == [29, 30, 29, 30, 30, 29, 30, 30]
+    assert ratios.mean() == pytest.approx(29.625)
+    with pytest.raises(measure.MeasureError):
+        measure.accumulator_ratios(1, 8, 4)
+
+
+# STEP RESPONSE AGREEMENT
+def test_running_means_of_a_ramp():
+    means = measure.running_means(np.arange(10.0), group=8)
+    assert list(means) == [3.5, 4.5, 5.5]
+    with pytest.raises(measure.MeasureError):
+        measure.running_means(np.arange(5.0), group=8)
+
+
+def test_agreement_is_the_largest_difference_as_a_share_of_the_step():
+    model = np.full(20, 10e-12)
+    transistor = model.copy()
+    transistor[12:] += 16e-12  # a running mean over 8 sees the whole difference from index 19 on
+    assert measure.agreement_pct(model, transistor, 200e-12) == pytest.approx(8.0)
+    assert measure.agreement_pct(transistor, model, -200e-12) == pytest.approx(8.0)
+    assert measure.agreement_pct(model, transistor[:16], 200e-12) == pytest.approx(4.0)
+
+
+def test_agreement_refuses_a_zero_step_or_short_runs():
+    with pytest.raises(measure.MeasureError):
+        measure.agreement_pct(np.zeros(10), np.zeros(10), 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.agreement_pct(np.zeros(4), np.zeros(10), 200e-12)

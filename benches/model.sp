@@ -1,0 +1,94 @@
+snipe-synth loop model, closed with pump_en = 1 or tuning open-loop with pump_en = 0
+
+* SUPPLIES
+vddo VDDO 0 {vdd_osc}
+vddc VDDC 0 {vdd_cml}
+vdd VDD 0 {vdd}
+
+* CONTROLS
+* each static level comes through the 1 kohm output resistance of a logic gate
+v_bias_en bias_en_src 0 {vdd}
+r_bias_en bias_en_src bias_en 1k
+v_osc_en osc_en_src 0 {vdd}
+r_osc_en osc_en_src osc_en 1k
+v_cml_en cml_en_src 0 {vdd}
+r_cml_en cml_en_src cml_en 1k
+* A tuning run turns the pump off 100 ps after the operating point, because the operating point with the pump
+* off fails at the fast corner.
+v_pump_en pump_en_src 0 pwl(0 {vdd} 100p {vdd} 150p {pump_en*vdd})
+r_pump_en pump_en_src pump_en 1k
+v_t0 t0_src 0 {t0*vdd}
+r_t0 t0_src t0 1k
+v_t1 t1_src 0 {t1*vdd}
+r_t1 t1_src t1 1k
+v_hold hold_src 0 0
+r_hold hold_src hold 1k
+v_preset preset_src 0 0
+r_preset preset_src preset 1k
+v_load load_src 0 {vdd}
+r_load load_src load 1k
+v_b0 b0_src 0 {b0*vdd}
+r_b0 b0_src b0 1k
+v_b1 b1_src 0 {b1*vdd}
+r_b1 b1_src b1 1k
+v_b2 b2_src 0 {b2*vdd}
+r_b2 b2_src b2 1k
+v_s0 s0_src 0 {s0*vdd}
+r_s0 s0_src s0 1k
+v_s1 s1_src 0 {s1*vdd}
+r_s1 s1_src s1 1k
+v_f0 f0_src 0 {f0*vdd}
+r_f0 f0_src f0 1k
+v_f1 f1_src 0 {f1*vdd}
+r_f1 f1_src f1 1k
+v_f2 f2_src 0 {f2*vdd}
+r_f2 f2_src f2 1k
+
+* RELEASE AND REFERENCE
+vrun run_src 0 pwl(0 0 {release} 0 {release+50p} {vdd})
+rrun run_src run 1k
+vref ref_src 0 pulse(0 {vdd} {ref_delay} 50p 50p {period/2-50p} {period})
+rref ref_src REF 50
+
+* VIEWS
+.model osc_view oscillator f0={osc_f0} v0={osc_v0} k1={osc_k1} k2={osc_k2} k3={osc_k3} step={tstep}
+.model osc_edge adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
+.model logic_level adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model divider_view d_cosim simulation="ivlng" sim_args=["../divider.vvp"] delay=1e-12
+.model fb_edge dac_bridge(out_low=0 out_high={vdd} t_rise={fb_rise} t_fall={fb_rise})
+.model detector_ref adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={ref_in_delay} fall_delay=1e-12)
+.model detector_fb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={fb_in_delay} fall_delay=1e-12)
+.model detector_one d_pullup
+.model detector_dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model detector_and d_and(rise_delay={reset_pulse} fall_delay=1e-12)
+.model detector_or d_or(rise_delay=1e-12 fall_delay=1e-12)
+.model pump_gate dac_bridge(out_low=0 out_high=1 t_rise={pump_edge} t_fall={pump_edge})
+
+* MODEL AND LOAD
+xs VDDO VDDC VDD 0 REF OUTP OUTN bias_en osc_en cml_en pump_en t0 t1 hold preset run load
++ b0 b1 b2 s0 s1 f0 f1 f2 near fb4s0 fb4s1 lclk synth_model
+rload OUTP OUTN 100
+cloadp OUTP 0 200f
+cloadn OUTN 0 200f
+
+* START
+* every capacitor of the filter sits at vctrl in lock, and the quadrature pair starts on its circle
+.ic v(xs.vctrl)={vctrl} v(xs.cpout)={vctrl} v(xs.xfilter.net)={vctrl} v(xs.xfilter.zero)={vctrl}
++ v(xs.x)=1 v(xs.y)=0
+
+.csparam tstep={tstep}
+.csparam tstop={tstop}
+
+.control
+pre_osdi ../oscillator.osdi
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+option rshunt=1e12
+option klu
+save v(REF) v(xs.fb) v(xs.vctrl) v(run) i(vddo) i(vddc) i(vdd) v(xs.x) v(xs.y)
+tran $&tstep $&tstop 0 $&tstep
+wrdata loop.txt v(REF) v(xs.fb) v(xs.vctrl) v(run) i(vddo) i(vddc) i(vdd) v(xs.x) v(xs.y)
+.endc
+.end
