@@ -214,12 +214,6 @@ def count_errors(env, table, entry):
     return int(np.count_nonzero(counts != expected)), counts.size
 
 
-def correction_ps(errors, group=8):
-    """How far the accumulator-cycle mean has come back from its first value towards zero, in picoseconds."""
-    means = measure.running_means(errors, group)
-    return 1e12 * (abs(means[0]) - abs(means[-1])) * (1 if np.sign(means[-1]) in (0, np.sign(means[0])) else -1)
-
-
 # MODEL VIEWS
 def compile_views(folder):
     """The oscillator view through OpenVAF and the divider view through Icarus, into the bench's folder."""
@@ -412,7 +406,7 @@ def run_two(env, folder, entry, started):
     print(f"reference_cycles = {errors.size}")
     print(f"count_errors = {wrong}")
     print(f"counted_cycles = {counted}")
-    print(f"correction_ps = {correction_ps(errors):.1f}")
+    print(f"correction_ps = {1e12 * measure.correction(errors):.1f}")
     print(f"agreement_pct = {measure.agreement_pct(merrors, errors, PHASE_STEP_S):.2f}")
     print(f"power_mw = {1e3 * supply_power(env, table, 50e-9):.2f}")
     print(f"cpu_min = {cpu_minutes():.1f}")

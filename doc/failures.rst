@@ -209,3 +209,13 @@ The two runs of the loop bench
   (among them a wider edge device in the fb half) are not used.
 - The reference half's edge device was trimmed with the sweep. With 1 um the model's loop settled to -49, -71 and
   -79 ps at tt, slow and fast, with 0.7 um to -25 ps at tt, and with 0.5 um to +7, +7 and -29 ps. The trim is 0.5 um.
+- The first divider view chose the ratio of the period that starts at an fb edge from the sum that the edge
+  makes, one period later than the transistor counters do, which take it from the sum before the edge. The model's
+  fractional pattern then ran one reference cycle out of step, its first accumulator-cycle mean was 198 ps against
+  the transistors' 92 ps, and the agreement with the transistor top was 53 % at tt. With the view's ratio taken
+  as the counters take it, the same runs agree within 4.6 %, and every fb period of the transistor run holds the
+  ratio that the count check expects.
+- The transistor run's correction was first taken as the fall of the accumulator-cycle mean's magnitude, negated
+  when the mean changed sign. At fast the transistor top took the mean from 82 to -1 ps within its twenty cycles,
+  a correction of the right sign past zero, and that definition printed -80.5 ps. The correction is now the
+  move of the mean against the sign of its first value, 83 ps there.

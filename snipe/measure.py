@@ -233,6 +233,17 @@ def running_means(errors, group=8):
     return (sums[group:] - sums[:-group]) / group
 
 
+def correction(errors, group=8):
+    """How far the accumulator-cycle mean moves from its first value against the sign of that value.
+
+    Positive when the loop takes the error back towards zero, or past it; negative when the error grows.
+    """
+    means = running_means(errors, group)
+    if means[0] == 0:
+        raise MeasureError("the first mean is zero, so no direction of correction is defined")
+    return float((means[0] - means[-1]) * np.sign(means[0]))
+
+
 def agreement_pct(model_errors, transistor_errors, step, group=8):
     """Largest difference of the running accumulator-cycle means of two step responses, as a share of the step.
 

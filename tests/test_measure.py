@@ -313,6 +313,21 @@ def test_running_means_of_a_ramp():
         measure.running_means(np.arange(5.0), group=8)
 
 
+def test_correction_has_the_sign_of_a_step_taken_back():
+    decay = 200e-12 * np.exp(-np.arange(20) / 10)
+    expected = np.mean(decay[:8]) - np.mean(decay[-8:])
+    assert measure.correction(decay) == pytest.approx(expected)
+    assert measure.correction(-decay) == pytest.approx(expected)
+    assert measure.correction(decay[::-1]) == pytest.approx(-expected)
+
+
+def test_correction_refuses_short_or_zero_starts():
+    with pytest.raises(measure.MeasureError):
+        measure.correction(np.ones(5))
+    with pytest.raises(measure.MeasureError):
+        measure.correction(np.zeros(12))
+
+
 def test_agreement_is_the_largest_difference_as_a_share_of_the_step():
     model = np.full(20, 10e-12)
     transistor = model.copy()
