@@ -105,12 +105,19 @@ def guess_for(folder, name, files, params):
         return None
     standin_top = folder / f"{name}_standin.spice"
     standin_top.write_text(STANDINS + "\n" + standin)
-    deck = spice.fill(DECK, common + [standin_top], params)
-    guess = {key: value for key, value in spice.operating_point(deck, folder, f"{name}_guess").items()
-             if not key.startswith("xs.xbias.")}
+    return partial_guess(folder, name, spice.fill(DECK, common + [standin_top], params), common, "xs.")
+
+
+def partial_guess(folder, name, standin_deck, common, prefix=""):
+    """.nodeset file from a deck's operating point with the stand-in bias and the bias block's own.
+
+    prefix is the path of the bias instance's parent in the deck.
+    """
+    guess = {key: value for key, value in spice.operating_point(standin_deck, folder, f"{name}_guess").items()
+             if not key.startswith(prefix + "xbias.")}
     for key, value in spice.operating_point(spice.fill(BIAS_DECK, common), folder, f"{name}_bias").items():
         if key.startswith("xbias."):
-            guess["xs." + key] = value
+            guess[prefix + key] = value
     path = folder / f"{name}_nodeset.spice"
     path.write_text(spice.nodeset(guess))
     return path
@@ -261,13 +268,7 @@ def detector_curve(folder, files, entry, vctrl, c_vctrl):
     standins.write_text(STANDINS)
     standin = re.sub(r"^(xbias .*) bias\s*$", r"\1 bias_standin",
                      spice.fill(DETECTOR_DECK, common + [standins], params), count=1, flags=re.MULTILINE)
-    guess = {key: value for key, value in spice.operating_point(standin, folder, "detector_guess").items()
-             if not key.startswith("xbias.")}
-    for key, value in spice.operating_point(spice.fill(BIAS_DECK, common), folder, "detector_bias").items():
-        if key.startswith("xbias."):
-            guess[key] = value
-    nodeset = folder / "detector_nodeset.spice"
-    nodeset.write_text(spice.nodeset(guess))
+    nodeset = partial_guess(folder, "detector", standin, common)
     log = spice.run(spice.fill(DETECTOR_DECK, common + [nodeset], params), folder / "detector", "detector")
     table = spice.read_table(folder / "detector" / "detector.txt")
     start = spice.initial_solution(log)
@@ -304,7 +305,7 @@ def detector_curve(folder, files, entry, vctrl, c_vctrl):
                 fb_rise=fb_rise)
 
 
-def model_params(entry, tuning, curve, c_vctrl, vctrl):
+def model_params(entry, tuning, curve, c_vctrl):
     """Parameters of benches/model.sp: the views fitted to the transistor runs of this corner."""
     v, f = np.array(tuning["points"]).T
     v0 = tuning["vctrl"]
@@ -314,7 +315,7 @@ def model_params(entry, tuning, curve, c_vctrl, vctrl):
     fit = measure.kinked_line(curve["phase"], curve["charge"])
     period = 1 / REF_HZ
     base = 1e-12
-    params = deck_params(entry, tuning["band"], vctrl)
+    params = deck_params(entry, tuning["band"], v0)
     params.update(osc_f0=coef[0], osc_v0=v0, osc_k1=coef[1], osc_k2=coef[2], osc_k3=coef[3], c_vctrl=c_vctrl,
                   vmid=curve["vmid"], fb_rise=curve["fb_rise"], reset_pulse=curve["reset"], pump_edge=X3_EDGE_S,
                   ref_in_delay=base + max(fit["kink"], 0.0), fb_in_delay=base + max(-fit["kink"], 0.0),
@@ -373,7 +374,7 @@ def run_two(env, folder, entry, started):
     c_vctrl = varactor_load(folder, files, preset["band"], preset["vctrl"])
     curve = detector_curve(folder, files, entry, preset["vctrl"], c_vctrl)
     model_files = files + [MODEL / "synth_model.spice"]
-    mparams, fit = model_params(entry, preset, curve, c_vctrl, preset["vctrl"])
+    mparams, fit = model_params(entry, preset, curve, c_vctrl)
     mvctrl, merror, table_error = model_preset(folder, model_files, mparams, entry["f_out_hz"])
     mparams["vctrl"] = mvctrl
     mparams["ref_delay"] = reference_delay(folder, model_files, mparams, {}, deck_path=MODEL_DECK)

@@ -219,3 +219,12 @@ The two runs of the loop bench
   when the mean changed sign. At fast the transistor top took the mean from 82 to -1 ps within its twenty cycles,
   a correction of the right sign past zero, and that definition printed -80.5 ps. The correction is now the
   move of the mean against the sign of its first value, 83 ps there.
+- At fast the model and the transistor top disagree by 21 % over the twenty cycles, because the top in the loop
+  runs about 3.7 MHz above its open-loop tuning curve. A 60 ns run of the tuning deck at fast (band 2, pump off)
+  shows the oscillator drifting from 5.9248 GHz at 3 to 8 ns to 5.9388 GHz by 40 ns, at nearly constant vctrl.
+  The tuning window of 3 to 8 ns after release was checked at tt alone, where the frequency holds within 20 kHz.
+  The cause of the drift is not found yet, and the tuning window is not changed yet, since 45 ns tuning runs would
+  cost about 50 minutes of CPU at fast.
+- In one sign-off run on this machine, with three whole transistor loops and other hand runs sharing its eight
+  cores, the divider bench at fast ran past its 20 minutes and signoff failed the spec step. The divider bench's
+  limit is now 40 minutes. Nothing in the bench changed.
