@@ -228,3 +228,7 @@ The two runs of the loop bench
 - In one sign-off run on this machine, with three whole transistor loops and other hand runs sharing its eight
   cores, the divider bench at fast ran past its 20 minutes and signoff failed the spec step. The divider bench's
   limit is now 40 minutes. Nothing in the bench changed.
+- Since the trim, the whole transistor loop over 0.6 us gives 10.42, 24.26 and 76.25 ps at tt, slow and fast,
+  against 11.83, 10.29 and 23.53 ps in the model. At fast it overshoots to -76 ps and settles 7 mV of vctrl below
+  its tuned preset, as before the trim. The fast corner's miss is therefore not the detector's. It goes with the
+  oscillator's drift after start, which the tuning window leaves out. That link has not been checked by a run yet.

@@ -65,9 +65,20 @@ fast under an earlier definition, and the second 83.4 ps under the present one (
 is the detector phase error averaged over each accumulator cycle. The model settles the 200 ps step within about
 0.3 us at every corner and then holds a mean of +11, +10 and -23 ps at tt, slow and fast.
 
-The whole transistor loop at tt (`make transistor-loop`, schematic, hand run of 0.6 us) gives 10.42 ps of lock
-error against the model's 11.83 ps, settles to about +10 ps like the model, and took 74.0 minutes of CPU. Its
-power over the last 100 ns is 32.69 mW. The same run at slow and fast has not been made since the trim.
+The whole transistor loop (`make transistor-loop`, schematic, hand runs of 0.6 us on the commit that the sign-off
+runs checked) gives:
+
+| corner | lock error (ps) | power (mW) | CPU (min) | against the model |
+|---|---|---|---|---|
+| tt | 10.42 | 32.69 | 74.0 | 11.83 in the model; both settle near +10 ps |
+| slow | 24.26 | 27.20 | 77.5 | 10.29 in the model |
+| fast | 76.25 | 39.49 | 100.7 | 23.53 in the model; the transistor loop overshoots to -76 ps and is at -71 ps at the end |
+
+At fast the whole transistor loop misses 50 ps, although lock_corners, which takes the model's settling run as the
+specification allows, is met there. The loop settles about 7 mV of vctrl below its tuned preset, and the offset
+decays through the R1C1 tail. The likely cause is the oscillator's drift after start at fast, described below,
+which the tuning window and the model fitted to it leave out. No run with a preset from a settled oscillator has
+checked that yet. model_agreement, which misses at fast, is the row that shows the difference.
 
 The reference half of the detector was trimmed with the detector sweep of the loop bench, because the pump bench
 drives both inputs through one driver type and misses the slower fb edge of the loop (review L9). Before the
