@@ -100,12 +100,16 @@ def guess_for(folder, name, files, params):
     """A .nodeset file for one run of the top from the two partial operating points."""
     *common, top = files
     text = top.read_text()
-    standin = re.sub(r"^(xbias .*) bias\s*$", r"\1 bias_standin", text, count=1, flags=re.MULTILINE)
+    standin = with_standin_bias(text)
     if standin == text:
         return None
     standin_top = folder / f"{name}_standin.spice"
     standin_top.write_text(STANDINS + "\n" + standin)
     return partial_guess(folder, name, spice.fill(DECK, common + [standin_top], params), common, "xs.")
+
+
+def with_standin_bias(text):
+    return re.sub(r"^(xbias .*) bias\s*$", r"\1 bias_standin", text, count=1, flags=re.MULTILINE)
 
 
 def partial_guess(folder, name, standin_deck, common, prefix=""):
@@ -213,8 +217,7 @@ def reference_delay(folder, files, params, solved, deck_path=DECK):
 # SHORT RUN FROM LOCK
 # Every fb period must hold the accumulator's ratio in oscillator cycles, and the loop must take the step back
 # towards zero.
-def count_errors(env, table, entry):
-    errors, fb_edges = phase_errors(env, table)
+def count_errors(table, fb_edges, entry):
     oscillator = measure.crossings(table["time"], table["v(xs.tp)"] - table["v(xs.tn)"], 0.0)
     counts = measure.counts_between(oscillator, fb_edges)
     expected = measure.accumulator_ratios(entry["s"], entry["f"], counts.size)
@@ -266,8 +269,7 @@ def detector_curve(folder, files, entry, vctrl, c_vctrl):
     # the operating point starts from the same two partial operating points as the top's
     standins = folder / "standins.spice"
     standins.write_text(STANDINS)
-    standin = re.sub(r"^(xbias .*) bias\s*$", r"\1 bias_standin",
-                     spice.fill(DETECTOR_DECK, common + [standins], params), count=1, flags=re.MULTILINE)
+    standin = with_standin_bias(spice.fill(DETECTOR_DECK, common + [standins], params))
     nodeset = partial_guess(folder, "detector", standin, common)
     log = spice.run(spice.fill(DETECTOR_DECK, common + [nodeset], params), folder / "detector", "detector")
     table = spice.read_table(folder / "detector" / "detector.txt")
@@ -340,7 +342,8 @@ def model_preset(folder, files, params, target):
     vctrl = params["osc_v0"]
     for tries in range(PRESET_TRIES):
         f = model_frequency(folder, files, params, vctrl, f"model_tune{tries}")
-        table_error = (f - table_frequency(params, vctrl)) / table_frequency(params, vctrl)
+        expected = table_frequency(params, vctrl)
+        table_error = (f - expected) / expected
         error = f - target
         if abs(error) <= PRESET_TOLERANCE_HZ:
             break
@@ -385,8 +388,8 @@ def run_two(env, folder, entry, started):
     # TRANSISTORS FROM LOCK
     table = run_top(folder, "loop", files, {**params, "tstop": RELEASE_S + SHORT_RUN_S}, solved,
                     timeout_s=3 * 3600)
-    errors, _ = phase_errors(env, table)
-    wrong, counted = count_errors(env, table, entry)
+    errors, fb_edges = phase_errors(env, table)
+    wrong, counted = count_errors(table, fb_edges, entry)
 
     print(f"* lock_error_ps comes from the model's settling run; count, correction, agreement and power from the "
           f"transistor top's run of {SHORT_RUN_S * 1e6:g} us", file=sys.stderr)
