@@ -29,6 +29,7 @@ TUNING_FROM_S = 3e-9   # at tt the frequency from 2 ns on is within 20 kHz of th
 TUNING_STOP_S = 8e-9
 PRESET_TOLERANCE_HZ = 0.3e6  # 5.5 ps of held phase error
 PRESET_TRIES = 3
+RIPPLE_WINDOW_S = 20e-9
 
 DECK = spice.ROOT / "benches" / "loop.sp"
 MODEL_DECK = spice.ROOT / "benches" / "model.sp"
@@ -50,7 +51,7 @@ def deck_params(entry, band, vctrl, pump_en=1, ref_delay=None, step=STEP_S, stop
     if ref_delay is None:
         # reference leads the first feedback edge, taken one reference period after release
         ref_delay = (RELEASE_S + period - PHASE_STEP_S) % period
-    params = dict(pump_en=pump_en, vctrl=vctrl, release=RELEASE_S, ref_delay=ref_delay, period=period,
+    params = dict(pump_en=pump_en, hold=0, vctrl=vctrl, release=RELEASE_S, ref_delay=ref_delay, period=period,
                   tstep=step, tstop=stop or RELEASE_S + RUN_S)
     params.update(zip(["t0", "t1"], bits(entry["trim"], 2)))
     params.update(zip(["b0", "b1", "b2"], bits(band, 3)))
@@ -115,11 +116,12 @@ def with_standin_bias(text):
 def partial_guess(folder, name, standin_deck, common, prefix=""):
     """.nodeset file from a deck's operating point with the stand-in bias and the bias block's own.
 
-    prefix is the path of the bias instance's parent in the deck.
+    prefix is the path of the bias instance's parent in the deck. common starts with the corner header and the block
+    netlist.
     """
     guess = {key: value for key, value in spice.operating_point(standin_deck, folder, f"{name}_guess").items()
              if not key.startswith(prefix + "xbias.")}
-    for key, value in spice.operating_point(spice.fill(BIAS_DECK, common), folder, f"{name}_bias").items():
+    for key, value in spice.operating_point(spice.fill(BIAS_DECK, common[:2]), folder, f"{name}_bias").items():
         if key.startswith("xbias."):
             guess[prefix + key] = value
     path = folder / f"{name}_nodeset.spice"
@@ -176,7 +178,8 @@ def phase_errors(env, table, release=RELEASE_S):
     fb_edges = fb_edges[fb_edges > release]
     if fb_edges.size == 0:
         raise measure.MeasureError("no feedback edge after release")
-    ref_edges = ref_edges[ref_edges < fb_edges[-1] + 0.5 / REF_HZ]
+    # the model's oscillator view starts on a reference edge, which no feedback edge meets
+    ref_edges = ref_edges[(ref_edges > fb_edges[0] - 0.5 / REF_HZ) & (ref_edges < fb_edges[-1] + 0.5 / REF_HZ)]
     return measure.phase_errors(ref_edges, fb_edges), fb_edges
 
 
@@ -195,14 +198,13 @@ def lock_figures(env, table):
                 power_mw=1e3 * supply_power(env, table, 100e-9), cycles=errors.size)
 
 
-def reference_delay(folder, files, params, solved, deck_path=DECK):
+def reference_delay(folder, files, params, solved):
     """Reference phase that puts the first reference edge PHASE_STEP_S ahead of the first feedback edge.
 
     The divider's release latency depends on the corner, so a short run up to the first feedback edge finds it.
     """
     period = 1 / REF_HZ
-    table = run_top(folder, "release" if deck_path == DECK else "model_release", files,
-                    {**params, "tstop": RELEASE_S + 1.5 * period}, solved, deck_path=deck_path)
+    table = run_top(folder, "release", files, {**params, "tstop": RELEASE_S + 1.5 * period}, solved)
     edges = measure.crossings(table["time"], table["v(xs.fb)"], spice.corner()["vdd"] / 2)
     edges = edges[edges > RELEASE_S]
     if edges.size == 0:
@@ -212,6 +214,28 @@ def reference_delay(folder, files, params, solved, deck_path=DECK):
         raise measure.MeasureError(f"first feedback edge at {first * 1e9:.3f} ns leaves no single reference edge "
                                    f"{PHASE_STEP_S * 1e12:.0f} ps ahead of it after release")
     return (first - PHASE_STEP_S) % period
+
+
+def model_release_delay(folder, files, params, error, name="model_release"):
+    """Release delay of the model's oscillator view that gives its first feedback edge this detector error.
+
+    The view starts on the first reference edge after run, so the error does not depend on the reference phase.
+    """
+    period = 1 / REF_HZ
+    table = run_top(folder, name, files, {**params, "pump_en": 0, "release_delay": MODEL_RELEASE_BASE_S,
+                                          "tstop": RELEASE_S + 3 * period}, {}, deck_path=MODEL_DECK)
+    half = spice.corner()["vdd"] / 2
+    ref_edges = measure.crossings(table["time"], table["v(ref)"], half)
+    fb_edges = measure.crossings(table["time"], table["v(xs.fb)"], half)
+    fb_edges = fb_edges[fb_edges > RELEASE_S]
+    if fb_edges.size == 0 or ref_edges.size == 0:
+        raise measure.MeasureError(f"{name}: no feedback edge after release")
+    own = float(fb_edges[0] - ref_edges[np.argmin(np.abs(ref_edges - fb_edges[0]))])
+    delay = MODEL_RELEASE_BASE_S + error - own
+    if delay < MODEL_RELEASE_BASE_S:
+        raise measure.MeasureError(f"{name}: the view's own first error {own * 1e12:.1f} ps is later than the "
+                                   f"{error * 1e12:.1f} ps wanted")
+    return delay
 
 
 # SHORT RUN FROM LOCK
@@ -226,9 +250,8 @@ def count_errors(table, fb_edges, entry):
 
 # MODEL VIEWS
 def compile_views(folder):
-    """The oscillator view through OpenVAF and the divider view through Icarus, into the bench's folder."""
-    commands = [["openvaf", str(MODEL / "oscillator.va"), "-o", str(folder / "oscillator.osdi")],
-                ["iverilog", "-g2012", "-o", str(folder / "divider.vvp"), str(MODEL / "divider.v")]]
+    """The oscillator view through OpenVAF, into the bench's folder."""
+    commands = [["openvaf", str(MODEL / "oscillator.va"), "-o", str(folder / "oscillator.osdi")]]
     for command in commands:
         try:
             result = subprocess.run(command, capture_output=True, text=True, timeout=300)
@@ -253,6 +276,10 @@ SWEEP_CYCLES = 13
 SWEEP_FIRST_S = -180e-12  # applied fb offset in the first cycle; the output stage adds about 30 ps
 SWEEP_STEP_S = 25e-12
 X3_EDGE_S = 30e-12  # estimate, the TSPC output edge into the counters' output stage
+PUMP_UNITS = 32  # trim code 0; each code takes one unit of the pump mirror away
+LOCK_WINDOW_S = 400e-12
+MODEL_TUNING_PERIODS = 8  # one accumulator cycle, so the mean ratio is N_frac
+MODEL_RELEASE_BASE_S = 1e-12
 SWEEP_START_S = 1e-9
 
 
@@ -282,15 +309,13 @@ def detector_curve(folder, files, entry, vctrl, c_vctrl):
     ref_edges = measure.crossings(t, table["v(ref)"], half)
     fb_edges = measure.crossings(t, table["v(fb)"], half)
 
-    # every cycle from the second on, from half a period before its reference edge to half a period after
-    phase, charge, reset = [], [], []
+    phase, charge = cycle_charges(t, ref_edges, fb_edges, table["i(vsense)"])
+    reset = []
     for edge in ref_edges[1:]:
         if edge + period / 2 > t[-1]:
             break
         inside = (t >= edge - period / 2) & (t <= edge + period / 2)
         nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
-        phase.append(nearest - edge)
-        charge.append(np.trapezoid(table["i(vsense)"][inside], t[inside]))
         if nearest - edge > 50e-12:
             # fb late: the dn pulse is the reset pulse alone
             rises = measure.crossings(t[inside], table["v(dn)"][inside], half, "rise")
@@ -303,51 +328,103 @@ def detector_curve(folder, files, entry, vctrl, c_vctrl):
     tops = measure.crossings(t, table["v(fb)"], 0.8 * 2 * half)
     count = min(rises.size, tops.size)
     fb_rise = float(np.median(tops[-count:] - rises[-count:])) / 0.6
-    return dict(phase=np.array(phase), charge=np.array(charge), reset=float(np.median(reset)), vmid=vmid,
-                fb_rise=fb_rise)
+    return dict(phase=phase, charge=charge, reset=float(np.median(reset)), vmid=vmid, fb_rise=fb_rise)
+
+
+def cycle_charges(t, ref_edges, fb_edges, current):
+    """Phase of fb against each reference edge from the second on, and the charge over that cycle.
+
+    A cycle runs from half a period before its reference edge to half a period after.
+    """
+    period = 1 / REF_HZ
+    phase, charge = [], []
+    for edge in ref_edges[1:]:
+        if edge + period / 2 > t[-1]:
+            break
+        inside = (t >= edge - period / 2) & (t <= edge + period / 2)
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        phase.append(nearest - edge)
+        charge.append(np.trapezoid(current[inside], t[inside]))
+    return np.array(phase), np.array(charge)
+
+
+def band_coefficients(points, v0):
+    """Cubic through a band's tuning points about v0, lowest order first."""
+    v, f = np.array(points).T
+    coef = np.polyfit(v - v0, f, min(3, v.size - 1))[::-1]
+    return np.concatenate([coef, np.zeros(4 - coef.size)])
+
+
+def oscillator_params(curves, v0, fill_band):
+    """.param values of the oscillator view.
+
+    A band without a curve takes fill_band's, and a band measured at one point takes fill_band's shape through it.
+    """
+    params = dict(osc_v0=v0)
+    shape = band_coefficients(curves[fill_band], v0)
+    for band in range(8):
+        points = curves.get(band, curves[fill_band])
+        if len(points) == 1:
+            (v, f), = points
+            dv = v - v0
+            coef = shape.copy()
+            coef[0] = f - dv * (shape[1] + dv * (shape[2] + dv * shape[3]))
+        else:
+            coef = band_coefficients(points, v0)
+        params.update({f"osc_{name}_{band}": value for name, value in zip(("f0", "k1", "k2", "k3"), coef)})
+    return params
 
 
 def model_params(entry, tuning, curve, c_vctrl):
     """Parameters of benches/model.sp: the views fitted to the transistor runs of this corner."""
-    v, f = np.array(tuning["points"]).T
     v0 = tuning["vctrl"]
-    order = min(3, v.size - 1)
-    coef = np.polyfit(v - v0, f, order)[::-1]
-    coef = np.concatenate([coef, np.zeros(4 - coef.size)])
     fit = measure.kinked_line(curve["phase"], curve["charge"])
     period = 1 / REF_HZ
     base = 1e-12
     params = deck_params(entry, tuning["band"], v0)
-    params.update(osc_f0=coef[0], osc_v0=v0, osc_k1=coef[1], osc_k2=coef[2], osc_k3=coef[3], c_vctrl=c_vctrl,
-                  vmid=curve["vmid"], fb_rise=curve["fb_rise"], reset_pulse=curve["reset"], pump_edge=X3_EDGE_S,
-                  ref_in_delay=base + max(fit["kink"], 0.0), fb_in_delay=base + max(-fit["kink"], 0.0),
-                  i_up=fit["up"], i_dn=fit["dn"],
-                  i_off=(fit["offset"] - (fit["up"] - fit["dn"]) * curve["reset"]) / period)
+    params.update(oscillator_params({tuning["band"]: tuning["points"]}, v0, tuning["band"]))
+    params.update(c_vctrl=c_vctrl, vmid=curve["vmid"], fb_rise=curve["fb_rise"], reset_pulse=curve["reset"],
+                  pump_edge=X3_EDGE_S, ref_in_delay=base + max(fit["kink"], 0.0),
+                  fb_in_delay=base + max(-fit["kink"], 0.0), i_up=fit["up"], i_dn=fit["dn"],
+                  i_off=(fit["offset"] - (fit["up"] - fit["dn"]) * curve["reset"]) / period,
+                  pump_units=PUMP_UNITS - entry["trim"], bias_delay=base, window=LOCK_WINDOW_S,
+                  release_delay=base)
     return params, fit
 
 
 def table_frequency(params, vctrl):
+    band = int(params["b0"] + 2 * params["b1"] + 4 * params["b2"])
     dv = vctrl - params["osc_v0"]
-    return params["osc_f0"] + dv * (params["osc_k1"] + dv * (params["osc_k2"] + dv * params["osc_k3"]))
+    f0, k1, k2, k3 = (params[f"osc_{name}_{band}"] for name in ("f0", "k1", "k2", "k3"))
+    return f0 + dv * (k1 + dv * (k2 + dv * k3))
 
 
-def model_frequency(folder, files, params, vctrl, name):
-    table = run_top(folder, name, files, {**params, "vctrl": vctrl, "pump_en": 0, "tstop": TUNING_STOP_S},
-                    {}, deck_path=MODEL_DECK)
-    return measure.frequency(table["time"], table["v(xs.x)"], 0.0, t_from=TUNING_FROM_S)
+def model_frequency(folder, files, params, vctrl, name, entry):
+    """Open-loop oscillator frequency of the model: the cycles of whole feedback periods over their time."""
+    stop = RELEASE_S + (MODEL_TUNING_PERIODS + 2.5) / REF_HZ  # the view starts on the reference edge after run
+    table = run_top(folder, name, files, {**params, "vctrl": vctrl, "pump_en": 0, "tstop": stop}, {},
+                    deck_path=MODEL_DECK)
+    # the pair's own crossings, because the fb edge is only placed to within a time step
+    edges = measure.crossings(table["time"], table["v(xs.y)"], 0.0, "rise")
+    edges = edges[edges > RELEASE_S][:MODEL_TUNING_PERIODS + 1]
+    if edges.size < MODEL_TUNING_PERIODS + 1:
+        raise measure.MeasureError(f"the model's tuning run gave {edges.size} feedback edges")
+    ratios = measure.accumulator_ratios(entry["s"], entry["f"], edges.size)
+    return ratios[1:].sum() / (edges[-1] - edges[0])
 
 
-def model_preset(folder, files, params, target):
+def model_preset(folder, files, params, entry):
     """vctrl at which the model runs at the channel's frequency, at its own step, and its table error."""
     vctrl = params["osc_v0"]
     for tries in range(PRESET_TRIES):
-        f = model_frequency(folder, files, params, vctrl, f"model_tune{tries}")
+        f = model_frequency(folder, files, params, vctrl, f"model_tune{tries}", entry)
         expected = table_frequency(params, vctrl)
         table_error = (f - expected) / expected
-        error = f - target
+        error = f - entry["f_out_hz"]
         if abs(error) <= PRESET_TOLERANCE_HZ:
             break
-        vctrl -= error / params["osc_k1"]
+        band = int(params["b0"] + 2 * params["b1"] + 4 * params["b2"])
+        vctrl -= error / params[f"osc_k1_{band}"]
     return vctrl, error, table_error
 
 
@@ -376,11 +453,11 @@ def run_two(env, folder, entry, started):
     compile_views(folder)
     c_vctrl = varactor_load(folder, files, preset["band"], preset["vctrl"])
     curve = detector_curve(folder, files, entry, preset["vctrl"], c_vctrl)
-    model_files = files + [MODEL / "synth_model.spice"]
+    model_files = files + [MODEL / "views.spice", MODEL / "synth_model.spice"]
     mparams, fit = model_params(entry, preset, curve, c_vctrl)
-    mvctrl, merror, table_error = model_preset(folder, model_files, mparams, entry["f_out_hz"])
+    mvctrl, merror, table_error = model_preset(folder, model_files, mparams, entry)
     mparams["vctrl"] = mvctrl
-    mparams["ref_delay"] = reference_delay(folder, model_files, mparams, {}, deck_path=MODEL_DECK)
+    mparams["release_delay"] = model_release_delay(folder, model_files, mparams, PHASE_STEP_S)
     mtable = run_top(folder, "model", model_files, {**mparams, "tstop": RELEASE_S + MODEL_RUN_S}, {},
                      deck_path=MODEL_DECK)
     merrors, _ = phase_errors(env, mtable)
@@ -390,6 +467,7 @@ def run_two(env, folder, entry, started):
                     timeout_s=3 * 3600)
     errors, fb_edges = phase_errors(env, table)
     wrong, counted = count_errors(table, fb_edges, entry)
+    ripple = vctrl_ripple(table)
 
     print(f"* lock_error_ps comes from the model's settling run; count, correction, agreement and power from the "
           f"transistor top's run of {SHORT_RUN_S * 1e6:g} us", file=sys.stderr)
@@ -413,8 +491,17 @@ def run_two(env, folder, entry, started):
     print(f"correction_ps = {1e12 * measure.correction(errors):.1f}")
     print(f"agreement_pct = {measure.agreement_pct(merrors, errors, PHASE_STEP_S):.2f}")
     print(f"power_mw = {1e3 * supply_power(env, table, 50e-9):.2f}")
+    print(f"vctrl_ripple_mv = {1e3 * ripple:.3f}")
     print(f"cpu_min = {cpu_minutes():.1f}")
     print(f"wall_min = {(time.time() - started) / 60:.1f}")
+
+
+def vctrl_ripple(table, window_s=RIPPLE_WINDOW_S):
+    """Peak ripple of vctrl at twice the oscillator frequency, over the end of the run."""
+    t = table["time"]
+    inside = t >= t[-1] - window_s
+    f = measure.frequency(t[inside], (table["v(xs.tp)"] - table["v(xs.tn)"])[inside], 0.0)
+    return measure.tone_peak(t, table["v(xs.vctrl)"], 2 * f, t[-1] - window_s, t[-1])
 
 
 def run_transistor(env, folder, entry, started):
@@ -434,19 +521,26 @@ def run_transistor(env, folder, entry, started):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["loop", "transistor"],
-                        help="loop: the model's settling run and the transistor top from lock; transistor: the "
-                             "whole transistor loop")
+    parser.add_argument("mode", choices=["model", "logic", "relock", "loop", "transistor", "fit", "cold-start"],
+                        help="model: the loop model fitted at the corner and its rows; logic: the logic's cases in "
+                             "the model; relock: standby and wake in the model; loop: the model's settling run and "
+                             "the transistor top from lock; transistor: the whole transistor loop; fit: the views at "
+                             "the corner into model/fitted_tt.spice; cold-start: the model's cold start from that file")
     args = parser.parse_args()
     env = spice.corner()
     entry = codes(N_FRAC)
     started = time.time()
     try:
-        if args.mode == "loop":
+        if args.mode in ("model", "logic", "relock", "fit", "cold-start"):
+            from benches import model
+            bench = {"model": model.run_model_bench, "logic": model.run_logic_bench, "relock": model.run_relock_bench,
+                     "fit": model.run_fit, "cold-start": model.run_quick_cold_start}
+            bench[args.mode](env, spice.workdir(args.mode))
+        elif args.mode == "loop":
             run_two(env, spice.workdir("loop"), entry, started)
         else:
             run_transistor(env, spice.workdir("transistor"), entry, started)
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, RuntimeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     return 0

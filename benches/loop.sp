@@ -21,7 +21,7 @@ v_t0 t0_src 0 {t0*vdd}
 r_t0 t0_src t0 1k
 v_t1 t1_src 0 {t1*vdd}
 r_t1 t1_src t1 1k
-v_hold hold_src 0 0
+v_hold hold_src 0 {hold*vdd}
 r_hold hold_src hold 1k
 v_preset preset_src 0 0
 r_preset preset_src preset 1k

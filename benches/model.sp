@@ -21,7 +21,7 @@ v_t0 t0_src 0 {t0*vdd}
 r_t0 t0_src t0 1k
 v_t1 t1_src 0 {t1*vdd}
 r_t1 t1_src t1 1k
-v_hold hold_src 0 0
+v_hold hold_src 0 {hold*vdd}
 r_hold hold_src hold 1k
 v_preset preset_src 0 0
 r_preset preset_src preset 1k
@@ -50,23 +50,9 @@ rrun run_src run 1k
 vref ref_src 0 pulse(0 {vdd} {ref_delay} 50p 50p {period/2-50p} {period})
 rref ref_src REF 50
 
-* VIEWS
-.model osc_view oscillator f0={osc_f0} v0={osc_v0} k1={osc_k1} k2={osc_k2} k3={osc_k3} step={tstep}
-.model osc_edge adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
-.model logic_level adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-.model divider_view d_cosim simulation="ivlng" sim_args=["../divider.vvp"] delay=1e-12
-.model fb_edge dac_bridge(out_low=0 out_high={vdd} t_rise={fb_rise} t_fall={fb_rise})
-.model detector_ref adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={ref_in_delay} fall_delay=1e-12)
-.model detector_fb adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={fb_in_delay} fall_delay=1e-12)
-.model detector_one d_pullup
-.model detector_dff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model detector_and d_and(rise_delay={reset_pulse} fall_delay=1e-12)
-.model detector_or d_or(rise_delay=1e-12 fall_delay=1e-12)
-.model pump_gate dac_bridge(out_low=0 out_high=1 t_rise={pump_edge} t_fall={pump_edge})
-
 * MODEL AND LOAD
 xs VDDO VDDC VDD 0 REF OUTP OUTN bias_en osc_en cml_en pump_en t0 t1 hold preset run load
-+ b0 b1 b2 s0 s1 f0 f1 f2 near fb4s0 fb4s1 lclk synth_model
++ b0 b1 b2 s0 s1 f0 f1 f2 near fb4s0 fb4s1 lclk 0 synth_model
 rload OUTP OUTN 100
 cloadp OUTP 0 200f
 cloadn OUTN 0 200f
@@ -74,7 +60,7 @@ cloadn OUTN 0 200f
 * START
 * every capacitor of the filter sits at vctrl in lock, and the quadrature pair starts on its circle
 .ic v(xs.vctrl)={vctrl} v(xs.cpout)={vctrl} v(xs.xfilter.net)={vctrl} v(xs.xfilter.zero)={vctrl}
-+ v(xs.x)=1 v(xs.y)=0
++ v(xs.x)=0.99995 v(xs.y)=0.01
 
 .csparam tstep={tstep}
 .csparam tstop={tstop}

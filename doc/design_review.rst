@@ -28,20 +28,20 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
      - high
      - A 2-bit pump trim set from the channel cancels the channel term, and the varactor slices hold Kvco within
        352 to 448 MHz/V where the search lands.
-     - rows bandwidth_low, bandwidth_high, peaking (loop model, not built yet), vco bench Kvco figures
+     - rows bandwidth_low, bandwidth_high, peaking (model bench, built, not yet in the sign-off), vco bench Kvco figures
    * - R3
      - A free-running prescaler and the release latency leave up to 1.2 ns of error at wake, and the R1C1 tail
        holds a 1.16 ns step outside 50 ps for 1.56 us. C2 and C3 floating behind the pump share 10 mV at wake.
      - high
      - Resettable prescaler released with the counters and the detector's reference input, a first count
        shortened by the divider latency, and the whole filter held as one network behind one switch.
-     - row relock (not built yet), divider bench restart error
+     - row relock (relock bench built, not yet in the sign-off), divider bench restart error
    * - R4
      - With N and F in separate registers, a move from 29.875 to 30.000 passes through 29.000, and the band kept
        from the last search cannot reach a channel two steps away.
      - high
      - One CHANNEL register for N and F, refused whole when out of range. Every write repeats the band search.
-     - logic bench cases (not built yet)
+     - logic bench cases (built, not yet in the sign-off)
    * - R5
      - 6 mA shared by pre-driver and output stage gives about 280 mV at the slow corner.
      - high
@@ -60,7 +60,7 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
      - medium
      - Budget corrected. The third pole stays and the stretch row is expected to miss until the delta-sigma
        modulator.
-     - rows jitter and frac_spur (loop model, not built yet)
+     - rows jitter and frac_spur (noise budget, not built yet)
    * - R8
      - A 2 us transistor loop from a far preset takes 20 to 48 minutes a corner.
      - medium
@@ -71,13 +71,13 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
      - medium
      - A counter in the fb4 domain flags a missing reference after 8 fb4 cycles, tri-states the pump and asserts
        hold without the logic clock.
-     - logic bench case with the reference stopped (not built yet)
+     - logic bench case with the reference stopped (built, not yet in the sign-off)
    * - C1
      - Locked on F = 0, the accumulator never overflows, so an s and f applied at its wrap never arrive. A new
        channel reads back but the divider stays on the old one, and the search still succeeds at the old frequency.
      - high
      - s and f are held in static registers in the accumulator, loaded on an fb edge by a load strobe regardless
-       of the overflow. The logic must raise load as a strobe synchronised to fb (not built yet).
+       of the overflow. The logic raises load for at least one fb edge with s and f held steady.
      - divider bench: a change of s loaded while f is 0
    * - C2
      - Standby during a band search leaves a trial code, and wake does not search again, so the loop closes on a
@@ -85,7 +85,7 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
      - high
      - A search-pending flag set on enable and on every CHANNEL write, cleared only by a completed search. Wake
        restarts the search from the first bit while it is set.
-     - logic bench case (not built yet)
+     - logic bench case (built, not yet in the sign-off)
    * - C3
      - The standby figure leaves out the logic that keeps running at 100 MHz, which can add 40 uA to a 75 uA
        budget.
@@ -106,7 +106,7 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
      - medium
      - The state bits and the count must be captured coherently in the fb domain before the transfer, and the
        logic bench sweeps window edges across the wrap with a real clock delay.
-     - logic bench (not built yet)
+     - logic bench (built, not yet in the sign-off)
    * - C6
      - The plan set Icp rising with N_frac squared, which doubles the channel term of the loop gain and moves the
        bandwidth to about 1.43 to 2.6 MHz.
@@ -122,6 +122,47 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
      - The preset comes from tuning runs of synth.spice itself in the loop's own deck, with the pump off and the
        filter holding vctrl, at the loop's own time step.
      - rows lock_typical and lock_corners: loop bench
+   * - L2
+     - The oscillator bench loaded tank and buffer with 30 fF estimates and none of the top's wire loads, so its
+       range and Kvco figures were about 16 MHz optimistic.
+     - medium
+     - benches/oscillator.sp holds the oscillator with every load that the top puts on it: the bias block, the
+       buffer, the held prescaler, the output buffer into 100 ohm and 200 fF, the filter and the wire loads. It
+       agrees with the top's tuning run within 0.5 MHz at tt (band 4, 0.6 V). Not yet in the bench: the bench built
+       on it runs past its 20 minutes of CPU.
+     - vco bench
+   * - L3
+     - The filter had no drawn C3, so the third pole rode on the varactors and vctrl carried 53.6 mV peak at twice
+       the output frequency (tt, band 4, 0.6 V).
+     - high
+     - Tried, not yet in the netlist: C3 as a 5.5 pF cap_cmim, 6.4 times the varactors' largest load, with R3 at
+       1.07 kohm for a pole of 24 MHz at tt (20 and 30 MHz at slow and fast). The ripple falls to 8.9 mV. Three times the load (4 pF) left
+       11.7 mV, because the varactors divide the tank's second harmonic with about 1.1 pF of large-signal
+       capacitance. With the ripple gone the oscillator runs 61 MHz lower at the same vctrl and Kvco rises from
+       about 410 to 455 to 482 MHz/V, and below the third pole C3 adds to C2, which moves the filter's second pole
+       from 7.4 to 2.2 MHz (see L4).
+     - project row vctrl_ripple: loop bench, transistor run from lock
+   * - L4
+     - Kvco reaches 470 MHz/V at -20 C, over the 448 MHz/V that gave bandwidth_high its 2.33 MHz.
+     - high
+     - Not mended yet. The model bench on the schematic at tt lands the eleven channels on bands 3 to 5 with Kvco
+       from 392 to 430 MHz/V and gives 2.34 to 2.75 MHz of bandwidth with at most 0.43 dB of peaking, over
+       bandwidth_high because the detector gain is 84.5 to 93.3 uA (L8). With the drawn C3 of L3 the same bench gave
+       Kvco from 380 to 482 MHz/V, 2.00 to 2.66 MHz and up to 1.63 dB with 50 degrees of margin, because C3 adds to C2
+       below the third pole. The spread over the channels (up to 1.33 to 1) leaves too little of the rows' 1.5 to
+       2.5 MHz for the corners, so the varactor slices or a measured trim must narrow Kvco at the landing point, and
+       with C3 drawn the filter's second pole (R1 with C2 and C3) must move up for the margin.
+     - rows bandwidth_low, bandwidth_high, peaking: model bench
+   * - L5
+     - One prescaler npn13G2 reaches 1.57 V of Vce during the supply ramp at fast.
+     - medium
+     - Not built yet: it belongs to the prescaler's layout.
+     - a project row on the divider bench's largest Vce (not built yet)
+   * - L6
+     - The varactor ladder, its replica and vmid have no decoupling, so noise on vmid moves every slice at once.
+     - medium
+     - Not built yet: it belongs to the noise budget.
+     - vco_phase_noise and the phase noise by source (not built yet)
    * - L7
      - The whole transistor loop takes 60 to 105 minutes of CPU a corner for 0.5 to 0.6 us, over the 30 minutes a
        corner that the specification allows, and the loop bench at fast ran past its 110 minutes in CI.
@@ -131,6 +172,17 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
        preset with the 200 ps step, and must hold the accumulator's ratio in every fb period and take the step back
        towards zero. The whole transistor loop is the make target ``transistor-loop``.
      - rows lock_typical, lock_corners, transistor_counts, transistor_correction, model_table: loop bench
+   * - L8
+     - The detector gain, the slope of net charge per cycle against phase, ran 25 to 42 % over the pump's DC
+       current, and 30 % higher on the up side than on the down side.
+     - high
+     - Found, tried, not yet in the netlist. The reset gate took the reference half's latch node, which falls
+       slowly through its narrow edge device, so the reset fired while that latch was still falling and the width of
+       the reset-only pulse moved with the phase. Taken from the buffered outputs, with the pump's idle current
+       steered to a node that a follower holds at the output (so the cascode drains no longer jump by vmid - vctrl
+       at each edge) and one more unit in the base, the gain comes within 5 % of the table at tt, but the top's
+       operating point is not found with that pump (doc/failures.rst).
+     - the model bench's transistor sweeps and rows model_pump_slope, bandwidth_high
    * - L9
      - The loop held a static accumulator-cycle mean of -46 ps at tt and -56 ps at slow. The pump bench drives ref
        and fb through one driver type and put the zero of net charge at -2.5 ps, but in the loop fb rises more
@@ -140,3 +192,39 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
        per cycle at fb 33 ps ahead of REF at tt and 62 ps ahead at slow and fast. The reference half's edge device
        went from 1 to 0.5 um, which moves the zero to 19, 16 and -9 ps after REF at tt, slow and fast.
      - the loop bench's detector sweep, and rows lock_typical and lock_corners
+   * - M1
+     - A frequency offset between model and transistors holds 18.5 ps of phase error per MHz, which the agreement
+       would read as a difference of the loops.
+     - high
+     - Each deck is preset on its own: the transistor top from tuning runs of the top, the model from its own
+       open-loop run at the run's step, with the frequency read from the pair's own crossings. Both residuals are
+       printed.
+     - model_agreement: loop bench
+   * - M2
+     - The whole transistor loop takes about 50 minutes of CPU a corner.
+     - high
+     - As L7.
+     - lock_typical, lock_corners, model_agreement: loop bench
+   * - M3
+     - Relock would simulate 200 us of standby at the oscillator's step.
+     - high
+     - The relock run goes on through a standby of 1 us, in which benches/standby_droop.spice moves the held
+       filter by the droop that benches/droop.sp measures on transistors over 200 us at 85 C, so the logic's state
+       carries over in one run.
+     - row relock: relock bench
+   * - M4
+     - The wake error at the detector includes the path from the reference edge to release and the oscillator's
+       phase, which no bench measured.
+     - high
+     - benches/wake.py releases the transistor top at four oscillator phases, 300 ps after a reference edge, and
+       takes the worst first-edge error. The model's oscillator view starts on the reference edge after run and a
+       fitted delay, so that its first feedback edge meets the detector with that error, and the relock bench
+       checks the model's own first error against it within 20 ps.
+     - row relock: relock bench
+   * - M5
+     - XSPICE bridges with default 1 ns edges shrink the transient model's gain.
+     - medium
+     - Every bridge edge is set. The model bench sweeps the pump view through the transistor sweep's phases for
+       each trim code, and the slopes and the charge at zero phase must agree within 3 %. The oscillator view's
+       open-loop frequency must agree with its table within 0.05 % at the long runs' step.
+     - rows model_pump_slope, model_pump_offset, model_table_long: model bench

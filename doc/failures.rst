@@ -232,3 +232,80 @@ The two runs of the loop bench
   against 11.83, 10.29 and 23.53 ps in the model. At fast it overshoots to -76 ps and settles 7 mV of vctrl below
   its tuned preset, as before the trim. The fast corner's miss is therefore not the detector's. It goes with the
   oscillator's drift after start, which the tuning window leaves out. That link has not been checked by a run yet.
+
+Loop model, logic and corners
+-----------------------------
+
+- The first oscillator view turned at the oscillator frequency, so every long run of the model took the 3.3 ps
+  step: 0.6 us took about a minute, and a cold start with the logic would have taken half an hour. The view now
+  turns once every feedback period, at the oscillator frequency over the ratio that the accumulator view selects,
+  and the long runs take a step ten times longer (33 ps) or twenty times longer for the logic bench (66 ps). At
+  100 ps the first-order steps that ngspice takes after every breakpoint slowed the pair by 0.17 %; at 33 ps the
+  table error is 0.0014 %, and at 66 ps 0.015 %.
+- The transistor filter costs about three quarters of the model's time at every step (PSP switches and the rppd
+  model); the model keeps it, as the plan asks.
+- A second Icarus instance in one ngspice run fails ("This VVP simulation has already run and can not be
+  reused"), so the divider view could not stay in d_cosim beside the logic. The accumulator, the applied
+  registers and the /4 are now XSPICE gates, as the plan gives them.
+- The period measured from the view's feedback edges jittered by up to one 33 ps step, which read as a 0.065 %
+  table error over eight periods. The table check now takes the pair's own zero crossings.
+- A view that started its pair on run while the detector's reference input was also released on run let the
+  first reference edge arrive 5 ns before any feedback edge, and the model's first step response overshot to
+  -112 ps. The pair now starts on the reference edge after run and a fitted delay, and the detector view's reference
+  input is released with it, as the transistor release does.
+- The lclk view's toggle input lost its driver when the detector's views moved into their own subcircuit, and a
+  cold start never left reset. The reference divider view has its own pull-up now.
+- ngspice rejects a time step now and then after the Icarus shim has already advanced, and the shim prints "time
+  reversal" with the two times. The logic bench accepts that line only when the logic went back by less than one
+  time step (10 to 20 ps were seen) and fails on any other.
+- `stop when` in a control section sees only saved vectors, so the harness's finish flag is saved.
+- The droop include first moved the held filter by 0.5 mV instead of 5 mV in a test run. The measurement now reads
+  the C1 node itself, and the relock bench fails unless the model's move agrees with the transistors' within 20 %.
+- Tuning curves taken from one run with vctrl stepped through five levels were 30 MHz off at the third level, because
+  the varactor gates settle through 20 kohm with about 4 ns of time constant. Each point is its own run now.
+- The top's operating point fails at vctrl 0.35 V on band 1 at tt. Such a point is taken 13 mV higher.
+- At 85 C the top's operating point is not found at tt and fast (from 46 C up at tt), with the partial guesses, with
+  a full solution from 44 C, with uic and with a supply ramp. ngspice names npn13G2 devices of the bias block, the
+  output buffer and the prescaler, and a single npn13G2 at 44 C and above prints the model's "temperature limiting
+  function received NaN" message. The slow corner converges at 85 C. The relock row is therefore open at tt and
+  fast.
+- With the pump off in a tuning run, the bias block's pump current pin floated up to VDDC, took its cascode out of
+  saturation and kicked the shared cascode bias by 45 mV, so vmid sagged 12.7 mV and the oscillator's tail
+  reference dipped for over 100 ns: 4.4 MHz of drift at tt and 9.9 MHz at fast between 3 to 8 ns and 40 to 60 ns.
+  A diode clamp on the pin (xclampicp) holds it near 0.9 V when the pump is off and is off at the pump's 0.27 V;
+  the drift is now 0.30 MHz at tt and 3.6 MHz at fast. The rest at fast is the oscillator's own start: the tail
+  mirror gate settles with about 11 ns and the varactor ladder more slowly. Reading the tuning runs from 25 to 30 ns
+  would remove it at 3.75 times the cost of each run. The clamp carries the pump's 10 uA in standby.
+- The oscillator bench loaded its block with estimates (L2). benches/oscillator.sp now holds every load that the
+  top puts on the tank and agrees with the top's tuning run within 0.5 MHz. At tt and fast, 85 C, its operating
+  point with the tank held apart is not found, and those runs start from a 10 fC kick instead.
+
+Attempts on the filter's C3 and the detector gain
+-------------------------------------------------
+
+These repairs were made and checked on their blocks, but they are not in the netlists yet, because together they
+move the loop's lock point and one of them breaks the top's operating point.
+
+- C3 (L3). A 5.5 pF cap_cmim on vctrl with R3 at 1.07 kohm (rppd w=1u l=3.89u, xc3 w=60.5u l=60.5u) brings the
+  ripple at twice the output frequency from 53.6 to 8.9 mV at 0.6 V on the top at tt (10.1 mV at 0.45 V, 7.2 mV
+  at 0.75 V), with the R3 C3 pole at 24.3, 20.3 and 29.6 MHz at tt, slow and fast. It also moves the oscillator
+  61 MHz lower at the same vctrl and raises Kvco to 455 to 482 MHz/V, and below the third pole C3 adds to C2, so
+  the filter's second pole falls from 7.4 to 2.2 MHz and the phase margin to about 50 degrees. With the pump
+  unchanged the lock vctrl then rises to about 0.7 V at tt, and the detector's static error moves to +65 ps,
+  because the pump's idle current runs to vmid and every edge moves the cascode drains by vmid - vctrl (about
+  1.1 ps per mV).
+- Detector gain (L8). The reset gate took the reference half's latch node, which falls slowly through its narrow
+  edge device, so the reset-only pulse's width moved with the phase and the gain ran 25 to 40 % over the pump
+  current on the up side. With the reset taken from the buffered outputs, the idle current steered to a node that a
+  follower holds 14 mV above the output, and one more unit in the pump's base, the detector sweep at tt (trim code
+  1, vctrl 0.5666 V) gives slopes of 73.6 and 78.0 uA and its zero of net charge at -0.06 ps, and the pump bench
+  gives 76.7, 75.3 and 77.1 uA of gain and 8.0, 15.0 and 5.3 ps of offset at tt, slow and fast with ref_spur at
+  -93.3, -90.6 and -95.3 dBc. The up and down slopes still differ by more than 5 % at slow (67.4 and 77.4 uA) and
+  fast (90.8 and 76.1 uA); the likely cause, not yet checked, is that both steering switches are off at the gate
+  crossing, for which make-before-break drive is the next attempt. The reset pulse widens to 251, 353 and 182 ps,
+  and the pump draws 58 uA more. With that pump the top's operating point is not found, at any band, with the same
+  partial guesses that serve the present pump, so the change is held back until the top starts with it.
+- Two measurements misled on the way. The pump bench's gain was a secant through search points a few ps from its
+  zero, inside the soft region, and read 112.5 uA at tt; it should come from runs stepped across the zero in both
+  directions with a kinked fit. The sweep with the loop's own edges reads high on the side swept first, because it
+  starts from the preset: reversed at slow it turned 67.5 and 76.2 uA into 73.0 and 70.5 uA.

@@ -161,6 +161,40 @@ def tone_amplitude(t, v, freq, start, stop, samples_per_cycle=400):
     return float(2 * abs(np.mean(samples * np.exp(-2j * np.pi * freq * (grid - start)))))
 
 
+def tone_peak(t, v, freq, start, stop, min_cycles=4):
+    """Peak amplitude of the tone at freq over start to stop, from samples at any time steps.
+
+    A line and the tone are fitted by least squares, with each sample weighted by its share of the window and by a
+    Hann window, so that the window need not hold whole cycles and other tones leak little into the result.
+    """
+    t, v = _checked(t, v)
+    if not (np.isfinite(freq) and freq > 0 and np.isfinite(start) and np.isfinite(stop) and stop > start):
+        raise MeasureError(f"no tone {freq} Hz or window {start} to {stop}")
+    if (stop - start) * freq < min_cycles:
+        raise MeasureError(f"the window holds {(stop - start) * freq:.2f} cycles, fewer than {min_cycles}")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError("the window lies outside the waveform")
+
+    # samples in the window, with its ends interpolated
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    if np.max(np.diff(times)) > 0.25 / freq:
+        raise MeasureError("the samples are too sparse for the tone: a step exceeds a quarter of its period")
+
+    # trapezoid share of each sample, tapered
+    steps = np.diff(times)
+    share = np.concatenate(([steps[0]], steps[:-1] + steps[1:], [steps[-1]])) / 2
+    x = (times - start) / (stop - start)
+    weight = share * np.sin(np.pi * x) ** 2
+
+    phase = 2 * np.pi * freq * (times - start)
+    basis = np.column_stack([np.ones_like(x), x - 0.5, np.cos(phase), np.sin(phase)])
+    root = np.sqrt(weight)
+    coef, *_ = np.linalg.lstsq(basis * root[:, None], values * root, rcond=None)
+    return float(np.hypot(coef[2], coef[3]))
+
+
 def fm_spur_dbc(kvco_hz_v, amplitude_v, f_mod_hz):
     """First sideband of an oscillator whose control voltage carries a small tone, relative to the carrier."""
     if not (kvco_hz_v > 0 and amplitude_v > 0 and f_mod_hz > 0):
@@ -255,3 +289,103 @@ def agreement_pct(model_errors, transistor_errors, step, group=8):
     model = running_means(np.asarray(model_errors, dtype=float)[:count], group)
     transistor = running_means(np.asarray(transistor_errors, dtype=float)[:count], group)
     return float(100.0 * np.max(np.abs(model - transistor)) / abs(step))
+
+
+# FREQUENCY RESPONSE
+HALF_POWER_DB = 20 * np.log10(np.sqrt(0.5))
+
+
+def _response(freq, values, kind=float):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=kind)
+    if freq.ndim != 1 or freq.shape != values.shape:
+        raise MeasureError("frequency and response must be one-dimensional and of equal length")
+    if freq.size < 3:
+        raise MeasureError("response too short")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
+        raise MeasureError("response holds a value that is not finite")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency is not positive and strictly increasing")
+    if np.any(np.abs(values) == 0):
+        raise MeasureError("response holds a zero")
+    return freq, values
+
+
+def _normalised_db(freq, magnitude):
+    freq, magnitude = _response(freq, magnitude)
+    if np.any(magnitude < 0):
+        raise MeasureError("magnitude is negative")
+    return freq, 20 * np.log10(magnitude / magnitude[0])
+
+
+def _log_crossing(freq, values, k, level):
+    """Frequency between samples k and k + 1 where values reaches level, interpolated in log frequency."""
+    share = (level - values[k]) / (values[k + 1] - values[k])
+    return float(np.exp(np.log(freq[k]) + share * np.log(freq[k + 1] / freq[k])))
+
+
+def bandwidth_3db(freq, magnitude):
+    """First frequency at which a closed-loop magnitude falls 3 dB (to 1/sqrt(2)) below its value at the first
+    frequency, interpolated in dB against log frequency."""
+    freq, gain_db = _normalised_db(freq, magnitude)
+    below = np.nonzero(gain_db < HALF_POWER_DB)[0]
+    if below.size == 0:
+        raise MeasureError(f"the response never falls 3 dB below its value at {freq[0]:g} Hz")
+    return _log_crossing(freq, gain_db, below[0] - 1, HALF_POWER_DB)
+
+
+def peaking_db(freq, magnitude):
+    """Largest rise of a closed-loop magnitude over its value at the first frequency, in dB, and 0 where it never
+    rises. An inner maximum is refined by a parabola through its neighbours in log frequency."""
+    freq, gain_db = _normalised_db(freq, magnitude)
+    k = int(np.argmax(gain_db))
+    if k == 0:
+        return 0.0
+    if k == freq.size - 1:
+        raise MeasureError("the response is still rising at the last frequency")
+    x = np.log(freq[k - 1:k + 2])
+    curve = np.polyfit(x - x[1], gain_db[k - 1:k + 2], 2)
+    if curve[0] >= 0:
+        return float(gain_db[k])
+    return float(max(gain_db[k], np.polyval(curve, -curve[1] / (2 * curve[0]))))
+
+
+def unity_gain(freq, gain):
+    """Frequency at which a complex open-loop gain first falls through 1, and the phase margin there in degrees.
+
+    The phase is unwrapped from the first frequency, where it is taken in (-360, 0] degrees.
+    """
+    freq, gain = _response(freq, gain, complex)
+    level = np.log(np.abs(gain))
+    falls = np.nonzero((level[:-1] >= 0) & (level[1:] < 0))[0]
+    if falls.size == 0:
+        raise MeasureError("the open-loop gain never falls through 1")
+    k = falls[0]
+    unity_hz = _log_crossing(freq, level, k, 0.0)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * np.ceil(phase[0] / 360)
+    share = np.log(unity_hz / freq[k]) / np.log(freq[k + 1] / freq[k])
+    return unity_hz, float(180 + phase[k] + share * (phase[k + 1] - phase[k]))
+
+
+def settling_time(times, errors, limit, group=8, hold=64):
+    """Time of the first reference edge after which every mean of group consecutive errors stays within limit.
+
+    times are the reference edges of the errors. The means must stay within limit for at least hold errors
+    before the end, or the run counts as not settled.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.size != errors.size:
+        raise MeasureError("times and errors differ in length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasureError("a time or an error is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times are not increasing")
+    means = running_means(errors, group)
+    outside = np.flatnonzero(np.abs(means) > limit)
+    # means[k] covers errors k to k + group - 1, so the first mean that stays inside starts after the last outside
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if means.size - first < hold - group + 1:
+        raise MeasureError(f"the means stay within {limit:g} for only {means.size - first} groups at the end")
+    return float(times[first + group - 1])

@@ -130,8 +130,11 @@ def workdir(bench="hand"):
     return folder
 
 
-def run(deck, folder, name, timeout_s=3600):
-    """Run one deck in batch mode and return its log; any error is raised."""
+def run(deck, folder, name, timeout_s=3600, tolerated=None):
+    """Run one deck in batch mode and return its log; any error is raised.
+
+    tolerated, where given, is told each error line and returns True for one that the caller has checked.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT_MODELS / "osdi"))
@@ -149,7 +152,7 @@ def run(deck, folder, name, timeout_s=3600):
     if result.returncode != 0:
         raise failure(f"{name}: ngspice exited {result.returncode}, see {log_path}")
     for line in text.splitlines():
-        if ERROR_LINE.search(line):
+        if ERROR_LINE.search(line) and not (tolerated and tolerated(line)):
             raise failure(f"{name}: {line.strip()} (see {log_path})")
     return log_path
 

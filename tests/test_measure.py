@@ -342,3 +342,181 @@ def test_agreement_refuses_a_zero_step_or_short_runs():
         measure.agreement_pct(np.zeros(10), np.zeros(10), 0.0)
     with pytest.raises(measure.MeasureError):
         measure.agreement_pct(np.zeros(4), np.zeros(10), 200e-12)
+
+
+# TONE PEAK
+def uneven_steps(stop, mean_step, seed=7):
+    rng = np.random.default_rng(seed)
+    t = np.cumsum(rng.uniform(0.2, 1.8, int(1.2 * stop / mean_step)) * mean_step)
+    return np.concatenate(([0.0], t[t < stop], [stop]))
+
+
+def test_tone_peak_of_a_known_sine_on_uneven_steps():
+    t = uneven_steps(8e-9, 3.3e-12)
+    v = 0.055 * np.sin(2 * np.pi * 11.9e9 * t + 0.4)
+    assert measure.tone_peak(t, v, 11.9e9, 4e-9, 8e-9) == pytest.approx(0.055, rel=0.01)
+
+
+def test_tone_peak_is_the_peak_and_scales_with_the_tone():
+    t = uneven_steps(8e-9, 3.3e-12)
+    small = 0.004 * np.cos(2 * np.pi * 11.9e9 * t)
+    assert measure.tone_peak(t, small, 11.9e9, 4e-9, 8e-9) == pytest.approx(0.004, rel=0.01)
+    assert measure.tone_peak(t, 2 * small, 11.9e9, 4e-9, 8e-9) == pytest.approx(0.008, rel=0.01)
+
+
+def test_tone_peak_rejects_a_tone_at_another_frequency():
+    t = uneven_steps(8e-9, 3.3e-12)
+    fundamental = np.sin(2 * np.pi * 5.95e9 * t)
+    fourth = np.sin(2 * np.pi * 23.8e9 * t)
+    assert measure.tone_peak(t, fundamental, 11.9e9, 4e-9, 8e-9) < 1e-3
+    assert measure.tone_peak(t, fundamental, 5.95e9, 4e-9, 8e-9) == pytest.approx(1.0, rel=0.01)
+    mixed = 0.01 * np.sin(2 * np.pi * 11.9e9 * t) + 0.2 * fundamental + 0.05 * fourth
+    assert measure.tone_peak(t, mixed, 11.9e9, 4e-9, 8e-9) == pytest.approx(0.01, rel=0.02)
+
+
+def test_tone_peak_ignores_an_offset_and_a_drift():
+    t = uneven_steps(8e-9, 3.3e-12)
+    tone = 0.003 * np.sin(2 * np.pi * 11.9e9 * t)
+    assert measure.tone_peak(t, 0.6 + tone, 11.9e9, 4e-9, 8e-9) == pytest.approx(0.003, rel=0.01)
+    drifting = 0.6 + 2e6 * t + tone  # 2 mV/ns
+    assert measure.tone_peak(t, drifting, 11.9e9, 4e-9, 8e-9) == pytest.approx(0.003, rel=0.01)
+
+
+def test_tone_peak_refuses_short_or_garbled_input():
+    t = uneven_steps(8e-9, 3.3e-12)
+    v = np.sin(2 * np.pi * 11.9e9 * t)
+    garbled = v.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.tone_peak(t, garbled, 11.9e9, 4e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_peak(t, v[:-1], 11.9e9, 4e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_peak(t, v, 11.9e9, 7.8e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_peak(t, v, 11.9e9, 4e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_peak(t, v, 0.0, 4e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_peak(t[::40], v[::40], 11.9e9, 4e-9, 8e-9)
+
+
+# CLOSED-LOOP BANDWIDTH AND PEAKING
+FREQ = np.geomspace(1e3, 1e8, 1001)
+
+
+def first_order(pole_hz, freq=FREQ):
+    return np.abs(1 / (1 + 1j * freq / pole_hz))
+
+
+def second_order(natural_hz, zeta, freq=FREQ):
+    s = 1j * freq / natural_hz
+    return np.abs(1 / (s ** 2 + 2 * zeta * s + 1))
+
+
+def test_bandwidth_of_a_first_order_response_is_its_pole():
+    assert measure.bandwidth_3db(FREQ, first_order(2e6)) == pytest.approx(2e6, rel=1e-3)
+    assert measure.peaking_db(FREQ, first_order(2e6)) == 0.0
+
+
+def test_bandwidth_and_peaking_of_a_second_order_response():
+    # zeta 0.5: -3 dB at sqrt(0.5 + sqrt(1.25)) fn, peak 1 / (2 zeta sqrt(1 - zeta^2)) = 1.2494 dB
+    response = second_order(1.5e6, 0.5)
+    assert measure.bandwidth_3db(FREQ, response) == pytest.approx(1.27202 * 1.5e6, rel=1e-3)
+    assert measure.peaking_db(FREQ, response) == pytest.approx(1.2494, abs=0.002)
+
+
+def test_bandwidth_follows_a_doubled_pole_and_ignores_the_gain():
+    assert measure.bandwidth_3db(FREQ, first_order(4e6)) == pytest.approx(2 * measure.bandwidth_3db(
+        FREQ, first_order(2e6)), rel=1e-3)
+    assert measure.bandwidth_3db(FREQ, 0.5 * second_order(1.5e6, 0.5)) == pytest.approx(1.27202 * 1.5e6, rel=1e-3)
+    assert measure.peaking_db(FREQ, 2 * second_order(1.5e6, 0.3)) == pytest.approx(
+        20 * np.log10(1 / (2 * 0.3 * np.sqrt(1 - 0.3 ** 2))), abs=0.002)
+
+
+def test_bandwidth_fails_on_a_response_that_never_falls_3_db():
+    with pytest.raises(MeasureError):
+        measure.bandwidth_3db(FREQ, first_order(1e9))
+    with pytest.raises(MeasureError):
+        measure.bandwidth_3db(FREQ, np.ones_like(FREQ))
+
+
+def test_response_measures_refuse_garbled_input():
+    response = second_order(1.5e6, 0.5)
+    garbled = response.copy()
+    garbled[300] = np.nan
+    cases = [(FREQ, garbled), (FREQ[::-1], response), (FREQ[:-1], response), (-FREQ, response),
+             (FREQ, -response)]
+    for function in (measure.bandwidth_3db, measure.peaking_db):
+        for freq, values in cases:
+            with pytest.raises(MeasureError):
+                function(freq, values)
+
+
+# OPEN-LOOP UNITY GAIN
+def type_two(freq, unity_hz, spread):
+    s = 2j * np.pi * freq
+    w = 2 * np.pi * unity_hz
+    return w ** 2 / spread * (1 + s * spread / w) / (s ** 2 * (1 + s / (w * spread)))
+
+
+def test_unity_gain_and_margin_of_an_integrator():
+    unity_hz, margin = measure.unity_gain(FREQ, 1.4e6 / (1j * FREQ))
+    assert unity_hz == pytest.approx(1.4e6, rel=1e-3)
+    assert margin == pytest.approx(90.0, abs=0.01)
+
+
+def test_unity_gain_and_margin_of_a_type_two_loop():
+    # zero and pole a factor 4 either side of unity gain: margin atan(4) - atan(1/4)
+    unity_hz, margin = measure.unity_gain(FREQ, type_two(FREQ, 1.4e6, 4.0))
+    assert unity_hz == pytest.approx(1.4e6, rel=1e-3)
+    assert margin == pytest.approx(np.degrees(np.arctan(4) - np.arctan(0.25)), abs=0.05)
+    _, inverted = measure.unity_gain(FREQ, -type_two(FREQ, 1.4e6, 4.0))
+    assert inverted == pytest.approx(margin - 180, abs=0.05)
+
+
+def test_unity_gain_refuses_a_gain_that_never_falls_through_one_or_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.unity_gain(FREQ, 1e9 / (1j * FREQ))
+    gain = type_two(FREQ, 1.4e6, 4.0)
+    with pytest.raises(MeasureError):
+        measure.unity_gain(FREQ[::-1], gain)
+    with pytest.raises(MeasureError):
+        measure.unity_gain(FREQ, gain[:-1])
+    gain[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.unity_gain(FREQ, gain)
+
+
+# SETTLING TIME
+def test_settling_time_of_a_decaying_step():
+    times = np.arange(200) * 5e-9
+    errors = 200e-12 * np.exp(-times / 0.2e-6)
+    # the running mean of 8 falls below 50 ps once the error near the window's end does
+    settled = measure.settling_time(times, errors, 50e-12)
+    expected = 0.2e-6 * np.log(200 / 50)
+    assert abs(settled - expected) < 25e-9
+
+
+def test_settling_time_takes_the_last_excursion_in_either_sign():
+    times = np.arange(160) * 5e-9
+    errors = np.zeros(160)
+    errors[10] = 800e-12
+    errors[40] = -800e-12
+    assert measure.settling_time(times, errors, 50e-12) == times[48]
+    errors[40] = 800e-12
+    errors[10] = -800e-12
+    assert measure.settling_time(times, errors, 50e-12) == times[48]
+
+
+def test_settling_time_refuses_a_run_that_has_not_settled():
+    times = np.arange(100) * 5e-9
+    errors = np.zeros(100)
+    errors[-10] = 1e-9
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, errors, 50e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times[:-1], errors, 50e-12)
+    errors[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, errors, 50e-12)

@@ -1,0 +1,275 @@
+// Start-up, channel-change and standby sequencer of the synthesizer.
+module snipe_sequencer (
+    input  logic       lclk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       standby,
+    input  logic [4:0] channel_n,
+    input  logic [2:0] channel_f,
+    input  logic       channel_written,
+    input  logic [9:0] fb_count,
+    input  logic       ref_lost,          // synchronised
+    input  logic       search_done,
+    input  logic       search_failed,
+
+    output logic       bias_en,
+    output logic       osc_en,
+    output logic       cml_en,
+    output logic       pump_en,
+    output logic       hold,
+    output logic       preset,
+    output logic       run,
+    output logic       load,
+    output logic [1:0] s,
+    output logic [2:0] f,
+    output logic [1:0] trim,
+    output logic       search_start,
+    output logic       search_stop,
+    output logic       closed,
+    output logic       done_flag,
+    output logic       failed_flag,
+    output logic [1:0] phase
+);
+    localparam int BIAS_CYCLES = 150;    // 1.5 us bias settling
+    localparam int OSC_CYCLES = 15;      // 150 ns oscillator and CML start
+    localparam int PRESET_CYCLES = 30;   // vctrl to vmid with the dividers running
+    localparam int LOAD_EDGES = 2;
+    localparam int LOAD_LIMIT = 32;
+
+    typedef enum logic [3:0] {
+        OFF, BIAS, START, PREPARE, SEARCH, CLOSED, FAILED, SLEEP, STANDBY, WAKE
+    } state_t;
+
+    typedef enum logic [1:0] {LOAD_IDLE, LOAD_OPEN, LOAD_COUNT} load_t;
+
+    state_t     state;
+    logic [7:0] timer;
+    logic       search_pending;
+    logic       load_pending;
+    load_t      load_step;
+    logic [5:0] load_timer;
+    logic [9:0] load_base;
+    logic       ref_seen;
+    logic       ref_event;
+    logic       resume;
+    logic [9:0] load_edges;
+
+    assign ref_event = ref_lost && !ref_seen;
+    assign resume = search_pending || failed_flag;
+    assign load_edges = fb_count - load_base;
+
+    // PUMP TRIM
+    // Icp falls as 1/N_frac^2 in four steps over the eleven channels.
+    function automatic logic [1:0] trim_code(input logic [4:0] n, input logic [2:0] f_code);
+        logic [3:0] eighths;
+        eighths = {n == 5'd30, f_code};
+        if (eighths < 4'd2)
+            return 2'd0;
+        else if (eighths < 4'd6)
+            return 2'd1;
+        else if (eighths < 4'd10)
+            return 2'd2;
+        else
+            return 2'd3;
+    endfunction
+
+    // STATE
+    always_ff @(posedge lclk or negedge rst_n)
+        if (!rst_n) begin
+            state <= OFF;
+            timer <= '0;
+            search_pending <= 1'b0;
+            load_pending <= 1'b0;
+            load_step <= LOAD_IDLE;
+            load_timer <= '0;
+            load_base <= '0;
+            load <= 1'b0;
+            s <= 2'd1;
+            f <= 3'd0;
+            trim <= 2'd0;
+            ref_seen <= 1'b0;
+            search_start <= 1'b0;
+            search_stop <= 1'b0;
+            done_flag <= 1'b0;
+            failed_flag <= 1'b0;
+        end else begin
+            search_start <= 1'b0;
+            search_stop <= 1'b0;
+            ref_seen <= ref_lost;
+
+            if (!enable) begin
+                if (state == SEARCH)
+                    search_stop <= 1'b1;
+                state <= OFF;
+                load <= 1'b0;
+                load_step <= LOAD_IDLE;
+            end else
+                case (state)
+                    OFF: begin
+                        state <= BIAS;
+                        timer <= 8'(BIAS_CYCLES - 1);
+                        search_pending <= 1'b1;
+                        load_pending <= 1'b1;
+                        done_flag <= 1'b0;
+                        failed_flag <= 1'b0;
+                    end
+
+                    BIAS:
+                        if (timer != 8'd0)
+                            timer <= timer - 8'd1;
+                        else if (standby)
+                            state <= STANDBY;
+                        else begin
+                            state <= START;
+                            timer <= 8'(OSC_CYCLES - 1);
+                        end
+
+                    START:
+                        if (standby)
+                            state <= SLEEP;
+                        else if (timer != 8'd0)
+                            timer <= timer - 8'd1;
+                        else begin
+                            state <= PREPARE;
+                            timer <= 8'(PRESET_CYCLES - 1);
+                        end
+
+                    PREPARE:
+                        if (standby) begin
+                            state <= SLEEP;
+                            load <= 1'b0;
+                            load_step <= LOAD_IDLE;
+                            if (load_step != LOAD_IDLE)
+                                load_pending <= 1'b1;
+                        end else begin
+                            if (timer != 8'd0)
+                                timer <= timer - 8'd1;
+
+                            // LOAD STROBE
+                            // s and f change one cycle before load rises and hold until it falls, and load falls
+                            // only once the fb count has moved on by LOAD_EDGES from its value at the rise.
+                            case (load_step)
+                                LOAD_IDLE:
+                                    if (load_pending) begin
+                                        s <= channel_n == 5'd30 ? 2'd2 : 2'd1;
+                                        f <= channel_f;
+                                        trim <= trim_code(channel_n, channel_f);
+                                        load_pending <= 1'b0;
+                                        load_timer <= '0;
+                                        load_step <= LOAD_OPEN;
+                                    end else if (timer == 8'd0) begin
+                                        state <= SEARCH;
+                                        search_start <= 1'b1;
+                                        done_flag <= 1'b0;
+                                        failed_flag <= 1'b0;
+                                    end
+                                LOAD_OPEN: begin
+                                    load <= 1'b1;
+                                    load_timer <= load_timer + 6'd1;
+                                    // fb_count lags the edge where load rose by two cycles
+                                    if (load_timer == 6'd2) begin
+                                        load_base <= fb_count;
+                                        load_step <= LOAD_COUNT;
+                                    end
+                                end
+                                LOAD_COUNT: begin
+                                    load_timer <= load_timer + 6'd1;
+                                    if (load_edges >= 10'(LOAD_EDGES) || load_timer == 6'(LOAD_LIMIT)) begin
+                                        load <= 1'b0;
+                                        load_step <= LOAD_IDLE;
+                                    end
+                                end
+                                default: load_step <= LOAD_IDLE;
+                            endcase
+                        end
+
+                    SEARCH:
+                        if (standby) begin
+                            state <= SLEEP;
+                            search_stop <= 1'b1;
+                        end else if (channel_written || ref_event) begin
+                            state <= PREPARE;
+                            timer <= 8'(PRESET_CYCLES - 1);
+                            search_stop <= 1'b1;
+                        end else if (search_done) begin
+                            if (search_failed)
+                                state <= FAILED;
+                            else
+                                state <= CLOSED;
+                            search_pending <= 1'b0;
+                            done_flag <= 1'b1;
+                            failed_flag <= search_failed;
+                        end
+
+                    CLOSED, FAILED:
+                        if (standby)
+                            state <= SLEEP;
+                        else if (channel_written) begin
+                            state <= PREPARE;
+                            timer <= 8'(PRESET_CYCLES - 1);
+                        end
+
+                    SLEEP:
+                        state <= STANDBY;
+
+                    STANDBY:
+                        if (!standby) begin
+                            state <= WAKE;
+                            timer <= 8'(OSC_CYCLES - 1);
+                        end
+
+                    WAKE:
+                        if (standby)
+                            state <= STANDBY;
+                        else if (timer != 8'd0)
+                            timer <= timer - 8'd1;
+                        else if (resume) begin
+                            state <= PREPARE;
+                            timer <= 8'(PRESET_CYCLES - 1);
+                        end else
+                            state <= CLOSED;
+
+                    default:
+                        state <= OFF;
+                endcase
+
+            // A write in any state is applied at the next load, whatever the state does this cycle.
+            if (channel_written) begin
+                search_pending <= 1'b1;
+                load_pending <= 1'b1;
+                done_flag <= 1'b0;
+                failed_flag <= 1'b0;
+            end
+        end
+
+    // OUTPUTS
+    // Decoded from the state one cycle late, so that every control pin comes straight from a flip-flop.
+    always_ff @(posedge lclk or negedge rst_n)
+        if (!rst_n) begin
+            bias_en <= 1'b0;
+            osc_en <= 1'b0;
+            cml_en <= 1'b0;
+            run <= 1'b0;
+            preset <= 1'b0;
+            hold <= 1'b1;
+            pump_en <= 1'b0;
+            closed <= 1'b0;
+            phase <= 2'd0;
+        end else begin
+            bias_en <= state != OFF;
+            osc_en <= state != OFF && state != BIAS && state != STANDBY;
+            cml_en <= state != OFF && state != BIAS && state != STANDBY;
+            run <= state == PREPARE || state == SEARCH || state == CLOSED || state == FAILED || state == SLEEP;
+            preset <= state == START || state == PREPARE || state == SEARCH || state == FAILED
+                || (state == WAKE && resume);
+            hold <= state != CLOSED;
+            pump_en <= state == CLOSED;
+            closed <= state == CLOSED;
+            case (state)
+                OFF:                   phase <= 2'd0;
+                CLOSED:                phase <= 2'd2;
+                SLEEP, STANDBY, WAKE:  phase <= 2'd3;
+                default:               phase <= 2'd1;
+            endcase
+        end
+endmodule

@@ -1,0 +1,151 @@
+import numpy as np
+import pytest
+
+from benches.wake import (held_changes, leakage_current, network_capacitance, settling_time, value_at, wake_error,
+                          worst)
+from snipe.measure import MeasureError
+
+PERIOD = 5e-9
+
+
+# HELD NODES
+def ramps(slopes, stop=200e-6, points=201):
+    t = np.linspace(0.0, stop, points)
+    return {"time": t, **{column: 0.6 + slope * t for column, slope in slopes.items()}}
+
+
+def test_held_changes_of_known_ramps():
+    table = ramps({"v(vctrl)": -25.0, "v(xfilter.net)": -20.0, "v(xfilter.zero)": 10.0})
+    changes = held_changes(table, 0.0, 200e-6)
+    assert changes["vctrl"] == pytest.approx(-5e-3)
+    assert changes["net"] == pytest.approx(-4e-3)
+    assert changes["zero"] == pytest.approx(2e-3)
+    assert held_changes(table, 50e-6, 150e-6)["vctrl"] == pytest.approx(-2.5e-3)
+
+
+def test_held_changes_refuse_a_missing_node_or_span():
+    table = ramps({"v(vctrl)": -25.0, "v(xfilter.net)": -20.0})
+    with pytest.raises(MeasureError):
+        held_changes(table, 0.0, 200e-6)
+    table = ramps({"v(vctrl)": -25.0, "v(xfilter.net)": -20.0, "v(xfilter.zero)": 10.0})
+    with pytest.raises(MeasureError):
+        held_changes(table, 0.0, 300e-6)
+    table["v(vctrl)"][5] = np.nan
+    with pytest.raises(MeasureError):
+        held_changes(table, 0.0, 200e-6)
+
+
+def test_value_at_interpolates():
+    assert value_at([0.0, 1.0], [1.0, 3.0], 0.25) == pytest.approx(1.5)
+    with pytest.raises(MeasureError):
+        value_at([0.0], [1.0], 0.0)
+
+
+# CAPACITANCE AND LEAKAGE
+def test_capacitance_from_a_test_current():
+    # 100 nA for 10 us on 182 pF, with and without a leak of its own
+    assert network_capacitance(100e-9, 1e-12 / 182e-12, 0.0, 10e-6) == pytest.approx(182e-12)
+    assert network_capacitance(100e-9, 1e-12 / 182e-12 - 2e-4, -2e-4, 10e-6) == pytest.approx(182e-12)
+
+
+def test_capacitance_refuses_no_rise_or_a_fall():
+    with pytest.raises(MeasureError):
+        network_capacitance(100e-9, 1e-3, 1e-3, 10e-6)
+    with pytest.raises(MeasureError):
+        network_capacitance(100e-9, -1e-3, 0.0, 10e-6)
+
+
+def test_leakage_of_the_plan_budget_keeps_its_sign():
+    assert leakage_current(180e-12, -5e-3, 200e-6) == pytest.approx(-4.5e-9)
+    assert leakage_current(180e-12, 5e-3, 200e-6) == pytest.approx(4.5e-9)
+    with pytest.raises(MeasureError):
+        leakage_current(0.0, -5e-3, 200e-6)
+    with pytest.raises(MeasureError):
+        leakage_current(180e-12, float("nan"), 200e-6)
+
+
+# WAKE ERROR
+REF = np.array([3e-9, 8e-9, 13e-9])
+
+
+def test_wake_error_of_a_late_and_an_early_first_edge():
+    late = wake_error(REF, [3.3e-9], [8.25e-9, 13.2e-9], PERIOD)
+    assert late["error"] == pytest.approx(250e-12)
+    assert late["retime_delay"] == pytest.approx(300e-12)
+    assert late["delay"] == pytest.approx(5.25e-9)
+    early = wake_error(REF, [3.3e-9], [7.9e-9], PERIOD)
+    assert early["error"] == pytest.approx(-100e-12)
+
+
+def test_wake_error_ignores_fb_edges_before_release():
+    result = wake_error(REF, [3.3e-9], [1.0e-9, 2.9e-9, 8.1e-9], PERIOD)
+    assert result["error"] == pytest.approx(100e-12)
+
+
+def test_wake_error_refuses_missing_edges():
+    with pytest.raises(MeasureError):
+        wake_error(REF, [], [8.1e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        wake_error(REF, [2.5e-9], [8.1e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        wake_error(REF[:1], [3.3e-9], [8.1e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        wake_error(REF, [3.3e-9], [2.0e-9], PERIOD)
+
+
+def test_wake_error_refuses_a_wrong_first_count_and_garbled_edges():
+    with pytest.raises(MeasureError):
+        wake_error(REF, [3.3e-9], [11.0e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        wake_error(REF[::-1], [3.3e-9], [8.1e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        wake_error(REF, [3.3e-9], [np.nan], PERIOD)
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    errors = [100e-12, -300e-12, 200e-12]
+    assert worst(errors) == pytest.approx(-300e-12)
+    assert worst(errors[::-1]) == pytest.approx(-300e-12)
+    assert worst([300e-12, -100e-12]) == pytest.approx(300e-12)
+    assert worst([-100e-12, 300e-12]) == pytest.approx(300e-12)
+    with pytest.raises(MeasureError):
+        worst([])
+    with pytest.raises(MeasureError):
+        worst([1e-12, np.inf])
+
+
+# SETTLING
+def test_settling_of_an_exponential():
+    tau, start = 0.1e-6, 0.1e-6
+    t = np.linspace(0.0, 5e-6, 50001)
+    v = np.where(t > start, 0.6 * (1 - np.exp(-(t - start) / tau)), 0.0)
+    ready, final = settling_time(t, v, start)
+    assert final == pytest.approx(0.6, rel=1e-6)
+    assert ready == pytest.approx(tau * np.log(100), rel=1e-3)
+
+
+def test_settling_after_an_overshoot_and_for_a_falling_signal():
+    t = np.linspace(0.0, 5e-6, 5001)
+    overshoot = np.where(t < 0.1e-6, 0.0, np.where(t < 0.8e-6, 1.05, 1.0))
+    ready, _ = settling_time(t, overshoot, 0.1e-6)
+    assert ready == pytest.approx(0.7e-6, abs=2e-9)
+    falling = np.where(t < 0.1e-6, 20e-6, np.where(t < 0.5e-6, 12e-6, 10e-6))
+    ready, final = settling_time(t, falling, 0.1e-6)
+    assert final == pytest.approx(10e-6)
+    assert ready == pytest.approx(0.4e-6, abs=2e-9)
+
+
+def test_settling_refuses_an_unsettled_or_garbled_run():
+    t = np.linspace(0.0, 5e-6, 5001)
+    with pytest.raises(MeasureError):
+        settling_time(t, 0.1 + 1e5 * t, 0.1e-6)
+    with pytest.raises(MeasureError):
+        settling_time(t, np.full_like(t, 0.6), 0.1e-6)
+    with pytest.raises(MeasureError):
+        settling_time(t, np.zeros_like(t), 0.1e-6)
+    v = np.where(t < 0.1e-6, 0.0, 0.6)
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        settling_time(t, v, 0.1e-6)
+    with pytest.raises(MeasureError):
+        settling_time(t[::-1], v, 0.1e-6)
