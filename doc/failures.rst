@@ -309,3 +309,8 @@ move the loop's lock point and one of them breaks the top's operating point.
   zero, inside the soft region, and read 112.5 uA at tt; it should come from runs stepped across the zero in both
   directions with a kinked fit. The sweep with the loop's own edges reads high on the side swept first, because it
   starts from the preset: reversed at slow it turned 67.5 and 76.2 uA into 73.0 and 70.5 uA.
+
+- With the pair started on a reference edge, the loop bench sets the model's first error by its release delay to
+  200 ps, while the transistor top's reference phase gives 174 ps there, so the sign-off run's model_agreement rose
+  from 4.62 and 2.81 % to 15.81 and 14.08 % at tt and slow, and from 21.33 to 27.72 % at fast. The model's start
+  should take the transistor run's own first error.

@@ -35,13 +35,14 @@ that `signoff run` runs at each corner. Rows not listed here are open (signoff/p
 | ref_spur_mismatch (dBc) | at most -40 | -95.3 (worst of 8) | | | `signoff sim signoff/snipe.toml pump --samples 8`, schematic |
 | output_swing (mV pp) | at least 400 | 529.8 | 463.0 | 595.6 | outbuf bench, schematic |
 | divider_speed (GHz) | at least 6.5 | 8.0 (top of grid) | 7.0 | 8.0 (top of grid) | divider bench, schematic |
-| lock_typical (ps) | at most 50 | 11.83 | | | loop bench, loop model fitted to the schematic, sign-off run of CI |
-| lock_corners (ps) | at most 50 | 11.83 | 10.29 | 23.53 | loop bench, loop model fitted to the schematic, sign-off run of CI |
-| model_agreement (%) | at most 20 | 4.62 | 2.81 | 21.33, missed | loop bench, model against schematic, sign-off run of CI |
+| lock_typical (ps) | at most 50 | 9.83 | | | loop bench, loop model fitted to the schematic, sign-off run of CI |
+| lock_corners (ps) | at most 50 | 9.83 | 9.03 | 26.49 | loop bench, loop model fitted to the schematic, sign-off run of CI |
+| model_agreement (%) | at most 20 | 15.81 | 14.08 | 27.72, missed | loop bench, model against schematic, sign-off run of CI |
 | active_power (mW) | at most 45 | 32.73 | | | loop bench, transistor top from lock, schematic, sign-off run of CI |
 | transistor_counts (cycles) | 0 | 0 of 19 | 0 of 19 | 0 of 19 | loop bench, transistor top from lock, schematic, sign-off run of CI |
 | transistor_correction (ps) | at least 20 | 44.9 | 35.4 | 83.4 | loop bench, transistor top from lock, schematic, sign-off run of CI |
-| model_table (%) | at most 0.05 | 0.0015 | 0.0015 | 0.0013 | loop bench, model, sign-off run of CI |
+| model_table (%) | at most 0.05 | 0.0001 | 0.0000 | 0.0002 | loop bench, model, sign-off run of CI |
+| vctrl_ripple (mV) | at most 10 | 52.4, missed | 45.0, missed | 59.8, missed | loop bench, transistor top from lock, schematic, sign-off run of CI |
 
 Other figures of the same runs:
 
@@ -55,15 +56,16 @@ Other figures of the same runs:
 | detector slopes above and below the kink (uA) | 101.7, 77.4 | 95.1, 72.5 | 108.7, 73.9 | detector sweep of the loop bench, schematic, sign-off run of CI |
 | band and vctrl preset of the loop (V) | 4, 0.5666 | 6, 0.5372 | 2, 0.5196 | loop bench, schematic, sign-off run of CI |
 | varactor load on vctrl (pF) | 0.798 | 0.826 | 0.870 | loop bench, schematic, small signal with the tank at rest |
-| first phase error, model and transistors (ps) | 177.3, 174.3 | 174.1, 174.3 | 173.2, 174.2 | loop bench, sign-off run of CI |
-| CPU time of the loop bench (min) | 22.3, 25.2 | 21.5, 24.2 | 25.7, 29.4 | loop bench, one thread, the two sign-off runs of CI |
+| first phase error, model and transistors (ps) | 202.7, 174.3 | 202.9, 174.3 | 202.0, 174.2 | loop bench, sign-off run of CI |
+| CPU time of the loop bench (min) | 29.4 | 28.0 | 34.8 | loop bench, one thread, sign-off run of CI |
 
-The sign-off run of CI is `signoff run signoff/snipe.toml` from .ci/run on a clean clone. The figures above come
-from its runs on the last commits, whose loop bench gave the same figures twice; the spec step took 2192 and
-2738 s with other runs sharing the machine. The first of those runs printed -80.5 ps for transistor_correction at
-fast under an earlier definition, and the second 83.4 ps under the present one (doc/failures.rst). Every lock figure
-is the detector phase error averaged over each accumulator cycle. The model settles the 200 ps step within about
-0.3 us at every corner and then holds a mean of +11, +10 and -23 ps at tt, slow and fast.
+The sign-off run of CI is `signoff run signoff/snipe.toml` from .ci/run on a clean clone, here on the commit with
+the present loop model; its spec step took 2812 s. Every lock figure is the detector phase error averaged over each
+accumulator cycle. The model settles the 200 ps step within about 0.3 us at every corner. The present model starts
+its first feedback edge 202 to 203 ps after its reference edge, where the transistor top starts at 174 ps, and that
+difference of the starting steps is most of the 14 to 16 % of model_agreement at tt and slow (the earlier model,
+which started at 173 to 177 ps, agreed within 2.8 to 4.6 %). The model's start will take the transistor run's own
+first error next.
 
 The whole transistor loop (`make transistor-loop`, schematic, hand runs of 0.6 us on the commit that the sign-off
 runs checked) gives:
@@ -136,7 +138,7 @@ first feedback edge after release.
 
 | command | what it does |
 |---|---|
-| `make cold-start` | the loop model's cold start at typical on 29.625, with the logic, from the views fitted at tt in model/fitted_tt.spice; prints its checks and figures in a minute or two |
+| `make cold-start` | the loop model's cold start at typical on 29.625, with the logic, from the views fitted at tt in model/fitted_tt.spice; prints its checks and figures in a minute or two. That file is not committed yet: `make fit` writes it first (about 15 minutes on four cores) |
 | `make test` | runs the unit tests and `signoff run signoff/snipe.toml` |
 
 Every bench is also a make target at one corner (`CORNER=slow` or `CORNER=fast`):
