@@ -314,3 +314,8 @@ move the loop's lock point and one of them breaks the top's operating point.
   200 ps, while the transistor top's reference phase gives 174 ps there, so the sign-off run's model_agreement rose
   from 4.62 and 2.81 % to 15.81 and 14.08 % at tt and slow, and from 21.33 to 27.72 % at fast. The model's start
   should take the transistor run's own first error.
+- The model's lock window view had set and reset swapped on its flag flip-flop, so near never flagged a cycle and
+  the logic qualified lock after 64 cycles whatever the phase. The logic bench's frequency-step case caught it (lock
+  never lost after a 40 MHz step, with errors of 550 ps). Mended, the logic bench at tt passes 13 of its 14 cases,
+  with cold starts of 8.50 to 8.74 us to the lock flag. The window_wrap case still fails its coverage check,
+  because the model locked on 29.000 keeps fb4 in step with lclk and no window edge falls near a wrap.
