@@ -176,15 +176,13 @@ def fit_model(folder, trims, channels_used=None):
 def run_model_bench(env, folder):
     model = fit_model(folder, range(4))
     files, common, model_files = model["files"], model["common"], model["model_files"]
-    model_common = model_files
     curves, entry, params, vmid = model["curves"], model["entry"], model["params"], model["vmid"]
-    sweep_landed = model["landed"]
     sweeps = [model["sweeps"][trim] for trim in range(4)]
 
     worst_slope, worst_offset = 0.0, 0.0
     slopes = {}
     for trim, sweep in enumerate(sweeps):
-        view = view_sweep(folder, model_common, params, trim, sweep_landed["vctrl"], sweep["phase"][0])
+        view = view_sweep(folder, model_files, params, trim, model["landed"]["vctrl"], sweep["phase"][0])
         slope_pct, offset_pct, mine = pump_agreement((sweep["phase"], sweep["charge"]), view)
         slopes[trim] = 0.5 * (mine["up"] + mine["dn"])
         worst_slope = max(worst_slope, slope_pct)
@@ -210,7 +208,7 @@ def run_model_bench(env, folder):
     # OSCILLATOR VIEW AGAINST ITS TABLE
     # at the long runs' step, on the sweep channel's landing band
     params.update(tstep=LONG_STEP_S)
-    _, _, table_error = loop.model_preset(folder, model_common, params, entry)
+    _, _, table_error = loop.model_preset(folder, model_files, params, entry)
 
     # COLD START WITH THE LOGIC
     params.update(bias_delay=bias_delay(folder, model))
