@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test unit signoff cold-start fit model relock logic loop transistor-loop swaps plots clean
+.PHONY: test unit signoff cold-start fit model relock logic loop transistor-loop swaps crossings plots clean
 
 test: unit signoff
 
@@ -29,26 +29,14 @@ logic:
 loop:
 	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.loop loop
 
-transistor-cold-start:
-	SNIPE_CORNER=tt $(PYTHON) -m benches.loop cold-start
-
-fit:
-	SNIPE_CORNER=tt $(PYTHON) -m benches.loop fit
-
-model:
-	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.loop model
-
-relock:
-	SNIPE_CORNER=$(CORNER) SNIPE_TEMP=85 $(PYTHON) -m benches.loop relock
-
-logic:
-	SNIPE_CORNER=tt $(PYTHON) -m benches.loop logic
-
-loop:
+transistor-loop:
 	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.loop transistor
 
 swaps:
 	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.swap
+
+crossings:
+	$(PYTHON) -m benches.crossings
 
 plots:
 	$(PYTHON) -m pip install --quiet matplotlib

@@ -71,22 +71,26 @@ def bench_files(folder, top_text=None):
 def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK):
     """One run of benches/loop.sp in its own folder, and its table.
 
-    The run starts from the bench's last initial solution where it has one, and from the two partial operating
-    points where it has none or that start fails. solved then takes the run's own initial solution.
+    The run starts from the bench's last initial solution where it has one, then from the two partial operating
+    points, and last from the top's own operating point found at a start temperature and carried to the corner's
+    (see guess_for). solved then takes the run's own initial solution.
     """
-    starts = ["solved", "partial"] if solved else ["partial"]
+    starts = ["solved", "partial", "stepped"] if solved else ["partial", "stepped"]
     for start in starts:
         if start == "solved":
-            nodeset = folder / f"{name}_nodeset.spice"
-            nodeset.write_text(spice.nodeset(solved))
+            guess = folder / f"{name}_nodeset.spice"
+            guess.write_text(spice.nodeset(solved))
         else:
-            nodeset = guess_for(folder, name, files, params)
-        deck = spice.fill(deck_path, files + ([nodeset] if nodeset else []), params)
+            guess = guess_for(folder, name, files, params, stepped=start == "stepped")
+            if guess is None and start == "stepped":
+                raise failure
+        deck = spice.fill(deck_path, files + ([guess] if guess else []), params)
         try:
             log = spice.run(deck, folder / name, name, timeout_s=timeout_s)
-        except spice.OperatingPointError:
+        except spice.OperatingPointError as error:
             if start == starts[-1]:
                 raise
+            failure = error
             continue
         solved.clear()
         solved.update(spice.initial_solution(log))
@@ -97,8 +101,15 @@ def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK)
 # The bandgap and the CML latches together defeat the operating-point search at some corners and bands, so a
 # run starts from a guess: the deck's own operating point with a stand-in bias, and the bias block's own
 # operating point with diode loads on its outputs. A top with the stand-in bias needs no guess.
-def guess_for(folder, name, files, params):
-    """A .nodeset file for one run of the top from the two partial operating points."""
+#
+# An npn13G2 that is off or barely on (Vbe below about 0.4 V) can stall ngspice's Newton search from its junction
+# start, even from a .nodeset at the exact solution, and which devices stall changes from one degree to the next:
+# at tt the top converges at 25 C and stalls at 26 C. The stepped start therefore finds the top's operating point
+# at a start temperature, follows it with a DC temperature sweep, whose points start from the previous one, and
+# holds every node at the result with .ic, under which gmin stepping settles each device alone.
+def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
+    """A start file for one run of the top: a .nodeset from the two partial operating points, or with stepped an .ic
+    on every node from the top's own operating point carried to the corner's temperature in steps of step_c."""
     *common, top = files
     text = top.read_text()
     standin = with_standin_bias(text)
@@ -106,7 +117,67 @@ def guess_for(folder, name, files, params):
         return None
     standin_top = folder / f"{name}_standin.spice"
     standin_top.write_text(STANDINS + "\n" + standin)
-    return partial_guess(folder, name, spice.fill(DECK, common + [standin_top], params), common, "xs.")
+    if not stepped:
+        return partial_guess(folder, name, spice.fill(DECK, common + [standin_top], params), common, "xs.")
+
+    # HELD NODES
+    # The sweep holds the deck's .ic nodes with sources. They and every node that a source drives keep their own
+    # values in the run. The nodes of a block with an inductor stay free too: an .ic on a node with a branch current
+    # replaces its current balance, and the inductors would start without the current of the tank kick.
+    deck = spice.fill(DECK, files, params)
+    held = re.search(r"^\.ic [^\n]*\n(?:\+[^\n]*\n)*", deck, flags=re.MULTILINE)
+    if held is None:
+        raise spice.SimulationError(f"{DECK} has no .ic line for the stepped start to hold")
+    held = held.group(0)
+    pinned = re.findall(r"v\(([^)]+)\)=(\{[^}]*\}|\S+)", held)
+    sources = "".join(f"v_held{index} {node} 0 {value}\n" for index, (node, value) in enumerate(pinned))
+    driven = {node.lower() for node, _ in pinned}
+    driven |= {node.lower() for line in deck.splitlines() if line.startswith(("v", "V")) for node in line.split()[1:3]}
+    coils = {block.group(1).lower()
+             for block in re.finditer(r"^\.subckt (\S+).*?^\.ends", common[1].read_text(),
+                                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+             if re.search(r"^l", block.group(0), flags=re.MULTILINE | re.IGNORECASE)}
+    free = tuple(f"xs.{line.split()[0].lower()}." for line in text.splitlines()
+                 if line.startswith(("x", "X")) and line.split()[-1].lower() in coils)
+
+    # TEMPERATURE STEPS
+    env = spice.corner()
+    target = env["temp"]
+    nominal = spice.CORNERS.get(env["name"], {}).get("temp", 25.0)
+    tried = []
+    for start in dict.fromkeys(t for t in (nominal, 25.0, -20.0) if t != target):
+        tried.append(start)
+        header = folder / f"{name}_start_header.spice"
+        header.write_text(re.sub(r"^\.temp .*$", f".temp {start:g}", common[0].read_text(), flags=re.MULTILINE))
+        start_common = [header, *common[1:]]
+        steps = max(1, int(np.ceil(abs(target - start) / step_c)))
+        control = (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption rshunt=1e12\n"
+                   f"option klu\ndc temp {start:g} {target:g} {(target - start) / steps:.10g}\n"
+                   "wrdata steps.txt all\n.endc\n.end\n")
+        try:
+            nodeset = partial_guess(folder, f"{name}_start", spice.fill(DECK, start_common + [standin_top], params),
+                                    start_common, "xs.")
+            sweep = spice.fill(DECK, files + [nodeset], params).replace(held, sources)
+            spice.run(re.sub(r"^\.control.*", control, sweep, flags=re.MULTILINE | re.DOTALL),
+                      folder / f"{name}_steps", f"{name}_steps")
+        except spice.SimulationError:
+            continue
+        lines = (folder / f"{name}_steps" / "steps.txt").read_text().splitlines()
+        if len(lines) < 2 or len(lines[0].split()) != len(lines[-1].split()) or lines[0].split()[0] != "temp-sweep":
+            raise spice.SimulationError(f"{name}: unreadable temperature sweep in {folder / f'{name}_steps'}")
+        values = dict(zip(lines[0].lower().split(), map(float, lines[-1].split())))
+        if abs(values["temp-sweep"] - target) > 1e-6 or not np.all(np.isfinite(list(values.values()))):
+            continue
+
+        # EVERY NODE HELD
+        pairs = [f"v({key})={value:.10g}" for key, value in values.items()
+                 if key != "temp-sweep" and "#" not in key and key not in driven and not key.startswith(free)]
+        path = folder / f"{name}_start.spice"
+        path.write_text("".join(("+ " if index else ".ic ") + " ".join(pairs[index:index + 8]) + "\n"
+                                for index in range(0, len(pairs), 8)))
+        return path
+    raise spice.OperatingPointError(f"{name}: no operating point from the start temperatures "
+                                    + ", ".join(f"{t:g}" for t in tried) + f" C carried to {target:g} C")
 
 
 def with_standin_bias(text):
@@ -449,7 +520,16 @@ def run_two(env, folder, entry, started):
     """The model's settling run, and the transistor top's short run from lock."""
     files, solved, preset, params = transistor_setup(env, folder, entry)
 
+    # TRANSISTORS FROM LOCK
+    table = run_top(folder, "loop", files, {**params, "tstop": RELEASE_S + SHORT_RUN_S}, solved,
+                    timeout_s=3 * 3600)
+    errors, fb_edges = phase_errors(env, table)
+    wrong, counted = count_errors(table, fb_edges, entry)
+    ripple = vctrl_ripple(table)
+
     # MODEL
+    # The model's release delay gives it the transistor top's own first error, so that both step responses start
+    # from the same phase.
     compile_views(folder)
     c_vctrl = varactor_load(folder, files, preset["band"], preset["vctrl"])
     curve = detector_curve(folder, files, entry, preset["vctrl"], c_vctrl)
@@ -457,17 +537,10 @@ def run_two(env, folder, entry, started):
     mparams, fit = model_params(entry, preset, curve, c_vctrl)
     mvctrl, merror, table_error = model_preset(folder, model_files, mparams, entry)
     mparams["vctrl"] = mvctrl
-    mparams["release_delay"] = model_release_delay(folder, model_files, mparams, PHASE_STEP_S)
+    mparams["release_delay"] = model_release_delay(folder, model_files, mparams, float(errors[0]))
     mtable = run_top(folder, "model", model_files, {**mparams, "tstop": RELEASE_S + MODEL_RUN_S}, {},
                      deck_path=MODEL_DECK)
     merrors, _ = phase_errors(env, mtable)
-
-    # TRANSISTORS FROM LOCK
-    table = run_top(folder, "loop", files, {**params, "tstop": RELEASE_S + SHORT_RUN_S}, solved,
-                    timeout_s=3 * 3600)
-    errors, fb_edges = phase_errors(env, table)
-    wrong, counted = count_errors(table, fb_edges, entry)
-    ripple = vctrl_ripple(table)
 
     print(f"* lock_error_ps comes from the model's settling run; count, correction, agreement and power from the "
           f"transistor top's run of {SHORT_RUN_S * 1e6:g} us", file=sys.stderr)

@@ -174,7 +174,7 @@ def fit_model(folder, trims, channels_used=None):
 
 
 def run_model_bench(env, folder):
-    model = fit_model(folder, range(4))
+    model = fit_model(folder, range(4), channels())
     files, common, model_files = model["files"], model["common"], model["model_files"]
     curves, entry, params, vmid = model["curves"], model["entry"], model["params"], model["vmid"]
     sweeps = [model["sweeps"][trim] for trim in range(4)]
@@ -238,6 +238,7 @@ LOGIC_DECK = spice.ROOT / "benches" / "logic.sp"
 HARNESS = spice.ROOT / "benches" / "logic" / "harness.sv"
 SHIFT_HZ = -800e6  # every band out of the search's reach
 STEP_HZ = 40e6  # within a band's reach, and enough to flag four cycles in sixteen
+PULL_HZ = 500e6  # the harness's own PULL_HZ, with which it times the pull that steers a wrap
 SUMMARY = re.compile(r"^logic_case (\w+) checks (\d+) failures (\d+)$", re.MULTILINE)
 NOTE = re.compile(r"^logic_(?:note|fail) .*$", re.MULTILINE)
 COLD_START = re.compile(r"^logic_note (\w+) cold start ([\d.]+) us$", re.MULTILINE)
@@ -264,7 +265,7 @@ def logic_case(folder, model_files, params, case, length_s, step=LONG_STEP_S):
     shutil.copy(folder / "oscillator.osdi", sub / "oscillator.osdi")
     compile_sim([HARNESS] + rtl_files(), "logic_harness", sub / "logic.vvp", defines=[f'CASE="{case}"'])
     run_params = {**params, "tstep": step, "tstop": length_s, "shift_hz": SHIFT_HZ, "step_hz": STEP_HZ,
-                  "ref_delay": 1e-9}
+                  "pull_hz": PULL_HZ, "ref_delay": 1e-9}
     log = spice.run(spice.fill(LOGIC_DECK, model_files, run_params), sub / "run", "run", timeout_s=4 * 3600,
                     tolerated=lambda line: small_reversal(line, step))
     text = log.read_text()
@@ -285,7 +286,7 @@ LOGIC_STEP_S = 20 * loop.STEP_S  # the UP and DN pulses of a fractional channel 
 CASE_LENGTH_US = {"cold_29000": 30, "cold_29625": 30, "cold_30250": 30, "search_fails": 30, "channel_moves": 60,
                   "write_refused": 45, "after_f0": 45, "standby_wake": 30, "standby_search": 40,
                   "standby_write": 45, "frequency_step": 30, "reference_stop": 30, "reset_mid": 30,
-                  "window_wrap": 60}
+                  "window_wrap": 70}
 LOGIC_CHANNELS = (29.0, 29.125, 29.625, 29.875, 30.0, 30.125, 30.25)  # the channels that the cases visit
 
 

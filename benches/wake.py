@@ -211,6 +211,7 @@ def wake_errors(folder, includes, band=None, vctrl=None, logic_delay=LOGIC_DELAY
     the edge and the release move by a quarter of the oscillator period from one run to the next.
     """
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     entry = codes(loop.N_FRAC)
     top = folder / "top.spice"
     top.write_text(loop.TOP.read_text())

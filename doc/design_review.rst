@@ -111,8 +111,9 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
      - The plan set Icp rising with N_frac squared, which doubles the channel term of the loop gain and moves the
        bandwidth to about 1.43 to 2.6 MHz.
      - high
-     - Icp falls as 1/N_frac squared, 80 uA at N_frac = 29 down to 72.5 uA at 30.25. One table gives the trim
-       code of every channel to the logic and to the benches.
+     - Icp falls as 1/N_frac squared, 80 uA at N_frac = 29 down to 72.5 uA at 30.25 in the first cut, 64 down to
+       58 uA since the loop gain was set from the detector's slope (L4). One table gives the trim code of every
+       channel to the logic and to the benches.
      - snipe.channel and its test, pump trim levels in the pump bench
    * - L1
      - The loop's preset came from tuning decks without the top's wire-load estimates (8 fF on each tank node), so
@@ -145,13 +146,13 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
    * - L4
      - Kvco reaches 470 MHz/V at -20 C, over the 448 MHz/V that gave bandwidth_high its 2.33 MHz.
      - high
-     - Not mended yet. The model bench on the schematic at tt lands the eleven channels on bands 3 to 5 with Kvco
-       from 392 to 430 MHz/V and gives 2.34 to 2.75 MHz of bandwidth with at most 0.43 dB of peaking, over
-       bandwidth_high because the detector gain is 84.5 to 93.3 uA (L8). With the drawn C3 of L3 the same bench gave
-       Kvco from 380 to 482 MHz/V, 2.00 to 2.66 MHz and up to 1.63 dB with 50 degrees of margin, because C3 adds to C2
-       below the third pole. The spread over the channels (up to 1.33 to 1) leaves too little of the rows' 1.5 to
-       2.5 MHz for the corners, so the varactor slices or a measured trim must narrow Kvco at the landing point, and
-       with C3 drawn the filter's second pole (R1 with C2 and C3) must move up for the margin.
+     - Kvco at the landing points stays within 373 to 439 MHz/V over the channels and corners (model bench, hand
+       runs on the schematic), and the corners move the bandwidth mainly through rppd in R1. With the pump's
+       reference at 16 units the bench gave 2.34 to 2.75 MHz at tt, 2.51 to 2.93 MHz at slow and 2.14 to 2.42 MHz at
+       fast, so bandwidth_high missed at tt and slow, because the detector gain ran over the DC current (L8). The
+       loop gain is now set from the detector's slope: the reference takes 20 units, and the pump gives 58 to 64 uA.
+       The bench at slow then gives 1.93 to 2.27 MHz with at most 0.42 dB of peaking. With the drawn C3 of L3 the
+       filter's second pole (R1 with C2 and C3) must move up for the margin, which is not done yet.
      - rows bandwidth_low, bandwidth_high, peaking: model bench
    * - L5
      - One prescaler npn13G2 reaches 1.57 V of Vce during the supply ramp at fast.
@@ -181,7 +182,9 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
        the reset-only pulse moved with the phase. Taken from the buffered outputs, with the pump's idle current
        steered to a node that a follower holds at the output (so the cascode drains no longer jump by vmid - vctrl
        at each edge) and one more unit in the base, the gain comes within 5 % of the table at tt, but the top's
-       operating point is not found with that pump (doc/failures.rst).
+       operating point is not found with that pump (doc/failures.rst). Meanwhile the loop gain is set from the
+       measured slope: the pump's reference takes 20 units instead of 16, so the slopes at trim code 1 are 76.7 and
+       57.9 uA at slow (L4).
      - the model bench's transistor sweeps and rows model_pump_slope, bandwidth_high
    * - L9
      - The loop held a static accumulator-cycle mean of -46 ps at tt and -56 ps at slow. The pump bench drives ref
@@ -198,7 +201,8 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
      - high
      - Each deck is preset on its own: the transistor top from tuning runs of the top, the model from its own
        open-loop run at the run's step, with the frequency read from the pair's own crossings. Both residuals are
-       printed.
+       printed. The transistor top runs first, and the model's release delay gives the model the transistor run's
+       own first error, so both step responses start from the same phase.
      - model_agreement: loop bench
    * - M2
      - The whole transistor loop takes about 50 minutes of CPU a corner.

@@ -305,6 +305,17 @@ move the loop's lock point and one of them breaks the top's operating point.
   crossing, for which make-before-break drive is the next attempt. The reset pulse widens to 251, 353 and 182 ps,
   and the pump draws 58 uA more. With that pump the top's operating point is not found, at any band, with the same
   partial guesses that serve the present pump, so the change is held back until the top starts with it.
+- With the repaired pump the top's operating point failed because the guess deck is solved by a plain
+  operating point, which ignores .ic: the pump output floats there (0.744 V at tt) and the follower's nodes follow
+  it, while the run holds the output at vctrl, and ngspice does not converge from nodes 140 mV off. Taking the
+  guess from the start of a transient solved from that operating point made the top start at tt, slow and fast
+  (band 4, 0.6 V), with the present pump as well. This change to the bench is held back with the pump.
+- Make-before-break steering was tried against the unequal slopes of the repaired pump. Both steering switches
+  are indeed off at the crossing (the cascode drains jump by 30 to 70 mV), and the interlocked drive removes the
+  jump, but the up and down slopes still differ by -13 to +25 % and the zero of net charge moves by +25 to +31 ps,
+  so the gap is not the cause and the drive was not kept. The detector sweep with the loop's edges cannot resolve a
+  5 % split either: the split changes sign with the direction of the sweep, and because the reference half is 38
+  to 66 ps slower, only three or four points of each sweep lie beyond the phase where UP and DN are equally long.
 - Two measurements misled on the way. The pump bench's gain was a secant through search points a few ps from its
   zero, inside the soft region, and read 112.5 uA at tt; it should come from runs stepped across the zero in both
   directions with a kinked fit. The sweep with the loop's own edges reads high on the side swept first, because it
@@ -317,5 +328,37 @@ move the loop's lock point and one of them breaks the top's operating point.
 - The model's lock window view had set and reset swapped on its flag flip-flop, so near never flagged a cycle and
   the logic qualified lock after 64 cycles whatever the phase. The logic bench's frequency-step case caught it (lock
   never lost after a 40 MHz step, with errors of 550 ps). Mended, the logic bench at tt passes 13 of its 14 cases,
-  with cold starts of 8.50 to 8.74 us to the lock flag. The window_wrap case still fails its coverage check,
-  because the model locked on 29.000 keeps fb4 in step with lclk and no window edge falls near a wrap.
+  with cold starts of 8.50 to 8.74 us to the lock flag. The window_wrap case still failed its coverage check: the
+  loop model repeats the same phases on every run, so a window edge falls within 100 ps of a /4 wrap only by
+  chance (about 0.5 % an edge), and its 9 windows had none on either side. The harness now steers the wrap: it fits
+  the wraps of an open window and pulls the oscillator view by 500 MHz for the time that moves one wrap to 50 ps
+  before or after the sampling edge of the closing strobe. A steered window gains up to four fb cycles, so the next
+  channel write cuts each steered search short and only the unsteered searches must lock. The case alone at tt
+  then passed with 13 windows, 3 edges just after a wrap and 2 just before (79, 67, 56 and 55 ps from the steered
+  wraps); with the pull tied low in a copy it fails its coverage again.
+
+Loop gain
+---------
+
+- The model bench's first runs on the schematic, with the pump's reference at 16 units, gave closed-loop
+  bandwidths of 2.34 to 2.75 MHz at tt, 2.51 to 2.93 MHz at slow and 2.14 to 2.42 MHz at fast over the eleven
+  channels, so bandwidth_high missed at tt and slow. Across the corners the bandwidth follows the filter's rppd
+  more than Kvco: Kvco at the landing points stays within 373 to 439 MHz/V, while the slow corner's high R1 lifts
+  the bandwidth and the fast corner's low R1 lowers it. The whole spread, 2.14 to 2.93 MHz, is 1.37 to 1, within
+  the rows' 1.67 to 1, but centred 25 % high, because the detector gain runs 10 to 30 % over the pump's DC current
+  (review L8).
+- The pump's reference now takes 20 units instead of 16, so every leg and the output fall by a fifth, to 58 to
+  64 uA, with the trim steps in the same ratios. The model bench at slow then gives 1.93 to 2.27 MHz, with peaking
+  of at most 0.42 dB and margins of 68.7 to 71.9 degrees; the detector slopes at trim code 1 fell from 94.7 and
+  73.3 uA to 76.7 and 57.9 uA. This is the first attempt on bandwidth_high by the loop gain; the detector repair of
+  L8, which would bring the up and down slopes together, is still held back.
+
+Crossings
+---------
+
+- `make crossings` (benches/crossings.py, doc/crossings.rst) ran the vco, divider, pump and outbuf benches at the
+  four crossings. At slow_cold (ss, wcs, -20 C, low supply) the divider miscounts already at 6.0 GHz: fb periods of
+  about 28 input cycles where 29 to 31 are due, with the prescaler mostly at /4. The single-ended mode shifter
+  pulls mcs only 0.207 V below VDDC there, against vref 0.169 V below, a margin of about 40 mV (0.146 V at slow),
+  because the cold slow NMOS with wcs resistors pulls weakly while the core swing is large. At slow_rc_best the
+  divider reaches exactly 6.5 GHz. Every other figure at the crossings meets its limit.

@@ -4,8 +4,8 @@ import math
 
 REF_HZ = 200e6
 PROGRAM = 7
-ICP_UA = (80.0, 77.5, 75.0, 72.5)
-ICP_AT_29_UA = 80.0
+ICP_UA = (64.0, 62.0, 60.0, 58.0)  # DC current of each trim code, 32 to 29 units of 2 uA
+ICP_AT_29_UA = 64.0
 
 
 class ChannelError(ValueError):

@@ -16,6 +16,11 @@ CORNERS = {
     "tt": dict(mos="tt", rc="typ", temp=25.0, vdd=1.2, vdd_osc=1.5, vdd_cml=2.5),
     "slow": dict(mos="ss", rc="wcs", temp=85.0, vdd=1.14, vdd_osc=1.425, vdd_cml=2.375),
     "fast": dict(mos="ff", rc="bcs", temp=-20.0, vdd=1.26, vdd_osc=1.575, vdd_cml=2.625),
+    # crossings that the three sign-off corners leave out
+    "slow_cold": dict(mos="ss", rc="wcs", temp=-20.0, vdd=1.14, vdd_osc=1.425, vdd_cml=2.375),
+    "fast_hot": dict(mos="ff", rc="bcs", temp=85.0, vdd=1.14, vdd_osc=1.425, vdd_cml=2.375),
+    "slow_rc_best": dict(mos="ss", rc="bcs", hbt="wcs", temp=85.0, vdd=1.14, vdd_osc=1.425, vdd_cml=2.375),
+    "fast_rc_worst": dict(mos="ff", rc="wcs", hbt="bcs", temp=-20.0, vdd=1.26, vdd_osc=1.575, vdd_cml=2.625),
 }
 
 SPICEINIT = """set num_threads=1
@@ -67,7 +72,8 @@ def header():
     lines = [f"* {env['name']}"]
     for lib, section in (("cornerMOSlv.lib", "mos_" + entry["mos"]), ("cornerMOShv.lib", "mos_" + entry["mos"]),
                          ("cornerRES.lib", "res_" + entry["rc"]), ("cornerCAP.lib", "cap_" + entry["rc"]),
-                         ("cornerHBT.lib", "hbt_" + entry["rc"]), ("cornerDIO.lib", "dio_" + entry["mos"])):
+                         ("cornerHBT.lib", "hbt_" + entry.get("hbt", entry["rc"])),
+                         ("cornerDIO.lib", "dio_" + entry["mos"])):
         lines.append(f".lib {models / lib} {section}")
     lines.append(f".temp {env['temp']:g}")
     for key in ("vdd", "vdd_osc", "vdd_cml"):

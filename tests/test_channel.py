@@ -16,12 +16,12 @@ def test_channel_ends():
 
 
 def test_pump_trim_falls_as_the_channel_rises():
-    assert codes(29.0)["icp_ua"] == 80.0
-    assert codes(30.25)["icp_ua"] == 72.5
+    assert codes(29.0)["icp_ua"] == 64.0
+    assert codes(30.25)["icp_ua"] == 58.0
     trims = [codes(n)["trim"] for n in channels()]
     assert trims == sorted(trims)
     for n in channels():
-        assert abs(codes(n)["icp_ua"] * n ** 2 / (80.0 * 29 ** 2) - 1) < 0.025
+        assert abs(codes(n)["icp_ua"] * n ** 2 / (64.0 * 29 ** 2) - 1) < 0.025
 
 
 def test_refused_channels():

@@ -7,7 +7,7 @@
 
 module logic_harness (
     input  wire [3:0]  in,     // lclk, fb4s0, fb4s1, near
-    output reg  [21:0] out     // control pins of the top, then ref_stop, osc_shift, freq_step, finished
+    output reg  [22:0] out     // control pins of the top, then ref_stop, osc_shift, freq_step, phase_pull, finished
 );
     string case_name = `CASE;
 
@@ -58,6 +58,7 @@ module logic_harness (
     reg        ref_stop = 1'b0;
     reg        osc_shift = 1'b0;
     reg        freq_step = 1'b0;
+    reg        phase_pull = 1'b0;
     wire [7:0] rdata;
     wire       bias_en, osc_en, cml_en, pump_en, hold, preset, run, load;
     wire [1:0] trim, s;
@@ -76,7 +77,7 @@ module logic_harness (
     bit     finished = 1'b0;
 
     always_comb out = {bias_en, osc_en, cml_en, pump_en, trim, hold, preset, run, load, band, s, f,
-                      ref_stop, osc_shift, freq_step, finished};
+                      ref_stop, osc_shift, freq_step, phase_pull, finished};
 
     task automatic verify(input bit ok, input string what);
         checks = checks + 1;
@@ -187,10 +188,18 @@ module logic_harness (
         near_at[i] = 1'b0;
     end
 
+    // wraps kept for the steering's fit, cleared when it starts on a window
+    real    wrap_times [0:255];
+    integer wraps_kept = 0;
+
     always @(posedge fb4s0) begin
         t_wrap = $realtime;
         if (t_wrap - t_edge < WRAP_ZONE)
             edge_before[0] = 1'b1;
+        if (wraps_kept < 256) begin
+            wrap_times[wraps_kept] = t_wrap;
+            wraps_kept = wraps_kept + 1;
+        end
     end
 
     // SEARCH REFERENCE
@@ -462,6 +471,65 @@ module logic_harness (
         verify((word & (PHASE | LOCKED)) == 8'hc0, $sformatf("STATUS %h in standby", word));
     endtask
 
+    // WRAP STEERING
+    // The loop model repeats the same phases on every run, so a window edge falls within WRAP_ZONE of a wrap only by
+    // chance. The steering fits the wraps of an open window, then pulls the oscillator view by PULL_HZ for the time
+    // that moves one wrap to half a WRAP_ZONE before or after the sampling edge of the closing strobe.
+    localparam real PULL_HZ = 500e6;           // the deck's pull_hz, a whole fb4 period in about 0.24 us
+    localparam int  STEER_LEAD = 32;           // lclk cycles from the fit to the sampling edge
+
+    task automatic steer_window(input bit wrap_follows);
+        real t_open, lclk_period, sum_k, sum_t, sum_kk, sum_kt, slope, intercept, goal, advance, ratio, pull_time;
+        real t_sample, t_last;
+        int edges, n, next;
+
+        // fit of the window's wraps
+        do @(posedge lclk);
+        while (!(dut.search.opening && !dut.search.stop && !dut.search.start));
+        t_open = $realtime;
+        wraps_kept = 0;
+        edges = 0;
+        do begin
+            @(posedge lclk);
+            edges = edges + 1;
+        end while (dut.search.busy && dut.search.timer != 8'(STEER_LEAD + 2));
+        n = wraps_kept;
+        sum_k = 0;
+        sum_t = 0;
+        sum_kk = 0;
+        sum_kt = 0;
+        for (int k = 0; k < n; k++) begin
+            sum_k = sum_k + k;
+            sum_t = sum_t + (wrap_times[k] - t_open);
+            sum_kk = sum_kk + k * k;
+            sum_kt = sum_kt + k * (wrap_times[k] - t_open);
+        end
+        slope = (n * sum_kt - sum_k * sum_t) / (n * sum_kk - sum_k * sum_k);
+        intercept = (sum_t - slope * sum_k) / n;
+        lclk_period = ($realtime - t_open) / edges;
+
+        // pull that advances the first wrap after the goal onto it
+        goal = $realtime - t_open + STEER_LEAD * lclk_period + (wrap_follows ? 0.5 : -0.5) * WRAP_ZONE;
+        next = int'($ceil((goal - intercept) / slope));
+        advance = intercept + next * slope - goal;
+        ratio = channel_now[7:3] + channel_now[2:0] / 8.0;
+        pull_time = advance * 4.0 * ratio / (slope * 1e-12) / PULL_HZ;
+        verify(dut.search.busy && n >= 16 && pull_time < (STEER_LEAD - 2) * lclk_period,
+               $sformatf("steering fits %0d wraps and pulls for %0.1f ns", n, pull_time / NS));
+        phase_pull = 1'b1;
+        #(pull_time);
+        phase_pull = 1'b0;
+
+        // placement reached
+        do @(posedge lclk);
+        while (dut.search.busy && dut.search.timer != 8'd2);
+        t_sample = $realtime;
+        t_last = t_wrap;
+        @(posedge fb4s0);
+        $display("logic_note %s steered edge %0.1f ps after a wrap and %0.1f ps before one, pull %0.2f ns",
+                 case_name, t_sample - t_last, $realtime - t_sample, pull_time / NS);
+    endtask
+
     // CASES
     task automatic case_cold(input int eighths);
         bit ok;
@@ -671,10 +739,18 @@ module logic_harness (
         cold_start(channel(8), ok);
     endtask
 
+    // The pull adds up to four fb cycles to a steered window's count, which can move the search to another code.
+    // The next channel write therefore cuts each steered search short, and only the unsteered searches must lock.
     task automatic case_window_wrap;
         bit ok;
         cold_start(channel(0), ok);
+        write_reg(CHANNEL, channel(0));
+        steer_window(1'b0);
+        steer_window(1'b1);
         change_channel(channel(0), 18.0);
+        write_reg(CHANNEL, channel(0));
+        steer_window(1'b1);
+        steer_window(1'b0);
         change_channel(channel(0), 18.0);
         verify(windows >= 9, $sformatf("%0d windows compared", windows));
         verify(wrap_after > 0 && wrap_before > 0,
@@ -700,7 +776,9 @@ module logic_harness (
     // The loop model must run each case this long, in microseconds, for its summary line to appear. Each is the
     // cold-start budget of 16 us, 18 us for every later search and lock, and the case's own waits.
     function automatic real run_length(input string name);
-        if (name == "channel_moves" || name == "window_wrap")
+        if (name == "window_wrap")
+            return 65.0;
+        if (name == "channel_moves")
             return 55.0;
         if (name == "write_refused" || name == "after_f0" || name == "standby_write")
             return 40.0;

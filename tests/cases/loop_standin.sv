@@ -6,14 +6,9 @@
 `endif
 
 module loop_standin (
-    input  wire [20:0] control,
+    input  wire [21:0] control,
     output wire [3:0]  sense
 );
-    // In window_wrap every band sits just below the channel, and the first fb edges are placed so that the
-    // fb4 wraps start 200 ps before the lclk edges and drift later by 30 ps/us.
-    localparam bit FLAT = `CASE == "window_wrap";
-    localparam real FLAT_OFFSET = -30e-6;
-
     localparam real REF_HZ = 200e6;
     localparam real BAND4_HZ = 5.94e9;         // at vmid
     localparam real BAND_STEP_HZ = 110e6;
@@ -23,6 +18,7 @@ module loop_standin (
     localparam real VCTRL_HIGH = 0.9;
     localparam real SHIFT_HZ = -800e6;         // out of reach of every band
     localparam real STEP_HZ = 40e6;
+    localparam real PULL_HZ = 500e6;
     localparam real NEAR_HZ = 2e6;
     localparam real LOOP_TAU = 0.8e-6;
     localparam real PRESET_TAU = 40e-9;
@@ -32,18 +28,19 @@ module loop_standin (
     localparam int  STATE_DELAY = 50;          // ps, fb to the Johnson bits
     localparam int  LATENCY = 700;             // ps, release to the first fb cycle
 
-    wire       osc_en = control[19];
-    wire       pump_en = control[17];
-    wire       hold = control[14];
-    wire       preset = control[13];
-    wire       run = control[12];
-    wire       load = control[11];
-    wire [2:0] band = control[10:8];
-    wire [1:0] s = control[7:6];
-    wire [2:0] f = control[5:3];
-    wire       ref_stop = control[2];
-    wire       osc_shift = control[1];
-    wire       freq_step = control[0];
+    wire       osc_en = control[20];
+    wire       pump_en = control[18];
+    wire       hold = control[15];
+    wire       preset = control[14];
+    wire       run = control[13];
+    wire       load = control[12];
+    wire [2:0] band = control[11:9];
+    wire [1:0] s = control[8:7];
+    wire [2:0] f = control[6:4];
+    wire       ref_stop = control[3];
+    wire       osc_shift = control[2];
+    wire       freq_step = control[1];
+    wire       phase_pull = control[0];
 
     reg     ref_clock = 1'b0;
     reg     lclk = 1'b0;
@@ -53,6 +50,7 @@ module loop_standin (
     reg     near = 1'b1;
     real    vctrl = VMID;
     real    f_osc = 0.0;
+    real    pull_hz = 0.0;
     integer applied_s = 1;
     integer applied_f = 0;
     integer accumulator = 0;
@@ -65,8 +63,6 @@ module loop_standin (
     endfunction
 
     function automatic real band_hz(input integer code);
-        if (FLAT)
-            return target_hz() * (1.0 + FLAT_OFFSET);
         return BAND4_HZ + (code - 4) * BAND_STEP_HZ + (osc_shift ? SHIFT_HZ : 0.0);
     endfunction
 
@@ -96,26 +92,49 @@ module loop_standin (
     real offset_hz;
 
     always @(negedge ref_clock) begin
-        offset_hz = f_osc - target_hz();
+        offset_hz = f_osc + pull_hz - target_hz();
         near <= !pump_en || hold || preset || offset_hz > NEAR_HZ || offset_hz < -NEAR_HZ;
     end
 
     // DIVIDER, ACCUMULATOR AND JOHNSON PAIR
-    // Edge times are kept as reals, so that a frequency offset far below 1 ps a cycle still accumulates.
+    // Edge times are kept as reals, so that a frequency offset far below 1 ps a cycle still accumulates. A change of
+    // phase_pull rescales the time left to the next edge, as it would the phase of a real oscillator.
     real half;
     real next_edge;
+    real scale;
+    bit  turning = 1'b0;
+
+    task wait_edge;
+        while (next_edge - $realtime > 0.5) begin : pause
+            #(next_edge - $realtime);
+        end
+    endtask
+
+    always @(phase_pull) begin
+        scale = (f_osc + pull_hz) / (f_osc + (phase_pull ? PULL_HZ : 0.0));
+        pull_hz = phase_pull ? PULL_HZ : 0.0;
+        if (turning) begin
+            half = half * scale;
+            if (next_edge > $realtime)
+                next_edge = $realtime + (next_edge - $realtime) * scale;
+            disable wait_edge.pause;
+        end
+    end
 
     initial forever begin
         wait (run && f_osc > 1e9);
-        next_edge = $realtime + (FLAT ? 10000.0 - 200.0 - STATE_DELAY - 1e12 * (28.0 + applied_s) / f_osc : LATENCY);
+        next_edge = $realtime + LATENCY;
+        turning = 1'b1;
         while (run && f_osc > 1e9) begin
-            half = 0.5e12 * (28.0 + applied_s + carry) / f_osc;
+            half = 0.5e12 * (28.0 + applied_s + carry) / (f_osc + pull_hz);
             next_edge = next_edge + half;
-            #(next_edge - $realtime) fb = 1'b0;
+            wait_edge;
+            fb = 1'b0;
             if (!run)
                 break;
             next_edge = next_edge + half;
-            #(next_edge - $realtime) fb = 1'b1;
+            wait_edge;
+            fb = 1'b1;
             if (!run)
                 break;
             accumulator = accumulator + applied_f;
@@ -128,6 +147,7 @@ module loop_standin (
             q0 <= #(STATE_DELAY) ~q1;
             q1 <= #(STATE_DELAY) q0;
         end
+        turning = 1'b0;
         fb = 1'b1;
         accumulator = 0;
         carry = 0;
@@ -138,16 +158,16 @@ module loop_standin (
 endmodule
 
 module standin_top;
-    wire [21:0] harness_out;
-    wire [20:0] control = harness_out[21:1];  // the last bit says the case has finished
+    wire [22:0] harness_out;
+    wire [21:0] control = harness_out[22:1];  // the last bit says the case has finished
     wire [3:0]  sense;
 
     logic_harness harness (.in(sense), .out(harness_out));
     loop_standin standin (.control(control), .sense(sense));
 
     // the stand-in's own check that a load reached the accumulator
-    always @(negedge control[11])
-        harness.verify(standin.applied_s == control[7:6] && standin.applied_f == control[5:3],
+    always @(negedge control[12])
+        harness.verify(standin.applied_s == control[8:7] && standin.applied_f == control[6:4],
                        "the accumulator holds the loaded s and f");
 
     initial begin
