@@ -269,6 +269,24 @@ Loop model, logic and corners
   output buffer and the prescaler, and a single npn13G2 at 44 C and above prints the model's "temperature limiting
   function received NaN" message. The slow corner converges at 85 C. The relock row is therefore open at tt and
   fast.
+- The cause: an npn13G2 that is off or barely on (Vbe below about 0.4 V) can stall ngspice's Newton search at its
+  iteration limit, even held at its exact terminal voltages, and which devices stall changes from one degree to
+  the next. One such device alone (Vbe 0.2 V, Vce 0.36 V, tt) converges at 20, 25, 27 and 40 C and stalls at 26,
+  60 and 85 C; gmin or source stepping converges it, while looser tolerances, more iterations or no self-heating
+  do not. In the top the stalling devices were off devices of the prescaler's mode retiming latches, and the top
+  failed from a .nodeset at its exact solution from 26 C up. A DC temperature sweep from 25 C follows one
+  continuous operating point to 85 C, so there is no second state. A run whose partial start fails now takes the
+  top's operating point at a start temperature, carries it to the corner with a DC temperature sweep, and holds
+  every node with .ic; the coil's nodes stay free, because an .ic there started the inductors without the 56 mA of
+  the tank kick and moved a tuning point by 0.4 MHz. With that start the tuning points converge at tt and fast at
+  85 C, and a forced stepped start at slow gives the same frequency as the old one (5.25865 GHz). The "received
+  NaN" message comes from a free self-heating node at the start of the search and is harmless on its own.
+- The relock bench at tt and 85 C then ran through its band table (12 runs, 1.8 to 3.4 minutes of CPU each with
+  the stepped start), the droop (+0.05 mV) and the four wake runs (-9.6, -51.7, -94.0 and 32.5 ps), and stopped
+  in the model: the view's own first error, -37.4 ps, cannot be made as early as the -94.0 ps wanted. At slow and
+  85 C the bench ran to its last check and stopped there, because the model's first error after wake, 176.2 ps,
+  differs from the transistors' worst of 156.1 ps by 20.1 ps, over the 20 ps it allows. The wake runs write their
+  folder first now; the first run at tt stopped on that.
 - With the pump off in a tuning run, the bias block's pump current pin floated up to VDDC, took its cascode out of
   saturation and kicked the shared cascode bias by 45 mV, so vmid sagged 12.7 mV and the oscillator's tail
   reference dipped for over 100 ns: 4.4 MHz of drift at tt and 9.9 MHz at fast between 3 to 8 ns and 40 to 60 ns.

@@ -35,14 +35,14 @@ that `signoff run` runs at each corner. Rows not listed here are open (signoff/p
 | ref_spur_mismatch (dBc) | at most -40 | -95.3 (worst of 8) | | | `signoff sim signoff/snipe.toml pump --samples 8`, schematic |
 | output_swing (mV pp) | at least 400 | 529.8 | 463.0 | 595.6 | outbuf bench, schematic |
 | divider_speed (GHz) | at least 6.5 | 8.0 (top of grid) | 7.0 | 8.0 (top of grid) | divider bench, schematic |
-| lock_typical (ps) | at most 50 | 9.83 | | | loop bench, loop model fitted to the schematic, sign-off run of CI |
-| lock_corners (ps) | at most 50 | 9.83 | 9.03 | 26.49 | loop bench, loop model fitted to the schematic, sign-off run of CI |
-| model_agreement (%) | at most 20 | 15.81 | 14.08 | 27.72, missed | loop bench, model against schematic, sign-off run of CI |
-| active_power (mW) | at most 45 | 32.73 | | | loop bench, transistor top from lock, schematic, sign-off run of CI |
+| lock_typical (ps) | at most 50 | 7.27 | | | loop bench, loop model fitted to the schematic, sign-off run of CI |
+| lock_corners (ps) | at most 50 | 7.27 | 1.29 | 41.66 | loop bench, loop model fitted to the schematic, sign-off run of CI |
+| model_agreement (%) | at most 20 | 5.27 | 1.43 | 22.22, missed | loop bench, model against schematic, sign-off run of CI |
+| active_power (mW) | at most 45 | 32.70 | | | loop bench, transistor top from lock, schematic, sign-off run of CI |
 | transistor_counts (cycles) | 0 | 0 of 19 | 0 of 19 | 0 of 19 | loop bench, transistor top from lock, schematic, sign-off run of CI |
-| transistor_correction (ps) | at least 20 | 44.9 | 35.4 | 83.4 | loop bench, transistor top from lock, schematic, sign-off run of CI |
-| model_table (%) | at most 0.05 | 0.0001 | 0.0000 | 0.0002 | loop bench, model, sign-off run of CI |
-| vctrl_ripple (mV) | at most 10 | 52.4, missed | 45.0, missed | 59.8, missed | loop bench, transistor top from lock, schematic, sign-off run of CI |
+| transistor_correction (ps) | at least 20 | 39.2 | 29.7 | 80.0 | loop bench, transistor top from lock, schematic, sign-off run of CI |
+| model_table (%) | at most 0.05 | 0.0001 | 0.0001 | 0.0002 | loop bench, model, sign-off run of CI |
+| vctrl_ripple (mV) | at most 10 | 52.4, missed | 44.9, missed | 59.7, missed | loop bench, transistor top from lock, schematic, sign-off run of CI |
 
 Other figures of the same runs:
 
@@ -53,22 +53,21 @@ Other figures of the same runs:
 | divider restart error (ps) | -64.7 | +51.9 | -143.4 | divider bench, schematic |
 | static phase offset of detector and pump, both inputs from one driver type (ps) | +44.5 | +61.1 | +36.7 | pump bench, schematic, sign-off run of CI |
 | zero of net charge with the loop's own edges, fb after REF (ps) | +19.3 | +16.2 | -9.0 | detector sweep of the loop bench, schematic, hand runs |
-| detector slopes above and below the kink (uA) | 101.7, 77.4 | 95.1, 72.5 | 108.7, 73.9 | detector sweep of the loop bench, schematic, sign-off run of CI |
+| detector slopes above and below the kink (uA) | 81.5, 60.7 | 77.0, 57.1 | 88.1, 56.8 | detector sweep of the loop bench, schematic, sign-off run of CI |
 | band and vctrl preset of the loop (V) | 4, 0.5666 | 6, 0.5372 | 2, 0.5196 | loop bench, schematic, sign-off run of CI |
 | varactor load on vctrl (pF) | 0.798 | 0.826 | 0.870 | loop bench, schematic, small signal with the tank at rest |
-| first phase error, model and transistors (ps) | 202.7, 174.3 | 202.9, 174.3 | 202.0, 174.2 | loop bench, sign-off run of CI |
-| CPU time of the loop bench (min) | 29.4 | 28.0 | 34.8 | loop bench, one thread, sign-off run of CI |
+| first phase error, model and transistors (ps) | 176.3, 174.3 | 176.5, 174.3 | 175.5, 174.2 | loop bench, sign-off run of CI |
+| CPU time of the loop bench (min) | 26.4 | 25.1 | 29.8 | loop bench, one thread, sign-off run of CI |
 
-The sign-off run of CI is `signoff run signoff/snipe.toml` from .ci/run on a clean clone, here on the commit with
-the present loop model; its spec step took 2812 s. Every lock figure is the detector phase error averaged over each
-accumulator cycle. The model settles the 200 ps step within about 0.3 us at every corner. The present model starts
-its first feedback edge 202 to 203 ps after its reference edge, where the transistor top starts at 174 ps, and that
-difference of the starting steps is most of the 14 to 16 % of model_agreement at tt and slow (the earlier model,
-which started at 173 to 177 ps, agreed within 2.8 to 4.6 %). The model's start will take the transistor run's own
-first error next.
+The sign-off run of CI is `signoff run signoff/snipe.toml` from .ci/run on a clean clone, here on commit 6cdbb7a,
+with the pump at 58 to 64 uA; its spec step took 4414 s. Every lock figure is the detector phase error averaged over
+each accumulator cycle. The model now starts from the transistor run's own first error, which brought
+model_agreement from 15.81 and 14.08 % to 5.27 and 1.43 % at tt and slow. At fast the model settles to a static
+-42 ps, and the transistor top there runs about 3.7 MHz above its tuning curve (below), so the agreement misses
+with 22.22 %.
 
-The whole transistor loop (`make transistor-loop`, schematic, hand runs of 0.6 us on the commit that the sign-off
-runs checked) gives:
+The whole transistor loop (`make transistor-loop`, schematic, hand runs of 0.6 us on an earlier commit, with the
+pump at 72.5 to 80 uA) gives:
 
 | corner | lock error (ps) | power (mW) | CPU (min) | against the model |
 |---|---|---|---|---|
@@ -102,26 +101,26 @@ The model bench (`make model`, loop model fitted to the schematic at each corner
 bands 3 to 5 at tt, 5 to 7 at slow and 0 to 3 at fast, with Kvco of 373 to 439 MHz/V at the landing points. With
 the pump's reference at 16 units the closed loop reached 2.75 MHz at tt and 2.93 MHz at slow, over bandwidth_high,
 because the detector gain runs 10 to 30 % over the pump's DC current (review L8). The reference now takes 20 units
-and the pump gives 58 to 64 uA; the rows below come from hand runs of the model bench with that pump, loop model
-fitted to the schematic at each corner:
+and the pump gives 58 to 64 uA; the rows below come from the model bench in the sign-off run of CI on commit
+6cdbb7a (loop model fitted to the schematic at each corner; hand runs gave the same figures):
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | bandwidth_low (MHz) | at least 1.5 | 1.789 | 1.927 | 1.636 |
 | bandwidth_high (MHz) | at most 2.5 | 2.106 | 2.265 | 1.837 |
 | peaking (dB) | at most 1.5 | 0.52 | 0.42 | 0.67 |
-| cold_start (us) | at most 20 | 10.53 | 12.33 | 12.98 |
+| cold_start (us) | at most 20 | 10.53 | 12.33 | 12.97 |
 | model_pump_slope (%) | at most 3 | 1.11 | 2.49 | 2.61 |
 | model_pump_offset (%) | at most 3 | 1.72 | 2.21 | 3.41, missed |
 | model_table_long (%) | at most 0.05 | 0.0002 | 0.0002 | 0.0025 |
-| CPU of the bench (min) | | 35.0 | 36.3 | 42.5 |
+| CPU of the bench, hand runs (min) | | 35.0 | 36.3 | 42.5 |
 
 The cold start runs from bias enable with the logic through d_cosim until the lock flag is up and the
 accumulator-cycle mean has stayed within 50 ps; the worst of 29.000, 29.625 and 30.250 is given. At fast the loop
 bench with the new pump (hand run on the schematic) gives 41.66 ps of lock error in the model, which now settles
 to a static -42 ps there, and model_agreement of 22.22 %, now that the model starts from the transistor run's own
-first error (174.2 ps, model 175.5 ps). The logic bench (`make logic`, hand run at tt with the earlier pump) runs
-its fourteen cases with 0 failures and 0 unknown outputs after reset, in 46 minutes of CPU.
+first error (174.2 ps, model 175.5 ps). The logic bench (`make logic`, sign-off run of CI) runs its fourteen cases
+with 0 failures and 0 unknown outputs after reset; a hand run at tt took 46 minutes of CPU.
 
 The loop bench takes the specification's two runs, because the whole transistor loop takes longer than 30
 minutes a corner. Both start on channel N_frac = 29.625 (N = 29, F = 5) with the reference 200 ps ahead of the
