@@ -380,3 +380,14 @@ Crossings
   pulls mcs only 0.207 V below VDDC there, against vref 0.169 V below, a margin of about 40 mV (0.146 V at slow),
   because the cold slow NMOS with wcs resistors pulls weakly while the core swing is large. At slow_rc_best the
   divider reaches exactly 6.5 GHz. Every other figure at the crossings meets its limit.
+- A repair of the mode shifter was tried on a copy of the netlist, not yet in circuits/: the shifter returns to
+  VSS through its own footer gated by en, with rppd at 2 and 12.5 um, so that it pulls mcs 0.41 V below VDDC at
+  slow_cold (0.24 V before) with rise and fall of 75 and 61 ps. Returned to vssx instead, the stronger shifter
+  lifted vssx by 16 mV, which raised the counters' pclk low level at slow_rc_best and cost that crossing 0.5 GHz;
+  an NPN current source switched in its emitter was slower than the plain NMOS. With the footer the divider bench
+  gives 6.5, 8.0, 7.5 and 8.0 GHz at slow_rc_best, tt, slow and fast (1.5 % more prescaler current at tt), and at
+  slow_cold every count at 6.0 GHz rounds to the right ratio, but the bench still reads 0: an fb edge after a /5
+  cycle comes up to 0.44 input periods late, against the 0.3 it allows, because the converter's delay to pclk
+  rises from 274 to 316 ps after a /5 cycle and the counters add about 30 ps. At 6.5 GHz the counters put out mc
+  490 ps into a 615 ps output period. The slow and cold crossing therefore needs a faster converter and counters
+  as well as the shifter.
