@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test unit signoff cold-start fit model relock logic loop transistor-loop swaps crossings plots clean
+.PHONY: test unit signoff cold-start fit model pumpview relock logic standin loop transistor-loop swaps crossings \
+	plots clean
 
 test: unit signoff
 
@@ -12,22 +13,28 @@ signoff:
 	signoff run signoff/snipe.toml
 
 cold-start:
-	SNIPE_CORNER=tt $(PYTHON) -m benches.loop cold-start
+	SNIPE_CORNER=tt $(PYTHON) -m benches.model cold-start
 
 fit:
-	SNIPE_CORNER=tt $(PYTHON) -m benches.loop fit
+	SNIPE_CORNER=tt $(PYTHON) -m benches.model fit
 
 model:
-	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.loop model
+	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.model
+
+pumpview:
+	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.pumpview
 
 relock:
-	SNIPE_CORNER=$(CORNER) SNIPE_TEMP=85 $(PYTHON) -m benches.loop relock
+	SNIPE_CORNER=$(CORNER) SNIPE_TEMP=85 $(PYTHON) -m benches.relock
 
 logic:
-	SNIPE_CORNER=tt $(PYTHON) -m benches.loop logic
+	SNIPE_CORNER=tt $(PYTHON) -m benches.logic
+
+standin:
+	$(PYTHON) -m benches.logic.standin
 
 loop:
-	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.loop loop
+	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.loop
 
 transistor-loop:
 	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.loop transistor

@@ -1,10 +1,13 @@
+import os
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from snipe import measure, spice
 
-GRID_GHZ = (6.0, 6.5, 7.0, 7.5, 8.0)
+GRID_GHZ = (6.0, 6.5, 7.0)  # the channels, the row, and one step of margin
 RESTART_GHZ = 6.0
 PROGRAM = 7
 MAX_STEP_S = 3.3e-12
@@ -219,28 +222,34 @@ def check(table, f_hz, vdd):
 
 
 def main():
+    started = time.time()
     env = spice.corner()
     folder = spice.workdir("divider")
+    workers = max(1, int(os.environ.get("SNIPE_WORKERS", "3")))
+    with ThreadPoolExecutor(workers) as pool:
+        tables = list(pool.map(lambda f_ghz: simulate(env, folder, f_ghz * 1e9), GRID_GHZ))
     highest = None
     restart_s = None
     current_a = None
-    for f_ghz in GRID_GHZ:
-        table = simulate(env, folder, f_ghz * 1e9)
+    failed = False
+    for f_ghz, table in zip(GRID_GHZ, tables):
         result = check(table, f_ghz * 1e9, env["vdd"])
         if f_ghz == RESTART_GHZ:
             restart_s = result["restart_s"]
             current_a = result["current_a"]
         for note in result["notes"]:
             print(f"{f_ghz:.1f} GHz: {note}", file=sys.stderr)
-        if not result["passed"]:
-            break
-        highest = f_ghz
+        failed = failed or not result["passed"]
+        if not failed:
+            highest = f_ghz
     if restart_s is None or current_a is None:
         raise measure.MeasureError(f"no restart edge or current at {RESTART_GHZ} GHz")
     # no grid point passing is a measured result, printed as zero
     print(f"max_input_ghz = {highest if highest is not None else 0.0:.1f}")
     print(f"restart_error_ps = {restart_s * 1e12:.1f}")
     print(f"divider_current_ma = {current_a * 1e3:.3f}")
+    print(f"cpu_min = {spice.cpu_minutes():.1f}")
+    print(f"wall_min = {(time.time() - started) / 60:.1f}")
     return 0
 
 

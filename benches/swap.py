@@ -7,8 +7,7 @@ import argparse
 import re
 import sys
 
-from benches import loop
-from snipe import measure, spice
+from snipe import measure, spice, top
 from snipe.channel import codes
 
 STANDINS = (spice.ROOT / "benches" / "standins.spice").read_text()
@@ -46,7 +45,7 @@ def top_for(stage_index, vctrl):
             extra = f" v0={vctrl:.4f} swing={swing}" if name == "xvco" else ""
             lines.append(" ".join(words[:-1] + [STANDIN_CELLS[name]]) + extra)
         elif name == "xprescaler":
-            lines.append(f"xdivider VDD VSS run fb divider_standin n={loop.N_FRAC}")
+            lines.append(f"xdivider VDD VSS run fb divider_standin n={top.N_FRAC}")
         if name == "xoutbuf" and name not in real:
             # outputs of blocks left out of this stage are tied off high-ohmic
             lines += ["rfloat_outp OUTP VSS 1meg", "rfloat_outn OUTN VSS 1meg"]
@@ -56,20 +55,20 @@ def top_for(stage_index, vctrl):
 
 
 def run_stage(env, index, folder):
-    entry = codes(loop.N_FRAC)
-    step = loop.STEP_S if index >= 5 else 20e-12
+    entry = codes(top.N_FRAC)
+    step = top.STEP_S if index >= 5 else 20e-12
 
     # the oscillator stand-in runs at v0 = 0.6 V, so only the transistor oscillator needs a tuned preset
     band, vctrl = 0, 0.6
-    files = loop.bench_files(folder, top_for(index, vctrl))
+    files = top.bench_files(folder, top_for(index, vctrl))
     solved = {}
     if index >= 6:
-        preset = loop.preset_from_tuning(folder, files, solved, entry)
+        preset = top.preset_from_tuning(folder, files, solved, entry)
         band, vctrl = preset["band"], preset["vctrl"]
-    params = loop.deck_params(entry, band, vctrl, step=step)
-    params["ref_delay"] = loop.reference_delay(folder, files, params, solved)
-    table = loop.run_top(folder, "loop", files, params, solved, timeout_s=3 * 3600)
-    return loop.lock_figures(env, table)
+    params = top.deck_params(entry, band, vctrl, step=step)
+    params["ref_delay"] = top.reference_delay(folder, files, params, solved)
+    table = top.run_top(folder, "loop", files, params, solved, timeout_s=3 * 3600)
+    return top.lock_figures(env, table)
 
 
 def main():

@@ -225,6 +225,17 @@ def kinked_line(phase, charge, steps=2001):
     return dict(up=float(up), dn=float(dn), kink=float(kink), offset=float(offset))
 
 
+def kinked_zero(fit):
+    """Phase at which a kinked_line fit's charge is zero."""
+    for side, above in (("up", True), ("dn", False)):
+        if fit[side] == 0 or not np.isfinite(fit[side]):
+            raise MeasureError(f"the fit's {side} slope is {fit[side]}, so the zero is not defined")
+        zero = fit["kink"] - fit["offset"] / fit[side]
+        if (zero >= fit["kink"]) == above:
+            return float(zero)
+    raise MeasureError("the fit's two sides have no zero: its slopes differ in sign")
+
+
 def counts_between(clock_edges, marks):
     """Number of clock edges in each interval (marks[k], marks[k + 1]]."""
     clock_edges = np.asarray(clock_edges, dtype=float)
@@ -278,16 +289,21 @@ def correction(errors, group=8):
     return float((means[0] - means[-1]) * np.sign(means[0]))
 
 
-def agreement_pct(model_errors, transistor_errors, step, group=8):
-    """Largest difference of the running accumulator-cycle means of two step responses, as a share of the step.
+def agreement_pct(model_errors, transistor_errors, step):
+    """Largest difference of two step responses in any reference cycle, as a share of the step.
 
-    The two responses are compared cycle by cycle over the shorter one.
+    The accumulator's pattern is the same in both runs and drops out of the difference, so every cycle is compared
+    over the shorter run, not only the accumulator-cycle means.
     """
     if not step or not np.isfinite(step):
         raise MeasureError("the step must be finite and non-zero")
     count = min(len(model_errors), len(transistor_errors))
-    model = running_means(np.asarray(model_errors, dtype=float)[:count], group)
-    transistor = running_means(np.asarray(transistor_errors, dtype=float)[:count], group)
+    if count < 8:
+        raise MeasureError(f"only {count} cycles in both runs, need 8")
+    model = np.asarray(model_errors, dtype=float)[:count]
+    transistor = np.asarray(transistor_errors, dtype=float)[:count]
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise MeasureError("a phase error is not finite")
     return float(100.0 * np.max(np.abs(model - transistor)) / abs(step))
 
 

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -254,3 +255,9 @@ def measures(log_path):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def cpu_minutes():
+    """CPU minutes of every simulator process that this run has waited for."""
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (cpu.ru_utime + cpu.ru_stime) / 60

@@ -3,8 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from benches import bandwidth
-from snipe import measure, spice
+from snipe import bandwidth, measure, spice
 
 NOMINAL = dict(icp=75e-6, kvco=400e6, n_frac=29.625, c_vctrl=0.8e-12, vctrl=0.6, vmid=0.6)
 

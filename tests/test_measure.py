@@ -328,13 +328,17 @@ def test_correction_refuses_short_or_zero_starts():
         measure.correction(np.zeros(12))
 
 
-def test_agreement_is_the_largest_difference_as_a_share_of_the_step():
-    model = np.full(20, 10e-12)
+def test_agreement_is_the_largest_difference_in_any_cycle_as_a_share_of_the_step():
+    pattern = np.tile([60e-12, -40e-12, 20e-12, -30e-12], 5)
+    model = pattern + 10e-12
     transistor = model.copy()
-    transistor[12:] += 16e-12  # a running mean over 8 sees the whole difference from index 19 on
+    transistor[12] += 16e-12
+    transistor[15] -= 6e-12
     assert measure.agreement_pct(model, transistor, 200e-12) == pytest.approx(8.0)
     assert measure.agreement_pct(transistor, model, -200e-12) == pytest.approx(8.0)
-    assert measure.agreement_pct(model, transistor[:16], 200e-12) == pytest.approx(4.0)
+    assert measure.agreement_pct(model, transistor[:12], 200e-12) == pytest.approx(0.0)
+    # a gain error that grows with time is read at its largest, whatever the pattern
+    assert measure.agreement_pct(pattern, pattern * 1.5, 100e-12) == pytest.approx(30.0)
 
 
 def test_agreement_refuses_a_zero_step_or_short_runs():
@@ -342,6 +346,8 @@ def test_agreement_refuses_a_zero_step_or_short_runs():
         measure.agreement_pct(np.zeros(10), np.zeros(10), 0.0)
     with pytest.raises(measure.MeasureError):
         measure.agreement_pct(np.zeros(4), np.zeros(10), 200e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.agreement_pct(np.full(10, np.nan), np.zeros(10), 200e-12)
 
 
 # TONE PEAK

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from benches import model
+from benches import model as bench
+from snipe import loopmodel as model
 from snipe import measure
 
 
@@ -61,6 +62,59 @@ def test_small_reversal_accepts_only_a_step_back_under_one_time_step():
 def test_every_harness_case_has_a_run_length():
     import re
 
+    from benches.logic import standin
+
     text = model.HARNESS.read_text()
     cases = set(re.findall(r'case_name == "(\w+)"', text))
-    assert cases - {"relock"} == set(model.CASE_LENGTH_US)
+    # the sweeps take a timing from a plusarg and run on the stand-in alone
+    assert cases - {"relock"} - set(standin.SWEEPS) == set(model.CASE_LENGTH_US)
+
+
+# DETECTOR ZERO AND STATIC ERROR
+def test_kinked_zero_on_either_side_of_the_kink():
+    assert measure.kinked_zero(dict(up=2.0, dn=1.0, kink=0.0, offset=-4.0)) == pytest.approx(2.0)
+    assert measure.kinked_zero(dict(up=2.0, dn=1.0, kink=0.0, offset=4.0)) == pytest.approx(-4.0)
+    assert measure.kinked_zero(dict(up=-2.0, dn=-1.0, kink=1.0, offset=-4.0)) == pytest.approx(-3.0)
+
+
+def test_kinked_zero_of_a_fit_to_a_known_curve():
+    curve = kinked(PHASE, 80e-6, 60e-6, 10e-12, -0.8e-15)
+    fit = measure.kinked_line(PHASE, curve)
+    assert measure.kinked_zero(fit) == pytest.approx(20e-12, abs=0.2e-12)
+
+
+def test_kinked_zero_refuses_a_flat_or_folded_fit():
+    with pytest.raises(measure.MeasureError):
+        measure.kinked_zero(dict(up=0.0, dn=1.0, kink=0.0, offset=1.0))
+    with pytest.raises(measure.MeasureError):
+        measure.kinked_zero(dict(up=1.0, dn=-1.0, kink=0.0, offset=1.0))
+
+
+def test_static_errors_interpolate_and_pick_each_channel():
+    errors = bench.static_errors({0.4: -60e-12, 0.6: 0.0, 0.8: 80e-12}, {29.0: 0.5, 30.0: 0.7, 30.25: 0.8})
+    assert errors[29.0] == pytest.approx(-30e-12)
+    assert errors[30.0] == pytest.approx(40e-12)
+    assert errors[30.25] == pytest.approx(80e-12)
+    reversed_order = bench.static_errors({0.8: 80e-12, 0.4: -60e-12, 0.6: 0.0}, {29.0: 0.5})
+    assert reversed_order[29.0] == pytest.approx(-30e-12)
+
+
+def test_static_errors_refuse_a_channel_outside_the_sweep_or_one_point():
+    with pytest.raises(measure.MeasureError):
+        bench.static_errors({0.4: 0.0, 0.8: 0.0}, {29.0: 0.85})
+    with pytest.raises(measure.MeasureError):
+        bench.static_errors({0.6: 0.0}, {29.0: 0.6})
+
+
+def test_fit_difference_finds_the_largest_in_either_order():
+    own = dict(i_up=80e-6, i_dn=60e-6, tstep=3e-12)
+    committed = dict(i_up=88e-6, i_dn=60e-6, tstep=30e-12)
+    difference, key = bench.fit_difference(own, committed)
+    assert key == "i_up" and difference == pytest.approx(8 / 88)
+    difference, key = bench.fit_difference(dict(i_up=80e-6, i_dn=30e-6), dict(i_up=80e-6, i_dn=60e-6))
+    assert key == "i_dn" and difference == pytest.approx(0.5)
+
+
+def test_fit_difference_refuses_a_missing_parameter():
+    with pytest.raises(measure.MeasureError):
+        bench.fit_difference(dict(i_up=80e-6, i_off=1e-6), dict(i_up=80e-6))

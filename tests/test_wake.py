@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.wake import (held_changes, leakage_current, network_capacitance, settling_time, value_at, wake_error,
+from snipe.wake import (held_changes, leakage_current, network_capacitance, settling_time, value_at, wake_error,
                           worst)
 from snipe.measure import MeasureError
 

@@ -1,0 +1,39 @@
+"""The logic bench: the reset test, and the harness's cases around the loop model fitted at tt, side by side.
+
+Run from the project root as `python3 -m benches.logic`.
+"""
+
+import sys
+import time
+
+from benches.logic import LogicError, reset
+from snipe import loopmodel, measure, spice
+
+
+def main():
+    started = time.time()
+    folder = spice.workdir("logic")
+    unknown = reset.unknown_outputs(folder / "reset")
+    model = loopmodel.fit_model(folder, [], loopmodel.LOGIC_CHANNELS)
+    params = {**model["params"], "bias_delay": loopmodel.bias_delay(folder, model)}
+    jobs = [(folder, model["model_files"], params, case, length * 1e-6, loopmodel.LOGIC_STEP_S)
+            for case, length in loopmodel.CASE_LENGTH_US.items()]
+    results = loopmodel.side_by_side(loopmodel.logic_case, jobs)
+    for result in results:
+        print(f"* {result['case']}: {result['checks']} checks, {result['failures']} failures", file=sys.stderr)
+        for note in result["notes"]:
+            print(f"*   {note}", file=sys.stderr)
+    print(f"cases = {len(results)}")
+    print(f"failures = {sum(result['failures'] for result in results)}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"cpu_min = {spice.cpu_minutes():.1f}")
+    print(f"wall_min = {(time.time() - started) / 60:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError, LogicError, RuntimeError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

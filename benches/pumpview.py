@@ -1,0 +1,63 @@
+"""Detector and pump view of the loop model against the transistors at one sign-off corner, every trim code.
+
+Run from the project root as `python3 -m benches.pumpview`.
+"""
+
+import sys
+import time
+
+from snipe import loopmodel, measure, spice, top
+from snipe.channel import codes
+
+BAND = 4
+VCTRL_V = 0.6
+
+
+def placeholder_oscillator():
+    """Values for the oscillator view's card, which the views file holds but the sweep deck does not use."""
+    params = dict(osc_v0=VCTRL_V)
+    for band in range(8):
+        params.update({f"osc_f0_{band}": 6e9, f"osc_k1_{band}": 0.0, f"osc_k2_{band}": 0.0, f"osc_k3_{band}": 0.0})
+    return params
+
+
+def main():
+    started = time.time()
+    folder = spice.workdir("pumpview")
+    files = top.bench_files(folder)
+    common = files[:2]
+    model_files = common + [loopmodel.MODEL / "views.spice", loopmodel.MODEL / "synth_model.spice"]
+    entry = codes(loopmodel.SWEEP_CHANNEL)
+
+    # TRANSISTOR SWEEPS
+    c_vctrl = top.varactor_load(folder, files, BAND, VCTRL_V)
+    trims = range(4)
+    sweeps = loopmodel.side_by_side(loopmodel.transistor_sweep,
+                                    [(folder, common, trim, VCTRL_V, c_vctrl) for trim in trims])
+
+    # VIEW FITTED AT THE CHANNEL'S CODE
+    params, fit = loopmodel.pump_params(entry, sweeps[entry["trim"]], c_vctrl)
+    params.update(placeholder_oscillator(), bias_delay=1e-12, release_delay=1e-12, window=loopmodel.NEAR_WINDOW_S)
+    worst_slope, worst_offset = 0.0, 0.0
+    for trim, sweep in zip(trims, sweeps):
+        view = loopmodel.view_sweep(folder, model_files, params, trim, VCTRL_V, sweep["phase"][0])
+        slope_pct, offset_pct, mine = loopmodel.pump_agreement((sweep["phase"], sweep["charge"]), view)
+        worst_slope = max(worst_slope, slope_pct)
+        worst_offset = max(worst_offset, offset_pct)
+        print(f"* trim {trim}: transistor slopes up {mine['up'] * 1e6:.1f} uA, dn {mine['dn'] * 1e6:.1f} uA; "
+              f"view against them {slope_pct:.2f} % in slope, {offset_pct:.2f} % in offset", file=sys.stderr)
+    print(f"* view fitted at trim {entry['trim']}: up {fit['up'] * 1e6:.1f} uA, dn {fit['dn'] * 1e6:.1f} uA, kink "
+          f"{fit['kink'] * 1e12:.1f} ps, band {BAND} at {VCTRL_V} V", file=sys.stderr)
+    print(f"pump_slope_error_pct = {worst_slope:.2f}")
+    print(f"pump_offset_error_pct = {worst_offset:.2f}")
+    print(f"cpu_min = {spice.cpu_minutes():.1f}")
+    print(f"wall_min = {(time.time() - started) / 60:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError, RuntimeError) as error:
+        print(f"pump view bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,471 @@
+"""The loop model: views fitted to transistor runs of the top at the corner, their checks, and the logic's cases
+run inside the model."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from snipe import measure, spice, top, wake
+from snipe.channel import REF_HZ, codes
+
+MODEL_DECK = spice.ROOT / "benches" / "model.sp"
+MODEL = spice.ROOT / "model"
+PUMP_UNITS = 32  # trim code 0; each code takes one unit of the pump mirror away
+NEAR_WINDOW_S = 400e-12  # the lock window's threshold on UP and DN
+MODEL_TUNING_PERIODS = 8  # one accumulator cycle, so the mean ratio is N_frac
+MODEL_RELEASE_BASE_S = 1e-12
+BAND_POINTS_V = (0.35, 0.475, 0.6, 0.725, 0.85)
+BAND_NUDGE_V = 0.013  # a point whose operating point fails is taken this much higher
+LONG_STEP_S = 10 * top.STEP_S  # long runs: the breakpoints' first-order steps keep the table within 0.002 %
+VIEW_SWEEP_DECK = spice.ROOT / "benches" / "detector_model.sp"
+SWEEP_CHANNEL = 29.625
+PUMP_AGREEMENT_PCT = 3.0
+PUMP_OFFSET_SPAN_S = 100e-12  # the offset is judged against the charge of this phase error
+
+
+def workers():
+    return max(1, int(os.environ.get("SNIPE_WORKERS", "4")))
+
+
+def side_by_side(function, jobs):
+    """function(*job) for every job, on the bench's workers, in the order given."""
+    with ThreadPoolExecutor(workers()) as pool:
+        return list(pool.map(lambda job: function(*job), jobs))
+
+
+
+# MODEL VIEWS
+def compile_views(folder):
+    """The oscillator view through OpenVAF, into the bench's folder."""
+    commands = [["openvaf", str(MODEL / "oscillator.va"), "-o", str(folder / "oscillator.osdi")]]
+    for command in commands:
+        try:
+            result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise spice.SimulationError(f"{command[0]} did not run: {error}") from error
+        if result.returncode != 0:
+            raise spice.SimulationError(f"{command[0]} failed: {result.stdout}{result.stderr}")
+
+
+
+def model_release_delay(folder, files, params, error, name="model_release"):
+    """Release delay of the model's oscillator view that gives its first feedback edge this detector error.
+
+    The view starts on the first reference edge after run, so the error does not depend on the reference phase.
+    """
+    period = 1 / REF_HZ
+    table = top.run_top(folder, name, files, {**params, "pump_en": 0, "release_delay": MODEL_RELEASE_BASE_S,
+                                          "tstop": top.RELEASE_S + 3 * period}, {}, deck_path=MODEL_DECK)
+    half = spice.corner()["vdd"] / 2
+    ref_edges = measure.crossings(table["time"], table["v(ref)"], half)
+    fb_edges = measure.crossings(table["time"], table["v(xs.fb)"], half)
+    fb_edges = fb_edges[fb_edges > top.RELEASE_S]
+    if fb_edges.size == 0 or ref_edges.size == 0:
+        raise measure.MeasureError(f"{name}: no feedback edge after release")
+    own = float(fb_edges[0] - ref_edges[np.argmin(np.abs(ref_edges - fb_edges[0]))])
+    delay = MODEL_RELEASE_BASE_S + error - own
+    if delay < MODEL_RELEASE_BASE_S:
+        raise measure.MeasureError(f"{name}: the view's own first error {own * 1e12:.1f} ps is later than the "
+                                   f"{error * 1e12:.1f} ps wanted")
+    return delay
+
+
+
+def band_coefficients(points, v0):
+    """Cubic through a band's tuning points about v0, lowest order first."""
+    v, f = np.array(points).T
+    coef = np.polyfit(v - v0, f, min(3, v.size - 1))[::-1]
+    return np.concatenate([coef, np.zeros(4 - coef.size)])
+
+
+def oscillator_params(curves, v0, fill_band):
+    """.param values of the oscillator view.
+
+    A band without a curve takes fill_band's, and a band measured at one point takes fill_band's shape through it.
+    """
+    params = dict(osc_v0=v0)
+    shape = band_coefficients(curves[fill_band], v0)
+    for band in range(8):
+        points = curves.get(band, curves[fill_band])
+        if len(points) == 1:
+            (v, f), = points
+            dv = v - v0
+            coef = shape.copy()
+            coef[0] = f - dv * (shape[1] + dv * (shape[2] + dv * shape[3]))
+        else:
+            coef = band_coefficients(points, v0)
+        params.update({f"osc_{name}_{band}": value for name, value in zip(("f0", "k1", "k2", "k3"), coef)})
+    return params
+
+
+def pump_params(entry, curve, c_vctrl):
+    """Parameters of the detector and pump view, fitted to one transistor sweep at the channel's trim code."""
+    fit = measure.kinked_line(curve["phase"], curve["charge"])
+    base = 1e-12
+    params = dict(c_vctrl=c_vctrl, vmid=curve["vmid"], fb_rise=curve["fb_rise"], reset_pulse=curve["reset"],
+                  pump_edge=top.X3_EDGE_S, ref_in_delay=base + max(fit["kink"], 0.0),
+                  fb_in_delay=base + max(-fit["kink"], 0.0), i_up=fit["up"], i_dn=fit["dn"],
+                  i_off=(fit["offset"] - (fit["up"] - fit["dn"]) * curve["reset"]) * REF_HZ,
+                  pump_units=PUMP_UNITS - entry["trim"])
+    return params, fit
+
+
+def model_params(entry, tuning, curve, c_vctrl):
+    """Parameters of benches/model.sp: the views fitted to the transistor runs of this corner."""
+    v0 = tuning["vctrl"]
+    base = 1e-12
+    params = top.deck_params(entry, tuning["band"], v0)
+    params.update(oscillator_params({tuning["band"]: tuning["points"]}, v0, tuning["band"]))
+    pump, fit = pump_params(entry, curve, c_vctrl)
+    params.update(pump, bias_delay=base, window=NEAR_WINDOW_S, release_delay=base)
+    return params, fit
+
+
+def table_frequency(params, vctrl):
+    band = int(params["b0"] + 2 * params["b1"] + 4 * params["b2"])
+    dv = vctrl - params["osc_v0"]
+    f0, k1, k2, k3 = (params[f"osc_{name}_{band}"] for name in ("f0", "k1", "k2", "k3"))
+    return f0 + dv * (k1 + dv * (k2 + dv * k3))
+
+
+def model_frequency(folder, files, params, vctrl, name, entry):
+    """Open-loop oscillator frequency of the model: the cycles of whole feedback periods over their time."""
+    stop = top.RELEASE_S + (MODEL_TUNING_PERIODS + 2.5) / REF_HZ  # the view starts on the reference edge after run
+    table = top.run_top(folder, name, files, {**params, "vctrl": vctrl, "pump_en": 0, "tstop": stop}, {},
+                    deck_path=MODEL_DECK)
+    # the pair's own crossings, because the fb edge is only placed to within a time step
+    edges = measure.crossings(table["time"], table["v(xs.y)"], 0.0, "rise")
+    edges = edges[edges > top.RELEASE_S][:MODEL_TUNING_PERIODS + 1]
+    if edges.size < MODEL_TUNING_PERIODS + 1:
+        raise measure.MeasureError(f"the model's tuning run gave {edges.size} feedback edges")
+    ratios = measure.accumulator_ratios(entry["s"], entry["f"], edges.size)
+    return ratios[1:].sum() / (edges[-1] - edges[0])
+
+
+def model_preset(folder, files, params, entry):
+    """vctrl at which the model runs at the channel's frequency, at its own step, and its table error."""
+    vctrl = params["osc_v0"]
+    for tries in range(top.PRESET_TRIES):
+        f = model_frequency(folder, files, params, vctrl, f"model_tune{tries}", entry)
+        expected = table_frequency(params, vctrl)
+        table_error = (f - expected) / expected
+        error = f - entry["f_out_hz"]
+        if abs(error) <= top.PRESET_TOLERANCE_HZ:
+            break
+        band = int(params["b0"] + 2 * params["b1"] + 4 * params["b2"])
+        vctrl -= error / params[f"osc_k1_{band}"]
+    return vctrl, error, table_error
+
+
+# BAND TABLE
+# Every band at five vctrl points, from tuning runs of the top itself at the loop's own step. The filter holds
+# vctrl with the pump off, and each point takes the vctrl that the run shows in its window, which moves a few mV
+# from the initial condition as the tank starts.
+BAND_FROM_S = 2.5e-9  # within 0.4 MHz of the frequency from 4 to 8 ns at tt
+BAND_STOP_S = 4.5e-9
+
+
+def band_curve(folder, files, band, points_v=BAND_POINTS_V):
+    entry = codes(SWEEP_CHANNEL)
+    solved = {}
+    points = []
+    for vctrl in points_v:
+        try:
+            table = top.run_top(folder, f"band{band}_{vctrl:.3f}", files,
+                                 top.deck_params(entry, band, vctrl, pump_en=0, stop=BAND_STOP_S), solved)
+        except spice.OperatingPointError:
+            vctrl += BAND_NUDGE_V
+            table = top.run_top(folder, f"band{band}_{vctrl:.3f}", files,
+                                 top.deck_params(entry, band, vctrl, pump_en=0, stop=BAND_STOP_S), solved)
+        t = table["time"]
+        inside = t >= BAND_FROM_S
+        f = measure.frequency(t[inside], (table["v(xs.tp)"] - table["v(xs.tn)"])[inside], 0.0)
+        points.append((float(np.mean(table["v(xs.vctrl)"][inside])), f))
+    return points
+
+
+def band_table(folder, files, channels_used=None):
+    """Tuning points of every band: all five for every band, or, for the channels given, five on the bands they
+    land on and the preset point alone on the others, which is all that the search reads of them."""
+    if channels_used is None:
+        jobs = [(folder, files, band) for band in range(8)]
+        curves = dict(zip(range(8), side_by_side(band_curve, jobs)))
+    else:
+        preset = [(folder, files, band, (top.BAND_PROBE_V,)) for band in range(8)]
+        curves = dict(zip(range(8), side_by_side(band_curve, preset)))
+        landed = sorted({measure.nearest_band(lambda code: curves[code][0][1], codes(n)["f_out_hz"])[0]
+                         for n in channels_used})
+        others = tuple(v for v in BAND_POINTS_V if v != top.BAND_PROBE_V)
+        for band, points in zip(landed, side_by_side(band_curve, [(folder, files, band, others) for band in landed])):
+            curves[band] = sorted(curves[band] + points)
+    for band, points in curves.items():
+        if np.any(np.diff([f for _, f in points]) <= 0) or np.any(np.diff([v for v, _ in points]) <= 0):
+            raise measure.MeasureError(f"band {band} does not tune upward: {points}")
+    return curves
+
+
+def curve_frequency(points, v0, vctrl):
+    coef = band_coefficients(points, v0)
+    dv = vctrl - v0
+    return coef[0] + dv * (coef[1] + dv * (coef[2] + dv * coef[3]))
+
+
+def landing(curves, v0, vmid, entry):
+    """Band that the search picks with vctrl preset to vmid, the lock vctrl on it, and Kvco there."""
+    target = entry["f_out_hz"]
+    band, _ = measure.nearest_band(lambda code: curve_frequency(curves[code], v0, vmid), target)
+    coef = band_coefficients(curves[band], v0)
+    roots = np.roots((coef - np.array([target, 0, 0, 0]))[::-1])
+    roots = [r.real + v0 for r in roots if abs(r.imag) < 1e-9 and 0.3 <= r.real + v0 <= 0.9]
+    if not roots:
+        raise measure.MeasureError(f"band {band} does not reach {target / 1e9:.4f} GHz in 0.3 to 0.9 V")
+    vctrl = min(roots, key=lambda r: abs(r - vmid))
+    dv = vctrl - v0
+    kvco = coef[1] + dv * (2 * coef[2] + dv * 3 * coef[3])
+    return dict(band=band, vctrl=vctrl, kvco=kvco)
+
+
+# PUMP VIEW AGAINST THE TRANSISTORS
+def transistor_sweep(folder, files, trim, vctrl, c_vctrl):
+    entry = {**codes(SWEEP_CHANNEL), "trim": trim}
+    sub = folder / f"sweep_trim{trim}"
+    sub.mkdir(exist_ok=True)
+    return top.detector_curve(sub, files, entry, vctrl, c_vctrl)
+
+
+def view_sweep(folder, files, params, trim, vctrl, first_phase):
+    """The transistor sweep's cycles on the detector and pump view, from the same first phase."""
+    period = 1 / REF_HZ
+    name = f"view_trim{trim}"
+    sweep = dict(vctrl=vctrl, start=top.SWEEP_START_S, period=period, sweep_step=top.SWEEP_STEP_S,
+                 phase=first_phase - params["fb_rise"] / 2, tstep=top.STEP_S,
+                 tstop=top.SWEEP_START_S + (top.SWEEP_CYCLES + 0.5) * period,
+                 **dict(zip(["t0", "t1"], top.bits(trim, 2))))
+    spice.run(spice.fill(VIEW_SWEEP_DECK, files, {**params, **sweep}), folder / name, name)
+    table = spice.read_table(folder / name / "detector.txt")
+    half = spice.corner()["vdd"] / 2
+    t = table["time"]
+    return top.cycle_charges(t, measure.crossings(t, table["v(ref)"], half),
+                              measure.crossings(t, table["v(fb)"], half), table["i(vsense)"])
+
+
+def pump_agreement(transistor, view):
+    """Largest slope difference and the offset difference, in % of the transistors' figures."""
+    mine = measure.kinked_line(*transistor)
+    theirs = measure.kinked_line(*view)
+    slope = max(abs(theirs[side] - mine[side]) / abs(mine[side]) for side in ("up", "dn"))
+    span = 0.5 * (abs(mine["up"]) + abs(mine["dn"])) * PUMP_OFFSET_SPAN_S
+    offset = abs(charge_at(theirs, 0.0) - charge_at(mine, 0.0)) / span
+    return 100 * slope, 100 * offset, mine
+
+
+def charge_at(fit, phase):
+    side = fit["up"] if phase >= fit["kink"] else fit["dn"]
+    return fit["offset"] + side * (phase - fit["kink"])
+
+
+# MODEL BENCH
+def fitted_views(folder, files, entry, curves, landed, c_vctrl, curve):
+    """Loop model parameters at the corner for one channel, with every band's curve."""
+    tuning = dict(band=landed["band"], vctrl=landed["vctrl"], points=curves[landed["band"]])
+    params, fit = model_params(entry, tuning, curve, c_vctrl)
+    params.update(oscillator_params(curves, top.BAND_PROBE_V, landed["band"]))
+    return params, fit
+
+
+def fit_model(folder, trims, channels_used=None):
+    """The loop model's parameters at the bench's corner, and the transistor runs they come from.
+
+    trims lists the pump trim codes whose detector sweeps are run; the views are fitted at the sweep channel's.
+    channels_used limits the full tuning curves to the bands that those channels land on.
+    """
+    files = top.bench_files(folder)
+    common = files[:2]
+    compile_views(folder)
+    curves = band_table(folder, files, channels_used)
+
+    # detector sweeps at the lock point of the sweep channel
+    entry = codes(SWEEP_CHANNEL)
+    landed = landing(curves, top.BAND_PROBE_V, top.BAND_PROBE_V, entry)
+    c_vctrl = top.varactor_load(folder, files, landed["band"], landed["vctrl"])
+    trims = sorted(set(trims) | {entry["trim"]})
+    sweeps = dict(zip(trims, side_by_side(transistor_sweep, [(folder, common, trim, landed["vctrl"], c_vctrl)
+                                                               for trim in trims])))
+    params, fit = fitted_views(folder, files, entry, curves, landed, c_vctrl, sweeps[entry["trim"]])
+    print(f"* detector fit: up {fit['up'] * 1e6:.1f} uA, dn {fit['dn'] * 1e6:.1f} uA, kink {fit['kink'] * 1e12:.1f} ps"
+          f", reset pulse {params['reset_pulse'] * 1e12:.0f} ps", file=sys.stderr)
+    return dict(files=files, common=common, model_files=common + [MODEL / "views.spice",
+                                                                 MODEL / "synth_model.spice"],
+                curves=curves, entry=entry, landed=landed, c_vctrl=c_vctrl, sweeps=sweeps, params=params,
+                vmid=sweeps[entry["trim"]]["vmid"])
+
+
+
+# LOGIC IN THE MODEL
+LOGIC_DECK = spice.ROOT / "benches" / "logic.sp"
+HARNESS = spice.ROOT / "benches" / "logic" / "harness.sv"
+SHIFT_HZ = -800e6  # every band out of the search's reach
+STEP_HZ = 40e6  # within a band's reach, and enough to flag four cycles in sixteen
+PULL_HZ = 500e6  # the harness's own PULL_HZ, with which it times the pull that steers a wrap
+SUMMARY = re.compile(r"^logic_case (\w+) checks (\d+) failures (\d+)$", re.MULTILINE)
+NOTE = re.compile(r"^logic_(?:note|fail) .*$", re.MULTILINE)
+COLD_START = re.compile(r"^logic_note (\w+) cold start ([\d.]+) us$", re.MULTILINE)
+
+
+REVERSAL = re.compile(r"^Error: time reversal \(([-+\d.eE]+)->([-+\d.eE]+)\) in Icarus Shim VPI!$")
+
+
+def small_reversal(line, step):
+    """True for the Icarus shim's report of a rejected time step, when it took the logic back by less than a step.
+
+    The logic has then seen an input up to one step early, which the harness's own checks would show.
+    """
+    match = REVERSAL.match(line.strip())
+    return bool(match) and 0 <= float(match[1]) - float(match[2]) <= step
+
+
+def logic_case(folder, model_files, params, case, length_s, step=LONG_STEP_S):
+    """One case of the logic's harness in the loop model, in its own folder."""
+    from benches.logic import compile_sim, rtl_files
+
+    sub = folder / f"logic_{case}"
+    sub.mkdir(exist_ok=True)
+    shutil.copy(folder / "oscillator.osdi", sub / "oscillator.osdi")
+    compile_sim([HARNESS] + rtl_files(), "logic_harness", sub / "logic.vvp", defines=[f'CASE="{case}"'])
+    run_params = {**params, "tstep": step, "tstop": length_s, "shift_hz": SHIFT_HZ, "step_hz": STEP_HZ,
+                  "pull_hz": PULL_HZ, "ref_delay": 1e-9}
+    log = spice.run(spice.fill(LOGIC_DECK, model_files, run_params), sub / "run", "run", timeout_s=4 * 3600,
+                    tolerated=lambda line: small_reversal(line, step))
+    text = log.read_text()
+    found = SUMMARY.findall(text)
+    if len(found) != 1 or found[0][0] != case:
+        raise measure.MeasureError(f"{case}: no single summary line, see {log}")
+    checks, failures = int(found[0][1]), int(found[0][2])
+    if checks == 0:
+        raise measure.MeasureError(f"{case}: no check was made, see {log}")
+    return dict(case=case, checks=checks, failures=failures, notes=NOTE.findall(text), text=text,
+                table=spice.read_table(sub / "run" / "logic.txt"))
+
+
+# LOGIC BENCH
+# The harness's cases in the loop model fitted at tt, side by side. Each run stops once the harness has printed
+# its summary, and its length is only the harness's own watchdog.
+LOGIC_STEP_S = 20 * top.STEP_S  # the UP and DN pulses of a fractional channel stay 100 ps inside the window
+CASE_LENGTH_US = {"cold_29000": 30, "cold_29625": 30, "cold_30250": 30, "search_fails": 30, "channel_moves": 60,
+                  "write_refused": 45, "after_f0": 45, "standby_wake": 30, "standby_search": 40,
+                  "standby_write": 45, "frequency_step": 30, "reference_stop": 30, "reset_mid": 30,
+                  "window_wrap": 70, "write_sweep_sample": 45, "standby_sweep_sample": 30}
+LOGIC_CHANNELS = (29.0, 29.125, 29.625, 29.875, 30.0, 30.125, 30.25)  # the channels that the cases visit
+
+
+def bias_delay(folder, model):
+    """The bias view's start-up time, from the bias block's own start-up on transistors."""
+    start = wake.bias_ready(folder / "bias", model["common"])
+    print(f"* bias ready {start['ready'] * 1e6:.3f} us after bias_en (vmid {start['vmid_ready'] * 1e6:.3f} us, "
+          f"pump reference {start['icp_ready'] * 1e6:.3f} us)", file=sys.stderr)
+    return start["ready"]
+
+
+# COLD START
+COLD_CHANNELS = {"cold_29000": 29.0, "cold_29625": 29.625, "cold_30250": 30.25}
+LOCK_WINDOW_S = 50e-12
+
+
+def closed_loop_errors(result, vdd):
+    """Reference edges and detector phase errors from the moment the logic closes the top."""
+    table = result["table"]
+    t = table["time"]
+    closed = measure.crossings(t, table["v(pump_en)"], vdd / 2, "rise")
+    if closed.size == 0:
+        raise measure.MeasureError(f"{result['case']}: the loop never closed")
+    ref_edges = measure.crossings(t, table["v(ref)"], vdd / 2)
+    fb_edges = measure.crossings(t, table["v(xs.fb)"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > closed[0]]
+    fb_edges = fb_edges[fb_edges > closed[0] - 2 / REF_HZ]
+    ref_edges = ref_edges[ref_edges < fb_edges[-1] - 0.5 / REF_HZ]
+    return ref_edges, measure.phase_errors(ref_edges, fb_edges)
+
+
+def cold_start_time(result, vdd):
+    """Bias enable until the logic flags lock and the accumulator-cycle mean stays within 50 ps."""
+    table = result["table"]
+    enable = measure.crossings(table["time"], table["v(bias_en)"], vdd / 2, "rise")
+    flagged = [float(value) for case, value in COLD_START.findall(result["text"]) if case == result["case"]]
+    if enable.size != 1 or len(flagged) != 1:
+        raise measure.MeasureError(f"{result['case']}: {enable.size} bias enables and {len(flagged)} lock notes")
+    ref_edges, errors = closed_loop_errors(result, vdd)
+    settled = measure.settling_time(ref_edges, errors, LOCK_WINDOW_S)
+    return max(flagged[0] * 1e-6, settled - enable[0])
+
+
+# RELOCK
+# The lock run goes on through a short standby, in which benches/standby_droop.spice moves the held filter by the
+# droop that 200 us give on transistors, and the oscillator view restarts with the transistor wake path's worst
+# error at the detector.
+DROOP_INCLUDE = spice.ROOT / "benches" / "standby_droop.spice"
+WAKE_NOTE = re.compile(r"^logic_note relock wake ([\d.]+) us$", re.MULTILINE)
+RELOCK_LENGTH_S = 30e-6
+WAKE_AGREEMENT_S = 20e-12
+DROOP_AGREEMENT = 0.2
+
+
+def standby_droop(result, vdd, wake_s):
+    """Change of the held filter's C1 node from standby entry to the wake write in the model's run."""
+    table = result["table"]
+    t = table["time"]
+    held = measure.crossings(t, table["v(hold)"], vdd / 2, "rise")
+    held = held[held < wake_s]
+    if held.size == 0:
+        raise measure.MeasureError("the filter was never held before wake")
+    zero = table["v(xs.xfilter.zero)"]
+    return float(np.interp(wake_s, t, zero) - np.interp(held[-1], t, zero))
+
+
+def wake_error_after(result, vdd, wake_s):
+    """The model's first feedback edge after the wake release, against the nearest reference edge."""
+    table = result["table"]
+    t = table["time"]
+    runs = measure.crossings(t, table["v(run)"], vdd / 2, "rise")
+    runs = runs[runs > wake_s]
+    fb_edges = measure.crossings(t, table["v(xs.fb)"], vdd / 2)
+    ref_edges = measure.crossings(t, table["v(ref)"], vdd / 2)
+    if runs.size == 0:
+        raise measure.MeasureError("the dividers were not released after wake")
+    first = fb_edges[fb_edges > runs[0]]
+    if first.size == 0:
+        raise measure.MeasureError("no feedback edge after the wake release")
+    return float(first[0] - ref_edges[np.argmin(np.abs(ref_edges - first[0]))])
+
+
+# FITTED VIEWS ON FILE
+# A fit at tt is kept in model/fitted_tt.spice for the quick cold start of the README; every bench fits its own.
+FITTED = spice.ROOT / "model" / "fitted_tt.spice"
+
+
+def write_fit(path, params):
+    lines = [f"* Loop model views fitted at {spice.corner()['name']}, written by `python3 -m benches.model fit`"
+             " from the transistor runs of the model bench; regenerate it after a circuit change."]
+    lines += [f".param {key}={float(value):.10g}" for key, value in sorted(params.items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_fit(path=FITTED):
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasureError(f"no fitted views in {path}; run `make fit` first")
+    params = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\.param (\w+)=(\S+)", line.strip())
+        if match:
+            params[match[1]] = float(match[2])
+    if "osc_f0_4" not in params or "i_up" not in params:
+        raise measure.MeasureError(f"{path} holds no fitted views")
+    return params
+
+

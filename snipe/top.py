@@ -1,0 +1,365 @@
+"""Runs of the transistor top that the benches share: its deck, operating-point guesses, open-loop tuning, the
+detector sweep with the loop's own edges, and the phase error at the detector."""
+
+import re
+
+import numpy as np
+
+from snipe import measure, spice
+from snipe.channel import REF_HZ
+
+N_FRAC = 29.625  # the channel of the loop, relock and wake runs
+PHASE_STEP_S = 200e-12
+RELEASE_S = 3e-9
+RUN_S = 0.6e-6  # the whole transistor loop, a make target
+STEP_S = 1 / (6.05e9 * 50)  # 50 time steps a cycle at the top of the range
+TUNING_POINTS_V = (0.45, 0.6, 0.75)
+BAND_PROBE_V = 0.6
+TUNING_FROM_S = 3e-9   # at tt the frequency from 2 ns on is within 20 kHz of that from 8 ns on
+TUNING_STOP_S = 8e-9
+PRESET_TOLERANCE_HZ = 0.3e6  # 5.5 ps of held phase error
+PRESET_TRIES = 3
+
+DECK = spice.ROOT / "benches" / "loop.sp"
+DETECTOR_DECK = spice.ROOT / "benches" / "detector.sp"
+LOAD_DECK = spice.ROOT / "benches" / "vctrl_load.sp"
+BIAS_DECK = spice.ROOT / "benches" / "bias_alone.sp"
+TOP = spice.ROOT / "circuits" / "synth.spice"
+STANDINS = (spice.ROOT / "benches" / "standins.spice").read_text()
+
+
+def bits(value, count):
+    return [(value >> k) & 1 for k in range(count)]
+
+
+def deck_params(entry, band, vctrl, pump_en=1, ref_delay=None, step=STEP_S, stop=None):
+    """Parameters of benches/loop.sp for one channel, band and vctrl preset."""
+    period = 1 / REF_HZ
+    if ref_delay is None:
+        # reference leads the first feedback edge, taken one reference period after release
+        ref_delay = (RELEASE_S + period - PHASE_STEP_S) % period
+    params = dict(pump_en=pump_en, hold=0, vctrl=vctrl, release=RELEASE_S, ref_delay=ref_delay, period=period,
+                  tstep=step, tstop=stop or RELEASE_S + RUN_S)
+    params.update(zip(["t0", "t1"], bits(entry["trim"], 2)))
+    params.update(zip(["b0", "b1", "b2"], bits(band, 3)))
+    params.update(zip(["s0", "s1"], bits(entry["s"], 2)))
+    params.update(zip(["f0", "f1", "f2"], bits(entry["f"], 3)))
+    return params
+
+
+def bench_files(folder, top_text=None):
+    """Corner header, block netlist and top netlist as include files of the bench's folder."""
+    top = folder / "top.spice"
+    files = spice.write_includes(folder)
+    top.write_text(top_text if top_text is not None else TOP.read_text())
+    return files + [top]
+
+
+def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK):
+    """One run of benches/loop.sp in its own folder, and its table.
+
+    The run starts from the bench's last initial solution where it has one, then from the two partial operating
+    points, and last from the top's own operating point found at a start temperature and carried to the corner's
+    (see guess_for). solved then takes the run's own initial solution.
+    """
+    starts = ["solved", "partial", "stepped"] if solved else ["partial", "stepped"]
+    failure = spice.OperatingPointError(f"{name}: no start found")
+    for start in starts:
+        if start == "solved":
+            guess = folder / f"{name}_nodeset.spice"
+            guess.write_text(spice.nodeset(solved))
+        else:
+            guess = guess_for(folder, name, files, params, stepped=start == "stepped")
+            if guess is None and start == "stepped":
+                raise failure
+        deck = spice.fill(deck_path, files + ([guess] if guess else []), params)
+        try:
+            log = spice.run(deck, folder / name, name, timeout_s=timeout_s)
+        except spice.OperatingPointError as error:
+            if start == starts[-1]:
+                raise
+            failure = error
+            continue
+        solved.clear()
+        solved.update(spice.initial_solution(log))
+        return spice.read_table(folder / name / "loop.txt")
+
+
+# OPERATING POINT
+# The bandgap and the CML latches together defeat the operating-point search at some corners and bands, so a
+# run starts from a guess: the deck's own operating point with a stand-in bias, and the bias block's own
+# operating point with diode loads on its outputs. A top with the stand-in bias needs no guess.
+#
+# An npn13G2 that is off or barely on (Vbe below about 0.4 V) can stall ngspice's Newton search from its junction
+# start, even from a .nodeset at the exact solution, and which devices stall changes from one degree to the next:
+# at tt the top converges at 25 C and stalls at 26 C. The stepped start therefore finds the top's operating point
+# at a start temperature, follows it with a DC temperature sweep, whose points start from the previous one, and
+# holds every node at the result with .ic, under which gmin stepping settles each device alone.
+def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
+    """A start file for one run of the top: a .nodeset from the two partial operating points, or with stepped an .ic
+    on every node from the top's own operating point carried to the corner's temperature in steps of step_c."""
+    *common, top = files
+    text = top.read_text()
+    standin = with_standin_bias(text)
+    if standin == text:
+        return None
+    standin_top = folder / f"{name}_standin.spice"
+    standin_top.write_text(STANDINS + "\n" + standin)
+    if not stepped:
+        return partial_guess(folder, name, spice.fill(DECK, common + [standin_top], params), common, "xs.")
+
+    # HELD NODES
+    # The sweep holds the deck's .ic nodes with sources. They and every node that a source drives keep their own
+    # values in the run. The nodes of a block with an inductor stay free too: an .ic on a node with a branch current
+    # replaces its current balance, and the inductors would start without the current of the tank kick.
+    deck = spice.fill(DECK, files, params)
+    held = re.search(r"^\.ic [^\n]*\n(?:\+[^\n]*\n)*", deck, flags=re.MULTILINE)
+    if held is None:
+        raise spice.SimulationError(f"{DECK} has no .ic line for the stepped start to hold")
+    held = held.group(0)
+    pinned = re.findall(r"v\(([^)]+)\)=(\{[^}]*\}|\S+)", held)
+    sources = "".join(f"v_held{index} {node} 0 {value}\n" for index, (node, value) in enumerate(pinned))
+    driven = {node.lower() for node, _ in pinned}
+    driven |= {node.lower() for line in deck.splitlines() if line.startswith(("v", "V")) for node in line.split()[1:3]}
+    coils = {block.group(1).lower()
+             for block in re.finditer(r"^\.subckt (\S+).*?^\.ends", common[1].read_text(),
+                                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+             if re.search(r"^l", block.group(0), flags=re.MULTILINE | re.IGNORECASE)}
+    free = tuple(f"xs.{line.split()[0].lower()}." for line in text.splitlines()
+                 if line.startswith(("x", "X")) and line.split()[-1].lower() in coils)
+
+    # TEMPERATURE STEPS
+    env = spice.corner()
+    target = env["temp"]
+    nominal = spice.CORNERS.get(env["name"], {}).get("temp", 25.0)
+    tried = []
+    for start in dict.fromkeys(t for t in (nominal, 25.0, -20.0) if t != target):
+        tried.append(start)
+        header = folder / f"{name}_start_header.spice"
+        header.write_text(re.sub(r"^\.temp .*$", f".temp {start:g}", common[0].read_text(), flags=re.MULTILINE))
+        start_common = [header, *common[1:]]
+        steps = max(1, int(np.ceil(abs(target - start) / step_c)))
+        control = (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption rshunt=1e12\n"
+                   f"option klu\ndc temp {start:g} {target:g} {(target - start) / steps:.10g}\n"
+                   "wrdata steps.txt all\n.endc\n.end\n")
+        try:
+            nodeset = partial_guess(folder, f"{name}_start", spice.fill(DECK, start_common + [standin_top], params),
+                                    start_common, "xs.")
+            sweep = spice.fill(DECK, files + [nodeset], params).replace(held, sources)
+            spice.run(re.sub(r"^\.control.*", control, sweep, flags=re.MULTILINE | re.DOTALL),
+                      folder / f"{name}_steps", f"{name}_steps")
+        except spice.SimulationError:
+            continue
+        lines = (folder / f"{name}_steps" / "steps.txt").read_text().splitlines()
+        if len(lines) < 2 or len(lines[0].split()) != len(lines[-1].split()) or lines[0].split()[0] != "temp-sweep":
+            raise spice.SimulationError(f"{name}: unreadable temperature sweep in {folder / f'{name}_steps'}")
+        values = dict(zip(lines[0].lower().split(), map(float, lines[-1].split())))
+        if abs(values["temp-sweep"] - target) > 1e-6 or not np.all(np.isfinite(list(values.values()))):
+            continue
+
+        # EVERY NODE HELD
+        pairs = [f"v({key})={value:.10g}" for key, value in values.items()
+                 if key != "temp-sweep" and "#" not in key and key not in driven and not key.startswith(free)]
+        path = folder / f"{name}_start.spice"
+        path.write_text("".join(("+ " if index else ".ic ") + " ".join(pairs[index:index + 8]) + "\n"
+                                for index in range(0, len(pairs), 8)))
+        return path
+    raise spice.OperatingPointError(f"{name}: no operating point from the start temperatures "
+                                    + ", ".join(f"{t:g}" for t in tried) + f" C carried to {target:g} C")
+
+
+def with_standin_bias(text):
+    return re.sub(r"^(xbias .*) bias\s*$", r"\1 bias_standin", text, count=1, flags=re.MULTILINE)
+
+
+def partial_guess(folder, name, standin_deck, common, prefix=""):
+    """.nodeset file from a deck's operating point with the stand-in bias and the bias block's own.
+
+    prefix is the path of the bias instance's parent in the deck. common starts with the corner header and the block
+    netlist.
+    """
+    guess = {key: value for key, value in spice.operating_point(standin_deck, folder, f"{name}_guess").items()
+             if not key.startswith(prefix + "xbias.")}
+    for key, value in spice.operating_point(spice.fill(BIAS_DECK, common[:2]), folder, f"{name}_bias").items():
+        if key.startswith("xbias."):
+            guess[prefix + key] = value
+    path = folder / f"{name}_nodeset.spice"
+    path.write_text(spice.nodeset(guess))
+    return path
+
+
+# OPEN-LOOP TUNING
+# The preset comes from the top itself, with its wire loads and at the loop's own step: the pump is off, the
+# filter holds vctrl from its initial condition, and the dividers run as in the loop.
+def oscillator_frequency(folder, files, solved, entry, band, vctrl):
+    name = f"tune_b{band}_{vctrl:.4f}"
+    params = deck_params(entry, band, vctrl, pump_en=0, stop=TUNING_STOP_S)
+    table = run_top(folder, name, files, params, solved)
+    return measure.frequency(table["time"], table["v(xs.tp)"] - table["v(xs.tn)"], 0.0, t_from=TUNING_FROM_S)
+
+
+def preset_from_tuning(folder, files, solved, entry):
+    """Band whose mid-range frequency lies nearest the channel, and vctrl on its curve."""
+    target = entry["f_out_hz"]
+    band, at_mid = measure.nearest_band(
+        lambda code: oscillator_frequency(folder, files, solved, entry, code, BAND_PROBE_V), target)
+    curve = [at_mid[band] if v == BAND_PROBE_V else oscillator_frequency(folder, files, solved, entry, band, v)
+             for v in TUNING_POINTS_V]
+    points = np.array(TUNING_POINTS_V)
+    if np.any(np.diff(curve) <= 0):
+        raise measure.MeasureError(f"band {band} does not tune upward: {curve}")
+    fit = np.polyfit(points, curve, 2)
+    roots = np.roots(fit - np.array([0, 0, target]))
+    roots = [r.real for r in roots if abs(r.imag) < 1e-12 and 0.3 <= r.real <= 0.9]
+    if not roots:
+        raise measure.MeasureError(f"band {band} does not reach {target / 1e9:.4f} GHz in 0.3 to 0.9 V")
+
+    # the fit's residual is taken out by Newton steps on the fitted slope
+    vctrl = min(roots, key=lambda r: abs(r - BAND_PROBE_V))
+    error = oscillator_frequency(folder, files, solved, entry, band, vctrl) - target
+    tuned = list(zip(TUNING_POINTS_V, curve)) + [(vctrl, target + error)]
+    for _ in range(PRESET_TRIES - 1):
+        if abs(error) <= PRESET_TOLERANCE_HZ:
+            break
+        vctrl -= error / np.polyval(np.polyder(fit), vctrl)
+        error = oscillator_frequency(folder, files, solved, entry, band, vctrl) - target
+        tuned.append((vctrl, target + error))
+    return dict(band=band, vctrl=vctrl, error_hz=error, at_mid=at_mid, curve=curve, points=sorted(tuned))
+
+
+def phase_errors(env, table, release=RELEASE_S):
+    """Detector phase error of every reference cycle after release, fb edge minus reference edge."""
+    t = table["time"]
+    half = env["vdd"] / 2
+    ref_edges = measure.crossings(t, table["v(ref)"], half)
+    fb_edges = measure.crossings(t, table["v(xs.fb)"], half)
+    ref_edges = ref_edges[ref_edges > release]
+    fb_edges = fb_edges[fb_edges > release]
+    if fb_edges.size == 0:
+        raise measure.MeasureError("no feedback edge after release")
+    # the model's oscillator view starts on a reference edge, which no feedback edge meets
+    ref_edges = ref_edges[(ref_edges > fb_edges[0] - 0.5 / REF_HZ) & (ref_edges < fb_edges[-1] + 0.5 / REF_HZ)]
+    return measure.phase_errors(ref_edges, fb_edges), fb_edges
+
+
+def supply_power(env, table, window_s):
+    t = table["time"]
+    window = t >= t[-1] - window_s
+    return measure.average_power(t[window], [
+        (env["vdd_osc"], -table["i(vddo)"][window]),
+        (env["vdd_cml"], -table["i(vddc)"][window]),
+        (env["vdd"], -table["i(vdd)"][window])])
+
+
+
+def lock_figures(env, table):
+    """Lock error, first error and power of a closed-loop run of the top from its preset."""
+    errors, _ = phase_errors(env, table)
+    return dict(lock_error_ps=1e12 * measure.lock_error(errors), start_error_ps=1e12 * errors[0],
+                power_mw=1e3 * supply_power(env, table, 100e-9), cycles=errors.size)
+
+
+def reference_delay(folder, files, params, solved):
+    """Reference phase that puts the first reference edge PHASE_STEP_S ahead of the first feedback edge.
+
+    The divider's release latency depends on the corner, so a short run up to the first feedback edge finds it.
+    """
+    period = 1 / REF_HZ
+    table = run_top(folder, "release", files, {**params, "tstop": RELEASE_S + 1.5 * period}, solved)
+    edges = measure.crossings(table["time"], table["v(xs.fb)"], spice.corner()["vdd"] / 2)
+    edges = edges[edges > RELEASE_S]
+    if edges.size == 0:
+        raise measure.MeasureError("no feedback edge within 1.5 reference periods of release")
+    first = edges[0]
+    if not RELEASE_S + 100e-12 < first - PHASE_STEP_S < RELEASE_S + period:
+        raise measure.MeasureError(f"first feedback edge at {first * 1e9:.3f} ns leaves no single reference edge "
+                                   f"{PHASE_STEP_S * 1e12:.0f} ps ahead of it after release")
+    return (first - PHASE_STEP_S) % period
+
+
+
+
+def varactor_load(folder, files, band, vctrl):
+    """Small-signal capacitance of the oscillator on vctrl, with the tank at rest."""
+    common = files[:2]
+    params = dict(vctrl=vctrl, **dict(zip(["b0", "b1", "b2"], bits(band, 3))))
+    log = spice.run(spice.fill(LOAD_DECK, common, params), folder / "varactors", "varactors")
+    values = spice.measures(log)
+    if "c_vctrl" not in values or not 0.1e-12 < values["c_vctrl"] < 5e-12:
+        raise measure.MeasureError(f"no sensible vctrl load in {log}")
+    return values["c_vctrl"]
+
+
+SWEEP_CYCLES = 13
+SWEEP_FIRST_S = -180e-12  # applied fb offset in the first cycle; the output stage adds about 30 ps
+SWEEP_STEP_S = 25e-12
+X3_EDGE_S = 30e-12  # estimate, the TSPC output edge into the counters' output stage
+SWEEP_START_S = 1e-9
+
+
+def detector_curve(folder, files, entry, vctrl, c_vctrl):
+    """Net charge per reference cycle against the phase of fb, on transistors with the loop's own edges."""
+    period = 1 / REF_HZ
+    common = files[:2]
+    folder.mkdir(parents=True, exist_ok=True)
+    params = dict(vctrl=vctrl, c_vctrl=c_vctrl, start=SWEEP_START_S, phase=SWEEP_FIRST_S, period=period,
+                  sweep_step=SWEEP_STEP_S, x3_edge=X3_EDGE_S, tstep=STEP_S,
+                  tstop=SWEEP_START_S + (SWEEP_CYCLES + 0.5) * period)
+    params.update(zip(["t0", "t1"], bits(entry["trim"], 2)))
+    params.update(zip(["s0", "s1"], bits(entry["s"], 2)))
+    params.update(zip(["f0", "f1", "f2"], bits(entry["f"], 3)))
+    # the operating point starts from the same two partial operating points as the top's
+    standins = folder / "standins.spice"
+    standins.write_text(STANDINS)
+    standin = with_standin_bias(spice.fill(DETECTOR_DECK, common + [standins], params))
+    nodeset = partial_guess(folder, "detector", standin, common)
+    log = spice.run(spice.fill(DETECTOR_DECK, common + [nodeset], params), folder / "detector", "detector")
+    table = spice.read_table(folder / "detector" / "detector.txt")
+    start = spice.initial_solution(log)
+    if "vmid" not in start or abs(start.get("vctrl", 0.0) - vctrl) > 5e-3:
+        raise measure.MeasureError(f"the detector run did not start at vctrl {vctrl:.4f} V with a vmid")
+    vmid = start["vmid"]
+    t = table["time"]
+    half = spice.corner()["vdd"] / 2
+    ref_edges = measure.crossings(t, table["v(ref)"], half)
+    fb_edges = measure.crossings(t, table["v(fb)"], half)
+
+    phase, charge = cycle_charges(t, ref_edges, fb_edges, table["i(vsense)"])
+    reset = []
+    for edge in ref_edges[1:]:
+        if edge + period / 2 > t[-1]:
+            break
+        inside = (t >= edge - period / 2) & (t <= edge + period / 2)
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        if nearest - edge > 50e-12:
+            # fb late: the dn pulse is the reset pulse alone
+            rises = measure.crossings(t[inside], table["v(dn)"][inside], half, "rise")
+            falls = measure.crossings(t[inside], table["v(dn)"][inside], half, "fall")
+            if rises.size and falls.size and falls[-1] > rises[0]:
+                reset.append(falls[-1] - rises[0])
+    if len(phase) < 8 or not reset:
+        raise measure.MeasureError(f"the detector sweep gave {len(phase)} cycles and {len(reset)} reset pulses")
+    rises = measure.crossings(t, table["v(fb)"], 0.2 * 2 * half)
+    tops = measure.crossings(t, table["v(fb)"], 0.8 * 2 * half)
+    count = min(rises.size, tops.size)
+    fb_rise = float(np.median(tops[-count:] - rises[-count:])) / 0.6
+    return dict(phase=phase, charge=charge, reset=float(np.median(reset)), vmid=vmid, fb_rise=fb_rise)
+
+
+def cycle_charges(t, ref_edges, fb_edges, current):
+    """Phase of fb against each reference edge from the second on, and the charge over that cycle.
+
+    A cycle runs from half a period before its reference edge to half a period after.
+    """
+    period = 1 / REF_HZ
+    phase, charge = [], []
+    for edge in ref_edges[1:]:
+        if edge + period / 2 > t[-1]:
+            break
+        inside = (t >= edge - period / 2) & (t <= edge + period / 2)
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        phase.append(nearest - edge)
+        charge.append(np.trapezoid(current[inside], t[inside]))
+    return np.array(phase), np.array(charge)
+
+

@@ -1,0 +1,265 @@
+"""Standby droop of the held filter, the wake path's first error at the detector, and the bias block's start-up,
+on transistors."""
+
+from pathlib import Path
+
+import numpy as np
+
+from snipe import measure, spice, top
+from snipe.channel import REF_HZ, codes
+
+DROOP_DECK = spice.ROOT / "benches" / "droop.sp"
+BIAS_DECK = spice.ROOT / "benches" / "bias_start.sp"
+
+# STANDBY DROOP
+HELD_NODES = {"vctrl": "v(vctrl)", "net": "v(xfilter.net)", "zero": "v(xfilter.zero)"}
+STANDBY_S = 200e-6
+STANDBY_STEP_S = 1e-6
+TEST_CURRENT_A = 100e-9
+TEST_FROM_S = 1e-6
+TEST_WINDOW_S = (11e-6, 21e-6)  # six R1C1 after the test current starts, the network charges as one
+TEST_STEP_S = 0.1e-6
+DROOP_VCTRL_V = (0.45, 0.6, 0.75)
+STANDBY_BAND = 4
+VMID_RANGE_V = (0.54, 0.66)
+
+# WAKE PATH
+# The release strobe is a flip-flop of the logic clocked by REF, driving the run net through a buffer, so run rises
+# LOGIC_DELAY_S after the reference edge at half supply.
+LOGIC_DELAY_S = 300e-12
+WAKE_EDGE_S = 3e-9  # reference edge that retimes the release, after the oscillator has started
+WAKE_TAIL_S = 1e-9  # run goes on this long after the reference edge that the first fb edge meets
+PHASES = 4
+
+# BIAS START-UP
+ENABLE_S = 100e-9
+BIAS_STOP_S = 6e-6
+BIAS_STEP_S = 2e-9
+READY_TOLERANCE = 0.01
+SETTLED_TAIL_S = 2e-6
+SETTLED_SPREAD = 1e-3  # share of the final value the last SETTLED_TAIL_S may span
+
+
+# MEASUREMENT HELPERS
+def value_at(t, v, when):
+    """v at time when, interpolated, with when inside the run."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise measure.MeasureError("waveform garbled or too short")
+    if not t[0] - 1e-15 <= when <= t[-1] + 1e-15:
+        raise measure.MeasureError(f"{when:.4g} s lies outside the run, {t[0]:.4g} to {t[-1]:.4g} s")
+    return float(np.interp(when, t, v))
+
+
+def held_changes(table, start, stop):
+    """Change of every held node of the filter from start to stop, in volts."""
+    missing = [column for column in HELD_NODES.values() if column not in table]
+    if "time" not in table or missing:
+        raise measure.MeasureError(f"table lacks {missing or ['time']}")
+    t = table["time"]
+    return {node: value_at(t, table[column], stop) - value_at(t, table[column], start)
+            for node, column in HELD_NODES.items()}
+
+
+def network_capacitance(current, rise_with, rise_without, span):
+    """Capacitance of the held network from its rise with and without a known test current over span."""
+    rise = rise_with - rise_without
+    capacitance = current * span / rise if rise else float("nan")
+    if not (np.isfinite(capacitance) and capacitance > 0):
+        raise measure.MeasureError(f"a test current of {current:.3g} A gave a rise of {rise:.4g} V: no capacitance")
+    return float(capacitance)
+
+
+def leakage_current(capacitance, change, span):
+    """Net current into the held network that moves it by change over span; negative when it droops."""
+    if not (capacitance > 0 and span > 0 and np.isfinite(change)):
+        raise measure.MeasureError("capacitance and span must be positive and the change finite")
+    return float(capacitance * change / span)
+
+
+def wake_error(ref_edges, run_edges, fb_edges, period):
+    """Phase error of the first fb edge at the detector, and the retiming delay of the release.
+
+    The release edge is the last reference edge before run rises. The detector compares the first fb edge after
+    release with the reference edge one period after the release edge.
+    """
+    edges = [np.asarray(e, dtype=float) for e in (ref_edges, run_edges, fb_edges)]
+    for name, e in zip(("reference", "run", "fb"), edges):
+        if e.ndim != 1 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+            raise measure.MeasureError(f"{name} edges are garbled")
+    ref_edges, run_edges, fb_edges = edges
+    if run_edges.size == 0:
+        raise measure.MeasureError("run never rose")
+    release = run_edges[0]
+    before = ref_edges[ref_edges < release]
+    if before.size == 0 or release - before[-1] > period:
+        raise measure.MeasureError("no reference edge within one period before the release")
+    retimed = before[-1]
+    compared = ref_edges[ref_edges > retimed + period / 2]
+    if compared.size == 0 or abs(compared[0] - retimed - period) > 0.01 * period:
+        raise measure.MeasureError("no reference edge one period after the release edge")
+    first = fb_edges[fb_edges > release]
+    if first.size == 0:
+        raise measure.MeasureError("no fb edge after the release")
+    error = first[0] - compared[0]
+    if abs(error) > period / 2:
+        raise measure.MeasureError(f"first fb edge {error * 1e9:.3f} ns from its reference edge: a wrong first count")
+    return dict(error=float(error), retime_delay=float(release - retimed), delay=float(first[0] - retimed))
+
+
+def worst(errors):
+    """The error of largest magnitude, with its sign."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("no errors, or an error that is not finite")
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def settling_time(t, v, start, tolerance=READY_TOLERANCE, tail=SETTLED_TAIL_S, spread=SETTLED_SPREAD):
+    """Time from start until v stays within tolerance of its final value, and that value.
+
+    The final value is the last sample, and the last tail of the run must span less than spread of it.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(t) & np.isfinite(v)) \
+            or np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("waveform garbled or too short")
+    final = v[-1]
+    if final == 0:
+        raise measure.MeasureError("a final value of zero gives no relative band")
+    if t[-1] - tail < start:
+        raise measure.MeasureError("the run ends too soon after the start")
+    last = v[t >= t[-1] - tail]
+    if np.ptp(last) > spread * abs(final):
+        raise measure.MeasureError(f"not settled: the last {tail * 1e6:g} us span {np.ptp(last) / abs(final):.2%}")
+    outside = np.nonzero((np.abs(v - final) > tolerance * abs(final)) & (t >= start))[0]
+    if outside.size == 0:
+        raise measure.MeasureError("never outside the band after the start: no start-up seen")
+    k = outside[-1]
+    if k + 1 >= t.size:
+        raise measure.MeasureError("outside the band at the end of the run")
+    # the band edge is crossed between the last sample outside and the next one
+    edge = final + np.sign(v[k] - final) * tolerance * abs(final)
+    crossing = t[k] + (edge - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
+    return float(crossing - start), float(final)
+
+
+# STANDBY DROOP
+def droop(folder, includes, vctrl, band=STANDBY_BAND, oscillator=True):
+    """Change of the held filter nodes over 200 us of standby at the corner, and the leakage it implies.
+
+    The bias block runs and gives vmid, the pump is disabled and the filter held, with every filter node and the
+    pump output at vctrl when standby begins. With oscillator the disabled oscillator's varactors stay on vctrl.
+    """
+    folder = Path(folder)
+    entry = codes(top.N_FRAC)
+    params = dict(vctrl=vctrl, osc_link=1.0 if oscillator else 1e15, i_test=0.0, test_from=TEST_FROM_S,
+                  tmax=STANDBY_STEP_S, tstop=STANDBY_S)
+    params.update(zip(["t0", "t1"], top.bits(entry["trim"], 2)))
+    params.update(zip(["b0", "b1", "b2"], top.bits(band, 3)))
+    name = f"droop_{vctrl:.3f}_{'osc' if oscillator else 'alone'}".replace(".", "p")
+    table = standby_run(folder, name, includes, params)
+    changes = held_changes(table, 0.0, STANDBY_S)
+    vmid = value_at(table["time"], table["v(vmid)"], STANDBY_S)
+    if not VMID_RANGE_V[0] < vmid < VMID_RANGE_V[1]:
+        raise measure.MeasureError(f"vmid {vmid:.4f} V: the bias block did not start")
+
+    # network capacitance from a known test current, against the same span of the standby run
+    start, stop = TEST_WINDOW_S
+    tested = standby_run(folder, name + "_test", includes,
+                         {**params, "i_test": TEST_CURRENT_A, "tmax": TEST_STEP_S, "tstop": stop})
+    with_test = held_changes(tested, start, stop)["zero"]
+    without = held_changes(table, start, stop)["zero"]
+    capacitance = network_capacitance(TEST_CURRENT_A, with_test, without, stop - start)
+
+    cpout = table["v(cpout)"]
+    return dict(changes=changes, leakage=leakage_current(capacitance, changes["vctrl"], STANDBY_S),
+                capacitance=capacitance, vmid=vmid, cpout_end=float(cpout[-1]))
+
+
+def standby_run(folder, name, includes, params):
+    """One run of benches/droop.sp, and its table."""
+    standby_start(folder, name, list(includes), params)
+    table = spice.read_table(folder / name / "droop.txt")
+    if abs(table["time"][-1] - params["tstop"]) > 1e-9:
+        raise spice.SimulationError(f"{name}: the run stopped at {table['time'][-1]:.4g} s")
+    return table
+
+
+def standby_start(folder, name, includes, params):
+    """Log of one run of benches/droop.sp, retried from the loop bench's two partial operating points."""
+    try:
+        return spice.run(spice.fill(DROOP_DECK, includes, params), folder / name, name)
+    except spice.OperatingPointError:
+        standins = folder / "standins.spice"
+        standins.write_text(top.STANDINS)
+        standin = top.with_standin_bias(spice.fill(DROOP_DECK, includes + [standins], params))
+        nodeset = top.partial_guess(folder, name, standin, includes)
+        return spice.run(spice.fill(DROOP_DECK, includes + [nodeset], params), folder / name, name)
+
+
+# WAKE PATH
+def wake_errors(folder, includes, band=None, vctrl=None, logic_delay=LOGIC_DELAY_S):
+    """Phase error of the first fb edge after release at four oscillator phases, and the worst.
+
+    The top runs with the pump off and the filter held at vctrl on band. Without band and vctrl, they come from the
+    loop bench's tuning of the top at the corner. Each run releases run logic_delay after a reference edge, and
+    the edge and the release move by a quarter of the oscillator period from one run to the next.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    entry = codes(top.N_FRAC)
+    top_file = folder / "top.spice"
+    top_file.write_text(top.TOP.read_text())
+    files = list(includes) + [top_file]
+    solved = {}
+    preset = None
+    if band is None or vctrl is None:
+        preset = top.preset_from_tuning(folder, files, solved, entry)
+        band, vctrl = preset["band"], preset["vctrl"]
+
+    period = 1 / REF_HZ
+    quarter = 1 / (PHASES * entry["f_out_hz"])
+    half = spice.corner()["vdd"] / 2
+    runs = []
+    for phase in range(PHASES):
+        edge = WAKE_EDGE_S + phase * quarter
+        params = top.deck_params(entry, band, vctrl, pump_en=0, ref_delay=edge, stop=edge + period + WAKE_TAIL_S)
+        params.update(release=edge + logic_delay, hold=1)
+        table = top.run_top(folder, f"wake{phase}", files, params, solved)
+        t = table["time"]
+        runs.append(wake_error(measure.crossings(t, table["v(ref)"], half),
+                               measure.crossings(t, table["v(run)"], half),
+                               measure.crossings(t, table["v(xs.fb)"], half), period))
+    errors = [run["error"] for run in runs]
+    return dict(errors=errors, worst=worst(errors), delays=[run["delay"] for run in runs],
+                retime_delays=[run["retime_delay"] for run in runs], band=band, vctrl=vctrl, preset=preset)
+
+
+# BIAS START-UP
+def bias_ready(folder, includes):
+    """Time from bias_en to vmid and the pump reference current both within 1% of their final values."""
+    folder = Path(folder)
+    entry = codes(top.N_FRAC)
+    params = dict(t_enable=ENABLE_S, tmax=BIAS_STEP_S, tstop=BIAS_STOP_S)
+    params.update(zip(["t0", "t1"], top.bits(entry["trim"], 2)))
+    name = "bias_start"
+    spice.run(spice.fill(BIAS_DECK, includes, params), folder / name, name)
+    table = spice.read_table(folder / name / "bias_start.txt")
+    t = table["time"]
+    if abs(t[-1] - BIAS_STOP_S) > 1e-9:
+        raise spice.SimulationError(f"{name}: the run stopped at {t[-1]:.4g} s")
+    enable = measure.crossings(t, table["v(bias_en)"], spice.corner()["vdd"] / 2)
+    if enable.size != 1:
+        raise measure.MeasureError(f"bias_en rose {enable.size} times")
+    vmid_s, vmid = settling_time(t, table["v(vmid)"], enable[0])
+    icp_s, icp = settling_time(t, table["i(v_icp)"], enable[0])
+    if not VMID_RANGE_V[0] < vmid < VMID_RANGE_V[1]:
+        raise measure.MeasureError(f"vmid settled at {vmid:.4f} V")
+    if not 5e-6 < icp < 20e-6:
+        raise measure.MeasureError(f"icp settled at {icp * 1e6:.3f} uA")
+    return dict(ready=max(vmid_s, icp_s), vmid_ready=vmid_s, icp_ready=icp_s, vmid=vmid, icp=icp)
+
+
