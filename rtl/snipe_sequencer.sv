@@ -51,11 +51,14 @@ module snipe_sequencer (
     logic [9:0] load_base;
     logic       ref_seen;
     logic       ref_event;
+    logic       changed;
     logic       resume;
     logic [9:0] load_edges;
 
+    // A write is acted on from the edge that brings its pulse until its load, whatever the state then.
     assign ref_event = ref_lost && !ref_seen;
-    assign resume = search_pending || failed_flag;
+    assign changed = channel_written || load_pending;
+    assign resume = search_pending || changed || failed_flag;
     assign load_edges = fb_count - load_base;
 
     // PUMP TRIM
@@ -114,6 +117,7 @@ module snipe_sequencer (
                         failed_flag <= 1'b0;
                     end
 
+                    // The bias keeps its full settling time under standby, whose pins it already drives.
                     BIAS:
                         if (timer != 8'd0)
                             timer <= timer - 8'd1;
@@ -124,9 +128,12 @@ module snipe_sequencer (
                             timer <= 8'(OSC_CYCLES - 1);
                         end
 
+                    // STANDBY BEFORE THE LOOP CLOSES
+                    // The pump is off and the filter held in every start-up state, so standby stops the oscillator
+                    // and the dividers at once, without the pass through SLEEP that would release them.
                     START:
                         if (standby)
-                            state <= SLEEP;
+                            state <= STANDBY;
                         else if (timer != 8'd0)
                             timer <= timer - 8'd1;
                         else begin
@@ -136,7 +143,7 @@ module snipe_sequencer (
 
                     PREPARE:
                         if (standby) begin
-                            state <= SLEEP;
+                            state <= STANDBY;
                             load <= 1'b0;
                             load_step <= LOAD_IDLE;
                             if (load_step != LOAD_IDLE)
@@ -149,6 +156,8 @@ module snipe_sequencer (
                             // s and f change one cycle before load rises and hold until it falls, and load falls
                             // only once the fb count has moved on by LOAD_EDGES from its value at the rise.
                             case (load_step)
+                                // A search starts only on the channel in CHANNEL, so a write arriving on
+                                // this edge holds it back for the load that follows.
                                 LOAD_IDLE:
                                     if (load_pending) begin
                                         s <= channel_n == 5'd30 ? 2'd2 : 2'd1;
@@ -157,9 +166,10 @@ module snipe_sequencer (
                                         load_pending <= 1'b0;
                                         load_timer <= '0;
                                         load_step <= LOAD_OPEN;
-                                    end else if (timer == 8'd0) begin
+                                    end else if (timer == 8'd0 && !channel_written) begin
                                         state <= SEARCH;
                                         search_start <= 1'b1;
+                                        search_pending <= 1'b0;
                                         done_flag <= 1'b0;
                                         failed_flag <= 1'b0;
                                     end
@@ -183,28 +193,39 @@ module snipe_sequencer (
                             endcase
                         end
 
+                    // A search cut short is owed again.
                     SEARCH:
                         if (standby) begin
-                            state <= SLEEP;
+                            state <= STANDBY;
                             search_stop <= 1'b1;
-                        end else if (channel_written || ref_event) begin
+                            search_pending <= 1'b1;
+                        end else if (changed || ref_event) begin
                             state <= PREPARE;
                             timer <= 8'(PRESET_CYCLES - 1);
                             search_stop <= 1'b1;
+                            search_pending <= 1'b1;
                         end else if (search_done) begin
                             if (search_failed)
                                 state <= FAILED;
                             else
                                 state <= CLOSED;
-                            search_pending <= 1'b0;
                             done_flag <= 1'b1;
                             failed_flag <= search_failed;
                         end
 
-                    CLOSED, FAILED:
+                    // The pump stops one cycle before the dividers, through SLEEP.
+                    CLOSED:
                         if (standby)
                             state <= SLEEP;
-                        else if (channel_written) begin
+                        else if (changed) begin
+                            state <= PREPARE;
+                            timer <= 8'(PRESET_CYCLES - 1);
+                        end
+
+                    FAILED:
+                        if (standby)
+                            state <= STANDBY;
+                        else if (changed) begin
                             state <= PREPARE;
                             timer <= 8'(PRESET_CYCLES - 1);
                         end
@@ -243,7 +264,20 @@ module snipe_sequencer (
         end
 
     // OUTPUTS
-    // Decoded from the state one cycle late, so that every control pin comes straight from a flip-flop.
+    // Decoded from the state one cycle late, so that every control pin comes straight from a flip-flop. In the
+    // cycle before the state follows a standby request, no pin may leave its standby level, so that a state
+    // change already under way cannot release the dividers or start the oscillator.
+    logic osc_next, run_next, preset_next, hold_next, pump_next;
+
+    always_comb begin
+        osc_next = state != OFF && state != BIAS && state != STANDBY;
+        run_next = state == PREPARE || state == SEARCH || state == CLOSED || state == FAILED || state == SLEEP;
+        preset_next = state == START || state == PREPARE || state == SEARCH || state == FAILED
+            || (state == WAKE && resume);
+        hold_next = state != CLOSED;
+        pump_next = state == CLOSED;
+    end
+
     always_ff @(posedge lclk or negedge rst_n)
         if (!rst_n) begin
             bias_en <= 1'b0;
@@ -257,13 +291,12 @@ module snipe_sequencer (
             phase <= 2'd0;
         end else begin
             bias_en <= state != OFF;
-            osc_en <= state != OFF && state != BIAS && state != STANDBY;
-            cml_en <= state != OFF && state != BIAS && state != STANDBY;
-            run <= state == PREPARE || state == SEARCH || state == CLOSED || state == FAILED || state == SLEEP;
-            preset <= state == START || state == PREPARE || state == SEARCH || state == FAILED
-                || (state == WAKE && resume);
-            hold <= state != CLOSED;
-            pump_en <= state == CLOSED;
+            osc_en <= osc_next && (osc_en || !standby);
+            cml_en <= osc_next && (cml_en || !standby);
+            run <= run_next && (run || !standby);
+            preset <= preset_next && (preset || !standby);
+            hold <= hold_next || (hold && standby);
+            pump_en <= pump_next && (pump_en || !standby);
             closed <= state == CLOSED;
             case (state)
                 OFF:                   phase <= 2'd0;

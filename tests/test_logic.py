@@ -1,6 +1,8 @@
+import os
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -8,6 +10,7 @@ from benches.logic import ROOT, LogicError, compile_sim, reset, rtl_files, simul
 from snipe.channel import channels, codes
 
 FAULT = ROOT / "tests" / "cases" / "fault_logic.patch"
+SPANS = {"write_sweep": (950, 1200), "wake_write_sweep": (75, 95), "standby_sweep": (900, 1150)}
 
 
 def scratch(tmp_path):
@@ -61,8 +64,9 @@ def test_missing_icarus_fails(tmp_path, monkeypatch):
 
 # CASES AROUND THE STAND-IN
 def test_case_list():
-    assert len(standin.CASES) == 14
-    assert len(set(standin.CASES)) == 14
+    assert len(standin.CASES) == 16
+    assert len(set(standin.CASES)) == 16
+    assert not set(standin.CASES) & set(standin.SWEEPS)
 
 
 @pytest.mark.parametrize("case", standin.CASES)
@@ -91,6 +95,102 @@ def test_planted_fault_is_caught(tmp_path):
     result = standin.run_case("cold_29625", tmp_path / "run", root)
     assert result["failures"] >= 1
     assert any("nearer neighbour" in line for line in result["lines"])
+    figures = standin.bench(tmp_path / "bench", root)
+    assert sum(case["failures"] for case in figures["results"]) > 0
+
+
+# SWEEPS
+# Each sweep moves one write over every lclk edge of its span, and every edge must pass.
+@pytest.mark.parametrize("case", standin.SWEEPS)
+def test_sweep_covers_every_edge(case, tmp_path):
+    result = standin.sweep(case, tmp_path)
+    low, high = SPANS[case]
+    assert low <= result["span"] <= high
+    assert len(result["points"]) == result["span"]
+    assert [point["cycle"] for point in result["points"]] == list(range(1, result["span"] + 1))
+    assert min(point["checks"] for point in result["points"]) >= 20
+    assert result["failing"] == [], [point["lines"][:2] for point in result["points"] if point["failures"]][:4]
+
+
+def test_sweep_without_span_fails(tmp_path):
+    root = scratch(tmp_path)
+    edit(root / "benches" / "logic" / "harness.sv", '$display("logic_span %s', '$display("logic_spread %s')
+    with pytest.raises(LogicError):
+        standin.sweep("wake_write_sweep", tmp_path / "run", root)
+
+
+def test_sweep_that_ignores_its_edge_fails(tmp_path):
+    root = scratch(tmp_path)
+    edit(root / "benches" / "logic" / "harness.sv", 'if (!$value$plusargs("cycle=%d", sweep_cycle))',
+         'if (!$value$plusargs("edge=%d", sweep_cycle))')
+    with pytest.raises(LogicError):
+        standin.sweep("wake_write_sweep", tmp_path / "run", root)
+
+
+def test_unknown_sweep_fails(tmp_path):
+    with pytest.raises(LogicError):
+        standin.sweep("cold_29625", tmp_path)
+
+
+def test_write_sample_catches_a_lost_write(tmp_path):
+    root = scratch(tmp_path)
+    # the wake decides on the state before the write and the closed loop waits for a pulse it has missed
+    sequencer = root / "rtl" / "snipe_sequencer.sv"
+    edit(sequencer, "assign resume = search_pending || changed || failed_flag;",
+         "assign resume = search_pending || failed_flag;")
+    edit(sequencer, "state <= SLEEP;\n                        else if (changed)",
+         "state <= SLEEP;\n                        else if (channel_written)")
+    result = standin.run_case("write_sweep_sample", tmp_path / "run", root)
+    assert any("pump on only with the codes of CHANNEL" in line for line in result["lines"])
+    assert any("for channel ed" in line for line in result["lines"])
+
+
+def test_standby_sample_catches_a_release(tmp_path):
+    root = scratch(tmp_path)
+    # the oscillator start passes through SLEEP, which decodes to run
+    sequencer = root / "rtl" / "snipe_sequencer.sv"
+    start = "                    START:\n                        if (standby)\n                            state <= "
+    edit(sequencer, start + "STANDBY;", start + "SLEEP;")
+    edit(sequencer, "run <= run_next && (run || !standby);", "run <= run_next;")
+    result = standin.run_case("standby_sweep_sample", tmp_path / "run", root)
+    assert result["failures"] == 1
+    assert any("pins go straight to standby" in line for line in result["lines"])
+
+
+def test_sweep_edge_is_required(tmp_path):
+    compiled = standin.compile_case("standby_sweep", tmp_path)
+    text = simulate(compiled, tmp_path / "bare.log")
+    assert "sweep edge given as +cycle=K" in text
+
+
+# STAND-IN BENCH
+def test_bench_prints_its_figures(tmp_path):
+    env = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
+    result = subprocess.run([sys.executable, "-m", "benches.logic.standin"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["cases", "failures", "unknown_outputs", "cpu_min"]
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    assert figures["cases"] == len(standin.CASES)
+    assert figures["failures"] == 0 and figures["unknown_outputs"] == 0
+    assert 0 < figures["cpu_min"] < 3
+    assert "window_wrap" in result.stderr
+
+
+def test_bench_that_cannot_run_exits_nonzero(tmp_path):
+    env = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "PATH": str(tmp_path)}
+    result = subprocess.run([sys.executable, "-m", "benches.logic.standin"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode != 0
+    assert "failures" not in result.stdout
+
+
+def test_bench_with_broken_rtl_fails(tmp_path):
+    root = scratch(tmp_path)
+    edit(root / "rtl" / "snipe_sequencer.sv", "endmodule", "")
+    with pytest.raises(LogicError):
+        standin.bench(tmp_path / "run", root)
 
 
 # CHANNEL TABLE

@@ -1,10 +1,16 @@
 """Logic benches: compile and run the RTL in Icarus."""
 
+import os
+import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+RESET_BENCH = Path(__file__).resolve().parent / "reset_test.sv"
+RESET_SUMMARY = re.compile(r"^reset_test outputs (\d+) unknown (\d+)$", re.MULTILINE)
+RESET_OUTPUTS = 2 * (12 + 8)  # twelve output ports and eight read addresses, in reset and after it
 
 
 class LogicError(RuntimeError):
@@ -16,6 +22,16 @@ def tool(name):
     if path is None:
         raise LogicError(f"{name} is not installed")
     return path
+
+
+def workers():
+    return max(1, int(os.environ.get("SNIPE_WORKERS", "4")))
+
+
+def side_by_side(function, jobs):
+    """function(*job) for every job, on the bench's workers, in the order given."""
+    with ThreadPoolExecutor(workers()) as pool:
+        return list(pool.map(lambda job: function(*job), jobs))
 
 
 def rtl_files(root=ROOT):
@@ -39,14 +55,32 @@ def compile_sim(sources, top, output, defines=()):
     return output
 
 
-def simulate(compiled, log_path, timeout_s=60):
+def simulate(compiled, log_path, timeout_s=60, plusargs=()):
     """Run a compiled simulation and return its output; a crash or time-out raises."""
+    compiled = Path(compiled).resolve()
+    command = [tool("vvp"), "-n", str(compiled)] + [f"+{plusarg}" for plusarg in plusargs]
     try:
-        result = subprocess.run([tool("vvp"), "-n", str(compiled)], capture_output=True, text=True,
-                                timeout=timeout_s, cwd=Path(compiled).parent)
+        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout_s,
+                                cwd=compiled.parent)
     except subprocess.TimeoutExpired as exc:
         raise LogicError(f"{compiled} ran past {timeout_s} s") from exc
     log_path.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise LogicError(f"vvp exited {result.returncode}, see {log_path}")
     return result.stdout
+
+
+# RESET TEST
+def unknown_outputs(folder, root=ROOT, bench=RESET_BENCH):
+    """Compile and run the reset test in folder and return the count of unknown outputs."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    compiled = compile_sim([bench] + rtl_files(root), "reset_test", folder / "reset_test.vvp")
+    text = simulate(compiled, folder / "reset_test.log")
+    found = RESET_SUMMARY.findall(text)
+    if len(found) != 1:
+        raise LogicError(f"reset test printed {len(found)} summary lines, see {folder / 'reset_test.log'}")
+    outputs, unknown = (int(value) for value in found[0])
+    if outputs != RESET_OUTPUTS:
+        raise LogicError(f"reset test looked at {outputs} outputs, expected {RESET_OUTPUTS}")
+    return unknown

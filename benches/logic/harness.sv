@@ -301,16 +301,103 @@ module logic_harness (
     integer     rule_breaks = 0;
     integer     unknown_cycles = 0;
 
+    // REGISTER MIRROR
+    // CHANNEL and CTRL as the bus leaves them, with the lclk edge that took each write. The logic registers its
+    // bus, so the pins answer a write from the second edge after the one that takes it.
+    localparam int PUMP_LATENCY = 2;           // edges from a CHANNEL write to the pump off
+    localparam int STOP_EDGES = 3;             // edges from a standby write to the standby pins, through SLEEP
+    localparam logic [7:0] STOPPED = 8'b1000_1000;
+
+    integer     lclk_edges = 0;
+    integer     written_edge = -1;             // edge that took the last write
+    integer     lock_edge = -1;                // edge where the lock flag last rose
+    logic [7:0] channel_reg = 8'he8;
+    logic [2:0] ctrl_reg = 3'd0;
+    integer     channel_age = 0;               // edges since CHANNEL last changed
+    logic [7:0] channel_at [0:2];              // CHANNEL before this edge and the two before it
+    integer     standby_age = 0;               // edges since standby was asked with enable
+    logic [7:0] pins_before = 8'h08;
+
+    initial for (int i = 0; i < 3; i++)
+        channel_at[i] = 8'he8;
+
+    // PIN RULES
+    integer     stale_cycles = 0;
+    integer     standby_breaks = 0;
+
+    function automatic logic [7:0] pins;
+        return {bias_en, osc_en, cml_en, pump_en, hold, preset, run, load};
+    endfunction
+
+    function automatic string pin_names(input logic [7:0] bits);
+        string names;
+        names = "";
+        if (bits[7]) names = {names, " bias_en"};
+        if (bits[6]) names = {names, " osc_en"};
+        if (bits[5]) names = {names, " cml_en"};
+        if (bits[4]) names = {names, " pump_en"};
+        if (bits[3]) names = {names, " hold"};
+        if (bits[2]) names = {names, " preset"};
+        if (bits[1]) names = {names, " run"};
+        if (bits[0]) names = {names, " load"};
+        return names;
+    endfunction
+
+    always @(posedge dut.locked) lock_edge = lclk_edges;
+
+    // The pins are read before the edge, so they show what the previous edge made of them.
+    task automatic pin_rules;
+        logic [7:0] moved_away;
+        if (pump_en && channel_age > PUMP_LATENCY
+                && {s, f, trim} != {swallow(channel_reg), channel_reg[2:0], trim_of(channel_reg)}) begin
+            if (stale_cycles < 4)
+                $display("logic_note %s at %0.3f us: pump on with s %0d f %0d trim %0d and CHANNEL %h", case_name,
+                         $realtime / US, s, f, trim, channel_reg);
+            stale_cycles = stale_cycles + 1;
+        end
+        if (ctrl_reg[1:0] == 2'b11 && standby_age >= 2) begin
+            moved_away = (pins() ^ pins_before) & (pins() ^ STOPPED);
+            if (moved_away != 0) begin
+                if (standby_breaks < 4)
+                    $display("logic_note %s at %0.3f us: %0d edges into standby, away from its level:%s", case_name,
+                             $realtime / US, standby_age - 1, pin_names(moved_away));
+                standby_breaks = standby_breaks + 1;
+            end else if (standby_age > STOP_EDGES && pins() != STOPPED) begin
+                if (standby_breaks < 4)
+                    $display("logic_note %s at %0.3f us: %0d edges into standby, not at its level:%s", case_name,
+                             $realtime / US, standby_age - 1, pin_names(pins() ^ STOPPED));
+                standby_breaks = standby_breaks + 1;
+            end
+        end
+    endtask
+
+    task automatic mirror_bus;
+        if (we)
+            written_edge = lclk_edges;
+        if (we && addr == CHANNEL && valid(wdata)) begin
+            channel_reg = wdata;
+            channel_age = 0;
+        end
+        if (we && addr == CTRL) begin
+            if (wdata[1:0] == 2'b11 && ctrl_reg[1:0] != 2'b11)
+                standby_age = 0;
+            ctrl_reg = wdata[2:0];
+        end
+    endtask
+
     // MONITOR
     always @(posedge lclk) begin
         t_edge = $realtime;
+        lclk_edges = lclk_edges + 1;
         for (int i = 2; i > 0; i--) begin
+            channel_at[i] = channel_at[i - 1];
             edge_count[i] = edge_count[i - 1];
             edge_after[i] = edge_after[i - 1];
             edge_before[i] = edge_before[i - 1];
             near_at[i] = near_at[i - 1];
         end
         edge_count[0] = fb_edges;
+        channel_at[0] = channel_reg;
         edge_after[0] = $realtime - t_wrap < WRAP_ZONE;
         edge_before[0] = 1'b0;
         near_at[0] = near;
@@ -353,13 +440,13 @@ module logic_harness (
             end
             lock_model(near_at[2], dut.closed, dut.ref_lost);
 
-            // load
+            // load, against CHANNEL on the edge that set s and f, one before load rose
             if (load && !load_seen) begin
                 load_seen = 1'b1;
                 load_steady = 1'b1;
                 load_codes = {s, f};
                 load_edges = fb_edges;
-                load_channel = channel_now;
+                load_channel = channel_at[2];
             end else if (load) begin
                 if ({s, f} != load_codes)
                     load_steady = 1'b0;
@@ -383,7 +470,15 @@ module logic_harness (
                              $realtime / US, out);
                 rule_breaks = rule_breaks + 1;
             end
+            channel_age = channel_age + 1;
+            standby_age = standby_age + 1;
+            pin_rules;
+            mirror_bus;
+        end else begin
+            channel_reg = 8'he8;
+            ctrl_reg = 3'd0;
         end
+        pins_before = pins();
     end
 
     task automatic final_checks;
@@ -393,6 +488,9 @@ module logic_harness (
                                                lock_mismatches));
         verify(rule_breaks == 0, $sformatf("control pins keep their order (%0d cycles broken)", rule_breaks));
         verify(unknown_cycles == 0, $sformatf("no unknown control pin (%0d cycles)", unknown_cycles));
+        verify(stale_cycles == 0, $sformatf("pump on only with the codes of CHANNEL (%0d cycles apart)",
+                                            stale_cycles));
+        verify(standby_breaks == 0, $sformatf("pins go straight to standby (%0d cycles broken)", standby_breaks));
     endtask
 
     // SEQUENCES
@@ -772,10 +870,124 @@ module logic_harness (
         verify(dut.locked && pump_en, "lock held after wake");
     endtask
 
+    // SWEEPS
+    // A sweep case takes one write on the lclk edge given by +cycle=K, counted from the edge that took the enable or
+    // the wake. With K = 0 it runs without that write and reports its span, the edges from there to the lock flag.
+    // The samples take fixed timings on which the logic once lost a CHANNEL write or released the dividers.
+    localparam int SAMPLE_WRITE_CYCLE = 195;   // its pulse on the edge where the preparation hands over to the search
+    localparam int SAMPLE_WAKE_CYCLE = 15;     // its pulse on the last edge of wake
+    localparam int SAMPLE_STANDBY_CYCLE = 158; // 55 ns after osc_en rises
+
+    integer sweep_cycle = -1;
+
+    initial if (!$value$plusargs("cycle=%d", sweep_cycle))
+        sweep_cycle = -1;
+
+    // Called on the falling edge after the one that took the last write.
+    task automatic write_after(input int start, input int cycle, input logic [2:0] where, input logic [7:0] value);
+        repeat (cycle - 1) @(negedge lclk);
+        addr = where;
+        wdata = value;
+        we = 1'b1;
+        @(negedge lclk);
+        we = 1'b0;
+        if (where == CHANNEL && valid(value))
+            channel_now = value;
+        verify(written_edge == start + cycle, $sformatf("write taken %0d edges after the start, %0d asked",
+                                                        written_edge - start, cycle));
+    endtask
+
+    task automatic report_span(input int start);
+        verify(lock_edge > start, "lock flag after the start");
+        $display("logic_span %s %0d", case_name, lock_edge - start);
+    endtask
+
+    // A write on the edge of lock leaves the old flag up for three edges.
+    task automatic lock_after_write(input real limit_us, input string what);
+        logic [7:0] word;
+        cycles(PUMP_LATENCY + 2);
+        wait_lock(limit_us, what);
+        read_reg(STATUS, word);
+        verify((word & (LOCKED | DONE | FAILED)) == (LOCKED | DONE), $sformatf("STATUS %h at lock", word));
+        read_reg(CHANNEL, word);
+        verify(word == channel_now, $sformatf("CHANNEL %h at lock", word));
+        verify_closed(channel_now);
+        cycles(100);
+        verify(dut.locked && pump_en, "lock held");
+        verify_closed(channel_now);
+    endtask
+
+    task automatic case_write_sweep(input int cycle);
+        int start;
+        write_reg(CHANNEL, channel(0));
+        write_reg(CTRL, ENABLE);
+        start = lclk_edges;
+        if (cycle > 0)
+            write_after(start, cycle, CHANNEL, channel(10));
+        lock_after_write(COLD_START_LIMIT + 18.0, "write after enable");
+        if (cycle == 0)
+            report_span(start);
+    endtask
+
+    task automatic case_wake_write_sweep(input int cycle, input logic [7:0] code);
+        int start;
+        enter_standby;
+        #(0.5 * US);
+        write_reg(CTRL, ENABLE);
+        start = lclk_edges;
+        if (cycle > 0)
+            write_after(start, cycle, CHANNEL, code);
+        lock_after_write(18.0, "write after wake");
+        if (cycle == 0)
+            report_span(start);
+    endtask
+
+    task automatic case_standby_sweep(input int cycle);
+        logic [7:0] word;
+        int start;
+        write_reg(CHANNEL, channel(5));
+        write_reg(CTRL, ENABLE);
+        start = lclk_edges;
+        if (cycle == 0) begin
+            wait_lock(COLD_START_LIMIT, "cold start");
+            report_span(start);
+        end else begin
+            write_after(start, cycle, CTRL, STANDBY);
+            cycles(STOP_EDGES);
+            verify(pins() == STOPPED, $sformatf("standby pins three edges after the write, apart:%s",
+                                                pin_names(pins() ^ STOPPED)));
+            while (lclk_edges < start + 200)
+                @(posedge lclk);
+            cycles(1);
+            read_reg(STATUS, word);
+            verify((word & (PHASE | LOCKED)) == 8'hc0, $sformatf("STATUS %h in standby", word));
+            #(0.5 * US);
+            verify(pins() == STOPPED, "standby pins held");
+            write_reg(CTRL, ENABLE);
+            wait_lock(18.0, "wake after standby");
+        end
+        read_reg(STATUS, word);
+        verify((word & (LOCKED | DONE | FAILED)) == (LOCKED | DONE), $sformatf("STATUS %h at lock", word));
+        verify_closed(channel(5));
+    endtask
+
+    task automatic case_write_sweep_sample;
+        case_write_sweep(SAMPLE_WRITE_CYCLE);
+        case_wake_write_sweep(SAMPLE_WAKE_CYCLE, channel(5));
+    endtask
+
+    task automatic check_sweep_cycle;
+        verify(sweep_cycle >= 0, $sformatf("sweep edge given as +cycle=K (%0d)", sweep_cycle));
+        $display("logic_sweep %s cycle %0d", case_name, sweep_cycle);
+    endtask
+
     // RUN LENGTHS
     // The loop model must run each case this long, in microseconds, for its summary line to appear. Each is the
     // cold-start budget of 16 us, 18 us for every later search and lock, and the case's own waits.
     function automatic real run_length(input string name);
+        if (name == "write_sweep_sample" || name == "write_sweep" || name == "wake_write_sweep"
+                || name == "standby_sweep")
+            return 40.0;
         if (name == "window_wrap")
             return 65.0;
         if (name == "channel_moves")
@@ -833,6 +1045,23 @@ module logic_harness (
             case_window_wrap;
         else if (case_name == "relock")
             case_relock;
+        else if (case_name == "write_sweep_sample")
+            case_write_sweep_sample;
+        else if (case_name == "standby_sweep_sample")
+            case_standby_sweep(SAMPLE_STANDBY_CYCLE);
+        else if (case_name == "write_sweep") begin
+            check_sweep_cycle;
+            case_write_sweep(sweep_cycle);
+        end else if (case_name == "wake_write_sweep") begin
+            bit ok;
+            check_sweep_cycle;
+            cold_start(channel(0), ok);
+            cycles(50);
+            case_wake_write_sweep(sweep_cycle, channel(10));
+        end else if (case_name == "standby_sweep") begin
+            check_sweep_cycle;
+            case_standby_sweep(sweep_cycle);
+        end
         else
             verify(1'b0, "known case");
         final_checks;
