@@ -1,7 +1,5 @@
-import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -225,9 +223,8 @@ def main():
     started = time.time()
     env = spice.corner()
     folder = spice.workdir("divider")
-    workers = max(1, int(os.environ.get("SNIPE_WORKERS", "3")))
-    with ThreadPoolExecutor(workers) as pool:
-        tables = list(pool.map(lambda f_ghz: simulate(env, folder, f_ghz * 1e9), GRID_GHZ))
+    tables = spice.side_by_side(lambda f_ghz: simulate(env, folder, f_ghz * 1e9), [(f,) for f in GRID_GHZ],
+                                len(GRID_GHZ))
     highest = None
     restart_s = None
     current_a = None

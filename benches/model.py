@@ -69,7 +69,7 @@ def run_model_bench(env, folder):
     # DETECTOR ZERO OVER THE LANDING RANGE
     # sweeps at the lowest and highest lock vctrl of the channels, with the landing sweep between them
     ends = sorted({min(place["vctrl"] for place in landed.values()), max(place["vctrl"] for place in landed.values())})
-    zero_sweeps = loopmodel.side_by_side(
+    zero_sweeps = spice.side_by_side(
         lambda vctrl: top.detector_curve(folder / f"zero_{vctrl:.3f}", common, entry, vctrl, model["c_vctrl"]),
         [(vctrl,) for vctrl in ends])
     zeros = {}
@@ -112,7 +112,7 @@ def run_model_bench(env, folder):
     jobs = [(folder, model_files, params, case, loopmodel.CASE_LENGTH_US[case] * 1e-6, loopmodel.LONG_STEP_S)
             for case in loopmodel.COLD_CHANNELS]
     starts = []
-    for result in loopmodel.side_by_side(loopmodel.logic_case, jobs):
+    for result in spice.side_by_side(loopmodel.logic_case, jobs):
         if result["failures"]:
             raise measure.MeasureError(f"{result['case']}: the harness found {result['failures']} failures: "
                                        + "; ".join(result["notes"]))

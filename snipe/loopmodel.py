@@ -1,17 +1,15 @@
 """The loop model: views fitted to transistor runs of the top at the corner, their checks, and the logic's cases
 run inside the model."""
 
-import os
 import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from snipe import measure, spice, top, wake
+from snipe import measure, spice, top, verilog, wake
 from snipe.channel import REF_HZ, codes
 
 MODEL_DECK = spice.ROOT / "benches" / "model.sp"
@@ -27,17 +25,6 @@ VIEW_SWEEP_DECK = spice.ROOT / "benches" / "detector_model.sp"
 SWEEP_CHANNEL = 29.625
 PUMP_AGREEMENT_PCT = 3.0
 PUMP_OFFSET_SPAN_S = 100e-12  # the offset is judged against the charge of this phase error
-
-
-def workers():
-    return max(1, int(os.environ.get("SNIPE_WORKERS", "4")))
-
-
-def side_by_side(function, jobs):
-    """function(*job) for every job, on the bench's workers, in the order given."""
-    with ThreadPoolExecutor(workers()) as pool:
-        return list(pool.map(lambda job: function(*job), jobs))
-
 
 
 # MODEL VIEWS
@@ -195,14 +182,14 @@ def band_table(folder, files, channels_used=None):
     land on and the preset point alone on the others, which is all that the search reads of them."""
     if channels_used is None:
         jobs = [(folder, files, band) for band in range(8)]
-        curves = dict(zip(range(8), side_by_side(band_curve, jobs)))
+        curves = dict(zip(range(8), spice.side_by_side(band_curve, jobs)))
     else:
         preset = [(folder, files, band, (top.BAND_PROBE_V,)) for band in range(8)]
-        curves = dict(zip(range(8), side_by_side(band_curve, preset)))
+        curves = dict(zip(range(8), spice.side_by_side(band_curve, preset)))
         landed = sorted({measure.nearest_band(lambda code: curves[code][0][1], codes(n)["f_out_hz"])[0]
                          for n in channels_used})
         others = tuple(v for v in BAND_POINTS_V if v != top.BAND_PROBE_V)
-        for band, points in zip(landed, side_by_side(band_curve, [(folder, files, band, others) for band in landed])):
+        for band, points in zip(landed, spice.side_by_side(band_curve, [(folder, files, band, others) for band in landed])):
             curves[band] = sorted(curves[band] + points)
     for band, points in curves.items():
         if np.any(np.diff([f for _, f in points]) <= 0) or np.any(np.diff([v for v, _ in points]) <= 0):
@@ -295,7 +282,7 @@ def fit_model(folder, trims, channels_used=None):
     landed = landing(curves, top.BAND_PROBE_V, top.BAND_PROBE_V, entry)
     c_vctrl = top.varactor_load(folder, files, landed["band"], landed["vctrl"])
     trims = sorted(set(trims) | {entry["trim"]})
-    sweeps = dict(zip(trims, side_by_side(transistor_sweep, [(folder, common, trim, landed["vctrl"], c_vctrl)
+    sweeps = dict(zip(trims, spice.side_by_side(transistor_sweep, [(folder, common, trim, landed["vctrl"], c_vctrl)
                                                                for trim in trims])))
     params, fit = fitted_views(folder, files, entry, curves, landed, c_vctrl, sweeps[entry["trim"]])
     print(f"* detector fit: up {fit['up'] * 1e6:.1f} uA, dn {fit['dn'] * 1e6:.1f} uA, kink {fit['kink'] * 1e12:.1f} ps"
@@ -332,12 +319,10 @@ def small_reversal(line, step):
 
 def logic_case(folder, model_files, params, case, length_s, step=LONG_STEP_S):
     """One case of the logic's harness in the loop model, in its own folder."""
-    from benches.logic import compile_sim, rtl_files
-
     sub = folder / f"logic_{case}"
     sub.mkdir(exist_ok=True)
     shutil.copy(folder / "oscillator.osdi", sub / "oscillator.osdi")
-    compile_sim([HARNESS] + rtl_files(), "logic_harness", sub / "logic.vvp", defines=[f'CASE="{case}"'])
+    verilog.compile_sim([HARNESS] + verilog.rtl_files(), "logic_harness", sub / "logic.vvp", defines=[f'CASE="{case}"'])
     run_params = {**params, "tstep": step, "tstop": length_s, "shift_hz": SHIFT_HZ, "step_hz": STEP_HZ,
                   "pull_hz": PULL_HZ, "ref_delay": 1e-9}
     log = spice.run(spice.fill(LOGIC_DECK, model_files, run_params), sub / "run", "run", timeout_s=4 * 3600,

@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -255,6 +256,17 @@ def measures(log_path):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def workers(default=4):
+    """Simulations a bench runs side by side, one thread each."""
+    return max(1, int(os.environ.get("SNIPE_WORKERS", str(default))))
+
+
+def side_by_side(function, jobs, default=4):
+    """function(*job) for every job, on the bench's workers, in the order given."""
+    with ThreadPoolExecutor(workers(default)) as pool:
+        return list(pool.map(lambda job: function(*job), jobs))
 
 
 def cpu_minutes():

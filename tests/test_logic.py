@@ -6,7 +6,8 @@ import sys
 
 import pytest
 
-from benches.logic import ROOT, LogicError, compile_sim, reset, rtl_files, simulate, standin, tool
+from benches.logic import reset, standin
+from snipe.verilog import ROOT, LogicError, compile_sim, rtl_files, simulate, tool
 from snipe.channel import channels, codes
 
 FAULT = ROOT / "tests" / "cases" / "fault_logic.patch"

@@ -6,19 +6,19 @@ Run from the project root as `python3 -m benches.logic`.
 import sys
 import time
 
-from benches.logic import LogicError, reset
 from snipe import loopmodel, measure, spice
+from snipe.verilog import LogicError, unknown_outputs
 
 
 def main():
     started = time.time()
     folder = spice.workdir("logic")
-    unknown = reset.unknown_outputs(folder / "reset")
+    unknown = unknown_outputs(folder / "reset")
     model = loopmodel.fit_model(folder, [], loopmodel.LOGIC_CHANNELS)
     params = {**model["params"], "bias_delay": loopmodel.bias_delay(folder, model)}
     jobs = [(folder, model["model_files"], params, case, length * 1e-6, loopmodel.LOGIC_STEP_S)
             for case, length in loopmodel.CASE_LENGTH_US.items()]
-    results = loopmodel.side_by_side(loopmodel.logic_case, jobs)
+    results = spice.side_by_side(loopmodel.logic_case, jobs)
     for result in results:
         print(f"* {result['case']}: {result['checks']} checks, {result['failures']} failures", file=sys.stderr)
         for note in result["notes"]:

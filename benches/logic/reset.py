@@ -3,7 +3,7 @@
 Run from the project root as `python3 -m benches.logic.reset`.
 """
 
-from benches.logic import RESET_BENCH as BENCH, unknown_outputs
+from snipe.verilog import RESET_BENCH as BENCH, unknown_outputs
 
 __all__ = ["BENCH", "unknown_outputs"]
 

@@ -8,7 +8,8 @@ import re
 import sys
 from pathlib import Path
 
-from benches.logic import ROOT, LogicError, compile_sim, rtl_files, side_by_side, simulate, unknown_outputs
+from snipe.spice import side_by_side
+from snipe.verilog import ROOT, LogicError, compile_sim, rtl_files, simulate, unknown_outputs
 
 CASES = (
     "cold_29000", "cold_29625", "cold_30250", "search_fails", "channel_moves", "write_refused", "after_f0",
