@@ -1,181 +1,232 @@
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches.vco import landing_kvco
-from snipe import measure, spice
+from snipe import detector, measure, spice
 
 REF_HZ = 200e6
 PERIOD_S = 1 / REF_HZ
-EDGE_S = 50e-12
+START_S = 1e-9  # first reference edge
+X3_EDGE_S = 30e-12  # estimate, the TSPC output edge into the counters' output stage
+STEP_S = 10e-12
 TRIM_CODE = 1
-VCTRL_V = 0.6
-RUN_CYCLES = 40
-FOURIER_CYCLES = 20
-SEARCH_CYCLES = 12
-SEARCH_LAST = 8
-MAX_STEP_S = 5e-12
-RETRY_STEP_S = 4.5e-12  # trap integration can stall at an edge; a second step size clears it
-START_S = 2e-9  # first reference edge, after the drivers settle
-PROBE_OFFSET_S = 20e-12
-OFFSET_TOLERANCE_C = 5e-18  # net charge per cycle that counts as zero mean current, under 0.1 ps of phase
-SEARCH_STEPS = 8
+CENTRE_V = 0.60
+LEVELS_V = (0.40, 0.60, 0.80)
+HOLD_CYCLES = 2
+# applied phases at the centre, where the counters' output stage adds 30 to 50 ps over the corners, and then about
+# the centre's zero at the ends of the landing range
+CENTRE_LEVELS_S = (-66e-12, -50e-12, -34e-12, -18e-12, -2e-12)
+END_BRACKET_S = (-10e-12, 10e-12)
+SEARCH_RUNS = 4
+# outwards and back on the up side first, then on the dn side, after the locked cycles at the zero
+STAIRCASE_PS = (0, 5, 10, 5, 0, -5, -10, -5, 0)
+LOCK_HOLDS = 4  # eight cycles at the zero, the window of the locked row
+FOURIER_CYCLES = 8
+TANK_LEVELS_V = (0.40, 0.50, 0.60, 0.70, 0.80)  # as in the tank deck
+TANK_POINTS = 121
+TANK_RANGE_HZ = (4.6e9, 7.0e9)
+WORKERS = 3
+
+DECK = spice.ROOT / "benches" / "pump.sp"
+TANK_DECK = spice.ROOT / "benches" / "pump_tank.sp"
+LOAD_DECK = spice.ROOT / "benches" / "pump_load.sp"
+BIAS_DECK = spice.ROOT / "benches" / "pump_bias.sp"
 
 
-def deck(env, offset_s, cycles, name, max_step_s=MAX_STEP_S):
-    """Detector, pump and filter in lock, fb placed offset_s after ref."""
-    vdd = env["vdd"]
-    stop = START_S + cycles * PERIOD_S
-    high = PERIOD_S / 2 - EDGE_S
-    t0 = TRIM_CODE & 1
-    t1 = (TRIM_CODE >> 1) & 1
-    return f"""detector, pump and filter in lock, fb offset {offset_s * 1e12:.3f} ps
-{spice.header()}
-{spice.cells()}
-
-* DRIVERS
-* ideal 50 ps edges through 200 ohm into a two-inverter CMOS driver, as the clock buffers that feed the detector
-.subckt pump_bench_driver VDD VSS a y
-xp1 mid a VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn1 mid a VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp2 y mid VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn2 y mid VSS VSS sg13_lv_nmos w=1u l=0.13u
-.ends
-
-vdd VDD 0 {vdd}
-vdrive VDRV 0 {vdd}
-vvdc VDDC 0 {env['vdd_cml']}
-vref ref_src 0 PULSE(0 {vdd} {START_S} {EDGE_S} {EDGE_S} {high} {PERIOD_S})
-vfb fb_src 0 PULSE(0 {vdd} {START_S + offset_s} {EDGE_S} {EDGE_S} {high} {PERIOD_S})
-rref ref_src ref_a 200
-rfb fb_src fb_a 200
-xdref VDRV 0 ref_a ref pump_bench_driver
-xdfb VDRV 0 fb_a fb pump_bench_driver
-
-* CONTROLS
-* static levels through the output resistance of a logic gate
-vhigh high_src 0 {vdd}
-vlow low_src 0 0
-rrun high_src run 1k
-ren high_src en 1k
-rt0 {'high_src' if t0 else 'low_src'} t0 1k
-rt1 {'high_src' if t1 else 'low_src'} t1 1k
-rhold low_src hold 1k
-rpreset low_src preset 1k
-
-* BIAS
-* the bias block's pump reference and its buffered vmid, with 200 ohm estimated for the buffer output
-iicp VDDC icp 10u
-vmid mid_src 0 0.6
-rmid mid_src vmid 200
-
-* DEVICE UNDER TEST
-xpfd VDD 0 ref fb run up upb dn dnb pfd
-* lock window inputs on up and dn, estimated from its NOR gate
-clockwin_up up 0 4f
-clockwin_dn dn 0 4f
-xpump VDD 0 en t0 t1 icp up upb dn dnb vmid cpout pump
-* pump current into the filter
-vsense cpout cpin 0
-xfilter VDD 0 hold preset vmid cpin vctrl filter
-* oscillator tuning port, its varactors' small-signal load at vctrl 0.6 V
-cvaractor vctrl 0 0.6p
-
-.ic v(vctrl)={VCTRL_V} v(xfilter.net)={VCTRL_V} v(xfilter.zero)={VCTRL_V} v(cpout)={VCTRL_V} v(cpin)={VCTRL_V}
-
-* the detector latches float at DC, and 1 Tohm to ground lets the operating point keep the .ic values at every corner
-.options method=trap reltol=1e-4 rshunt=1e12
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop} 0 {max_step_s}
-wrdata {name}.txt v(ref) v(fb) v(up) v(dn) v(vctrl) i(vsense) i(vdd)
-.endc
-.end
-"""
+def edges_file(path, phases, vdd):
+    """The source of the counters' last TSPC stage, falling phases[k] after the k-th reference edge."""
+    points = [(0.0, vdd)]
+    for k, phase in enumerate(phases):
+        fall = START_S + k * PERIOD_S + phase
+        points += [(fall, vdd), (fall + X3_EDGE_S, 0.0), (fall + PERIOD_S / 2, 0.0),
+                   (fall + PERIOD_S / 2 + X3_EDGE_S, vdd)]
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise measure.MeasureError("the fb phases move an edge past the one before it")
+    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    path.write_text(f"vx3 x3 0 pwl({text})\n")
+    return path
 
 
-def simulate(env, folder, offset_s, cycles, name):
-    try:
-        spice.run(deck(env, offset_s, cycles, name), folder, name)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        spice.run(deck(env, offset_s, cycles, name, RETRY_STEP_S), folder, name)
-    return spice.read_table(folder / f"{name}.txt")
+def bias_levels(folder, files):
+    """The bias block's pump reference current and vmid at the corner."""
+    log = spice.run(spice.fill(BIAS_DECK, files), folder / "bias", "bias", timeout_s=600)
+    values = spice.measures(log)
+    icp, vmid = values.get("icp_a"), values.get("vmid_v")
+    if icp is None or vmid is None or not (5e-6 < icp < 15e-6 and 0.5 < vmid < 0.7):
+        raise measure.MeasureError(f"no sensible pump reference or vmid in {log}")
+    return dict(icp=icp, vmid=vmid)
 
 
-def window(t, cycles):
-    """Time window of the last `cycles` whole reference periods, from reference edge to reference edge."""
-    stop = START_S + np.floor((t[-1] - START_S) / PERIOD_S + 1e-9) * PERIOD_S
-    start = stop - cycles * PERIOD_S
-    if start < START_S:
-        raise measure.MeasureError("run shorter than the measurement window")
-    return start, stop
+def gate_loads(env, folder, files):
+    """Switching capacitance on fb, REF, up and dn of the blocks that hang there, from the charge of one rising and
+    one falling edge."""
+    log = spice.run(spice.fill(LOAD_DECK, files), folder / "loads", "loads", timeout_s=600)
+    values = spice.measures(log)
+    loads = {}
+    for node in ("fb", "ref", "up", "dn"):
+        rise, fall = values.get(f"q_{node}_rise"), values.get(f"q_{node}_fall")
+        if rise is None or fall is None:
+            raise measure.MeasureError(f"no edge charge on {node} in {log}")
+        # the source's current flows into it, so a rising edge gives negative charge
+        load = (fall - rise) / (2 * env["vdd"])
+        if not 0.5e-15 < load < 500e-15:
+            raise measure.MeasureError(f"{node} load {load * 1e15:.2f} fF is not sensible")
+        loads[f"c_{node}"] = load
+    return loads
 
 
-def charge_per_cycle(table, cycles):
-    """Mean charge the pump puts into the filter each reference cycle over the last cycles."""
+def detector_run(env, folder, files, name, vctrl, c_vctrl, phases, loads):
+    """Phase of fb and net charge of every whole reference cycle of one run, and the run's table."""
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    edges = edges_file(run_folder / "edges.spice", phases, env["vdd"])
+    params = dict(vctrl=vctrl, c_vctrl=c_vctrl, start=START_S, period=PERIOD_S, t0=TRIM_CODE & 1,
+                  t1=TRIM_CODE >> 1 & 1, tstep=STEP_S, tstop=START_S + (len(phases) - 0.5) * PERIOD_S, **loads)
+    spice.run(spice.fill(DECK, files + [edges], params), run_folder, name, timeout_s=1200)
+    table = spice.read_table(run_folder / "pump.txt")
     t = table["time"]
-    start, stop = window(t, cycles)
-    grid = np.linspace(start, stop, cycles * 2000 + 1)
-    current = np.interp(grid, t, table["i(vsense)"])
-    return np.trapezoid(current, grid) / cycles
+    half = env["vdd"] / 2
+    ref_edges = measure.crossings(t, table["v(ref)"], half)
+    fb_edges = measure.crossings(t, table["v(fb)"], half)
+    phase, charge = detector.cycle_charges(t, table["i(vsense)"], ref_edges, fb_edges, PERIOD_S)
+    if phase.size != len(phases) - 2:
+        raise measure.MeasureError(f"{name}: {phase.size} whole cycles, expected {len(phases) - 2}")
+    return phase, charge, table
 
 
-def zero_offset(env, folder):
-    """fb offset that gives zero mean pump current, by a secant search on short runs."""
+def held_points(phase, charge, levels, hold):
+    """Mean measured phase and charge of each level of a run that holds each applied phase for hold cycles."""
+    if len(phase) != len(levels) * hold or len(charge) != len(phase):
+        raise measure.MeasureError(f"{len(phase)} cycles for {len(levels)} levels of {hold}")
     points = []
-    offset = 0.0
-    for step in range(SEARCH_STEPS):
-        table = simulate(env, folder, offset, SEARCH_CYCLES, f"search{step}")
-        charge = charge_per_cycle(table, SEARCH_LAST)
-        points.append((offset, charge))
-        if abs(charge) < OFFSET_TOLERANCE_C:
-            return offset, points
-        if len(points) == 1:
-            offset = PROBE_OFFSET_S if charge < 0 else -PROBE_OFFSET_S
-            continue
-        (x0, q0), (x1, q1) = points[-2], points[-1]
-        if q1 == q0:
-            raise measure.MeasureError("net charge does not move with the phase offset")
-        offset = x1 - q1 * (x1 - x0) / (q1 - q0)
-    raise measure.MeasureError(f"no zero-current offset found: {points}")
+    for index in range(len(levels)):
+        cycles = slice(index * hold, (index + 1) * hold)
+        points.append((float(np.mean(phase[cycles])), float(np.mean(charge[cycles]))))
+    return points
 
 
-def ripple_amplitude(table, cycles):
-    """Amplitude of the reference-frequency component of vctrl over the last whole cycles, ramp removed."""
-    start, stop = window(table["time"], cycles)
-    return measure.tone_amplitude(table["time"], table["v(vctrl)"], REF_HZ, start, stop)
+def zero_search(env, folder, files, vctrl, c_vctrl, loads, first):
+    """Phase of zero net charge at one vctrl, from runs that hold fb at a few applied phases, first those given.
+
+    Each level's point is its measured phase and mean charge, so the counters' stage delay drops out. A run whose
+    levels do not bracket the zero is followed by one about the secant's estimate. Returns the zero, the applied
+    phase that gives it and the points.
+    """
+    points, offsets = [], []
+    levels = list(first)
+    for attempt in range(SEARCH_RUNS):
+        phases = [levels[0]] + [level for level in levels for _ in range(HOLD_CYCLES)] + [levels[-1]]
+        phase, charge, _ = detector_run(env, folder, files, f"zero_{vctrl:.2f}_{attempt}", vctrl, c_vctrl, phases,
+                                        loads)
+        held = held_points(phase, charge, levels, HOLD_CYCLES)
+        points += held
+        offsets += [level - measured for level, (measured, _) in zip(levels, held)]
+        charges = [q for _, q in points]
+        if min(charges) < 0 < max(charges):
+            zero = detector.zero_of(points)
+            return zero, zero + float(np.mean(offsets)), points
+        ordered = sorted(points, key=lambda point: abs(point[1]))[:2]
+        centre = detector.secant_step(sorted(ordered)) + float(np.mean(offsets))
+        levels = [centre + step for step in END_BRACKET_S]
+    raise measure.MeasureError(f"no zero at {vctrl} V within {SEARCH_RUNS} runs: {points}")
+
+
+def oscillator_gain(folder, files):
+    """Largest small-signal Kvco over the landing range of any band, from the tank's resonance at rest, and the
+    oscillator's load on vctrl at the centre in band 4."""
+    params = dict(b0=0, b1=0, b2=1, vctrl=CENTRE_V, points=TANK_POINTS, f_low=TANK_RANGE_HZ[0],
+                  f_high=TANK_RANGE_HZ[1])
+    (folder / "tank" / "tank.txt").unlink(missing_ok=True)
+    log = spice.run(spice.fill(TANK_DECK, files, params), folder / "tank", "tank", timeout_s=900)
+    values = spice.measures(log)
+    if not 0.1e-12 < values.get("c_vctrl", 0.0) < 5e-12:
+        raise measure.MeasureError(f"no sensible vctrl load in {log}")
+    lines = [line.split() for line in (folder / "tank" / "tank.txt").read_text().splitlines()
+             if line.split() and line.split()[0] != "frequency"]
+    data = np.array(lines, dtype=float)
+    shape = (8, len(TANK_LEVELS_V), TANK_POINTS, 3)
+    if data.size != np.prod(shape) or data.shape[1] != 3:
+        raise measure.MeasureError(f"the tank table holds {data.shape}, expected {np.prod(shape[:3])} rows of 3")
+    gains = {}
+    centre = {}
+    for band, blocks in enumerate(data.reshape(shape)):
+        freqs = [detector.resonance(block[:, 0], block[:, 1], block[:, 2]) for block in blocks]
+        gains[band] = detector.largest_slope(TANK_LEVELS_V, freqs)
+        centre[band] = freqs[TANK_LEVELS_V.index(CENTRE_V)]
+    if any(centre[band] >= centre[band + 1] for band in range(7)):
+        raise measure.MeasureError(f"the tank's resonance does not rise with the band code: {centre}")
+    band = max(gains, key=lambda code: gains[code][0])
+    return dict(kvco=gains[band][0], band=band, level=gains[band][1], c_vctrl=values["c_vctrl"],
+                f_band4=centre[4])
 
 
 def main():
     env = spice.corner()
     folder = spice.workdir("pump")
+    files = spice.write_includes(folder)
 
-    kvco_hz_v = landing_kvco(folder)
-    if not (np.isfinite(kvco_hz_v) and kvco_hz_v > 0):
-        raise measure.MeasureError(f"oscillator gain {kvco_hz_v} is not usable")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # OSCILLATOR GAIN AND LOADS
+        loads = pool.submit(gate_loads, env, folder, files)
+        bias = pool.submit(bias_levels, folder, files)
+        gain = pool.submit(oscillator_gain, folder, files)
+        loads = {**loads.result(), **bias.result()}
+        gain = gain.result()
+        c_vctrl = gain["c_vctrl"]
 
-    offset_s, points = zero_offset(env, folder)
-    slope = np.polyfit([p[0] for p in points], [p[1] for p in points], 1)[0] if len(points) > 1 else float("nan")
-    table = simulate(env, folder, offset_s, RUN_CYCLES, "lock")
+        # ZERO AT THE CENTRE
+        centre = zero_search(env, folder, files, CENTRE_V, c_vctrl, loads, CENTRE_LEVELS_S)
+        _, applied, _ = centre
 
-    ripple_v = ripple_amplitude(table, FOURIER_CYCLES)
+        # ZERO AT THE ENDS, LOCKED ROW AND SLOPES ABOUT THE CENTRE'S ZERO
+        levels = [applied] * LOCK_HOLDS + [applied + 1e-12 * step for step in STAIRCASE_PS]
+        phases = [applied] + [level for level in levels for _ in range(HOLD_CYCLES)] + [levels[-1]]
+        staircase = pool.submit(detector_run, env, folder, files, "staircase", CENTRE_V, c_vctrl, phases, loads)
+        ends = [v for v in LEVELS_V if v != CENTRE_V]
+        searches = dict(zip(ends, pool.map(
+            lambda v: zero_search(env, folder, files, v, c_vctrl, loads, [applied + s for s in END_BRACKET_S]), ends)))
+        searches[CENTRE_V] = centre
+        phase, charge, table = staircase.result()
+    zeros = {v: result[0] for v, result in searches.items()}
+    points = held_points(phase, charge, levels, HOLD_CYCLES)
+    held = [point for level, point in zip(levels, points) if level == applied]
+    pivot = float(np.mean([p for p, _ in held]))
+    slopes = detector.slopes_about([p for p, _ in points], [q for _, q in points], pivot)
+
+    # the search interpolates across the soft region, so the centre's zero is refined on the holds at its phase
+    zeros[CENTRE_V] = detector.refined_zero(held, slopes)
+
+    t = table["time"]
+    stop = START_S + (LOCK_HOLDS * HOLD_CYCLES + 0.5) * PERIOD_S
+    ripple_v = measure.tone_amplitude(t, table["v(vctrl)"], REF_HZ, stop - FOURIER_CYCLES * PERIOD_S, stop)
     if not (np.isfinite(ripple_v) and ripple_v > 0):
         raise measure.MeasureError("no reference component on vctrl")
-    start, stop = window(table["time"], FOURIER_CYCLES)
-    supply_a = -np.mean(np.interp(np.linspace(start, stop, 20001), table["time"], table["i(vdd)"]))
+    spur_dbc = measure.fm_spur_dbc(gain["kvco"], ripple_v, REF_HZ)
+    lock_charge = float(np.mean([q for _, q in held]))
 
-    spur_dbc = measure.fm_spur_dbc(kvco_hz_v, ripple_v, REF_HZ)
-    print(f"offset_ps = {offset_s * 1e12:.4f}")
-    if np.isfinite(slope):
-        print(f"detector_gain_ua = {slope * 1e6:.3f}")
-    print(f"supply_ma = {supply_a * 1e3:.4f}")
+    for v in LEVELS_V:
+        print(f"* zero at {v:.2f} V: {zeros[v] * 1e12:+.2f} ps from " + ", ".join(
+            f"({p * 1e12:+.2f} ps, {q * 1e15:+.4f} fC)" for p, q in searches[v][2]), file=sys.stderr)
+    print(f"* small-signal Kvco {gain['kvco'] / 1e6:.1f} MHz/V, band {gain['band']} near {gain['level']:.3f} V; "
+          f"band 4 rests at {gain['f_band4'] / 1e9:.4f} GHz at {CENTRE_V} V", file=sys.stderr)
+    print(f"* locked row: mean charge {lock_charge * 1e15:+.4f} fC a cycle; staircase " + ", ".join(
+        f"({p * 1e12:+.2f} ps, {q * 1e15:+.4f} fC)" for p, q in points), file=sys.stderr)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"zero_ps = {zeros[CENTRE_V] * 1e12:.3f}")
+    print(f"zero_spread_ps = {detector.zero_spread(zeros, CENTRE_V) * 1e12:.3f}")
+    for v in LEVELS_V:
+        print(f"zero_{round(v * 100):03d}_ps = {zeros[v] * 1e12:.3f}")
+    print(f"slope_up_ua = {slopes['up'] * 1e6:.2f}")
+    print(f"slope_dn_ua = {slopes['dn'] * 1e6:.2f}")
+    print(f"slope_split_pct = {100 * abs(slopes['up'] - slopes['dn']) / min(slopes.values()):.2f}")
+    print(f"kvco_mhz_v = {gain['kvco'] / 1e6:.2f}")
+    print(f"varactor_load_pf = {c_vctrl * 1e12:.3f}")
     print(f"ripple_uv = {ripple_v * 1e6:.4f}")
-    print(f"kvco_mhz_v = {kvco_hz_v / 1e6:.3f}")
     print(f"ref_spur_dbc = {spur_dbc:.3f}")
+    print(f"bias_icp_ua = {loads['icp'] * 1e6:.3f}")
+    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.3f}")
     return 0
 
 

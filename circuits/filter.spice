@@ -10,13 +10,13 @@ xn_holdb holdb hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; small, hold is static
 
 * PRESET
 * vmid is 0.6 V, so a lone NMOS passes it at every corner, and it charges C1 directly to avoid the R1C1 wait
-xn_preset zero preset vmid VSS sg13_lv_nmos w=20u l=0.13u  ; 20 um, charges the 180 pF C1 quickly
+xn_preset zero preset vmid VSS sg13_lv_nmos w=40u l=0.13u  ; 40 um, charges the 360 pF C1 quickly
 
 * NETWORK
-xr1 net zero VSS rppd w=1u l=34.77u  ; 9 kohm R1, 98 kHz zero with C1
-xc1 zero VSS cap_cmim w=346.3u l=346.3u  ; 180 pF C1, sets the zero with R1
-xc2 net VSS cap_cmim w=31.55u l=31.55u  ; 1.5 pF C2, 12 MHz pole with R1
-xr3 net vctrl VSS rppd w=1u l=38.66u  ; 10 kohm R3, third pole with the varactors
-* C3 is not drawn, because the oscillator's varactors already load vctrl with 0.60 pF at 0.6 V (0.40 to 0.86 pF over 0.3 to 0.9 V)
+xr1 net zero VSS rppd w=1u l=29.71u  ; 7.7 kohm R1, 57 kHz zero with C1
+xc1 zero VSS cap_cmim w=346.3u l=346.3u m=2  ; 360 pF C1, sets the zero with R1 and the held voltage's droop
+xc2 net VSS cap_cmim w=36.4u l=36.4u  ; 2 pF C2, with C3 a second pole near 2.5 MHz, so the bandwidth grows slower than the loop gain
+xr3 net vctrl VSS rppd w=1u l=4.27u  ; 1.16 kohm R3, third pole near 25 MHz with C3 and the varactors
+xc3 vctrl VSS cap_cmim w=60.5u l=60.5u  ; 5.5 pF C3 at the oscillator's pin, takes the tank's second harmonic off vctrl
 cwire vctrl VSS 20f  ; estimate, vctrl route to the oscillator
 .ends

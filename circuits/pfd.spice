@@ -20,17 +20,16 @@ xn_pass pass VDD latch VSS sg13_lv_nmos w=0.5u l=0.13u  ; same as xn_inv, delay 
 xp_pass pass VSS latch VDD sg13_lv_pmos w=1u l=0.13u  ; same as xp_inv, delay matches the inverter
 xp_q q pass VDD VDD sg13_lv_pmos w=3u l=0.13u  ; pump switch gates and route
 xn_q q pass VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; half of xp_q, balanced edges
-xp_qb qb inv VDD VDD sg13_lv_pmos w=3u l=0.13u  ; matches xp_q
+xp_qb qb inv VDD VDD sg13_lv_pmos w=3u l=0.13u  ; matches xp_q, and drives the reset gate too
 xn_qb qb inv VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; matches xn_q
 .ends
 
 .subckt pfd VDD VSS ref fb run up upb dn dnb
 * HALVES
-* The reference half evaluates through a narrower edge device, about 65 ps slower than the fb half at tt. In the
-* loop fb comes from the counters' output stage with a slower edge than the reference, and the pump's steering
-* transients add charge near zero phase error. With the loop's own edges the net charge per cycle is zero with fb
-* 16 to 19 ps after REF.
-xref VDD VSS ref rst up upb ref_latch pfd_half wedge=0.5u
+* The reference half evaluates through a narrower edge device and is slower than the fb half. In the loop fb comes
+* from the counters' output stage with a slower edge than the reference, and with the loop's own edges the net
+* charge per cycle is zero with fb between 13 ps before and 6 ps after REF at slow, tt and fast.
+xref VDD VSS ref rst up upb ref_latch pfd_half wedge=0.7u
 xfb VDD VSS fb rst dn dnb fb_latch pfd_half
 cwire_up up VSS 5f    ; estimate, route to the pump
 cwire_upb upb VSS 5f  ; estimate, route to the pump
@@ -38,12 +37,13 @@ cwire_dn dn VSS 5f    ; estimate, route to the pump
 cwire_dnb dnb VSS 5f  ; estimate, route to the pump
 
 * RESET GATE
-* reset = (up and dn) or not run, taken from the latch nodes, which are low while asserted
-xp_ra r0a ref_latch VDD VDD sg13_lv_pmos w=2u l=0.13u  ; 2 um series pair, fast reset rise
-xp_rb rst fb_latch r0a VDD sg13_lv_pmos w=2u l=0.13u  ; matches xp_ra
+* reset = (up and dn) or not run, taken from the buffered outputs upb and dnb, which are low while asserted. The
+* latch nodes would end the reset pulse at a time that moves with the reference half's slow latch fall.
+xp_ra r0a upb VDD VDD sg13_lv_pmos w=2u l=0.13u  ; 2 um series pair, fast reset rise
+xp_rb rst dnb r0a VDD sg13_lv_pmos w=2u l=0.13u  ; matches xp_ra
 xp_run rst run VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; small, run is static
-xn_ra rst ref_latch r0n VSS sg13_lv_nmos w=0.5u l=0.13u  ; small, its fall only re-arms the halves
-xn_rb rst fb_latch r0n VSS sg13_lv_nmos w=0.5u l=0.13u  ; matches xn_ra
+xn_ra rst upb r0n VSS sg13_lv_nmos w=0.5u l=0.13u  ; small, its fall only re-arms the halves
+xn_rb rst dnb r0n VSS sg13_lv_nmos w=0.5u l=0.13u  ; matches xn_ra
 xn_run r0n run VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; small, run is static
 
 .ends

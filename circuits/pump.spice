@@ -14,6 +14,8 @@ xp_offc vcp en VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; small, static, lifts vcp w
 * the output cascode sources are parked at the far rail, so each cascode is held off by 0.3 V or more
 xn_parkp psrc enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; small, parks psrc low when off
 xp_parkn nsink en VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; small, parks nsink high when off
+* the open output is clamped to vmid when off, so that the filter's hold switch sees at most 0.2 V in standby
+xn_clamp out enb vmid VSS sg13_lv_nmos w=0.5u l=0.5u  ; small and long, leaks little while the pump runs
 
 * CASCODE BIAS
 xp_biasn vcn vcp VDD VDD sg13_lv_pmos w=3u l=2u  ; matches xp_biasp, 2 uA to vcn
@@ -22,9 +24,7 @@ xn_biasp vcp nin VSS VSS sg13_lv_nmos w=2u l=2u m=4  ; 4 units, 2 uA for the cas
 xp_biasp vcp vcp VDD VDD sg13_lv_pmos w=3u l=2u  ; 2 uA diode, sets the PMOS cascode gates
 
 * REFERENCE AND TRIM
-* one unit is 0.5 uA, so 20 units take ib and the legs sum to 29, 30, 31 or 32 units. The detector gain, the
-* slope of charge against phase, runs 10 to 30 % over the DC current, and 20 units put the loop's bandwidth
-* in the middle of its rows at every corner
+* one unit is 0.5 uA here and 3 uA at the output, so 20 units take ib and the legs sum to 29, 30, 31 or 32 units
 xn_refb nref nin VSS VSS sg13_lv_nmos w=2u l=2u m=20  ; 20 units take the 10 uA ib
 xn_reft nin vcn nref VSS sg13_lv_nmos w=4u l=2u m=20  ; cascode at the shared 0.25 uA per square
 xn_baseb nbase nin VSS VSS sg13_lv_nmos w=2u l=2u m=29  ; 29 units, 14.5 uA base
@@ -41,20 +41,51 @@ xp_diob pdio pg VDD VDD sg13_lv_pmos w=2.5u l=0.5u m=5  ; 5 units, 14.5 to 16 uA
 xp_diot pg vcp pdio VDD sg13_lv_pmos w=8u l=0.2u m=5  ; cascode, same density as xp_srct
 xp_legb pleg pg VDD VDD sg13_lv_pmos w=2.5u l=0.5u m=5  ; matches xp_diob, feeds the NMOS side
 xp_legt ng vcp pleg VDD sg13_lv_pmos w=8u l=0.2u m=5  ; matches xp_diot
-xp_srcb psrc pg VDD VDD sg13_lv_pmos w=2.5u l=0.5u m=20  ; 0.13 V drop at 80 uA, so 58 to 64 uA keep headroom at vctrl 0.9 V
-xp_srct pcas vcp psrc VDD sg13_lv_pmos w=160u l=0.2u ng=40  ; four times xp_diot, 58 to 64 uA
+xp_srcb psrc pg VDD VDD sg13_lv_pmos w=2.5u l=0.5u m=30  ; six times xp_diob, 87 to 96 uA for the detector gain
+xp_srct pcas vcp psrc VDD sg13_lv_pmos w=240u l=0.2u ng=60  ; six times xp_diot
 
 * NMOS MIRROR
 xn_diot ng vcn ndio VSS sg13_lv_nmos w=16u l=0.5u m=2  ; cascode at the shared 0.25 uA per square
-xn_diob ndio ng VSS VSS sg13_lv_nmos w=2u l=0.5u m=2  ; 2 units, a quarter of xn_sinkb
-xn_sinkt ncas vcn nsink VSS sg13_lv_nmos w=16u l=0.5u m=8  ; four times xn_diot, 58 to 64 uA
-xn_sinkb nsink ng VSS VSS sg13_lv_nmos w=2u l=0.5u m=8  ; same drain voltage as the diode bottom
+xn_diob ndio ng VSS VSS sg13_lv_nmos w=2u l=0.5u m=2  ; 2 units, a sixth of xn_sinkb
+xn_sinkt ncas vcn nsink VSS sg13_lv_nmos w=16u l=0.5u m=12  ; six times xn_diot
+xn_sinkb nsink ng VSS VSS sg13_lv_nmos w=2u l=0.5u m=12  ; same drain voltage as the diode bottom
 
 * STEERING
-* the idle current runs to vmid, which sits at the output voltage in lock, so the cascode drains never jump
-xp_up out upb pcas VDD sg13_lv_pmos w=8u l=0.13u  ; under 0.1 V at 64 uA, wider would add charge at every edge
-xp_upd vmid up pcas VDD sg13_lv_pmos w=8u l=0.13u  ; matches xp_up
-xn_dn out dn ncas VSS sg13_lv_nmos w=4u l=0.13u  ; half of xp_up for NMOS mobility
-xn_dnd vmid dnb ncas VSS sg13_lv_nmos w=4u l=0.13u  ; matches xn_dn
+* the idle current runs to idle, which the follower holds at the output, so the cascode drains never jump
+xp_up out upb pcas VDD sg13_lv_pmos w=3u l=0.13u  ; small, because its channel charge at each edge moves with vctrl
+xp_upd idle up pcas VDD sg13_lv_pmos w=3u l=0.13u  ; matches xp_up
+xn_dn out dn ncas VSS sg13_lv_nmos w=1.5u l=0.13u  ; half of xp_up for NMOS mobility
+xn_dnd idle dnb ncas VSS sg13_lv_nmos w=1.5u l=0.13u  ; matches xn_dn
+xfollow VDD VSS vcp vcn out idle pump_follower
 cwire out VSS 10f  ; estimate, route to the filter
+.ends
+
+.subckt pump_follower VDD VSS vcp vcn in y
+* INPUT PAIRS
+* The output runs 0.40 to 0.80 V, so a PMOS pair covers the bottom of the range and an NMOS pair the top. The NMOS
+* pair's drains sit near VDD and fold through PMOS cascodes into the PMOS pair's mirror, so both add at x.
+xp_tail ps vcp VDD VDD sg13_lv_pmos w=3u l=2u m=2  ; 4 uA, mirrors the 2 uA vcp diode
+xp_fb pa y ps VDD sg13_lv_pmos w=20u l=1u  ; weak inversion for headroom, large for offset
+xp_in x in ps VDD sg13_lv_pmos w=20u l=1u  ; matches xp_fb
+xn_tail ns vcn VSS VSS sg13_lv_nmos w=2u l=2u m=2  ; 4 uA, mirrors the 2 uA vcn diode
+xn_fb fa y ns VSS sg13_lv_nmos w=20u l=1u  ; weak inversion for headroom, large for offset
+xn_in fx in ns VSS sg13_lv_nmos w=20u l=1u  ; matches xn_fb
+xp_topa fa vcp VDD VDD sg13_lv_pmos w=3u l=2u m=3  ; 6 uA, keeps its cascode on with the whole tail on one side
+xp_topx fx vcp VDD VDD sg13_lv_pmos w=3u l=2u m=3  ; matches xp_topa
+xp_casa pa vcb fa VDD sg13_lv_pmos w=8u l=0.5u  ; folds the NMOS pair into the mirror
+xp_casx x vcb fx VDD sg13_lv_pmos w=8u l=0.5u  ; matches xp_casa
+xn_loada pa pa VSS VSS sg13_lv_nmos w=4u l=2u  ; long, low offset
+xn_loadx x pa VSS VSS sg13_lv_nmos w=4u l=2u  ; matches xn_loada
+
+* CASCODE GATE
+xn_cbias vcb vcn VSS VSS sg13_lv_nmos w=2u l=2u  ; 2 uA
+xp_cbias vcb vcb VDD VDD sg13_lv_pmos w=1u l=6u  ; long, puts vcb near 0.25 V and the folding nodes 0.4 V under VDD
+
+* OUTPUT STAGE
+* class A, so it sources at most 16 uA, against a few uA of idle current difference between the two sources
+xn_out y x VSS VSS sg13_lv_nmos w=4u l=0.5u  ; 16 uA, the pull-down
+xp_out y vcp VDD VDD sg13_lv_pmos w=3u l=2u m=8  ; 16 uA, headroom to 0.8 V at 1.14 V
+xr_zero x xz VSS rppd w=1u l=15u  ; 4 kohm, near 1/gm of xn_out, moves the Miller zero off the right half plane
+xc_miller xz y cap_cmim w=26u l=26u  ; 1 pF, the dominant pole
+xc_hold y VSS cap_cmim w=26u l=26u  ; 1 pF, takes the charge of the steering edges
 .ends

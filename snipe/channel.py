@@ -4,8 +4,10 @@ import math
 
 REF_HZ = 200e6
 PROGRAM = 7
-ICP_UA = (64.0, 62.0, 60.0, 58.0)  # DC current of each trim code, 32 to 29 units of 2 uA
-ICP_AT_29_UA = 64.0
+# Detector gain of each trim code, 32 to 29 units: the pump bench's slope about the zero with the bias block's
+# reference, 71.7, 82.4 and 93.2 uA at trim code 1 at slow, tt and fast, centred on that spread
+ICP_UA = (85.1, 82.5, 79.8, 77.1)
+ICP_AT_29_UA = ICP_UA[0]
 
 
 class ChannelError(ValueError):
@@ -27,7 +29,7 @@ def codes(n_frac):
     if n not in (29, 30) or (n == 30 and f > 2):
         raise ChannelError(f"N_frac {n_frac} lies outside 29.000 to 30.250")
     swallow = n - 4 * PROGRAM
-    # loop gain goes as Icp Kvco / N and Kvco as f^3, so Icp must fall as 1 / N_frac^2
+    # loop gain goes as Icp Kvco / N and Kvco as f^3, so the detector gain must fall as 1 / N_frac^2
     wanted = ICP_AT_29_UA * (29 / n_frac) ** 2
     trim = min(range(len(ICP_UA)), key=lambda code: abs(ICP_UA[code] - wanted))
     return dict(n=n, f=f, s=swallow, trim=trim, icp_ua=ICP_UA[trim], f_out_hz=n_frac * REF_HZ)

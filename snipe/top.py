@@ -38,7 +38,8 @@ def deck_params(entry, band, vctrl, pump_en=1, ref_delay=None, step=STEP_S, stop
     if ref_delay is None:
         # reference leads the first feedback edge, taken one reference period after release
         ref_delay = (RELEASE_S + period - PHASE_STEP_S) % period
-    params = dict(pump_en=pump_en, hold=0, vctrl=vctrl, release=RELEASE_S, ref_delay=ref_delay, period=period,
+    # the logic never turns the pump off without holding the filter, and the pump clamps its open output to vmid
+    params = dict(pump_en=pump_en, hold=0 if pump_en else 1, vctrl=vctrl, release=RELEASE_S, ref_delay=ref_delay, period=period,
                   tstep=step, tstop=stop or RELEASE_S + RUN_S)
     params.update(zip(["t0", "t1"], bits(entry["trim"], 2)))
     params.update(zip(["b0", "b1", "b2"], bits(band, 3)))
@@ -69,7 +70,13 @@ def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK)
             guess = folder / f"{name}_nodeset.spice"
             guess.write_text(spice.nodeset(solved))
         else:
-            guess = guess_for(folder, name, files, params, stepped=start == "stepped")
+            try:
+                guess = guess_for(folder, name, files, params, stepped=start == "stepped")
+            except spice.OperatingPointError as error:
+                if start == starts[-1]:
+                    raise
+                failure = error
+                continue
             if guess is None and start == "stepped":
                 raise failure
         deck = spice.fill(deck_path, files + ([guess] if guess else []), params)
@@ -113,12 +120,7 @@ def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
     # values in the run. The nodes of a block with an inductor stay free too: an .ic on a node with a branch current
     # replaces its current balance, and the inductors would start without the current of the tank kick.
     deck = spice.fill(DECK, files, params)
-    held = re.search(r"^\.ic [^\n]*\n(?:\+[^\n]*\n)*", deck, flags=re.MULTILINE)
-    if held is None:
-        raise spice.SimulationError(f"{DECK} has no .ic line for the stepped start to hold")
-    held = held.group(0)
-    pinned = re.findall(r"v\(([^)]+)\)=(\{[^}]*\}|\S+)", held)
-    sources = "".join(f"v_held{index} {node} 0 {value}\n" for index, (node, value) in enumerate(pinned))
+    _, pinned = held_initial_conditions(deck)
     driven = {node.lower() for node, _ in pinned}
     driven |= {node.lower() for line in deck.splitlines() if line.startswith(("v", "V")) for node in line.split()[1:3]}
     coils = {block.group(1).lower()
@@ -145,7 +147,7 @@ def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
         try:
             nodeset = partial_guess(folder, f"{name}_start", spice.fill(DECK, start_common + [standin_top], params),
                                     start_common, "xs.")
-            sweep = spice.fill(DECK, files + [nodeset], params).replace(held, sources)
+            sweep = held_initial_conditions(spice.fill(DECK, files + [nodeset], params))[0]
             spice.run(re.sub(r"^\.control.*", control, sweep, flags=re.MULTILINE | re.DOTALL),
                       folder / f"{name}_steps", f"{name}_steps")
         except spice.SimulationError:
@@ -168,6 +170,20 @@ def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
                                     + ", ".join(f"{t:g}" for t in tried) + f" C carried to {target:g} C")
 
 
+def held_initial_conditions(deck):
+    """The deck with its .ic nodes held by sources instead, and the held nodes with their values.
+
+    An operating point ignores .ic, and a node left to float there (the pump output, which the follower tracks)
+    can start the search far from the run's own solution.
+    """
+    held = re.search(r"^\.ic [^\n]*\n(?:\+[^\n]*\n)*", deck, flags=re.MULTILINE)
+    if held is None:
+        raise spice.SimulationError("the deck has no .ic line to hold")
+    pinned = re.findall(r"v\(([^)]+)\)=(\{[^}]*\}|\S+)", held.group(0))
+    sources = "".join(f"v_held{index} {node} 0 {value}\n" for index, (node, value) in enumerate(pinned))
+    return deck.replace(held.group(0), sources), pinned
+
+
 def with_standin_bias(text):
     return re.sub(r"^(xbias .*) bias\s*$", r"\1 bias_standin", text, count=1, flags=re.MULTILINE)
 
@@ -178,7 +194,8 @@ def partial_guess(folder, name, standin_deck, common, prefix=""):
     prefix is the path of the bias instance's parent in the deck. common starts with the corner header and the block
     netlist.
     """
-    guess = {key: value for key, value in spice.operating_point(standin_deck, folder, f"{name}_guess").items()
+    held_deck, _ = held_initial_conditions(standin_deck)
+    guess = {key: value for key, value in spice.operating_point(held_deck, folder, f"{name}_guess").items()
              if not key.startswith(prefix + "xbias.")}
     for key, value in spice.operating_point(spice.fill(BIAS_DECK, common[:2]), folder, f"{name}_bias").items():
         if key.startswith("xbias."):

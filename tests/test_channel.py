@@ -1,6 +1,6 @@
 import pytest
 
-from snipe.channel import ChannelError, channels, codes
+from snipe.channel import ICP_UA, ChannelError, channels, codes
 
 
 def test_first_loop_channel():
@@ -16,12 +16,18 @@ def test_channel_ends():
 
 
 def test_pump_trim_falls_as_the_channel_rises():
-    assert codes(29.0)["icp_ua"] == 64.0
-    assert codes(30.25)["icp_ua"] == 58.0
+    assert (codes(29.0)["trim"], codes(30.25)["trim"]) == (0, 3)
+    assert codes(29.0)["icp_ua"] == ICP_UA[0]
+    assert codes(30.25)["icp_ua"] == ICP_UA[3]
     trims = [codes(n)["trim"] for n in channels()]
     assert trims == sorted(trims)
     for n in channels():
-        assert abs(codes(n)["icp_ua"] * n ** 2 / (64.0 * 29 ** 2) - 1) < 0.025
+        assert abs(codes(n)["icp_ua"] * n ** 2 / (ICP_UA[0] * 29 ** 2) - 1) < 0.025
+
+
+def test_trim_codes_step_by_one_unit_of_detector_gain():
+    units = [gain / ICP_UA[0] * 32 for gain in ICP_UA]
+    assert units == pytest.approx([32, 31, 30, 29], abs=0.05)
 
 
 def test_refused_channels():

@@ -1,0 +1,168 @@
+"""Detector and pump measurements: net charge per reference cycle against the phase of fb."""
+
+import numpy as np
+
+from snipe.measure import MeasureError
+
+
+def cycle_charges(t, current, ref_edges, fb_edges, period):
+    """Phase of fb against each reference edge from the second on, and the charge over that cycle.
+
+    A cycle runs from half a period before its reference edge to half a period after, and only whole cycles count.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or t.size < 2:
+        raise MeasureError("time and current must be one-dimensional, of equal length and at least two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
+        raise MeasureError("a time or current is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    if not period > 0:
+        raise MeasureError(f"period {period} is not positive")
+    if ref_edges.size < 2 or fb_edges.size == 0:
+        raise MeasureError(f"{ref_edges.size} reference and {fb_edges.size} feedback edges are too few")
+    phase, charge = [], []
+    for edge in ref_edges[1:]:
+        start, stop = edge - period / 2, edge + period / 2
+        if start < t[0] or stop > t[-1]:
+            continue
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        if abs(nearest - edge) > period / 2:
+            raise MeasureError(f"no feedback edge within half a period of the reference edge at {edge:.4g} s")
+        inside = (t > start) & (t < stop)
+        times = np.concatenate(([start], t[inside], [stop]))
+        values = np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]))
+        phase.append(nearest - edge)
+        charge.append(np.trapezoid(values, times))
+    if not phase:
+        raise MeasureError("no whole reference cycle in the run")
+    return np.array(phase), np.array(charge)
+
+
+def secant_step(points, target=0.0):
+    """Next phase of a zero search from its last two (phase, charge) points, or a probe from a single point.
+
+    Charge rises with the phase of fb, so a single point steps 10 ps against the sign of its charge.
+    """
+    if not points:
+        raise MeasureError("no points to step from")
+    for phase, charge in points:
+        if not (np.isfinite(phase) and np.isfinite(charge)):
+            raise MeasureError(f"point ({phase}, {charge}) is not finite")
+    if len(points) == 1:
+        phase, charge = points[0]
+        return phase - np.sign(charge - target) * 10e-12 if charge != target else phase
+    (x0, q0), (x1, q1) = points[-2], points[-1]
+    if q1 == q0:
+        raise MeasureError("the net charge does not move with the phase")
+    slope = (q1 - q0) / (x1 - x0)
+    if slope <= 0:
+        raise MeasureError(f"the net charge falls as fb moves later ({slope:.3g} C/s)")
+    return x1 - (q1 - target) / slope
+
+
+def zero_of(points):
+    """Phase of zero net charge, interpolated between the nearest points on either side, or the closest point
+    where one has exactly zero charge."""
+    points = sorted((float(p), float(q)) for p, q in points)
+    if len(points) < 2:
+        raise MeasureError("need points on both sides of the zero")
+    if not all(np.isfinite(p) and np.isfinite(q) for p, q in points):
+        raise MeasureError("a point is not finite")
+    below = [point for point in points if point[1] <= 0]
+    above = [point for point in points if point[1] >= 0]
+    if not below or not above:
+        raise MeasureError(f"the charge does not change sign over {points[0][0]:.4g} to {points[-1][0]:.4g} s")
+    (x0, q0) = max(below, key=lambda point: point[1])
+    (x1, q1) = min(above, key=lambda point: point[1])
+    if q0 == q1:
+        return x0
+    return x0 + (0.0 - q0) * (x1 - x0) / (q1 - q0)
+
+
+def slopes_about(phase, charge, zero, reach=12.5e-12):
+    """Slopes of charge against phase above and below the zero, each a least-squares line through the cycles
+    within reach on its side, the cycles at the zero itself included in both.
+
+    Returns the slopes in A, up above the zero and dn below it.
+    """
+    phase = np.asarray(phase, dtype=float)
+    charge = np.asarray(charge, dtype=float)
+    if phase.ndim != 1 or phase.shape != charge.shape:
+        raise MeasureError("phase and charge must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(charge)) and np.isfinite(zero)):
+        raise MeasureError("a phase or charge is not finite")
+    offset = phase - zero
+    result = {}
+    tie = 1e-12
+    for name, side in (("up", (offset >= -tie) & (offset <= reach)), ("dn", (offset <= tie) & (offset >= -reach))):
+        x = offset[side]
+        if x.size < 3 or np.ptp(x) < 4e-12:
+            raise MeasureError(f"only {x.size} cycles spanning {np.ptp(x) * 1e12 if x.size else 0:.1f} ps on the "
+                               f"{name} side of the zero")
+        result[name] = float(np.polyfit(x, charge[side], 1)[0])
+    return result
+
+
+def refined_zero(points, slopes):
+    """Zero from points held near it, each moved along the slope on its side of the zero."""
+    if not points:
+        raise MeasureError("no points near the zero")
+    if not all(np.isfinite(slopes.get(side, np.nan)) and slopes[side] > 0 for side in ("up", "dn")):
+        raise MeasureError(f"slopes {slopes} are not positive")
+    estimates = []
+    for phase, charge in points:
+        if not (np.isfinite(phase) and np.isfinite(charge)):
+            raise MeasureError(f"point ({phase}, {charge}) is not finite")
+        estimates.append(phase - charge / (slopes["up"] if charge > 0 else slopes["dn"]))
+    return float(np.mean(estimates))
+
+
+def zero_spread(zeros, centre):
+    """Largest distance of the zero at any other vctrl from the zero at centre.
+
+    zeros maps vctrl in V to the zero in s.
+    """
+    if centre not in zeros:
+        raise MeasureError(f"no zero at the centre {centre} V")
+    others = [value for level, value in zeros.items() if level != centre]
+    if not others:
+        raise MeasureError("no zero away from the centre")
+    values = [zeros[centre], *others]
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError("a zero is not finite")
+    return float(max(abs(value - zeros[centre]) for value in others))
+
+
+def resonance(freq, z_re, z_im):
+    """Frequency at which the susceptance of a tank, from its impedance, rises through zero."""
+    freq = np.asarray(freq, dtype=float)
+    z = np.asarray(z_re, dtype=float) + 1j * np.asarray(z_im, dtype=float)
+    if freq.ndim != 1 or freq.shape != z.shape or freq.size < 2:
+        raise MeasureError("frequency and impedance must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(z))) or np.any(z == 0):
+        raise MeasureError("an impedance is not finite or is zero")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency is not increasing")
+    susceptance = (1 / z).imag
+    rises = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if rises.size != 1:
+        raise MeasureError(f"the susceptance rises through zero {rises.size} times")
+    k = rises[0]
+    return float(freq[k] - susceptance[k] * (freq[k + 1] - freq[k]) / (susceptance[k + 1] - susceptance[k]))
+
+
+def largest_slope(levels, freqs):
+    """Largest df/dv between neighbouring points, and the level midway between them."""
+    levels = np.asarray(levels, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if levels.ndim != 1 or levels.shape != freqs.shape or levels.size < 2:
+        raise MeasureError("levels and frequencies must be one-dimensional, of equal length and two or more")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(freqs))) or np.any(np.diff(levels) <= 0):
+        raise MeasureError("levels must be finite and increasing")
+    slopes = np.diff(freqs) / np.diff(levels)
+    k = int(np.argmax(slopes))
+    return float(slopes[k]), float((levels[k] + levels[k + 1]) / 2)

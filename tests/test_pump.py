@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from benches import pump
+from snipe.measure import MeasureError
+
+DELAY = 30e-12  # the counters' output stage between the applied and the measured phase
+
+
+def fake_run(zero, up=90e-6, dn=80e-6):
+    """Stands in for detector_run: charge per cycle of a kinked line about zero, phases measured DELAY late."""
+    def run(env, folder, files, name, vctrl, c_vctrl, phases, loads):
+        measured = np.asarray(phases[1:-1]) + DELAY
+        offset = measured - zero
+        return measured, np.where(offset >= 0, up * offset, dn * offset), None
+    return run
+
+
+def test_edges_file_places_each_fall_after_its_reference_edge(tmp_path):
+    phases = [0.0, 10e-12, -10e-12]
+    text = pump.edges_file(tmp_path / "edges.spice", phases, 1.2).read_text()
+    assert text.startswith("vx3 x3 0 pwl(")
+    values = [float(field) for field in text[text.index("(") + 1:text.rindex(")")].split()]
+    times, levels = values[0::2], values[1::2]
+    assert len(times) == 1 + 4 * len(phases)
+    falls = [times[1 + 4 * k] for k in range(len(phases))]
+    assert falls == pytest.approx([pump.START_S + k * pump.PERIOD_S + p for k, p in enumerate(phases)])
+    assert levels[1:5] == [1.2, 0.0, 0.0, 1.2]
+
+
+def test_edges_file_refuses_crossing_edges(tmp_path):
+    with pytest.raises(MeasureError):
+        pump.edges_file(tmp_path / "edges.spice", [0.0, -pump.PERIOD_S], 1.2)
+
+
+def test_held_points_average_each_hold():
+    phase = np.array([1, 1, 1, 1, 2, 2, 2, 2], dtype=float)
+    charge = np.array([0, 2, 0, 2, 5, 7, 5, 7], dtype=float)
+    assert pump.held_points(phase, charge, [0, 1], 4) == [(1.0, 1.0), (2.0, 6.0)]
+    assert pump.held_points(phase, charge, [0, 1, 2, 3], 2) == [(1.0, 1.0), (1.0, 1.0), (2.0, 6.0), (2.0, 6.0)]
+    with pytest.raises(MeasureError):
+        pump.held_points(phase, charge, [0, 1, 2], 2)
+
+
+@pytest.mark.parametrize("zero", [-25e-12, 4e-12, 60e-12])
+def test_zero_search_finds_the_zero_in_measured_phase(monkeypatch, zero):
+    monkeypatch.setattr(pump, "detector_run", fake_run(zero))
+    found, applied, points = pump.zero_search({}, None, [], 0.6, 1e-12, {}, pump.CENTRE_LEVELS_S)
+    # a straight line between points either side of the kink, up to 20 ps apart
+    assert found == pytest.approx(zero, abs=1e-12)
+    assert applied == pytest.approx(zero - DELAY, abs=1e-12)
+    assert len(points) >= 2
+
+
+def test_zero_search_fails_where_the_charge_never_changes_sign(monkeypatch):
+    def flat(env, folder, files, name, vctrl, c_vctrl, phases, loads):
+        measured = np.asarray(phases[1:-1])
+        return measured, np.full(measured.size, 1e-15), None
+    monkeypatch.setattr(pump, "detector_run", flat)
+    with pytest.raises(MeasureError):
+        pump.zero_search({}, None, [], 0.6, 1e-12, {}, pump.CENTRE_LEVELS_S)
