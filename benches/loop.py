@@ -17,6 +17,7 @@ from snipe.channel import codes
 SHORT_RUN_S = 0.1e-6  # twenty reference cycles of the transistor top from lock
 MODEL_RUN_S = 0.6e-6  # the model has settled by 0.3 us, and 64 reference cycles follow
 RIPPLE_WINDOW_S = 20e-9
+DRIFT_STOP_S = 40.5e-9  # the oscillator's drift from 10 to 40 ns after start, pump off and filter held
 AGREEMENT_LIMIT_PCT = 20.0  # a lock figure from the model stands only where the model agrees with the transistors
 
 
@@ -69,11 +70,16 @@ def run_two(env, folder, entry, started):
     delay gives it the transistor top's own first error, so that both step responses start from the same phase.
     """
     files, solved, preset, params = transistor_setup(folder, entry)
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
         running = pool.submit(top.run_top, folder, "loop", files, {**params, "tstop": top.RELEASE_S + SHORT_RUN_S},
-                              solved, 3 * 3600)
+                              dict(solved), 3 * 3600)
+        drifting = pool.submit(top.run_top, folder, "drift", files,
+                               top.deck_params(entry, preset["band"], preset["vctrl"], pump_en=0, stop=DRIFT_STOP_S),
+                               dict(solved))
         model = model_setup(folder, files, entry, preset)
         table = running.result()
+        drift_table = drifting.result()
+    drift_hz, windows = measure.drift(drift_table["time"], drift_table["v(xs.tp)"] - drift_table["v(xs.tn)"])
 
     # TRANSISTORS FROM LOCK
     errors, fb_edges = top.phase_errors(env, table)
@@ -119,6 +125,9 @@ def run_two(env, folder, entry, started):
     print(f"agreement_pct = {agreement:.2f}")
     print(f"power_mw = {1e3 * top.supply_power(env, table, 50e-9):.2f}")
     print(f"vctrl_ripple_mv = {1e3 * ripple:.3f}")
+    print("* oscillator at the preset, pump off, from 10 ns in 5 ns windows: "
+          + " ".join(f"{f / 1e9:.6f}" for f in windows) + " GHz", file=sys.stderr)
+    print(f"drift_mhz = {drift_hz / 1e6:.3f}")
     print(f"cpu_min = {spice.cpu_minutes():.1f}")
     print(f"wall_min = {(time.time() - started) / 60:.1f}")
 

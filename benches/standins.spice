@@ -7,7 +7,7 @@
 vmid vmid_src VSS 0.6
 rmid vmid_src vmid 1k
 iicp VDDC icp 10u
-iivco VDDC ivco 20u
+iivco VDDC ivco 80u
 iibuf VDDC ibuf 20u
 iipsc VDDC ipsc 20u
 iic2c VDDC ic2c 20u

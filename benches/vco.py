@@ -1,4 +1,5 @@
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -44,9 +45,10 @@ vdd VDD 0 {{vdd}}
 vbias BIAS 0 {{vdd_cml}}
 
 * BIAS STAND-INS
-* The bias block is not in this bench. Each ib pin gets a 20 uA source with a 10 kohm series
-* resistor standing for the bias PMOS, and vmid comes from 0.6 V through 1 kohm.
-iosc BIAS ib_osc_src 20u
+* The bias block is not in this bench. The oscillator's ib pin gets 80 uA and the buffer's 20 uA,
+* each through a 10 kohm series resistor standing for the bias PMOS, and vmid comes from 0.6 V
+* through 1 kohm.
+iosc BIAS ib_osc_src 80u
 rosc ib_osc_src ib_osc 10k
 ibuf BIAS ib_buf_src 20u
 rbuf ib_buf_src ib_buf 10k
@@ -54,11 +56,13 @@ vmid vmid_src 0 {VMID}
 rmid vmid_src vmid 1k
 
 * CONTROLS
-* vctrl comes through 10 kohm, the output resistor of the loop filter.
+* vctrl comes through the loop filter itself, as in the top, with a source in place of the pump at
+* its input, so that C3 takes the tank's second harmonic off vctrl.
 ven en_drive 0 {{vdd}}
 ren en_drive en 1k
 {bits}vctrl vctrl_src 0 {{vc}}
-rctrl vctrl_src vctrl 10k
+vfilter_low filter_low 0 0
+xfilter VDD 0 filter_low filter_low vmid vctrl_src vctrl filter
 
 * OSCILLATOR AND BUFFER
 xcoil tp tn VDDO coil
@@ -116,20 +120,8 @@ def tuning_curve(band, vctrl_points, folder):
     return [float(point["frequency"]) for point in simulate(band, vctrl_points, folder)]
 
 
-def landing_band(folder):
-    """Band whose frequency at vmid is nearest the middle of the output range, as the search picks it."""
-    centres = [tuning_curve(band, [VMID], Path(folder) / "centre")[0] for band in BANDS]
-    return int(np.argmin(np.abs(np.array(centres) - LANDING_TARGET)))
-
-
-def landing_kvco(folder):
-    """Largest Kvco in Hz/V over the landing window of the band that holds 5.925 GHz."""
-    band = landing_band(folder)
-    frequencies = tuning_curve(band, LANDING, folder)
-    return measure.kvco_window(LANDING, frequencies, *WINDOW)[1]
-
-
 def main():
+    started = time.time()
     env = spice.corner()
     folder = spice.workdir("vco")
 
@@ -142,28 +134,18 @@ def main():
             raise BenchError(f"band {band} does not rise with vctrl")
 
     # LANDING WINDOW
-    curves = {}
-    for band in BANDS:
-        low, high = bands[band]
-        if high < OUTPUT_RANGE[0] or low > OUTPUT_RANGE[1]:
-            continue
-        points = simulate(band, LANDING, folder / "window")
-        window = (points[0]["frequency"], points[-1]["frequency"])
-        if window[1] >= OUTPUT_RANGE[0] and window[0] <= OUTPUT_RANGE[1]:
-            curves[band] = points
-    if not curves:
-        raise BenchError("no band holds the output range inside the landing window")
-    slopes = []
-    for band, points in curves.items():
-        k_min, k_max, v_max = measure.kvco_window(LANDING, [p["frequency"] for p in points], *WINDOW)
-        slopes.append((k_min, k_max, v_max, band))
-    k_min = min(entry[0] for entry in slopes)
-    k_max, v_peak = max((entry[1], entry[2]) for entry in slopes)
+    # the band that the search picks for the middle of the range, with vctrl preset to vmid
+    holding = [band for band in BANDS if bands[band][0] <= LANDING_TARGET <= bands[band][1]]
+    if not holding:
+        raise BenchError(f"no band holds {LANDING_TARGET / 1e9:.3f} GHz")
+    at_vmid = {band: tuning_curve(band, [VMID], folder / "centre")[0] for band in holding}
+    centre_band = min(holding, key=lambda band: abs(at_vmid[band] - LANDING_TARGET))
+    curves = {centre_band: simulate(centre_band, LANDING, folder / "window")}
+    k_min, k_max, v_peak = measure.kvco_window(LANDING, [p["frequency"] for p in curves[centre_band]], *WINDOW)
 
     # CURRENT AND SWING
     every = [point for points in edges.values() for point in points]
     every += [point for points in curves.values() for point in points]
-    centre_band = min(curves, key=lambda band: abs(curves[band][2]["frequency"] - LANDING_TARGET))
     centre = curves[centre_band][2]
 
     report = folder / "tuning.txt"
@@ -183,6 +165,8 @@ def main():
     print(f"kvco_peak_v = {v_peak:.3f}")
     print(f"vco_current_ma = {centre['osc_current'] * 1e3:.3f}")
     print(f"swing_v = {min(point['swing'] for point in every):.3f}")
+    print(f"cpu_min = {spice.cpu_minutes():.2f}")
+    print(f"wall_min = {(time.time() - started) / 60:.2f}")
     print(f"band {centre_band} at vmid: tank {centre['swing']:.3f} V pp, buffer {centre['output_swing']:.3f} V pp, "
           f"VDDC {centre['buf_current'] * 1e3:.3f} mA; smallest buffer swing "
           f"{min(point['output_swing'] for point in every):.3f} V pp; table in {report}", file=sys.stderr)

@@ -71,8 +71,9 @@ cwvmid vmid VSS 100f                                      $ wire load estimate, 
 * OUTPUTS
 xpicp picp pgate VDDC VDDC sg13_hv_pmos w=16u l=1u         $ two units, 10 uA
 xpicpc icp pcasc picp VDDC sg13_hv_pmos w=16u l=1u         $ cascode, same width
-xpvco pvco pgate VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2    $ four units, 20 uA
-xpvcoc ivco pcasc pvco VDDC sg13_hv_pmos w=32u l=1u ng=2   $ cascode, same width
+xclampicp icp icp VSS VSS sg13_hv_nmos w=2u l=1u           $ off at the pump's 0.27 V, holds icp near 0.9 V when the pump is off
+xpvco pvco pgate VDDC VDDC sg13_hv_pmos w=128u l=1u ng=8   $ sixteen units, 80 uA
+xpvcoc ivco pcasc pvco VDDC sg13_hv_pmos w=128u l=1u ng=8  $ cascode, same width
 xpbuf pbuf pgate VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2    $ four units, 20 uA
 xpbufc ibuf pcasc pbuf VDDC sg13_hv_pmos w=32u l=1u ng=2   $ cascode, same width
 xppsc ppsc pgate VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2    $ four units, 20 uA

@@ -4,10 +4,17 @@
 * TAIL REFERENCE
 * Every mirror device and the enable switch are thick oxide, because ib rises to the
 * bias PMOS level (up to VDDC) and ns follows it while en is low.
-xref ib ib ns VSS sg13_hv_nmos w=2u l=1u               ; 20 uA unit, long for a steady ratio
+* The tail drains rise by about 0.2 V as the core starts and kick the gate through their
+* overlap capacitance. The reference runs at 80 uA so that the kick settles in about 3 ns,
+* because a capacitor on the gate would stretch it over the first tens of ns.
+xref ib ib ns VSS sg13_hv_nmos w=2u l=1u m=4           ; four 20 uA units, long for a steady ratio
 xtail tail ib ns VSS sg13_hv_nmos w=2u l=1u m=146      ; 3 mA while oscillating
-xsink pg ib ns VSS sg13_hv_nmos w=2u l=4u              ; about 4.3 uA for the replica
+xsink pg ib ns VSS sg13_hv_nmos w=2u l=1u m=2          ; 40 uA for the ladder, short for little gate load
+xvmid vmid ib nsv VSS sg13_hv_nmos w=2u l=1u m=2       ; matches xsink, see VARACTOR BIAS
 xoff ns en VSS VSS sg13_hv_nmos w=600u l=0.45u ng=30   ; under 40 mV at 3 mA and VDD 1.14 V
+* xvmid has its own switch. On ns, with en low, the bias current into ib would find a path
+* through xvmid into vmid and lift it to 1.23 V in standby.
+xoffv nsv en VSS VSS sg13_hv_nmos w=8u l=0.45u         ; xoff's density at 40 uA, so xvmid's source sits as ns
 
 * CORE
 xq1 tp tn tail VSS npn13G2 Nx=2  ; Nx=2 for the 3 mA tail
@@ -18,14 +25,20 @@ xq2 tn tp tail VSS npn13G2 Nx=2  ; matches xq1
 * steps the five slice levels 129 mV apart around it. The top level reaches 1.34 V at
 * the cold slow corner, where the PMOS source is at the edge of triode with VDDO at
 * 1.425 V and the steps shrink by about 10 %, so the ladder must not grow upwards.
-xpd pg pg VDDO VDDO sg13_hv_pmos w=32u l=1u ng=4  ; diode for the 4.3 uA replica current
-xps t4 pg VDDO VDDO sg13_hv_pmos w=32u l=1u ng=4  ; matches xpd, wide for headroom at t4
-xrs4 t4 t3 VSS rppd w=0.5u l=57.45u               ; 29 kohm, one 129 mV step
-xrs3a t3 rg VSS rppd w=0.5u l=40.14u              ; 20.5 kohm, one step with xrs3b
-xrs3b rg t2 VSS rppd w=0.5u l=17.06u              ; 8.8 kohm, rg 0.3 step above t2
-xrs2 t2 t1 VSS rppd w=0.5u l=57.45u               ; 29 kohm, one 129 mV step
-xrs1 t1 t0 VSS rppd w=0.5u l=57.45u               ; 29 kohm, one 129 mV step
-xrep t0 rg vmid VSS sg13_lv_nmos w=2u l=0.25u     ; varactor unit size, tracks its threshold
+* The varactor gates draw charge from the ladder as the swing builds, so the ladder runs at
+* 40 uA through 3.3 kohm steps and settles within a few ns. Capacitors on the levels would
+* hold it instead for over 100 ns after a wake from standby. The replica returns the
+* ladder current into vmid, whose buffer sinks only a few uA, so xvmid takes the same
+* current back to VSS.
+xpd pg pg VDDO VDDO sg13_hv_pmos w=320u l=1u ng=40  ; diode for the 40 uA ladder current
+xps t4 pg VDDO VDDO sg13_hv_pmos w=320u l=1u ng=40  ; matches xpd, wide for headroom at t4
+xrs4 t4 t3 VSS rppd w=5u l=64u                      ; 3.3 kohm, one 129 mV step
+xrs3a t3 rg VSS rppd w=5u l=44.72u                  ; 2.3 kohm, one step with xrs3b
+xrs3b rg t2 VSS rppd w=5u l=19u                     ; 1.0 kohm, rg 0.3 step above t2
+xrs2 t2 t1 VSS rppd w=5u l=64u                      ; 3.3 kohm, one 129 mV step
+xrs1 t1 t0 VSS rppd w=5u l=64u                      ; 3.3 kohm, one 129 mV step
+xrep t0 rg vmid VSS sg13_lv_nmos w=2u l=0.25u m=9   ; varactor unit size at 4.4 uA each, tracks its threshold
+xcmid vmid VSS cap_cmim w=42.4u l=42.4u             ; 2.7 pF, keeps pickup on the long vmid route off the ladder
 
 * VARACTOR SLICES
 * The outer slices are larger, so the summed C-V slope is flat over vctrl 0.43 to 0.77 V.

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed. The reviewers had no part in the plan and worked from the
-requirements and the plan alone. A second set of cases came later from a reading of the plan, and the L cases from a review of the first loop. Each case that held
-is kept here with its fix and the bench or run that covers it. Parts marked *not built yet* stand in
+requirements and the plan alone. A second set of cases came later from a reading of the plan, the L cases from a
+review of the first loop, the M cases from a review of the model's plan, the N cases from a review of the model and
+logic as they landed, and the P cases from a review of the plan as the N cases changed it. Each case that held is
+kept here with its fix and the bench or run that covers it. Parts marked *not built yet* stand in
 ``signoff/pending`` until they exist.
 
 .. list-table::
@@ -231,4 +233,91 @@ is kept here with its fix and the bench or run that covers it. Parts marked *not
      - Every bridge edge is set. The model bench sweeps the pump view through the transistor sweep's phases for
        each trim code, and the slopes and the charge at zero phase must agree within 3 %. The oscillator view's
        open-loop frequency must agree with its table within 0.05 % at the long runs' step.
-     - rows model_pump_slope, model_pump_offset, model_table_long: model bench
+     - rows model_pump_slope, model_pump_offset: pump view bench; model_table_long: model bench
+   * - N1
+     - The zero of net charge per reference cycle moved with vctrl by about 1.2 ps per mV, because the pump's idle
+       current ran to vmid and the cascode drains jumped by vmid - vctrl at each edge. Channels at the ends of a
+       band held 75 ps or more of static error against the 50 ps of lock and relock.
+     - high
+     - Each source's idle current steers to a node that a follower holds at the output, with a PMOS and an NMOS input
+       pair for 0.40 to 0.80 V at 1.14 V, and small steering switches whose channel charge moves little with vctrl.
+       The zero's spread over 0.40 to 0.80 V is 2.6 to 10.3 ps at tt, slow, fast, slow_cold and fast_hot.
+     - project rows pump_zero, pump_zero_spread: pump bench; follower_error: follower bench; the model bench prints
+       every channel's static error and names the worst
+   * - N2
+     - The bandwidth rows used the mean of a kinked fit over +-150 ps, while the slope about an integer channel's zero
+       was 95 to 102 uA, which puts the loop near 2.8 MHz.
+     - high
+     - The pump bench measures the slopes about the zero at +-5 and +-10 ps in both directions, and the repaired
+       pump's up and down slopes agree within 3 % at every corner and sample. The trim table holds that gain.
+     - project row pump_slope_split: pump bench; rows bandwidth_low, bandwidth_high: model bench
+   * - N3
+     - A CHANNEL write on the edge where start-up leaves its preparation for the search, or on the last edge of wake,
+       was lost, and the loop locked on the old channel while CHANNEL read the new one.
+     - high
+     - A write leaves a pending flag that every state honours, and the search-pending flag clears when a search
+       starts on the current channel.
+     - tests/test_logic.py: a write swept over every lclk edge from enable (1069 edges) and from wake (83) in the
+       stand-in; case write_sweep_sample in the logic bench; rows standin_failures, logic_failures
+   * - N4
+     - Standby written during the oscillator's start let run rise for 10 ns before everything stopped.
+     - medium
+     - Standby from any state but CLOSED goes straight to the stopped outputs, and no output leaves its standby
+       level while standby is set.
+     - tests/test_logic.py: standby swept over every lclk edge of the start-up (1014 edges); case
+       standby_sweep_sample in the logic bench
+   * - N5
+     - lock_corners was met at fast on a model whose own agreement row missed there.
+     - high
+     - The loop bench prints no lock_error_ps where its agreement misses, so the lock rows fail there and stand
+       pending with both figures.
+     - rows lock_corners, model_agreement: loop bench
+   * - N6
+     - The oscillator's bias nodes settle over 20 to 40 ns after start and move the frequency by about 3 MHz, so a
+       tuning window of 3 to 8 ns read a frequency that the loop never sees.
+     - high
+     - The tail mirror gate, the varactor ladder, its replica and vmid are decoupled with cap_cmim, and the bias
+       block's pump current pin is clamped while the pump is off.
+     - project row vco_drift: vco bench; model_agreement: loop bench
+   * - N7
+     - The sign-off step took 4414 s on 8 cores, and the two faults reran the model and logic benches whole.
+     - high
+     - Each bench has its own entry point over shared modules, runs its independent simulations side by side and
+       prints its CPU minutes. The pump view is its own short bench, and the logic slip is caught by the stand-in
+       bench in Icarus alone.
+     - the CPU table of the README and the clean-clone CI time
+   * - N8
+     - The review table named an oscillator deck that no commit held.
+     - low
+     - The vco bench loads the oscillator as the top does.
+     - vco bench
+   * - P1
+     - Twenty reference cycles hold two accumulator-cycle means, through which a pump view with half or twice the
+       gain reads 13 to 23 %.
+     - high
+     - The agreement compares every reference cycle. A view with 0.7 of the fitted gain reads 12.41 % against
+       6.16 % (hand run at tt, doc/failures.rst), under the 20 % row, so twenty cycles still cannot fail it.
+     - row model_agreement: loop bench; the gain check is listed as open
+   * - P2
+     - The trim followed the channel but not the corners' spread of the detector gain.
+     - medium
+     - The trim table holds the detector gain centred on its spread over the corners (85.1, 82.5, 79.8 and
+       77.1 uA), and the filter was resized so that the bandwidth grows slower than the loop gain.
+     - rows bandwidth_low, bandwidth_high, peaking: model bench
+   * - P3
+     - The CI budget was smaller than its benches.
+     - medium
+     - A budget from measured rates, near 60 minutes of 8 cores when the specification is complete.
+     - the CPU table of the README
+   * - P4
+     - The search can land a channel anywhere in 0.40 to 0.80 V, wider than the offset row's range.
+     - medium
+     - The zero's spread is held over 0.40 to 0.80 V, and the follower has its own bench.
+     - project rows pump_zero_spread and follower_error; the crossings slow_cold and fast_hot by hand
+   * - P5
+     - The relock budget used 182 pF and measured the window from zero.
+     - medium
+     - C1 is 360 pF and the held network about 368 pF. The pump clamps its open output to vmid in standby, and the
+       hold switch and clamp leak under 0.12 nA into the held network at 85 C (operating point, tt, slow and
+       fast_hot), against the 5.5 nA that 3 mV over 200 us allow.
+     - row relock (relock bench, not yet in the sign-off)

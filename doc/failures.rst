@@ -391,3 +391,93 @@ Crossings
   rises from 274 to 316 ps after a /5 cycle and the counters add about 30 ps. At 6.5 GHz the counters put out mc
   490 ps into a 615 ps output period. The slow and cold crossing therefore needs a faster converter and counters
   as well as the shifter.
+
+Loop core repairs
+-----------------
+
+Logic:
+
+- The sequencer acted on the one-cycle write pulse of CHANNEL (review N3). A write whose pulse fell on the edge
+  where the preparation handed over to the search, or on the last edge of wake, set the pending flags, but no later
+  state read them, and the loop locked on the old codes. A sweep of the write over every lclk edge in the stand-in
+  found it at edge 195 after enable and edge 15 after wake on the old RTL. Every state now acts on the pulse or the
+  pending flag, a search never starts on a write's edge, and the search-pending flag clears when a search starts.
+- Standby written during start-up went through SLEEP, which decodes to run (review N4). The sweep over the start-up
+  found run and the oscillator enables rising at edges 151 to 166 after enable, and pump_en rising at edge 786, where
+  the search ended on the request's edge. Standby from any state but CLOSED now goes straight to STANDBY, and no
+  output leaves its standby level while standby is set.
+- The harness's load check compared the strobe's codes with CHANNEL as it stood when load rose, not when s and f were
+  set, so a write on edge 167 or 168 failed on both RTLs. It now compares with CHANNEL two edges earlier.
+
+Detector, pump and filter:
+
+- A first follower with both input pairs' mirrors tied at one node drove a common-source output. That node sat near
+  0.38 V, below the NMOS pair's sources at high inputs, so the output could not pass 0.61 V (185 mV of error).
+  Folding the NMOS pair through PMOS cascodes into the PMOS pair's mirror brought the error under 1.5 mV at tt, slow,
+  fast and both crossings.
+- An .ic on the follower's output put it out of step with the follower's inner nodes, so it walked 6 mV and the
+  charge per cycle drifted by about 1 fC. The pump bench leaves that node free.
+- With 12 and 6 um steering switches the zero of net charge moved +15 to +21 ps from 0.60 to 0.40 V, because each
+  switch's channel charge follows its overdrive and so vctrl. Switches of a quarter of that width bring the spread to
+  2.6 to 10.3 ps over the corners and crossings, and the detector gain from 0.86 of the DC current to about 1.0.
+- At slow_cold the detector started from its floating latches, which pulled the follower's node 100 mV off, and the
+  class-A output slewed for about 25 ns, so the slopes read 25 against 106 uA. The pump bench holds the detector in
+  reset until 0.5 ns before the first reference edge.
+- With the reset taken from the buffered outputs, the zero moved to +41 ps with a 0.5 um edge device in the
+  reference half, and to -22 ps with 1 um. 0.7 um centres the corners.
+- The bias block's pump reference is 8.0 to 9.85 uA over the corners, not 10 uA, and the detector gain follows it.
+- The architecture's filter (R1 4.5 kohm, C2 0.5 pF, about 150 uA) spans 1.61 to 2.63 MHz at tt over Kvco 352 to
+  480 MHz/V and the two end channels, because its bandwidth grows about 1.07 times as fast as the loop gain. With
+  R1 7.7 kohm, C1 360 pF, C2 2 pF, R3 1.16 kohm and C3 5.5 pF the same grid spans 1.514 to 2.462 MHz over tt, slow
+  and fast (linear loop on the filter subcircuit, schematic), with 52 to 66 degrees of margin. The margin to both
+  bandwidth rows is 1 to 1.5 %.
+- In the pump bench's tank deck, `$&vdd` inside an AC plot read node VDD's AC value (0), so every band read as band 0.
+  The parameter was renamed.
+- At slow the top's partial guess failed with every stepping method and the pseudo-transient, after about 8 CPU
+  minutes, and run_top raised instead of trying the stepped start. A failed partial start now goes on to the
+  stepped one, and the guess decks hold the .ic nodes (pump output and filter) with sources, because a plain
+  operating point ignores .ic and the follower then tracks a floating pump output.
+- With the pump off and the filter not held, the pump's standby clamp pulls the filter toward vmid during a tuning
+  run. The logic never turns the pump off without holding the filter, so the tuning runs now hold it too.
+
+Oscillator settling:
+
+- With the pump off, the bias block's icp pin floated up, kicked the shared cascode, sagged vmid and dipped the
+  oscillator's tail reference. The diode clamp xclampicp is in the bias block now, and on a deck of the oscillator
+  with the real bias, its next stages and the filter (band 4, 0.6 V) it took the drift from the 10 to 15 ns window to
+  the 35 to 40 ns window from 3.2 to 1.46 MHz at tt and from 10.1 to 6.0 MHz at fast.
+- The tail drains rise about 0.2 V as the core starts and kick the 146-unit mirror gate through their overlap
+  capacitance, and through the 20 uA diode the gate relaxed over 10 to 15 ns. A capacitor on the gate stretches the
+  kick instead. An 80 uA reference (xref m=4, and sixteen bias units on ivco) settles it in about 2.5 ns.
+- The varactor gates draw charge from the ladder as the swing builds. With the tail repaired alone the drift was still
+  1.04 MHz at tt. 2.7 pF on every level gave 0.11 MHz but held the ladder at 0.60 V of its 1.28 V for 400 ns after a
+  wake, so the ladder runs at 40 uA through 3.3 kohm steps instead, which gives 0.098 MHz at tt and 0.157 MHz at fast
+  on the same deck. The ladder's levels are therefore not decoupled (L6), and vmid is, with 2.7 pF.
+- At 43 uA the replica's current raised vmid by 40 mV and moved band 4 down 142 MHz. The matched sink xvmid takes the
+  same current back to VSS.
+- Long sink devices (l=4u) added about 0.75 pF to the tail gate, and the drift rose to 0.27 MHz. Short units (l=1u)
+  mended it.
+- A vco bench with the top's loads (the real bias block, the prescaler held in reset with its converter, the output
+  buffer into 100 ohm and 200 fF, the filter and every wire load of the top) was built and agreed with the top's
+  tuning runs within about 0.2 MHz at tt. It took 17.6 to 27.3 CPU minutes a run against the 3 budgeted, because the
+  prescaler doubles the cost of each simulated ns, and its operating point was not found at fast and 85 C, which
+  needs the top's stepped start. It is not the sign-off's vco bench, which keeps its estimated loads with the 80 uA
+  reference (L2 and N8 stay open). At fast and -20 C it read 0.968 MHz of drift, from vctrl drooping 2.24 mV with the
+  pump off and the filter not held.
+- In the top with the pump off and the filter not held (60 ns, band 4, 0.6 V), vctrl fell 4.9 mV at tt and 9.3 mV at
+  fast, and the frequency followed it. Referred to each window's mean vctrl, the 10 to 15 ns window lay within 0.08 and
+  0.33 MHz of the 50 to 60 ns window at tt and fast, and the 3 to 8 ns window 0.30 and 1.58 MHz below it.
+
+Loop bench and model bench:
+
+- The detector's zero with the first-cut pump, swept with the loop's own edges at the lowest and highest lock vctrl
+  of the channels at tt (0.455 and 0.698 V in the model bench, schematic, hand run), lies outside the sweep's
+  -126 to +150 ps: the net charge per cycle stays positive at 0.40 V and negative at 0.80 V over the whole sweep, and
+  the fits extrapolate to -311 and +228 ps. The channels at the ends of a band therefore held static errors of about
+  100 to 200 ps, twice what review N1 read at 0.455 and 0.698 V. The model bench now prints every channel's static
+  error and names the worst.
+- A pump view with 0.7 of the fitted gain, in the loop bench's model run at tt against the same transistor run
+  (hand run, schematic, first-cut pump), gives 12.41 % of per-cycle agreement against 6.16 % for the fitted view,
+  and 10.49 % against 5.27 % with the accumulator-cycle means. Twenty reference cycles therefore do not fail a 30 %
+  gain error against the 20 % row. The agreement now compares every reference cycle (review P1), but a run long
+  enough to fail such a view is not in the budget.

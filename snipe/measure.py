@@ -225,6 +225,27 @@ def kinked_line(phase, charge, steps=2001):
     return dict(up=float(up), dn=float(dn), kink=float(kink), offset=float(offset))
 
 
+DRIFT_WINDOWS = [(start * 1e-9, (start + 5) * 1e-9) for start in range(10, 40, 5)]
+
+
+def drift(time, tank, windows=DRIFT_WINDOWS):
+    """Largest frequency change in Hz of any later window against the first, and each window's frequency."""
+    if len(windows) < 2:
+        raise MeasureError("a drift needs at least two windows")
+    time = np.asarray(time, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    frequencies = []
+    for start, stop in windows:
+        if stop <= start:
+            raise MeasureError(f"window {start} to {stop} is empty")
+        if time.size == 0 or time[-1] < stop:
+            raise MeasureError(f"the run ends before the window {start * 1e9:g} to {stop * 1e9:g} ns")
+        inside = (time >= start) & (time <= stop)
+        frequencies.append(frequency(time[inside], tank[inside], 0.0, start))
+    changes = np.array(frequencies[1:]) - frequencies[0]
+    return float(np.max(np.abs(changes))), frequencies
+
+
 def kinked_zero(fit):
     """Phase at which a kinked_line fit's charge is zero."""
     for side, above in (("up", True), ("dn", False)):

@@ -15,8 +15,8 @@ RUN_S = 0.6e-6  # the whole transistor loop, a make target
 STEP_S = 1 / (6.05e9 * 50)  # 50 time steps a cycle at the top of the range
 TUNING_POINTS_V = (0.45, 0.6, 0.75)
 BAND_PROBE_V = 0.6
-TUNING_FROM_S = 3e-9   # at tt the frequency from 2 ns on is within 20 kHz of that from 8 ns on
-TUNING_STOP_S = 8e-9
+TUNING_FROM_S = 10e-9  # the oscillator's bias has settled: within 0.33 MHz of 50 to 60 ns at tt and fast
+TUNING_STOP_S = 15e-9
 PRESET_TOLERANCE_HZ = 0.3e6  # 5.5 ps of held phase error
 PRESET_TRIES = 3
 
@@ -180,8 +180,33 @@ def held_initial_conditions(deck):
     if held is None:
         raise spice.SimulationError("the deck has no .ic line to hold")
     pinned = re.findall(r"v\(([^)]+)\)=(\{[^}]*\}|\S+)", held.group(0))
-    sources = "".join(f"v_held{index} {node} 0 {value}\n" for index, (node, value) in enumerate(pinned))
-    return deck.replace(held.group(0), sources), pinned
+
+    # nodes that the deck's own voltage sources tie together take one source between them, or none where one side is
+    # ground, because a loop of voltage sources has no solution
+    group = {"0": "0"}
+
+    def root(node):
+        node = node.lower()
+        while group.setdefault(node, node) != node:
+            node = group[node]
+        return node
+
+    inside = False
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            inside = words[0].lower() == ".subckt"
+        elif not inside and len(words) >= 3 and words[0][0] in "vV":
+            first, second = root(words[1]), root(words[2])
+            if first == "0":
+                first, second = second, first
+            group[first] = second
+    sources, taken = [], {"0"}
+    for node, value in pinned:
+        if root(node) not in taken:
+            taken.add(root(node))
+            sources.append(f"v_held{len(sources)} {node} 0 {value}\n")
+    return deck.replace(held.group(0), "".join(sources)), pinned
 
 
 def with_standin_bias(text):

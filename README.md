@@ -214,27 +214,32 @@ standby and watches the reference from the feedback domain.
 | sequence | steps | time in the model at tt (logic bench, hand run) |
 |---|---|---|
 | cold start | enable: bias, 1.5 us wait, oscillator and CML with vctrl preset to vmid, dividers 150 ns later, band search of three or four windows of 384 reference cycles, loop closed on one edge, lock after 64 clean logic cycles | 8.50 to 8.74 us to the lock flag on 29.000, 29.625 and 30.250 (earlier pump) |
-| channel change | CHANNEL write: load strobe timed to fb, the loop opened and preset, the search repeated, lock qualified again | |
-| standby | pump off and filter held, then oscillator, CML and dividers stopped; bias, reference divider and the standby controller keep running | |
+| channel change | CHANNEL write, in any state: load strobe timed to fb, the loop opened and preset, the search repeated, lock qualified again; a write that lands while a search starts or on the last edge of wake is held as pending and honoured | |
+| standby | with the loop closed, pump off and filter held, then oscillator, CML and dividers stopped one cycle later; from any start-up state, everything stopped at once, and no output leaves its standby level while standby is set; bias, reference divider and the standby controller keep running | |
 | wake | oscillator and CML on, 150 ns later dividers and the detector's reference input released on one lclk edge with the pump and the filter; a pending search (set on enable and every CHANNEL write) starts again from its first bit | |
 | reference lost | a counter in the fb4 domain, cleared by lclk's toggles, flags a missing reference after 8 fb4 cycles, turns the pump off and holds the filter without the logic clock | pump off about 200 ns after the reference stops |
 
-The logic bench runs the harness benches/logic/harness.sv around the RTL in the loop model fitted at tt, through
-d_cosim in Icarus, one case a run and the cases side by side: cold starts on three channels, a search that cannot
-succeed, 29.875 to 30.000 and back, refused writes, F = 0 and a new channel, standby and wake, standby during a
-search, a write in standby, loss of lock from a frequency step, the reference stopped, reset during a search, and
-search windows whose edges fall across the /4 wrap. tests/test_logic.py runs the same cases on a behavioural
-stand-in of the loop in Icarus alone, with the reset test and the planted slip of tests/cases/fault_logic.patch.
+The logic bench (`make logic`) runs the harness benches/logic/harness.sv around the RTL in the loop model fitted
+at tt, through d_cosim in Icarus, one case a run and the cases side by side: cold starts on three channels, a search
+that cannot succeed, 29.875 to 30.000 and back, refused writes, F = 0 and a new channel, standby and wake, standby
+during a search, a write in standby, loss of lock from a frequency step, the reference stopped, reset during a
+search, search windows whose edges fall across the /4 wrap, a CHANNEL write on the edge where start-up hands over
+to the search and again on the last edge of wake, and standby 55 ns after the oscillator's enable. The stand-in bench
+(`make standin`) runs the same sixteen cases and the reset test on a behavioural stand-in of the loop in Icarus
+alone, in seconds, and carries the planted slip of tests/cases/fault_logic.patch in the sign-off. tests/test_logic.py
+also sweeps a CHANNEL write over every lclk edge from enable until lock (1069 edges) and from wake until lock (83),
+checking s, f and trim against CHANNEL whenever the pump is on, and standby over every edge of the start-up (1014
+edges), checking that run never rises while standby is set.
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and synth.spice, the top |
-| benches/ | the sign-off benches (vco, divider, pump, outbuf, loop with its model, relock and logic modes), their plain decks, the logic harness, the stand-ins and the swap bench |
+| benches/ | the benches, one entry point each (`python3 -m benches.NAME`: loop, model, pumpview, logic, logic.standin, relock, vco, divider, pump, follower, and the hand runs wake, swap and crossings), their plain decks, the logic harness and the stand-ins |
 | model/ | the loop model: its top, the views' cards, the oscillator view in Verilog-A and the fitted views at tt |
 | rtl/ | the logic in SystemVerilog |
-| snipe/ | measurement and simulation code (edges, frequency, band overlap, Kvco, phase error, power, channel codes) |
+| snipe/ | what the benches share: runs of the transistor top (top.py), the loop model and its fit (loopmodel.py), standby and wake runs (wake.py), the linear loop (bandwidth.py), Icarus runs (verilog.py), detector measurements (detector.py), and the measurement code (edges, frequency, band overlap, Kvco, phase error, power, channel codes) |
 | tests/ | unit tests with known-answer signals, the logic's stand-in cases, and test inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review, bring-up notes and design failures |
