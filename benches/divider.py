@@ -1,5 +1,4 @@
 import sys
-import time
 
 import numpy as np
 
@@ -220,7 +219,6 @@ def check(table, f_hz, vdd):
 
 
 def main():
-    started = time.time()
     env = spice.corner()
     folder = spice.workdir("divider")
     tables = spice.side_by_side(lambda f_ghz: simulate(env, folder, f_ghz * 1e9), [(f,) for f in GRID_GHZ],
@@ -245,14 +243,7 @@ def main():
     print(f"max_input_ghz = {highest if highest is not None else 0.0:.1f}")
     print(f"restart_error_ps = {restart_s * 1e12:.1f}")
     print(f"divider_current_ma = {current_a * 1e3:.3f}")
-    print(f"cpu_min = {spice.cpu_minutes():.1f}")
-    print(f"wall_min = {(time.time() - started) / 60:.1f}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"divider bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("divider", main)

@@ -1,4 +1,3 @@
-import resource
 import sys
 
 import numpy as np
@@ -35,15 +34,8 @@ def main():
               f"worst at {out[k]:.2f} V", file=sys.stderr)
         if worst is None or abs(error[k]) > abs(worst):
             worst = error[k]
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"follower_error_mv = {1e3 * abs(worst):.3f}")
-    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.3f}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"follower bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("follower", main)

@@ -6,7 +6,6 @@ Run from the project root as `python3 -m benches.loop` or `python3 -m benches.lo
 
 import argparse
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -63,7 +62,7 @@ def model_setup(folder, files, entry, preset):
                 table_error=table_error)
 
 
-def run_two(env, folder, entry, started):
+def run_two(env, folder, entry):
     """The model's settling run, and the transistor top's short run from lock.
 
     The model is fitted and preset while the transistor top runs, and its settling run follows, because its release
@@ -128,11 +127,9 @@ def run_two(env, folder, entry, started):
     print("* oscillator at the preset, pump off, from 10 ns in 5 ns windows: "
           + " ".join(f"{f / 1e9:.6f}" for f in windows) + " GHz", file=sys.stderr)
     print(f"drift_mhz = {drift_hz / 1e6:.3f}")
-    print(f"cpu_min = {spice.cpu_minutes():.1f}")
-    print(f"wall_min = {(time.time() - started) / 60:.1f}")
 
 
-def run_transistor(env, folder, entry, started):
+def run_transistor(env, folder, entry):
     """The whole transistor loop from its tuned preset."""
     files, solved, preset, params = transistor_setup(folder, entry)
     figures = top.lock_figures(env, top.run_top(folder, "loop", files, params, solved, timeout_s=3 * 3600))
@@ -143,8 +140,6 @@ def run_transistor(env, folder, entry, started):
     print(f"reference_cycles = {figures['cycles']}")
     print(f"lock_error_ps = {figures['lock_error_ps']:.2f}")
     print(f"power_mw = {figures['power_mw']:.2f}")
-    print(f"cpu_min = {spice.cpu_minutes():.1f}")
-    print(f"wall_min = {(time.time() - started) / 60:.1f}")
 
 
 def main():
@@ -155,17 +150,11 @@ def main():
     args = parser.parse_args()
     env = spice.corner()
     entry = codes(top.N_FRAC)
-    started = time.time()
-    try:
-        if args.mode == "two":
-            run_two(env, spice.workdir("loop"), entry, started)
-        else:
-            run_transistor(env, spice.workdir("transistor"), entry, started)
-    except (spice.SimulationError, measure.MeasureError, RuntimeError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    if args.mode == "two":
+        run_two(env, spice.workdir("loop"), entry)
+    else:
+        run_transistor(env, spice.workdir("transistor"), entry)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    spice.bench("loop", main)

@@ -8,7 +8,6 @@ Run from the project root as `python3 -m benches.model`; `fit` writes the views 
 
 import argparse
 import sys
-import time
 
 import numpy as np
 
@@ -166,18 +165,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", nargs="?", default="bench", choices=["bench", "fit", "cold-start"])
     args = parser.parse_args()
-    env = spice.corner()
-    started = time.time()
     bench = {"bench": run_model_bench, "fit": run_fit, "cold-start": run_quick_cold_start}[args.mode]
-    try:
-        bench(env, spice.workdir("model" if args.mode == "bench" else args.mode))
-    except (spice.SimulationError, measure.MeasureError, RuntimeError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        return 1
-    print(f"cpu_min = {spice.cpu_minutes():.1f}")
-    print(f"wall_min = {(time.time() - started) / 60:.1f}")
-    return 0
+    bench(spice.corner(), spice.workdir("model" if args.mode == "bench" else args.mode))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    spice.bench("model", main)

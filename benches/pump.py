@@ -1,4 +1,3 @@
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -213,7 +212,6 @@ def main():
           f"band 4 rests at {gain['f_band4'] / 1e9:.4f} GHz at {CENTRE_V} V", file=sys.stderr)
     print(f"* locked row: mean charge {lock_charge * 1e15:+.4f} fC a cycle; staircase " + ", ".join(
         f"({p * 1e12:+.2f} ps, {q * 1e15:+.4f} fC)" for p, q in points), file=sys.stderr)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"zero_ps = {zeros[CENTRE_V] * 1e12:.3f}")
     print(f"zero_spread_ps = {detector.zero_spread(zeros, CENTRE_V) * 1e12:.3f}")
     for v in LEVELS_V:
@@ -226,13 +224,7 @@ def main():
     print(f"ripple_uv = {ripple_v * 1e6:.4f}")
     print(f"ref_spur_dbc = {spur_dbc:.3f}")
     print(f"bias_icp_ua = {loads['icp'] * 1e6:.3f}")
-    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.3f}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"pump bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("pump", main)

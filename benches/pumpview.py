@@ -4,9 +4,8 @@ Run from the project root as `python3 -m benches.pumpview`.
 """
 
 import sys
-import time
 
-from snipe import loopmodel, measure, spice, top
+from snipe import loopmodel, spice, top
 from snipe.channel import codes
 
 BAND = 4
@@ -22,7 +21,6 @@ def placeholder_oscillator():
 
 
 def main():
-    started = time.time()
     folder = spice.workdir("pumpview")
     files = top.bench_files(folder)
     common = files[:2]
@@ -50,14 +48,7 @@ def main():
           f"{fit['kink'] * 1e12:.1f} ps, band {BAND} at {VCTRL_V} V", file=sys.stderr)
     print(f"pump_slope_error_pct = {worst_slope:.2f}")
     print(f"pump_offset_error_pct = {worst_offset:.2f}")
-    print(f"cpu_min = {spice.cpu_minutes():.1f}")
-    print(f"wall_min = {(time.time() - started) / 60:.1f}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, RuntimeError) as error:
-        print(f"pump view bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("pump view", main)

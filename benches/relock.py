@@ -5,13 +5,11 @@ Run from the project root as `SNIPE_TEMP=85 python3 -m benches.relock`.
 """
 
 import sys
-import time
 
 from snipe import loopmodel, measure, spice, wake
 
 
 def main():
-    started = time.time()
     env = spice.corner()
     folder = spice.workdir("relock")
     model = loopmodel.fit_model(folder, [], [loopmodel.SWEEP_CHANNEL])
@@ -56,14 +54,7 @@ def main():
     print(f"model_wake_error_ps = {own * 1e12:.1f}")
     print(f"model_droop_mv = {moved * 1e3:.3f}")
     print(f"relock_us = {(settled - woke[0]) * 1e6:.3f}")
-    print(f"cpu_min = {spice.cpu_minutes():.1f}")
-    print(f"wall_min = {(time.time() - started) / 60:.1f}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, RuntimeError) as error:
-        print(f"relock bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("relock", main)

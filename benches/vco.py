@@ -1,5 +1,4 @@
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -121,7 +120,6 @@ def tuning_curve(band, vctrl_points, folder):
 
 
 def main():
-    started = time.time()
     env = spice.corner()
     folder = spice.workdir("vco")
 
@@ -165,16 +163,10 @@ def main():
     print(f"kvco_peak_v = {v_peak:.3f}")
     print(f"vco_current_ma = {centre['osc_current'] * 1e3:.3f}")
     print(f"swing_v = {min(point['swing'] for point in every):.3f}")
-    print(f"cpu_min = {spice.cpu_minutes():.2f}")
-    print(f"wall_min = {(time.time() - started) / 60:.2f}")
     print(f"band {centre_band} at vmid: tank {centre['swing']:.3f} V pp, buffer {centre['output_swing']:.3f} V pp, "
           f"VDDC {centre['buf_current'] * 1e3:.3f} mA; smallest buffer swing "
           f"{min(point['output_swing'] for point in every):.3f} V pp; table in {report}", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError, BenchError) as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("vco", main)

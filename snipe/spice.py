@@ -5,6 +5,8 @@ import os
 import re
 import resource
 import subprocess
+import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -154,6 +156,8 @@ def run(deck, folder, name, timeout_s=3600, tolerated=None):
                                 timeout=timeout_s, env={**os.environ, "OMP_NUM_THREADS": "1"})
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from exc
+    except FileNotFoundError as exc:
+        raise SimulationError("ngspice is not installed") from exc
     text = result.stdout + result.stderr
     log_path.write_text(text)
     failure = OperatingPointError if "operating point could not be simulated" in text.lower() else SimulationError
@@ -273,3 +277,16 @@ def cpu_minutes():
     """CPU minutes of every simulator process that this run has waited for."""
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (cpu.ru_utime + cpu.ru_stime) / 60
+
+
+def bench(name, body):
+    """Run a bench's body, then print its CPU and wall minutes; exit 1 when a simulation or a measure fails."""
+    started = time.time()
+    try:
+        body()
+    except (RuntimeError, ValueError) as error:
+        # SimulationError and the benches' own errors are RuntimeErrors, and measure.MeasureError is a ValueError
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"cpu_min = {cpu_minutes():.2f}")
+    print(f"wall_min = {(time.time() - started) / 60:.2f}")

@@ -145,3 +145,22 @@ def test_missing_or_garbled_initial_solution_fails(tmp_path):
     log.write_text(SOLUTION_LOG.split("----                                   -------")[0])
     with pytest.raises(spice.SimulationError):
         spice.initial_solution(log)
+
+
+def test_a_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SimulationError):
+        spice.run("missing simulator\n.end\n", tmp_path, "missing")
+
+
+def test_a_bench_that_fails_exits_non_zero_and_one_that_runs_prints_its_minutes(capsys):
+    def broken():
+        raise spice.SimulationError("no operating point")
+
+    with pytest.raises(SystemExit) as stopped:
+        spice.bench("test", broken)
+    assert stopped.value.code == 1
+    assert "test bench failed: no operating point" in capsys.readouterr().err
+    spice.bench("test", lambda: print("figure = 1"))
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "figure = 1" and printed[1].startswith("cpu_min = ") and printed[2].startswith("wall_min = ")

@@ -4,14 +4,12 @@ Run from the project root as `python3 -m benches.logic`.
 """
 
 import sys
-import time
 
-from snipe import loopmodel, measure, spice
-from snipe.verilog import LogicError, unknown_outputs
+from snipe import loopmodel, spice
+from snipe.verilog import unknown_outputs
 
 
 def main():
-    started = time.time()
     folder = spice.workdir("logic")
     unknown = unknown_outputs(folder / "reset")
     model = loopmodel.fit_model(folder, [], loopmodel.LOGIC_CHANNELS)
@@ -26,14 +24,7 @@ def main():
     print(f"cases = {len(results)}")
     print(f"failures = {sum(result['failures'] for result in results)}")
     print(f"unknown_outputs = {unknown}")
-    print(f"cpu_min = {spice.cpu_minutes():.1f}")
-    print(f"wall_min = {(time.time() - started) / 60:.1f}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError, LogicError, RuntimeError) as error:
-        print(f"logic bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench("logic", main)
