@@ -154,18 +154,21 @@ first feedback edge after release.
 
 | command | what it does |
 |---|---|
-| `make cold-start` | the loop model's cold start at typical on 29.625, with the logic, from the views fitted at tt in model/fitted_tt.spice; prints its checks and figures in a minute or two. That file is generated and committed; `make fit` writes it again after a circuit change (about 20 minutes on two cores) |
+| `make cold-start` | the loop model's cold start at typical on 29.625, with the logic, from the views fitted at tt in model/fitted_tt.spice; prints its checks and figures in a few minutes. That file is generated and committed; `make fit` writes it again after a circuit change (about 20 minutes on two cores), and the model bench at tt prints how far it lies from its own fit |
 | `make test` | runs the unit tests and `signoff run signoff/snipe.toml` |
 
-Every bench is also a make target at one corner (`CORNER=slow` or `CORNER=fast`):
+Every bench has its own entry point, `python3 -m benches.NAME`, and is also a make target at one corner
+(`CORNER=slow` or `CORNER=fast`). Each prints its CPU and wall minutes last.
 
 | target | bench |
 |---|---|
-| `make loop` | the loop bench: the model's settling run and the transistor top from lock |
+| `make loop` | the loop bench: the model's settling run, the transistor top from lock and the oscillator's drift after start |
 | `make transistor-loop` | the whole transistor loop for 0.6 us |
-| `make model` | the model bench: band table, detector sweeps for every trim code against the pump view, the linear loop on all eleven channels, and three cold starts with the logic |
+| `make model` | the model bench: band table, the views fitted at the landing point, the detector's zero at the channels' lowest and highest lock vctrl and every channel's static error, the linear loop on all eleven channels, and three cold starts with the logic |
+| `make pumpview` | the pump view bench: detector sweeps for every trim code against the pump view |
 | `make relock` | the relock bench at 85 C: droop and wake path on transistors, then standby and wake in the model |
-| `make logic` | the logic bench: the reset test and fourteen cases of the harness in the model fitted at tt |
+| `make logic` | the logic bench: the reset test and sixteen cases of the harness in the model fitted at tt |
+| `make standin` | the stand-in bench: the reset test and the sixteen cases around a behavioural stand-in of the loop in Icarus |
 | `make fit` | fits the views at tt again and writes model/fitted_tt.spice, which `make cold-start` reads |
 
 `make swaps` repeats the bring-up of the loop from behavioural stand-ins to transistors, one block at a time
