@@ -457,6 +457,10 @@ Oscillator settling:
   same current back to VSS.
 - Long sink devices (l=4u) added about 0.75 pF to the tail gate, and the drift rose to 0.27 MHz. Short units (l=1u)
   mended it.
+- The first xvmid shared the tail's source node ns. With the oscillator disabled and the bias running, ns floats and
+  the 80 uA from the bias block's ivco pin found a path through xvmid into vmid, which settled at 1.23 V in the bias
+  start-up run (the model bench's bias view failed on it). xvmid has its own off switch now, and vmid settles at
+  0.598 V at tt, ready 1.10 us after bias_en.
 - A vco bench with the top's loads (the real bias block, the prescaler held in reset with its converter, the output
   buffer into 100 ohm and 200 fF, the filter and every wire load of the top) was built and agreed with the top's
   tuning runs within about 0.2 MHz at tt. It took 17.6 to 27.3 CPU minutes a run against the 3 budgeted, because the
@@ -467,6 +471,13 @@ Oscillator settling:
 - In the top with the pump off and the filter not held (60 ns, band 4, 0.6 V), vctrl fell 4.9 mV at tt and 9.3 mV at
   fast, and the frequency followed it. Referred to each window's mean vctrl, the 10 to 15 ns window lay within 0.08 and
   0.33 MHz of the 50 to 60 ns window at tt and fast, and the 3 to 8 ns window 0.30 and 1.58 MHz below it.
+
+- With the repaired filter (C1 360 pF behind R1 7.7 kohm, R1 C1 of 2.8 us) and about 82 uA of detector gain, the
+  acquisition from the vmid preset after the band search is about twice as slow: `make cold-start` gives 19.88 us
+  at tt on 29.625 against 9.89 us on the first-cut filter (loop model with the logic, fitted at tt to the
+  schematic). The architecture's filter (R1 4.5 kohm, 144 uA) acquires faster but spans up to 2.63 MHz of bandwidth.
+  A faster acquisition (a higher pump current or a lower R1 until lock, or a preset nearer the landing point) is the
+  next attempt on cold_start.
 
 Loop bench and model bench:
 
@@ -481,3 +492,22 @@ Loop bench and model bench:
   and 10.49 % against 5.27 % with the accumulator-cycle means. Twenty reference cycles therefore do not fail a 30 %
   gain error against the 20 % row. The agreement now compares every reference cycle (review P1), but a run long
   enough to fail such a view is not in the budget.
+- The sign-off run of CI on a6e9ff8 (schematic) gave model agreement of 3.18, 4.73 and 4.40 % at tt, slow and fast,
+  every reference cycle compared, with the repaired blocks and the tuning read from 10 to 15 ns, so the model's
+  lock figures stand at every corner (23.29, 38.15 and 10.76 ps). At fast the agreement was 22.22 % on the first-cut
+  blocks.
+- In the same run the logic bench stopped on its reference_stop case, which ran out of its 30 us before the
+  harness's summary, and after_f0, standby_search and standby_sweep_sample missed the harness's lock times (a channel
+  locked within 18 us, a wake within 10 and 18 us). The cold start through the repaired filter takes 13.7 to 19.9 us
+  at tt, against 8.5 to 8.8 us before, so every case that waits for a lock waits longer. The stand-in bench, whose
+  loop acquires at once, passes all sixteen cases. The acquisition is to be made faster, not the harness's times
+  longer.
+- In the same run the model bench stopped at slow: with the repaired pump the partial start of the top fails at slow
+  for most bands (after minutes of gmin stepping and the pseudo-transient) and the stepped start takes over, and the
+  band-7 run at 0.475 V from that start stopped with a time step too small in an output-buffer npn13G2 0.15 ns into
+  the run. A shared start for every band of a bench (the first band's own solution) and a retry of such a run from
+  the next start are the next steps.
+- bandwidth_high missed at fast with 2.510 MHz on 29.125, because the model bench takes the mean slope of a kinked
+  fit over the whole sweep (105.2 uA at fast) where the repaired pump's slope about the zero is 93 uA (pump bench).
+  The loop gain is to come from the slope about each channel's lock point (review N2).
+

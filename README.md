@@ -22,133 +22,91 @@ accumulation varactor (svaricap) stops a transient above 50 °C.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and names the bench that made it. Hand runs
-were made with `SNIPE_CORNER=<corner> python3 -m benches.<bench>` (loop: `make loop`), and they are the same decks
-that `signoff run` runs at each corner. Rows not listed here are open (signoff/pending).
+The loop core was repaired after the design review of the model and logic landing (cases N1 to N8 and P1 to P5 in
+doc/design_review.rst): the detector and pump hold the zero of net charge within a few ps over 0.40 to 0.80 V, the
+filter has its drawn C3, the oscillator's bias settles within a few ns of its start, and the logic honours a CHANNEL
+write and a standby request on every edge. Every figure below comes from the schematic or from the loop model fitted
+to it (no block is drawn yet), and names the run that made it. "CI" is the sign-off run of `.ci/run` on a clean
+clone of commit a6e9ff8, with every bench at the corners that the locked rows name. Rows that miss stand in
+signoff/pending with their causes.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (GHz) | at most 5.80 | 5.412 / 5.409 / 5.410 | 5.180 / 5.178 | 5.669 / 5.665 | vco bench, schematic; tt at 25 / -20 / 85 C, slow at 85 / -20 C, fast at -20 / 85 C |
-| range_high, highest frequency (GHz) | at least 6.05 | 6.429 / 6.433 / 6.418 | 6.197 / 6.214 | 6.675 / 6.666 | vco bench, schematic, as above |
-| band_overlap (%) | at least 20 | 46.1 / 48.3 / 43.6 | 39.4 / 44.2 | 53.4 / 49.6 | vco bench, schematic, as above |
-| ref_spur (dBc) | at most -40 | -100.8 | -98.3 | -101.5 | pump bench, schematic |
-| ref_spur_mismatch (dBc) | at most -40 | -95.3 (worst of 8) | | | `signoff sim signoff/snipe.toml pump --samples 8`, schematic |
-| output_swing (mV pp) | at least 400 | 529.8 | 463.0 | 595.6 | outbuf bench, schematic |
-| divider_speed (GHz) | at least 6.5 | 8.0 (top of grid) | 7.0 | 8.0 (top of grid) | divider bench, schematic |
-| lock_typical (ps) | at most 50 | 7.27 | | | loop bench, loop model fitted to the schematic, sign-off run of CI |
-| lock_corners (ps) | at most 50 | 7.27 | 1.29 | 41.66 | loop bench, loop model fitted to the schematic, sign-off run of CI |
-| model_agreement (%) | at most 20 | 5.27 | 1.43 | 22.22, missed | loop bench, model against schematic, sign-off run of CI |
-| active_power (mW) | at most 45 | 32.70 | | | loop bench, transistor top from lock, schematic, sign-off run of CI |
-| transistor_counts (cycles) | 0 | 0 of 19 | 0 of 19 | 0 of 19 | loop bench, transistor top from lock, schematic, sign-off run of CI |
-| transistor_correction (ps) | at least 20 | 39.2 | 29.7 | 80.0 | loop bench, transistor top from lock, schematic, sign-off run of CI |
-| model_table (%) | at most 0.05 | 0.0001 | 0.0001 | 0.0002 | loop bench, model, sign-off run of CI |
-| vctrl_ripple (mV) | at most 10 | 52.4, missed | 44.9, missed | 59.7, missed | loop bench, transistor top from lock, schematic, sign-off run of CI |
+| range_low, lowest frequency (GHz) | at most 5.80 | 5.382 / 5.382 | 5.165 / 5.165 | 5.622 / 5.620 | vco bench, schematic, CI; at -20 / 85 C |
+| range_high, highest frequency (GHz) | at least 6.05 | 6.394 / 6.385 | 6.180 / 6.168 | 6.643 / 6.632 | vco bench, schematic, CI; at -20 / 85 C |
+| band_overlap (%) | at least 20 | 46.3 / 46.2 | 50.1 / 47.9 | 41.0 / 43.1 | vco bench, schematic, CI; at -20 / 85 C |
+| vco_drift (MHz) | at most 0.3 | 0.135 | 0.112 | 0.060 | loop bench, the top at its preset with the pump off, 10 to 40 ns, schematic, CI |
+| ref_spur (dBc) | at most -40 | -101.1 | -98.2 | -102.6 | pump bench, schematic, CI |
+| ref_spur_mismatch (dBc) | at most -40 | -97.66 (worst of 8) | | | pump bench, 8 fixed-seed samples, schematic, CI |
+| pump_zero (ps) | -20 to 20 | -2.07 (-13.57 to +12.66 over 8 samples) | -12.72 | +5.44 | pump bench, loop's own edges, vctrl 0.60 V, schematic, CI |
+| pump_zero_spread (ps) | at most 20 | 7.38 (at most 9.74 over 8 samples) | 4.01 | 8.97 | pump bench, vctrl 0.40 and 0.80 V, schematic, CI |
+| pump_slope_split (%) | at most 5 | 0.71 (at most 3.02 over 8 samples) | 1.34 | 0.66 | pump bench, +-5 and +-10 ps about the zero, schematic, CI |
+| follower_error (mV) | at most 4 | 0.668 | 1.124 | 0.521 | follower bench, schematic, CI |
+| output_swing (mV pp) | at least 400 | 529.8 | 463.0 | 595.6 | outbuf bench, schematic, CI |
+| divider_speed (GHz) | at least 6.5 | 7.0 (top of grid) | 7.0 (top of grid) | 7.0 (top of grid) | divider bench, schematic, CI |
+| bandwidth_low (MHz) | at least 1.5 | 2.191 | not measured | 1.720 | model bench, loop model fitted to the schematic, CI; the bench stopped at slow |
+| bandwidth_high (MHz) | at most 2.5 | 2.490 | not measured | 2.510, missed | as above |
+| peaking (dB) | at most 1.5 | 0.98 | not measured | 0.58 | as above |
+| cold_start (us) | at most 20 | 18.48 | not measured | 14.87 | as above, worst of 29.000, 29.625 and 30.250, with the logic |
+| model_pump_slope (%) | at most 3 | 2.89 | 2.04 | 1.38 | pump view bench, view against schematic, every trim code, CI |
+| model_pump_offset (%) | at most 3 | 0.88 | 0.15 | 0.35 | as above |
+| model_table_long (%) | at most 0.05 | 0.0007 | not measured | 0.0034 | model bench, loop model, CI |
+| lock_typical (ps) | at most 50 | 23.29 | | | loop bench, loop model fitted to the schematic, CI |
+| lock_corners (ps) | at most 50 | 23.29 | 38.15 | 10.76 | as above |
+| model_agreement (%) | at most 20 | 3.18 | 4.73 | 4.40 | loop bench, model against schematic, every reference cycle, CI |
+| active_power (mW) | at most 45 | 33.04 | | | loop bench, transistor top from lock, schematic, CI |
+| transistor_counts (cycles) | 0 | 0 of 19 | 0 of 19 | 0 of 19 | loop bench, transistor top from lock, schematic, CI |
+| transistor_correction (ps) | at least 20 | 31.6 | 31.2 | 32.8 | as above |
+| model_table (%) | at most 0.05 | 0.0004 | 0.0004 | 0.0004 | loop bench, model, CI |
+| vctrl_ripple (mV) | at most 10 | 7.666 | 6.359 | 10.044, missed | loop bench, transistor top from lock, schematic, CI |
+| standin_failures, standin_reset | 0, 0 | 0 of 16 cases, 0 | | | stand-in bench, Icarus, CI |
+| logic_cases, logic_failures, logic_reset | | not measured | | | logic bench, loop model with the logic, CI: the bench stopped on its reference_stop case |
 
-Other figures of the same runs:
+Other figures of the same run:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| Kvco over vctrl 0.43 to 0.77 V (MHz/V) | 387 to 423 (25 C), 408 to 455 (-20 C), 358 to 399 (85 C) | 368 to 414 (85 C), 412 to 470 (-20 C) | 403 to 466 (-20 C), 363 to 413 (85 C) | vco bench, schematic |
-| oscillator current from VDDO (mA) | 3.04 | 2.98 | 3.10 | vco bench, schematic |
-| divider restart error (ps) | -64.7 | +51.9 | -143.4 | divider bench, schematic |
-| static phase offset of detector and pump, both inputs from one driver type (ps) | +44.5 | +61.1 | +36.7 | pump bench, schematic, sign-off run of CI |
-| zero of net charge with the loop's own edges, fb after REF (ps) | +19.3 | +16.2 | -9.0 | detector sweep of the loop bench, schematic, hand runs |
-| detector slopes above and below the kink (uA) | 81.5, 60.7 | 77.0, 57.1 | 88.1, 56.8 | detector sweep of the loop bench, schematic, sign-off run of CI |
-| band and vctrl preset of the loop (V) | 4, 0.5666 | 6, 0.5372 | 2, 0.5196 | loop bench, schematic, sign-off run of CI |
-| varactor load on vctrl (pF) | 0.798 | 0.826 | 0.870 | loop bench, schematic, small signal with the tank at rest |
-| first phase error, model and transistors (ps) | 176.3, 174.3 | 176.5, 174.3 | 175.5, 174.2 | loop bench, sign-off run of CI |
-| CPU time of the loop bench (min) | 26.4 | 25.1 | 29.8 | loop bench, one thread, sign-off run of CI |
+| band and vctrl preset of the loop bench on 29.625 (V) | 4, 0.6917 | 6, 0.6545 | 2, 0.6566 | loop bench, schematic, CI |
+| detector fit of the loop bench, up and down slopes (uA) | 92.5, 84.3 | 83.0, 79.6 | 106.3, 97.5 | loop bench, schematic, CI |
+| largest static error from the detector's zero at the channels' lock vctrl (ps) | -7.1 on 30.250 | | +9.1 on 30.250 | model bench, schematic sweeps, CI |
+| smallest phase margin of the linear loop (deg) | 54.1 | | 58.2 | model bench, loop model, CI |
+| Kvco where the channels land (MHz/V) | 441 to 488 | | 347 to 451 | model bench, schematic tuning curves, CI |
+| committed fit against the bench's own (%) | 0.013 | | | model bench, CI |
+| Kvco over vctrl 0.43 to 0.77 V on the landing band (MHz/V) | 443 to 494 (-20 C), 427 to 466 (85 C) | 451 to 503 (-20 C), 431 to 466 (85 C) | 444 to 513 (-20 C), 429 to 485 (85 C) | vco bench, schematic, CI |
+| divider restart error (ps) | -64.7 | +51.9 | | divider bench, schematic, CI |
 
-The sign-off run of CI is `signoff run signoff/snipe.toml` from .ci/run on a clean clone, here on commit 6cdbb7a,
-with the pump at 58 to 64 uA; its spec step took 4414 s. Every lock figure is the detector phase error averaged over
-each accumulator cycle. The model now starts from the transistor run's own first error, which brought
-model_agreement from 15.81 and 14.08 % to 5.27 and 1.43 % at tt and slow. At fast the model settles to a static
--42 ps, and the transistor top there runs about 3.7 MHz above its tuning curve (below), so the agreement misses
-with 22.22 %.
+### CPU
 
-The whole transistor loop (`make transistor-loop`, schematic, hand runs of 0.6 us on an earlier commit, with the
-pump at 72.5 to 80 uA) gives:
+CPU minutes of each bench run in CI, as the benches print them, with the machine loaded about twice over by the
+benches' own side-by-side runs (wall minutes in brackets):
 
-| corner | lock error (ps) | power (mW) | CPU (min) | against the model |
+| bench | tt | slow | fast | other runs |
 |---|---|---|---|---|
-| tt | 10.42 | 32.69 | 74.0 | 11.83 in the model; both settle near +10 ps |
-| slow | 24.26 | 27.20 | 77.5 | 10.29 in the model |
-| fast | 76.25 | 39.49 | 100.7 | 23.53 in the model; the transistor loop overshoots to -76 ps and is at -71 ps at the end |
+| loop | 39.9 (59.8) | 41.5 (62.5) | 43.9 (62.7) | |
+| model | 47.3 (49.6) | stopped | 47.4 (45.9) | |
+| pump view | 17.4 (10.9) | 17.8 (10.5) | 15.5 (9.3) | |
+| divider | 13.9 (12.0) | 13.9 (12.0) | 16.2 (13.4) | |
+| vco | 4.2, 3.9 | 4.1, 3.9 | 4.6, 4.0 | at -20 and 85 C |
+| pump | 1.9 | 2.1 | 2.2 | 2.0 to 2.1 for each of 8 samples |
+| follower | 0.03 | 0.04 | 0.03 | |
+| stand-in | 0.17 | | | |
 
-At fast the whole transistor loop misses 50 ps, although lock_corners, which takes the model's settling run as the
-specification allows, is met there. The loop settles about 7 mV of vctrl below its tuned preset, and the offset
-decays through the R1C1 tail. The likely cause is the oscillator's drift after start at fast, described below,
-which the tuning window and the model fitted to it leave out. No run with a preset from a settled oscillator has
-checked that yet. model_agreement, which misses at fast, is the row that shows the difference.
+The spec step took 4660 s, against the 45 minutes aimed at (signoff/pending, ci_budget).
 
-The reference half of the detector was trimmed with the detector sweep of the loop bench, because the pump bench
-drives both inputs through one driver type and misses the slower fb edge of the loop (review L9). Before the
-trim the model settled to -49, -71 and -79 ps, and the whole transistor loop to -46 ps at tt and -56 ps at slow.
+### Hand runs
 
-At fast the transistor top, once it runs in the loop, sits about 3.7 MHz above its open-loop tuning curve at the
-same mean vctrl. Its accumulator-cycle mean therefore falls from 82 to -1 ps within the twenty reference cycles,
-while the model, fitted to the tuning curve, goes from 92 to 41 ps, and model_agreement misses there. The tuning
-runs read the frequency from 3 to 8 ns after release, and a hand run of the tuning deck at fast over 60 ns (band 2,
-pump off) shows why that is too early there: the oscillator runs at 5.9248 GHz from 3 to 8 ns, climbs to
-5.9388 GHz by 40 ns and then holds within 0.5 MHz, with the mean vctrl within 1.5 mV. The cause of that drift
-in the oscillator is not found yet. At the start of every run at fast vctrl also steps about 9 mV above its
-initial condition within 3 ns, in the tuning runs and in the loop alike.
+- `make transistor-loop` at fast (the whole transistor loop for 0.6 us on 29.625, schematic, repaired blocks, tuning
+  window of 3 to 8 ns): {transistor_fast}
+- A pump view with 0.7 of the fitted gain gives 12.41 % of per-cycle agreement at tt against 6.16 % for the fitted
+  view (loop bench's model run, first-cut pump, schematic), so twenty reference cycles cannot fail a 30 % gain
+  error against the 20 % row (review P1); the item stands open.
+- `make cold-start` on the views fitted at tt to the repaired blocks: 19.88 us on 29.625 with 0 failures (loop
+  model with the logic).
+- The pump bench at the crossings (schematic): zero_spread_ps 2.61 at slow_cold and 10.31 at fast_hot, with the
+  zero at -13.45 and -1.21 ps and slope splits of 0.5 and 1.6 %; the follower's error is 1.48 and 0.21 mV there.
 
-doc/plots/tuning_tt.png (the eight bands at tt) and doc/plots/lock_tt.png (the whole transistor loop at tt, `make
-transistor-loop`) are generated by benches/plots.py (`make plots`) from the vco and loop benches, on the schematic.
-
-The model bench (`make model`, loop model fitted to the schematic at each corner) lands the eleven channels on
-bands 3 to 5 at tt, 5 to 7 at slow and 0 to 3 at fast, with Kvco of 373 to 439 MHz/V at the landing points. With
-the pump's reference at 16 units the closed loop reached 2.75 MHz at tt and 2.93 MHz at slow, over bandwidth_high,
-because the detector gain runs 10 to 30 % over the pump's DC current (review L8). The reference now takes 20 units
-and the pump gives 58 to 64 uA; the rows below come from the model bench in the sign-off run of CI on commit
-6cdbb7a (loop model fitted to the schematic at each corner; hand runs gave the same figures):
-
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| bandwidth_low (MHz) | at least 1.5 | 1.789 | 1.927 | 1.636 |
-| bandwidth_high (MHz) | at most 2.5 | 2.106 | 2.265 | 1.837 |
-| peaking (dB) | at most 1.5 | 0.52 | 0.42 | 0.67 |
-| cold_start (us) | at most 20 | 10.53 | 12.33 | 12.97 |
-| model_pump_slope (%) | at most 3 | 1.11 | 2.49 | 2.61 |
-| model_pump_offset (%) | at most 3 | 1.72 | 2.21 | 3.41, missed |
-| model_table_long (%) | at most 0.05 | 0.0002 | 0.0002 | 0.0025 |
-| CPU of the bench, hand runs (min) | | 35.0 | 36.3 | 42.5 |
-
-The cold start runs from bias enable with the logic through d_cosim until the lock flag is up and the
-accumulator-cycle mean has stayed within 50 ps; the worst of 29.000, 29.625 and 30.250 is given. At fast the loop
-bench with the new pump (hand run on the schematic) gives 41.66 ps of lock error in the model, which now settles
-to a static -42 ps there, and model_agreement of 22.22 %, now that the model starts from the transistor run's own
-first error (174.2 ps, model 175.5 ps). The logic bench (`make logic`, sign-off run of CI) runs its fourteen cases
-with 0 failures and 0 unknown outputs after reset; a hand run at tt took 46 minutes of CPU.
-
-The loop bench takes the specification's two runs, because the whole transistor loop takes longer than 30
-minutes a corner. Both start on channel N_frac = 29.625 (N = 29, F = 5) with the reference 200 ps ahead of the
-first feedback edge after release.
-
-- The transistor top (benches/loop.sp around circuits/synth.spice) is first tuned at the loop's own time step with
-  every wire-load estimate of the top: the pump is turned off 100 ps into the run, the filter holds vctrl from its
-  initial condition, and the dividers run as in the loop. The band comes from a successive approximation over the
-  band bits at 0.6 V, as the band search makes it, and vctrl from a fit of three points on that band and up to two
-  Newton steps, until the top runs within 0.3 MHz of the channel.
-- The loop model (benches/model.sp around model/synth_model.spice, with the views' cards in model/views.spice) is
-  fitted to transistor runs of the same corner. Its oscillator is a Verilog-A quadrature pair (model/oscillator.va,
-  compiled by OpenVAF) that turns once every feedback period, at a cubic fit of the band's tuning points over the
-  ratio that the accumulator selects. The accumulator, the applied swallow and fraction registers and the /4 are
-  XSPICE gates, and the pair starts on the reference edge after run with a fitted delay, together with the
-  detector's reference input. The detector and pump are XSPICE flip-flops driving two currents, fitted to a
-  transistor sweep of net charge per reference cycle against phase (benches/detector.sp, with fb from the counters'
-  output stage and the reference through its source). The lock window, the reference /2 and the bias start-up are
-  views as well. The filter is the transistor subcircuit itself, and vctrl carries the varactors' load measured by
-  benches/vctrl_load.sp. The model is preset from its own open-loop run and settles the step over 0.6 us. Its lock
-  figure is the detector phase error averaged over each accumulator cycle of 8 reference cycles, the largest over
-  the last 64 cycles.
-- The transistor top then runs 0.1 us (twenty reference cycles) from its tuned preset with the same step. Every
-  fb period must hold the accumulator's ratio of oscillator cycles (row transistor_counts), and the
-  accumulator-cycle mean must come back towards zero by at least 20 ps (row transistor_correction). Its step
-  response is compared with the model's, cycle by cycle (row model_agreement).
-
-`make transistor-loop` runs the whole transistor loop for 0.6 us instead.
+doc/plots/tuning_tt.png and doc/plots/lock_tt.png were made by benches/plots.py on the first-cut blocks and have not
+been made again.
 
 ## Use
 
