@@ -510,4 +510,7 @@ Loop bench and model bench:
 - bandwidth_high missed at fast with 2.510 MHz on 29.125, because the model bench takes the mean slope of a kinked
   fit over the whole sweep (105.2 uA at fast) where the repaired pump's slope about the zero is 93 uA (pump bench).
   The loop gain is to come from the slope about each channel's lock point (review N2).
+- The whole transistor loop at fast on 29.625 over 0.6 us (`make transistor-loop`, schematic, repaired blocks) ends
+  at 10.64 ps of lock error, against 111.1 ps on the first-cut blocks (review N5), in agreement with the loop bench's
+  model figure of 10.76 ps there.
 

@@ -96,7 +96,8 @@ The spec step took 4660 s, against the 45 minutes aimed at (signoff/pending, ci_
 ### Hand runs
 
 - `make transistor-loop` at fast (the whole transistor loop for 0.6 us on 29.625, schematic, repaired blocks, tuning
-  window of 3 to 8 ns) was started but had not finished after 65 CPU minutes, so no figure is recorded for it yet.
+  window of 3 to 8 ns): band 2 at 0.6568 V, 174.3 ps of first error, lock error 10.64 ps over the last 64 reference
+  cycles, 39.87 mW, 103.0 CPU minutes. The same run on the first-cut blocks ended at 111.1 ps.
 - A pump view with 0.7 of the fitted gain gives 12.41 % of per-cycle agreement at tt against 6.16 % for the fitted
   view (loop bench's model run, first-cut pump, schematic), so twenty reference cycles cannot fail a 30 % gain
   error against the 20 % row (review P1); the item stands open.
