@@ -66,21 +66,15 @@ def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK)
     starts = ["solved", "partial", "stepped"] if solved else ["partial", "stepped"]
     failure = spice.OperatingPointError(f"{name}: no start found")
     for start in starts:
-        if start == "solved":
-            guess = folder / f"{name}_nodeset.spice"
-            guess.write_text(spice.nodeset(solved))
-        else:
-            try:
-                guess = guess_for(folder, name, files, params, stepped=start == "stepped")
-            except spice.OperatingPointError as error:
-                if start == starts[-1]:
-                    raise
-                failure = error
-                continue
-            if guess is None and start == "stepped":
-                raise failure
-        deck = spice.fill(deck_path, files + ([guess] if guess else []), params)
         try:
+            if start == "solved":
+                guess = folder / f"{name}_nodeset.spice"
+                guess.write_text(spice.nodeset(solved))
+            else:
+                guess = guess_for(folder, name, files, params, stepped=start == "stepped")
+                if guess is None and start == "stepped":
+                    raise failure
+            deck = spice.fill(deck_path, files + ([guess] if guess else []), params)
             log = spice.run(deck, folder / name, name, timeout_s=timeout_s)
         except spice.OperatingPointError as error:
             if start == starts[-1]:
