@@ -15,7 +15,7 @@ vref theta_ref 0 dc 0 ac 1
 * CLOSED LOOP
 * the pump's mean current is the detector slope times the phase error over 2 pi
 bpump 0 cpout i = {icp / two_pi} * (v(theta_ref) - v(theta_fb))
-xfilter VDD 0 hold preset vmid cpout vctrl filter
+xfilter VDD 0 hold preset vmid cpout vctrl boost filter
 cvaractors vctrl 0 {c_vctrl}
 cw_vctrl vctrl 0 4f
 bosc 0 theta_out i = {two_pi * kvco} * (v(vctrl) - v(lock))
@@ -31,7 +31,7 @@ ediv theta_fb 0 theta_out 0 {1 / n_frac}
 * above 1 kHz the low-pass passes under 1e-12 of theta_fb_open back, and theta_fb_open / theta_ref is the
 * open-loop gain
 bpump_open 0 cpout_open i = {icp / two_pi} * (v(theta_ref) - v(theta_dc))
-xfilter_open VDD 0 hold preset vmid cpout_open vctrl_open filter
+xfilter_open VDD 0 hold preset vmid cpout_open vctrl_open boost_open filter
 cvaractors_open vctrl_open 0 {c_vctrl}
 cw_vctrl_open vctrl_open 0 4f
 bosc_open 0 theta_out_open i = {two_pi * kvco} * (v(vctrl_open) - v(lock))

@@ -35,8 +35,8 @@ xbias VDDC VDD 0 bias_en vmid icp ivco ibuf ipsc ic2c iob bias
 * load vmid. The oscillator is disabled and the filter held, as before the band search.
 v_icp icp icp_pump 0
 xpfd VDD 0 REF fb run up upb dn dnb pfd
-xpump VDD 0 pump_en t0 t1 icp_pump up upb dn dnb vmid cpout pump
-xfilter VDD 0 hold preset vmid cpout vctrl filter
+xpump VDD 0 pump_en t0 t1 icp_pump up upb dn dnb vmid cpout 0 boost pump
+xfilter VDD 0 hold preset vmid cpout vctrl boost filter
 xcoil tp tn VDDO coil
 xvco VDDO VDD 0 osc_en b0 b1 b2 vctrl vmid ivco tp tn vco
 cw_vctrl vctrl 0 4f

@@ -14,6 +14,9 @@ r_pump_en high_src pump_en 1k
 r_hold low_src hold 1k
 r_preset low_src preset 1k
 r_load high_src load 1k
+* fast turns on the pump's acquisition boost
+v_fast fast_src 0 {fast*vdd}
+r_fast fast_src fast 1k
 v_t0 t0_src 0 {t0*vdd}
 r_t0 t0_src t0 1k
 v_t1 t1_src 0 {t1*vdd}
@@ -59,13 +62,15 @@ cw_ref REF 0 8f
 * DETECTOR, PUMP AND FILTER
 xpfd VDD 0 REF fb run up upb dn dnb pfd
 xlockwin VDD 0 REF up dn near lockwin
-xpump VDD 0 pump_en t0 t1 icp up upb dn dnb vmid cpout pump
+xpump VDD 0 pump_en t0 t1 icp up upb dn dnb vmid cpout fast boost pump
 vsense cpout cpin 0
-xfilter VDD 0 hold preset vmid cpin vctrl filter
+* the boost's own current is read apart from the pump's
+vbsense boost bin 0
+xfilter VDD 0 hold preset vmid cpin vctrl bin filter
 cvaractors vctrl 0 {c_vctrl}
 cw_vctrl vctrl 0 4f
 
-.ic v(vctrl)={vctrl} v(xfilter.net)={vctrl} v(xfilter.zero)={vctrl} v(cpout)={vctrl} v(cpin)={vctrl}
+.ic v(vctrl)={vctrl} v(xfilter.net)={vctrl} v(xfilter.zero)={vctrl} v(cpout)={vctrl} v(cpin)={vctrl} v(boost)={vctrl} v(bin)={vctrl}
 
 .csparam tstep={tstep}
 .csparam tstop={tstop}
@@ -76,8 +81,8 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 option rshunt=1e12
-save v(REF) v(fb) v(up) v(dn) i(vsense)
+save v(REF) v(fb) v(up) v(dn) i(vsense) i(vbsense)
 tran $&tstep $&tstop 0 $&tstep
-wrdata detector.txt v(REF) v(fb) v(up) v(dn) i(vsense)
+wrdata detector.txt v(REF) v(fb) v(up) v(dn) i(vsense) i(vbsense)
 .endc
 .end

@@ -28,9 +28,9 @@ cw_ref REF 0 8f
 vfb fb 0 pulse(0 {vdd} {start+phase} {fb_rise} {fb_rise} {period/2-fb_rise} {period+sweep_step})
 
 * VIEW AND FILTER
-xdetector 0 REF fb run pump_en ready t0 t1 cpout near detector_view
+xdetector 0 REF fb run pump_en ready t0 t1 cpout near 0 boost detector_view
 vsense cpout cpin 0
-xfilter VDD 0 hold preset vmid cpin vctrl filter
+xfilter VDD 0 hold preset vmid cpin vctrl boost filter
 cvaractors vctrl 0 {c_vctrl}
 cw_vctrl vctrl 0 4f
 

@@ -35,8 +35,8 @@ r_fb low_src fb 1k
 * the ibuf, ipsc, ic2c and iob outputs are left open, as the disabled CML blocks leave them
 xbias VDDC VDD 0 bias_en vmid icp ivco ibuf ipsc ic2c iob bias
 xpfd VDD 0 REF fb run up upb dn dnb pfd
-xpump VDD 0 pump_en t0 t1 icp up upb dn dnb vmid cpout pump
-xfilter VDD 0 hold preset vmid cpout vctrl filter
+xpump VDD 0 pump_en t0 t1 icp up upb dn dnb vmid cpout 0 boost pump
+xfilter VDD 0 hold preset vmid cpout vctrl boost filter
 xcoil tp tn VDDO coil
 xvco VDDO VDD 0 osc_en b0 b1 b2 vctrl_osc vmid ivco tp tn vco
 cw_vctrl vctrl 0 4f

@@ -23,7 +23,7 @@ iicp VDDC icp 10u
 vmid vmid 0 0.6
 
 * PUMP WITH ITS OUTPUT HELD
-xpump VDD 0 en t0 t1 icp up upb dn dnb vmid out pump
+xpump VDD 0 en t0 t1 icp up upb dn dnb vmid out 0 out pump
 vout out 0 {v_low}
 
 .csparam v_low={v_low}

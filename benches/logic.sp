@@ -13,11 +13,11 @@ rref ref_gated REF 50
 
 * LOGIC AND HARNESS
 alogic [lclk fb4s0 fb4s1 near]
-+ [bias_en_d osc_en_d cml_en_d pump_en_d t1_d t0_d hold_d preset_d run_d load_d b2_d b1_d b0_d s1_d s0_d f2_d f1_d
-+ f0_d ref_stop_d osc_shift_d freq_step_d phase_pull_d finished_d] logic_view
-alogic_out [bias_en_d osc_en_d cml_en_d pump_en_d t1_d t0_d hold_d preset_d run_d load_d b2_d b1_d b0_d s1_d s0_d
-+ f2_d f1_d f0_d]
-+ [bias_en osc_en cml_en pump_en t1 t0 hold preset run load b2 b1 b0 s1 s0 f2 f1 f0] logic_out
++ [fast_d bias_en_d osc_en_d cml_en_d pump_en_d t1_d t0_d hold_d preset_d run_d load_d b2_d b1_d b0_d s1_d s0_d f2_d
++ f1_d f0_d ref_stop_d osc_shift_d freq_step_d phase_pull_d finished_d] logic_view
+alogic_out [fast_d bias_en_d osc_en_d cml_en_d pump_en_d t1_d t0_d hold_d preset_d run_d load_d b2_d b1_d b0_d s1_d
++ s0_d f2_d f1_d f0_d]
++ [fast bias_en osc_en cml_en pump_en t1 t0 hold preset run load b2 b1 b0 s1 s0 f2 f1 f0] logic_out
 ascenario [ref_stop_d osc_shift_d freq_step_d phase_pull_d finished_d] [ref_stop osc_shift freq_step phase_pull finished]
 + level_out
 .model logic_view d_cosim simulation="ivlng" sim_args=["../logic.vvp"] delay=1e-12
@@ -29,7 +29,7 @@ bdetune detune 0 V = {shift_hz} * 1e-9 * v(osc_shift) + {step_hz} * 1e-9 * v(fre
 
 * MODEL AND LOAD
 xs VDDO VDDC VDD 0 REF OUTP OUTN bias_en osc_en cml_en pump_en t0 t1 hold preset run load
-+ b0 b1 b2 s0 s1 f0 f1 f2 near fb4s0 fb4s1 lclk detune synth_model
++ b0 b1 b2 s0 s1 f0 f1 f2 near fb4s0 fb4s1 lclk fast detune synth_model
 rload OUTP OUTN 100
 cloadp OUTP 0 200f
 cloadn OUTN 0 200f

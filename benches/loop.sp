@@ -17,6 +17,10 @@ r_cml_en cml_en_src cml_en 1k
 * off fails at the fast corner.
 v_pump_en pump_en_src 0 pwl(0 {vdd} 100p {vdd} 150p {pump_en*vdd})
 r_pump_en pump_en_src pump_en 1k
+* the logic holds the acquisition boost off once the loop is locked, and every run of this deck starts in lock
+* or tunes open-loop
+v_fast fast_src 0 0
+r_fast fast_src fast 1k
 v_t0 t0_src 0 {t0*vdd}
 r_t0 t0_src t0 1k
 v_t1 t1_src 0 {t1*vdd}
@@ -52,7 +56,7 @@ rref ref_src REF 50
 
 * TOP AND LOAD
 xs VDDO VDDC VDD 0 REF OUTP OUTN bias_en osc_en cml_en pump_en t0 t1 hold preset run load
-+ b0 b1 b2 s0 s1 f0 f1 f2 near fb4s0 fb4s1 lclk synth
++ b0 b1 b2 s0 s1 f0 f1 f2 near fb4s0 fb4s1 lclk fast synth
 rload OUTP OUTN 100
 cloadp OUTP 0 200f
 cloadn OUTN 0 200f

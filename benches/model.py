@@ -17,27 +17,22 @@ from snipe.channel import channels, codes
 RUN_SETTINGS = ("tstep", "tstop")  # not fitted
 
 
-def detector_zero(sweep):
-    """Phase of fb against the reference at which the sweep's net charge per cycle is zero."""
-    return measure.kinked_zero(measure.kinked_line(sweep["phase"], sweep["charge"]))
+def at_lock_vctrl(values, landed_vctrl):
+    """Each channel's value, interpolated at its lock vctrl between the values at the swept vctrl points.
 
-
-def static_errors(zeros, landed_vctrl):
-    """Static error of each channel from the detector's zero interpolated at its lock vctrl.
-
-    zeros maps vctrl to the zero there; landed_vctrl maps each channel to its lock vctrl.
+    values maps vctrl to a figure there; landed_vctrl maps each channel to its lock vctrl.
     """
-    points = sorted(zeros.items())
+    points = sorted(values.items())
     if len(points) < 2:
-        raise measure.MeasureError("the detector's zero needs two vctrl points or more")
+        raise measure.MeasureError("an interpolation over vctrl needs two points or more")
     v, z = np.array(points).T
-    errors = {}
+    result = {}
     for channel, vctrl in landed_vctrl.items():
         if not v[0] - 1e-3 <= vctrl <= v[-1] + 1e-3:
             raise measure.MeasureError(f"{channel:.3f} lands at {vctrl:.3f} V, outside the swept {v[0]:.2f} to "
                                        f"{v[-1]:.2f} V")
-        errors[channel] = float(np.interp(vctrl, v, z))
-    return errors
+        result[channel] = float(np.interp(vctrl, v, z))
+    return result
 
 
 def fit_difference(params, committed):
@@ -59,43 +54,53 @@ def run_model_bench(env, folder):
     files, common, model_files = model["files"], model["common"], model["model_files"]
     curves, entry, params, vmid = model["curves"], model["entry"], model["params"], model["vmid"]
     sweep = model["sweeps"][entry["trim"]]
-    fit = measure.kinked_line(sweep["phase"], sweep["charge"])
-    slope = 0.5 * (fit["up"] + fit["dn"])
 
     # LANDING OF EVERY CHANNEL
     landed = {n_frac: loopmodel.landing(curves, top.BAND_PROBE_V, vmid, codes(n_frac)) for n_frac in channels()}
 
-    # DETECTOR ZERO OVER THE LANDING RANGE
-    # sweeps at the lowest and highest lock vctrl of the channels, with the landing sweep between them
+    # DETECTOR OVER THE LANDING RANGE
+    # Sweeps at the lowest and highest lock vctrl of the channels, with the landing sweep between them, and at each
+    # a fine sweep of 5 ps steps about its zero (review N2).
     ends = sorted({min(place["vctrl"] for place in landed.values()), max(place["vctrl"] for place in landed.values())})
     zero_sweeps = spice.side_by_side(
         lambda vctrl: top.detector_curve(folder / f"zero_{vctrl:.3f}", common, entry, vctrl, model["c_vctrl"]),
         [(vctrl,) for vctrl in ends])
-    zeros = {}
-    for vctrl, curve in [*zip(ends, zero_sweeps), (model["landed"]["vctrl"], sweep)]:
-        zeros[vctrl] = detector_zero(curve)
-        if not curve["phase"].min() <= zeros[vctrl] <= curve["phase"].max():
-            print(f"* the detector's zero at {vctrl:.3f} V lies outside its sweep of {curve['phase'].min() * 1e12:.0f} "
-                  f"to {curve['phase'].max() * 1e12:.0f} ps, so its {zeros[vctrl] * 1e12:+.1f} ps is extrapolated",
-                  file=sys.stderr)
-    errors = static_errors(zeros, {n_frac: place["vctrl"] for n_frac, place in landed.items()})
-    print("* detector zero: " + ", ".join(f"{z * 1e12:+.1f} ps at {v:.3f} V" for v, z in sorted(zeros.items())),
-          file=sys.stderr)
+    coarse = {**dict(zip(ends, zero_sweeps)), model["landed"]["vctrl"]: sweep}
+    zeros = {vctrl: top.detector_zero(curve) for vctrl, curve in coarse.items()}
+    fine = dict(zip(coarse, spice.side_by_side(
+        lambda vctrl: top.fine_curve(folder / f"fine_{vctrl:.3f}", common, entry, vctrl, model["c_vctrl"],
+                                     coarse[vctrl]),
+        [(vctrl,) for vctrl in coarse])))
+    merged = {vctrl: top.merged_sweep(coarse[vctrl], fine[vctrl]) for vctrl in coarse}
+    print("* detector zero of the kinked fit: " + ", ".join(
+        f"{z * 1e12:+.1f} ps at {v:.3f} V" for v, z in sorted(zeros.items())), file=sys.stderr)
+
+    # Each channel's static error and loop gain: the zero and slope of the charge averaged over its own phase
+    # pattern, at each swept vctrl and interpolated at its lock vctrl
+    errors, gains = {}, {}
+    for n_frac in channels():
+        channel = codes(n_frac)
+        pattern = measure.phase_pattern(channel["s"], channel["f"], channel["f_out_hz"])
+        responses = {vctrl: measure.pattern_response(*merged[vctrl], pattern) for vctrl in merged}
+        lock_v = {n_frac: landed[n_frac]["vctrl"]}
+        errors[n_frac] = at_lock_vctrl({v: r["zero"] for v, r in responses.items()}, lock_v)[n_frac]
+        gains[n_frac] = at_lock_vctrl({v: r["slope"] for v, r in responses.items()}, lock_v)[n_frac]
 
     # LINEAR LOOP ON EVERY CHANNEL
-    # Each trim code scales the landing sweep's slope by its pump units, as the pump view does; the pump view
-    # bench holds that scaling against the transistors at every code.
+    # Each trim code scales the slope by its pump units, as the pump view does; the pump view bench holds that
+    # scaling against the transistors at every code.
     results = []
     for n_frac in channels():
         channel = codes(n_frac)
         place = landed[n_frac]
         units = (loopmodel.PUMP_UNITS - channel["trim"]) / (loopmodel.PUMP_UNITS - entry["trim"])
+        slope = gains[n_frac] * units
         c_vctrl = top.varactor_load(folder, files, place["band"], place["vctrl"])
-        response = bandwidth.loop_response(folder / f"ac_{n_frac:.3f}", common, slope * units, place["kvco"],
+        response = bandwidth.loop_response(folder / f"ac_{n_frac:.3f}", common, slope, place["kvco"],
                                            n_frac, c_vctrl, place["vctrl"], vmid)
         results.append({**response, "channel": n_frac})
         print(f"* {n_frac:.3f}: band {place['band']}, vctrl {place['vctrl']:.3f} V, Kvco "
-              f"{place['kvco'] / 1e6:.0f} MHz/V, slope {slope * units * 1e6:.1f} uA, bandwidth "
+              f"{place['kvco'] / 1e6:.0f} MHz/V, slope about its lock point {slope * 1e6:.1f} uA, bandwidth "
               f"{response['bandwidth_hz'] / 1e6:.3f} MHz, peaking {response['peaking_db']:.2f} dB, margin "
               f"{response['phase_margin_deg']:.1f} deg, static error {errors[n_frac] * 1e12:+.1f} ps")
     worst = bandwidth.worst(results)

@@ -49,9 +49,9 @@ cw_ref REF 0 8f
 
 * DETECTOR, PUMP AND FILTER
 xpfd VDD 0 REF fb run up upb dn dnb pfd
-xpump VDD 0 pump_en t0 t1 icp up upb dn dnb vmid cpout pump
+xpump VDD 0 pump_en t0 t1 icp up upb dn dnb vmid cpout 0 boost pump
 vsense cpout cpin 0
-xfilter VDD 0 hold preset vmid cpin vctrl filter
+xfilter VDD 0 hold preset vmid cpin vctrl boost filter
 cvaractors vctrl 0 {c_vctrl}
 cw_vctrl vctrl 0 4f
 

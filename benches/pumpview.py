@@ -1,4 +1,5 @@
-"""Detector and pump view of the loop model against the transistors at one sign-off corner, every trim code.
+"""Detector and pump view of the loop model against the transistors at one sign-off corner: the kinked fit's
+slopes and offset at every trim code, and the slope about the zero at the sweep channel's code.
 
 Run from the project root as `python3 -m benches.pumpview`.
 """
@@ -37,13 +38,28 @@ def main():
     params, fit = loopmodel.pump_params(entry, sweeps[entry["trim"]], c_vctrl)
     params.update(placeholder_oscillator(), bias_delay=1e-12, release_delay=1e-12, window=loopmodel.NEAR_WINDOW_S)
     worst_slope, worst_offset = 0.0, 0.0
+    views = {}
     for trim, sweep in zip(trims, sweeps):
-        view = loopmodel.view_sweep(folder, model_files, params, trim, VCTRL_V, sweep["phase"][0])
+        view = views[trim] = loopmodel.view_sweep(folder, model_files, params, trim, VCTRL_V, sweep["phase"][0])
         slope_pct, offset_pct, mine = loopmodel.pump_agreement((sweep["phase"], sweep["charge"]), view)
         worst_slope = max(worst_slope, slope_pct)
         worst_offset = max(worst_offset, offset_pct)
         print(f"* trim {trim}: transistor slopes up {mine['up'] * 1e6:.1f} uA, dn {mine['dn'] * 1e6:.1f} uA; "
               f"view against them {slope_pct:.2f} % in slope, {offset_pct:.2f} % in offset", file=sys.stderr)
+    # SLOPE ABOUT THE ZERO
+    # a fine sweep of 5 ps steps about the zero at the channel's code, on the transistors and on the view (review N2)
+    coarse = sweeps[entry["trim"]]
+    fine = top.fine_curve(folder / "fine", common, entry, VCTRL_V, c_vctrl, coarse)
+    view_coarse = views[entry["trim"]]
+    view_fine = loopmodel.view_sweep(folder, model_files, params, entry["trim"], VCTRL_V, fine["phase"][0],
+                                     top.FINE_STEP_S, top.FINE_CYCLES, name="view_fine")
+    lock_pct, mine, theirs = loopmodel.lock_slope_agreement(
+        top.merged_sweep(coarse, fine),
+        top.merged_sweep(dict(phase=view_coarse[0], charge=view_coarse[1]), dict(phase=view_fine[0],
+                                                                                   charge=view_fine[1])))
+    worst_slope = max(worst_slope, lock_pct)
+    print(f"* slope about the zero at trim {entry['trim']}: transistors {mine * 1e6:.1f} uA, view {theirs * 1e6:.1f} "
+          f"uA, {lock_pct:.2f} %", file=sys.stderr)
     print(f"* view fitted at trim {entry['trim']}: up {fit['up'] * 1e6:.1f} uA, dn {fit['dn'] * 1e6:.1f} uA, kink "
           f"{fit['kink'] * 1e12:.1f} ps, band {BAND} at {VCTRL_V} V", file=sys.stderr)
     print(f"pump_slope_error_pct = {worst_slope:.2f}")

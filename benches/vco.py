@@ -61,7 +61,7 @@ ven en_drive 0 {{vdd}}
 ren en_drive en 1k
 {bits}vctrl vctrl_src 0 {{vc}}
 vfilter_low filter_low 0 0
-xfilter VDD 0 filter_low filter_low vmid vctrl_src vctrl filter
+xfilter VDD 0 filter_low filter_low vmid vctrl_src vctrl boost filter
 
 * OSCILLATOR AND BUFFER
 xcoil tp tn VDDO coil

@@ -1,6 +1,6 @@
 * Junction areas are left at 0 so that the kit model computes them.
 
-.subckt filter VDD VSS hold preset vmid in vctrl
+.subckt filter VDD VSS hold preset vmid in vctrl boost
 * HOLD SWITCH
 * one gate between the pump and the whole network, so the held charge stays shared by every capacitor
 xp_hold in hold net VDD sg13_lv_pmos w=20u l=0.13u  ; wide, little drop at the pump current
@@ -14,9 +14,12 @@ xn_preset zero preset vmid VSS sg13_lv_nmos w=40u l=0.13u  ; 40 um, charges the 
 
 * NETWORK
 xr1 net zero VSS rppd w=1u l=29.71u  ; 7.7 kohm R1, 57 kHz zero with C1
+* the pump's acquisition boost enters C1 directly, past R1 and the hold switch; the pump turns it off in standby
+rboost boost zero 1  ; estimate, the route from the pin to the C1 node
 xc1 zero VSS cap_cmim w=346.3u l=346.3u m=2  ; 360 pF C1, sets the zero with R1 and the held voltage's droop
-xc2 net VSS cap_cmim w=36.4u l=36.4u  ; 2 pF C2, with C3 a second pole near 2.5 MHz, so the bandwidth grows slower than the loop gain
-xr3 net vctrl VSS rppd w=1u l=4.27u  ; 1.16 kohm R3, third pole near 25 MHz with C3 and the varactors
-xc3 vctrl VSS cap_cmim w=60.5u l=60.5u  ; 5.5 pF C3 at the oscillator's pin, takes the tank's second harmonic off vctrl
+xc2 net VSS cap_cmim w=24.4u l=24.4u  ; 0.9 pF C2, with C3 a second pole near 2.5 MHz, so the bandwidth grows slower than the loop gain
+xr3 net vctrl VSS rppd w=1u l=3.63u  ; 1.0 kohm R3, third pole near 20 MHz with C3 and the varactors
+xc3 vctrl VSS cap_cmim w=66.3u l=66.3u  ; 6.6 pF C3 at the oscillator's pin, takes the tank's second harmonic off vctrl:
+* its 2.0 ohm at 12 GHz, not R3, carries the varactors' second-harmonic current; C2 + C3 stays 7.5 pF for the second pole
 cwire vctrl VSS 20f  ; estimate, vctrl route to the oscillator
 .ends

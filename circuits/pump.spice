@@ -1,6 +1,6 @@
 * Junction areas are left at 0 so that the kit model computes them.
 
-.subckt pump VDD VSS en t0 t1 ib up upb dn dnb vmid out
+.subckt pump VDD VSS en t0 t1 ib up upb dn dnb vmid out fast boost
 * ENABLE
 * thick-oxide switch because the open ib pin rises to the bias supply, and its gate caps nin below 0.6 V at start-up
 xn_en nin en ib VSS sg13_hv_nmos w=80u l=0.45u  ; passes 10 uA at slow and -20 C with 0.75 V on its gate
@@ -20,28 +20,29 @@ xn_clamp out enb vmid VSS sg13_lv_nmos w=0.5u l=0.5u  ; small and long, leaks li
 * CASCODE BIAS
 xp_biasn vcn vcp VDD VDD sg13_lv_pmos w=3u l=2u  ; matches xp_biasp, 2 uA to vcn
 xn_biasn vcn vcn VSS VSS sg13_lv_nmos w=2u l=2u  ; one square at 2 uA, 8x cascode density
-xn_biasp vcp nin VSS VSS sg13_lv_nmos w=2u l=2u m=4  ; 4 units, 2 uA for the cascode bias
+xn_biasp vcp nin VSS VSS sg13_lv_nmos w=2u l=2u m=4  ; 4 units, 1.8 uA for the cascode bias
 xp_biasp vcp vcp VDD VDD sg13_lv_pmos w=3u l=2u  ; 2 uA diode, sets the PMOS cascode gates
 
 * REFERENCE AND TRIM
-* one unit is 0.5 uA here and 3 uA at the output, so 20 units take ib and the legs sum to 29, 30, 31 or 32 units
-xn_refb nref nin VSS VSS sg13_lv_nmos w=2u l=2u m=20  ; 20 units take the 10 uA ib
-xn_reft nin vcn nref VSS sg13_lv_nmos w=4u l=2u m=20  ; cascode at the shared 0.25 uA per square
-xn_baseb nbase nin VSS VSS sg13_lv_nmos w=2u l=2u m=29  ; 29 units, 14.5 uA base
+* 22 units take ib, so one unit is 0.45 uA here and 2.7 uA at the output, and the legs sum to 29, 30, 31 or 32
+* units: the loop gain, the slope about each channel's lock point, then spans the bandwidth rows over the corners
+xn_refb nref nin VSS VSS sg13_lv_nmos w=2u l=2u m=22  ; 22 units take the 10 uA ib
+xn_reft nin vcn nref VSS sg13_lv_nmos w=4u l=2u m=22  ; cascode at the shared 0.23 uA per square
+xn_baseb nbase nin VSS VSS sg13_lv_nmos w=2u l=2u m=29  ; 29 units, 13.2 uA base
 xn_baset pg vcn nbase VSS sg13_lv_nmos w=4u l=2u m=29  ; cascode of xn_baseb, same density
-xn_leg0b nleg0 nin VSS VSS sg13_lv_nmos w=2u l=2u m=1  ; 1 unit, 0.5 uA trim step
+xn_leg0b nleg0 nin VSS VSS sg13_lv_nmos w=2u l=2u m=1  ; 1 unit, 0.45 uA trim step
 xn_leg0t trim0 vcn nleg0 VSS sg13_lv_nmos w=4u l=2u m=1  ; cascode of xn_leg0b, same density
-xn_leg1b nleg1 nin VSS VSS sg13_lv_nmos w=2u l=2u m=2  ; 2 units, 1 uA trim step
+xn_leg1b nleg1 nin VSS VSS sg13_lv_nmos w=2u l=2u m=2  ; 2 units, 0.9 uA trim step
 xn_leg1t trim1 vcn nleg1 VSS sg13_lv_nmos w=4u l=2u m=2  ; cascode of xn_leg1b, same density
 xp_trim0 pg t0 trim0 VDD sg13_lv_pmos w=2u l=0.13u  ; switch only, carries one unit
 xp_trim1 pg t1 trim1 VDD sg13_lv_pmos w=2u l=0.13u  ; matches xp_trim0, carries two units
 
 * PMOS MIRROR
-xp_diob pdio pg VDD VDD sg13_lv_pmos w=2.5u l=0.5u m=5  ; 5 units, 14.5 to 16 uA diode
+xp_diob pdio pg VDD VDD sg13_lv_pmos w=2.5u l=0.5u m=5  ; 5 units, 13.2 to 14.5 uA diode
 xp_diot pg vcp pdio VDD sg13_lv_pmos w=8u l=0.2u m=5  ; cascode, same density as xp_srct
 xp_legb pleg pg VDD VDD sg13_lv_pmos w=2.5u l=0.5u m=5  ; matches xp_diob, feeds the NMOS side
 xp_legt ng vcp pleg VDD sg13_lv_pmos w=8u l=0.2u m=5  ; matches xp_diot
-xp_srcb psrc pg VDD VDD sg13_lv_pmos w=2.5u l=0.5u m=30  ; six times xp_diob, 87 to 96 uA for the detector gain
+xp_srcb psrc pg VDD VDD sg13_lv_pmos w=2.5u l=0.5u m=30  ; six times xp_diob, 79 to 87 uA for the detector gain
 xp_srct pcas vcp psrc VDD sg13_lv_pmos w=240u l=0.2u ng=60  ; six times xp_diot
 
 * NMOS MIRROR
@@ -58,6 +59,32 @@ xn_dn out dn ncas VSS sg13_lv_nmos w=1.5u l=0.13u  ; half of xp_up for NMOS mobi
 xn_dnd idle dnb ncas VSS sg13_lv_nmos w=1.5u l=0.13u  ; matches xn_dn
 xfollow VDD VSS vcp vcn out idle pump_follower
 cwire out VSS 10f  ; estimate, route to the filter
+
+* ACQUISITION BOOST
+* While fast is high, three times the output current is steered to boost, the filter's C1 node, so that the loop's
+* integral path runs four times as fast and the slow tail of acquisition, R1 C1, shortens to a quarter. The
+* proportional path through R1 is unchanged. The logic holds fast low once the loop is locked.
+xp_fastb fastb fast VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; small, fast changes twice an acquisition
+xn_fastb fastb fast VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; small, fast changes twice an acquisition
+* the boost mirrors take the pump's own gates through pass gates and are held off at the rails otherwise; a
+* switch in their sources would drop tens of mV, which these low-overdrive mirrors cannot spare
+xp_bpassp pg fastb bpg VDD sg13_lv_pmos w=1u l=0.13u  ; pass gate, carries no DC current
+xn_bpassp pg fast bpg VSS sg13_lv_nmos w=1u l=0.13u  ; pass gate, with xp_bpassp
+xp_bpoff bpg fast VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; small, holds the boost source off
+xp_bpassn ng fastb bng VDD sg13_lv_pmos w=1u l=0.13u  ; pass gate, carries no DC current
+xn_bpassn ng fast bng VSS sg13_lv_nmos w=1u l=0.13u  ; pass gate, with xp_bpassn
+xn_bnoff bng fastb VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; small, holds the boost sink off
+xp_bsrcb bpsrc bpg VDD VDD sg13_lv_pmos w=2.5u l=0.5u m=90  ; three times xp_srcb
+xp_bsrct bpcas vcp bpsrc VDD sg13_lv_pmos w=240u l=0.2u ng=60 m=3  ; three times xp_srct
+* the sink is 34 units against the source's 36, so that the idle difference always flows into the follower's
+* strong pull-down; it leaves a few ps of offset during acquisition only
+xn_bsinkt bncas vcn bnsink VSS sg13_lv_nmos w=16u l=0.5u m=34  ; 34 of the 36 units that match the source
+xn_bsinkb bnsink bng VSS VSS sg13_lv_nmos w=2u l=0.5u m=34  ; as xn_bsinkt
+xp_bup boost upb bpcas VDD sg13_lv_pmos w=9u l=0.13u  ; three times xp_up
+xp_bupd idle up bpcas VDD sg13_lv_pmos w=9u l=0.13u  ; matches xp_bup
+xn_bdn boost dn bncas VSS sg13_lv_nmos w=4.5u l=0.13u  ; three times xn_dn
+xn_bdnd idle dnb bncas VSS sg13_lv_nmos w=4.5u l=0.13u  ; matches xn_bdn
+cwire_boost boost VSS 20f  ; estimate, route to C1
 .ends
 
 .subckt pump_follower VDD VSS vcp vcn in y

@@ -1,6 +1,6 @@
 * snipe-synth top: every analog block of the loop, with the logic's control and status pins as ports
 .subckt synth VDDO VDDC VDD VSS REF OUTP OUTN bias_en osc_en cml_en pump_en t0 t1 hold preset run load
-+ b0 b1 b2 s0 s1 f0 f1 f2 near fb4s0 fb4s1 lclk
++ b0 b1 b2 s0 s1 f0 f1 f2 near fb4s0 fb4s1 lclk fast
 
 * BIAS
 xbias VDDC VDD VSS bias_en vmid icp ivco ibuf ipsc ic2c iob bias
@@ -22,8 +22,8 @@ xrefdiv2 VDD VSS REF lclk refdiv2
 * DETECTOR, PUMP AND FILTER
 xpfd VDD VSS REF fb run up upb dn dnb pfd
 xlockwin VDD VSS REF up dn near lockwin
-xpump VDD VSS pump_en t0 t1 icp up upb dn dnb vmid cpout pump
-xfilter VDD VSS hold preset vmid cpout vctrl filter
+xpump VDD VSS pump_en t0 t1 icp up upb dn dnb vmid cpout fast boost pump
+xfilter VDD VSS hold preset vmid cpout vctrl boost filter
 
 * OUTPUT
 xoutbuf VDDC VDD VSS cml_en iob bp bn OUTP OUTN outbuf

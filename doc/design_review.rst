@@ -249,8 +249,13 @@ kept here with its fix and the bench or run that covers it. Parts marked *not bu
        was 95 to 102 uA, which puts the loop near 2.8 MHz.
      - high
      - The pump bench measures the slopes about the zero at +-5 and +-10 ps in both directions, and the repaired
-       pump's up and down slopes agree within 3 % at every corner and sample. The trim table holds that gain.
-     - project row pump_slope_split: pump bench; rows bandwidth_low, bandwidth_high: model bench
+       pump's up and down slopes agree within 3 % at every corner and sample. The model bench sweeps the detector
+       in 5 ps steps about its zero at the lowest, the landing and the highest lock vctrl, and takes each channel's
+       loop gain as the slope through the points that the channel's own phase pattern covers about its static
+       error, widened by 15 ps; its static error is the zero of the charge averaged over that pattern. With that
+       gain the channels spanned 1.76 to 2.63 MHz over the corners, so the pump's reference takes 22 units instead
+       of 20, which lowers every trim code's current by 9 %.
+     - project row pump_slope_split: pump bench; rows bandwidth_low, bandwidth_high, peaking: model bench
    * - N3
      - A CHANNEL write on the edge where start-up leaves its preparation for the search, or on the last edge of wake,
        was lost, and the loop locked on the old channel while CHANNEL read the new one.

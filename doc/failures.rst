@@ -479,6 +479,22 @@ Oscillator settling:
   A faster acquisition (a higher pump current or a lower R1 until lock, or a preset nearer the landing point) is the
   next attempt on cold_start.
 
+Acquisition:
+
+- The slow part of the cold start is the tail that R1 C1 sets: the loop closes at vmid, the landing vctrl lies up to
+  0.1 V away, and the phase error decays from about 500 ps with a time constant near R1 C1 (2.8 us at tt in the
+  model's cold start on 29.625, where C1 moved from 0.598 to 0.695 V and the loop closed 7.85 us after bias_en).
+  In a hand run of the model with a view of three times the pump's current into C1 from the loop's closing for
+  3.4 us, the cold start fell from 19.88 to 11.16 us, and with eight times to 9.52 us. The pump therefore has an
+  acquisition boost: three times its output legs, steered into C1 past R1 while the logic's fast output is high,
+  from the loop's closing until lock is qualified. Only the integral path speeds up, so the loop keeps its margin.
+- The first boost cut its mirrors off with switches in their sources. In the low-overdrive mirrors the switches'
+  20 mV cost the PMOS source 45 % and the NMOS sink 20 % of their current, the follower could not hold the idle node
+  against the difference, and with the boost on the pump's own slopes fell from 95.6 and 88.2 to 78.7 and 60.0 uA and
+  its zero moved by 17 ps (detector sweep at 0.6 V, tt, schematic, hand run). The boost mirrors now take the pump's
+  gates through pass gates and are held off at the rails: the pump's slopes stay at 96.4 and 81.3 uA with the boost
+  on, the boost adds 310 and 250 uA, and the zero of the whole moves by about 4 ps.
+
 Loop bench and model bench:
 
 - The detector's zero with the first-cut pump, swept with the loop's own edges at the lowest and highest lock vctrl

@@ -3,7 +3,7 @@
 * deck. near, fb4s0, fb4s1 and lclk are digital nodes, read by the logic without a bridge. detune is the model's own
 * test input, in volts of frequency offset.
 .subckt synth_model VDDO VDDC VDD VSS REF OUTP OUTN bias_en osc_en cml_en pump_en t0 t1 hold preset run load
-+ b0 b1 b2 s0 s1 f0 f1 f2 near fb4s0 fb4s1 lclk detune
++ b0 b1 b2 s0 s1 f0 f1 f2 near fb4s0 fb4s1 lclk fast detune
 
 * CONTROLS
 acontrols [bias_en run load s1 s0 f2 f1 f0] [bias_en_d run_d load_d s1_d s0_d f2_d f1_d f0_d] logic_level
@@ -102,10 +102,10 @@ asyncin [REF] [ref_sync] logic_level
 
 * DETECTOR, PUMP AND LOCK WINDOW VIEW
 * the detector's reference input is released with the oscillator view
-xdetector VSS REF fb run_released pump_en bias_ready t0 t1 cpout near detector_view
+xdetector VSS REF fb run_released pump_en bias_ready t0 t1 cpout near fast boost detector_view
 
 * FILTER
-xfilter VDD VSS hold preset vmid cpout vctrl filter
+xfilter VDD VSS hold preset vmid cpout vctrl boost filter
 
 * PINS THE MODEL DOES NOT DRIVE
 routp OUTP VSS 1meg
@@ -122,7 +122,7 @@ cw_vctrl vctrl VSS 4f
 .ends synth_model
 
 * Detector, pump and lock window of the loop model, with analog pins only so that a bench can sweep it alone.
-.subckt detector_view VSS REF fb run pump_en bias_ready t0 t1 cpout near
+.subckt detector_view VSS REF fb run pump_en bias_ready t0 t1 cpout near fast boost
 acontrols [run pump_en] [run_d pump_en_d] logic_level
 abias [bias_ready] [bias_ready_d] level_in
 
@@ -141,6 +141,9 @@ aready [pump_en_d bias_ready_d] pump_ready_d detector_and_fast
 aenable [up_d dn_d pump_ready_d] [up_on dn_on en_on] pump_gate
 * the trim legs scale both currents, 29 to 32 units of the pump's mirror
 bpump VSS cpout I = v(en_on) * ({i_up} * v(up_on) - {i_dn} * v(dn_on) + {i_off})
++ * (32 - v(t0) / {vdd} - 2 * v(t1) / {vdd}) / {pump_units}
+* the acquisition boost, into C1 while fast is high, fitted to the transistors' own boost charge
+bboost VSS boost I = v(en_on) * v(fast) / {vdd} * ({b_up} * v(up_on) - {b_dn} * v(dn_on) + {b_off})
 + * (32 - v(t0) / {vdd} - 2 * v(t1) / {vdd}) / {pump_units}
 rup_on up_on VSS 1meg
 rdn_on dn_on VSS 1meg

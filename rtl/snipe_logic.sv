@@ -26,7 +26,8 @@ module snipe_logic (
     output logic       load,
     output logic [2:0] band,
     output logic [1:0] s,
-    output logic [2:0] f
+    output logic [2:0] f,
+    output logic       fast               // the pump's acquisition boost
 );
     logic       reset_n;
     logic       fb_reset_n;
@@ -46,6 +47,7 @@ module snipe_logic (
     logic [1:0] phase;
     logic       locked, lock_lost;
     logic       pump_on, hold_on;
+    logic       fast_on;
 
     // RESETS
     // The fb4 domain is cleared while run is low, because the Johnson pair is forced to 11 then.
@@ -95,8 +97,18 @@ module snipe_logic (
         .locked(locked), .lost(lock_lost)
     );
 
+    // ACQUISITION BOOST
+    // The boost runs from the cycle after the loop closes until the lock detector has qualified lock, and again
+    // after a loss of lock, so the slow tail of each acquisition shortens; a locked loop runs without it.
+    always_ff @(posedge lclk or negedge reset_n)
+        if (!reset_n)
+            fast_on <= 1'b0;
+        else
+            fast_on <= closed && pump_on && !locked;
+
     // REFERENCE LOSS
     // The fb4 flag acts on the pump and the filter switch without waiting for lclk, which has stopped.
     assign pump_en = pump_on & ~missing;
     assign hold = hold_on | missing;
+    assign fast = fast_on & ~missing;
 endmodule

@@ -5,8 +5,9 @@ import math
 REF_HZ = 200e6
 PROGRAM = 7
 # Detector gain of each trim code, 32 to 29 units: the pump bench's slope about the zero with the bias block's
-# reference, 71.7, 82.4 and 93.2 uA at trim code 1 at slow, tt and fast, centred on that spread
-ICP_UA = (85.1, 82.5, 79.8, 77.1)
+# reference, 71.7, 82.4 and 93.2 uA at trim code 1 at slow, tt and fast with 20 reference units, centred on that
+# spread, and scaled by 20/22 for the 22 reference units that centre the bandwidth rows
+ICP_UA = (77.4, 75.0, 72.5, 70.1)
 ICP_AT_29_UA = ICP_UA[0]
 
 

@@ -19,6 +19,7 @@ NEAR_WINDOW_S = 400e-12  # the lock window's threshold on UP and DN
 MODEL_TUNING_PERIODS = 8  # one accumulator cycle, so the mean ratio is N_frac
 MODEL_RELEASE_BASE_S = 1e-12
 BAND_POINTS_V = (0.35, 0.475, 0.6, 0.725, 0.85)
+FIRST_BAND = 4  # the middle band, whose probe run starts every other band's
 BAND_NUDGE_V = 0.013  # a point whose operating point fails is taken this much higher
 LONG_STEP_S = 10 * top.STEP_S  # long runs: the breakpoints' first-order steps keep the table within 0.002 %
 VIEW_SWEEP_DECK = spice.ROOT / "benches" / "detector_model.sp"
@@ -91,25 +92,40 @@ def oscillator_params(curves, v0, fill_band):
     return params
 
 
-def pump_params(entry, curve, c_vctrl):
-    """Parameters of the detector and pump view, fitted to one transistor sweep at the channel's trim code."""
+def pump_params(entry, curve, c_vctrl, boost=None):
+    """Parameters of the detector and pump view, fitted to one transistor sweep at the channel's trim code.
+
+    boost, where given, is a sweep with the acquisition boost on, whose boost charge the boost view takes. Without
+    it the boost view carries no current, as in a run that holds fast low throughout.
+    """
     fit = measure.kinked_line(curve["phase"], curve["charge"])
     base = 1e-12
     params = dict(c_vctrl=c_vctrl, vmid=curve["vmid"], fb_rise=curve["fb_rise"], reset_pulse=curve["reset"],
                   pump_edge=top.X3_EDGE_S, ref_in_delay=base + max(fit["kink"], 0.0),
                   fb_in_delay=base + max(-fit["kink"], 0.0), i_up=fit["up"], i_dn=fit["dn"],
                   i_off=(fit["offset"] - (fit["up"] - fit["dn"]) * curve["reset"]) * REF_HZ,
-                  pump_units=PUMP_UNITS - entry["trim"])
+                  pump_units=PUMP_UNITS - entry["trim"], b_up=0.0, b_dn=0.0, b_off=0.0)
+    if boost is not None:
+        # The boost view carries what the boost adds to the pump view: the sweep's whole charge with the boost on,
+        # into the pump's output and C1, less the pump view's line, which the boost's idle current moves a little.
+        # It takes the pump's kink, because both follow the same UP and DN pulses.
+        above = np.maximum(boost["phase"] - fit["kink"], 0.0)
+        below = np.minimum(boost["phase"] - fit["kink"], 0.0)
+        basis = np.column_stack([above, below, np.ones_like(above)])
+        added = boost["charge"] + boost["boost"] - basis @ np.array([fit["up"], fit["dn"], fit["offset"]])
+        (b_up, b_dn, b_offset), *_ = np.linalg.lstsq(basis, added, rcond=None)
+        params.update(b_up=float(b_up), b_dn=float(b_dn),
+                      b_off=float((b_offset - (b_up - b_dn) * curve["reset"]) * REF_HZ))
     return params, fit
 
 
-def model_params(entry, tuning, curve, c_vctrl):
+def model_params(entry, tuning, curve, c_vctrl, boost=None):
     """Parameters of benches/model.sp: the views fitted to the transistor runs of this corner."""
     v0 = tuning["vctrl"]
     base = 1e-12
     params = top.deck_params(entry, tuning["band"], v0)
     params.update(oscillator_params({tuning["band"]: tuning["points"]}, v0, tuning["band"]))
-    pump, fit = pump_params(entry, curve, c_vctrl)
+    pump, fit = pump_params(entry, curve, c_vctrl, boost)
     params.update(pump, bias_delay=base, window=NEAR_WINDOW_S, release_delay=base)
     return params, fit
 
@@ -158,9 +174,12 @@ BAND_FROM_S = 2.5e-9  # within 0.4 MHz of the frequency from 4 to 8 ns at tt
 BAND_STOP_S = 4.5e-9
 
 
-def band_curve(folder, files, band, points_v=BAND_POINTS_V):
+def band_curve(folder, files, band, points_v=BAND_POINTS_V, start=None):
+    """Tuning points of one band, and its last run's initial solution.
+
+    start, where given, is another run's initial solution to begin from."""
     entry = codes(SWEEP_CHANNEL)
-    solved = {}
+    solved = dict(start or {})
     points = []
     for vctrl in points_v:
         try:
@@ -174,22 +193,30 @@ def band_curve(folder, files, band, points_v=BAND_POINTS_V):
         inside = t >= BAND_FROM_S
         f = measure.frequency(t[inside], (table["v(xs.tp)"] - table["v(xs.tn)"])[inside], 0.0)
         points.append((float(np.mean(table["v(xs.vctrl)"][inside])), f))
-    return points
+    return points, solved
 
 
 def band_table(folder, files, channels_used=None):
     """Tuning points of every band: all five for every band, or, for the channels given, five on the bands they
     land on and the preset point alone on the others, which is all that the search reads of them."""
+    # the middle band's probe run goes first, and every other run starts from its solution
+    first, solved = band_curve(folder, files, FIRST_BAND, (top.BAND_PROBE_V,))
+    others = [band for band in range(8) if band != FIRST_BAND]
+    rest = tuple(v for v in BAND_POINTS_V if v != top.BAND_PROBE_V)
     if channels_used is None:
-        jobs = [(folder, files, band) for band in range(8)]
-        curves = dict(zip(range(8), spice.side_by_side(band_curve, jobs)))
+        jobs = [(folder, files, FIRST_BAND, rest, solved)] + [(folder, files, band, BAND_POINTS_V, solved)
+                                                              for band in others]
+        results = spice.side_by_side(band_curve, jobs)
+        curves = {FIRST_BAND: sorted(first + results[0][0]),
+                  **{band: points for band, (points, _) in zip(others, results[1:])}}
     else:
-        preset = [(folder, files, band, (top.BAND_PROBE_V,)) for band in range(8)]
-        curves = dict(zip(range(8), spice.side_by_side(band_curve, preset)))
+        preset = [(folder, files, band, (top.BAND_PROBE_V,), solved) for band in others]
+        curves = {FIRST_BAND: first, **{band: points for band, (points, _) in
+                                        zip(others, spice.side_by_side(band_curve, preset))}}
         landed = sorted({measure.nearest_band(lambda code: curves[code][0][1], codes(n)["f_out_hz"])[0]
                          for n in channels_used})
-        others = tuple(v for v in BAND_POINTS_V if v != top.BAND_PROBE_V)
-        for band, points in zip(landed, spice.side_by_side(band_curve, [(folder, files, band, others) for band in landed])):
+        jobs = [(folder, files, band, rest, solved) for band in landed]
+        for band, (points, _) in zip(landed, spice.side_by_side(band_curve, jobs)):
             curves[band] = sorted(curves[band] + points)
     for band, points in curves.items():
         if np.any(np.diff([f for _, f in points]) <= 0) or np.any(np.diff([v for v, _ in points]) <= 0):
@@ -219,20 +246,21 @@ def landing(curves, v0, vmid, entry):
 
 
 # PUMP VIEW AGAINST THE TRANSISTORS
-def transistor_sweep(folder, files, trim, vctrl, c_vctrl):
+def transistor_sweep(folder, files, trim, vctrl, c_vctrl, fast=0):
     entry = {**codes(SWEEP_CHANNEL), "trim": trim}
-    sub = folder / f"sweep_trim{trim}"
+    sub = folder / (f"sweep_trim{trim}" + ("_boost" if fast else ""))
     sub.mkdir(exist_ok=True)
-    return top.detector_curve(sub, files, entry, vctrl, c_vctrl)
+    return top.detector_curve(sub, files, entry, vctrl, c_vctrl, fast=fast)
 
 
-def view_sweep(folder, files, params, trim, vctrl, first_phase):
-    """The transistor sweep's cycles on the detector and pump view, from the same first phase."""
+def view_sweep(folder, files, params, trim, vctrl, first_phase, step=top.SWEEP_STEP_S, cycles=top.SWEEP_CYCLES,
+               name=None):
+    """A transistor sweep's cycles on the detector and pump view, from the same first phase and by the same step."""
     period = 1 / REF_HZ
-    name = f"view_trim{trim}"
-    sweep = dict(vctrl=vctrl, start=top.SWEEP_START_S, period=period, sweep_step=top.SWEEP_STEP_S,
+    name = name or f"view_trim{trim}"
+    sweep = dict(vctrl=vctrl, start=top.SWEEP_START_S, period=period, sweep_step=step,
                  phase=first_phase - params["fb_rise"] / 2, tstep=top.STEP_S,
-                 tstop=top.SWEEP_START_S + (top.SWEEP_CYCLES + 0.5) * period,
+                 tstop=top.SWEEP_START_S + (cycles + 0.5) * period,
                  **dict(zip(["t0", "t1"], top.bits(trim, 2))))
     spice.run(spice.fill(VIEW_SWEEP_DECK, files, {**params, **sweep}), folder / name, name)
     table = spice.read_table(folder / name / "detector.txt")
@@ -252,16 +280,30 @@ def pump_agreement(transistor, view):
     return 100 * slope, 100 * offset, mine
 
 
+def lock_slope_agreement(transistor, view):
+    """Difference of the view's slope about its zero from the transistors' about theirs, in % of the latter.
+
+    Each is a (phase, charge) sweep; the slope is the least-squares line within 15 ps of the zero, as the model
+    bench takes an integer channel's loop gain.
+    """
+    flat = np.zeros(8)
+    mine = measure.pattern_response(*transistor, flat)["slope"]
+    theirs = measure.pattern_response(*view, flat)["slope"]
+    if not mine > 0:
+        raise measure.MeasureError(f"the transistors' slope about the zero is {mine:.3g} A")
+    return 100 * abs(theirs - mine) / mine, mine, theirs
+
+
 def charge_at(fit, phase):
     side = fit["up"] if phase >= fit["kink"] else fit["dn"]
     return fit["offset"] + side * (phase - fit["kink"])
 
 
 # MODEL BENCH
-def fitted_views(folder, files, entry, curves, landed, c_vctrl, curve):
+def fitted_views(folder, files, entry, curves, landed, c_vctrl, curve, boost):
     """Loop model parameters at the corner for one channel, with every band's curve."""
     tuning = dict(band=landed["band"], vctrl=landed["vctrl"], points=curves[landed["band"]])
-    params, fit = model_params(entry, tuning, curve, c_vctrl)
+    params, fit = model_params(entry, tuning, curve, c_vctrl, boost)
     params.update(oscillator_params(curves, top.BAND_PROBE_V, landed["band"]))
     return params, fit
 
@@ -282,11 +324,14 @@ def fit_model(folder, trims, channels_used=None):
     landed = landing(curves, top.BAND_PROBE_V, top.BAND_PROBE_V, entry)
     c_vctrl = top.varactor_load(folder, files, landed["band"], landed["vctrl"])
     trims = sorted(set(trims) | {entry["trim"]})
-    sweeps = dict(zip(trims, spice.side_by_side(transistor_sweep, [(folder, common, trim, landed["vctrl"], c_vctrl)
-                                                               for trim in trims])))
-    params, fit = fitted_views(folder, files, entry, curves, landed, c_vctrl, sweeps[entry["trim"]])
+    jobs = [(folder, common, trim, landed["vctrl"], c_vctrl) for trim in trims]
+    *runs, boost = spice.side_by_side(transistor_sweep, jobs + [(folder, common, entry["trim"], landed["vctrl"],
+                                                                c_vctrl, 1)])
+    sweeps = dict(zip(trims, runs))
+    params, fit = fitted_views(folder, files, entry, curves, landed, c_vctrl, sweeps[entry["trim"]], boost)
     print(f"* detector fit: up {fit['up'] * 1e6:.1f} uA, dn {fit['dn'] * 1e6:.1f} uA, kink {fit['kink'] * 1e12:.1f} ps"
-          f", reset pulse {params['reset_pulse'] * 1e12:.0f} ps", file=sys.stderr)
+          f", reset pulse {params['reset_pulse'] * 1e12:.0f} ps; boost up {params['b_up'] * 1e6:.1f} uA, dn "
+          f"{params['b_dn'] * 1e6:.1f} uA", file=sys.stderr)
     return dict(files=files, common=common, model_files=common + [MODEL / "views.spice",
                                                                  MODEL / "synth_model.spice"],
                 curves=curves, entry=entry, landed=landed, c_vctrl=c_vctrl, sweeps=sweeps, params=params,
@@ -449,7 +494,7 @@ def read_fit(path=FITTED):
         match = re.fullmatch(r"\.param (\w+)=(\S+)", line.strip())
         if match:
             params[match[1]] = float(match[2])
-    if "osc_f0_4" not in params or "i_up" not in params:
+    if "osc_f0_4" not in params or "i_up" not in params or "b_up" not in params:
         raise measure.MeasureError(f"{path} holds no fitted views")
     return params
 

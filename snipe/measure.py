@@ -426,3 +426,68 @@ def settling_time(times, errors, limit, group=8, hold=64):
     if means.size - first < hold - group + 1:
         raise MeasureError(f"the means stay within {limit:g} for only {means.size - first} groups at the end")
     return float(times[first + group - 1])
+
+
+def phase_pattern(s, f, f_out, program=7):
+    """Phase of each fb edge about its mean over one accumulator cycle of eight reference cycles, in s.
+
+    A period that takes one more oscillator cycle than N_frac puts the following fb edges later by the difference.
+    """
+    if not f_out > 0:
+        raise MeasureError(f"output frequency {f_out} is not positive")
+    ratios = accumulator_ratios(s, f, 8, program)
+    n_frac = 4 * program + s + f / 8
+    phase = np.cumsum(ratios - n_frac) / f_out
+    return phase - phase.mean()
+
+
+def pattern_response(phase, charge, pattern, reach=15e-12):
+    """Zero and slope of the net charge per cycle averaged over a channel's phase pattern.
+
+    phase and charge are a detector sweep's points, read as straight lines between neighbouring phases; pattern is
+    the channel's phase of each cycle about its mean. The mean charge over the pattern, as the pattern's mean phase
+    moves, is what the loop sees below the accumulator rate, and its zero is the channel's static error. The slope,
+    the loop's gain in A, is a least-squares line through the sweep's points that the pattern covers about that
+    zero, widened by reach on either side so that a flat pattern still takes several cycles of the sweep.
+    """
+    phase, charge = np.asarray(phase, dtype=float), np.asarray(charge, dtype=float)
+    if phase.ndim != 1 or phase.shape != charge.shape:
+        raise MeasureError("phase and charge must be one-dimensional and of equal length")
+    order = np.argsort(phase)
+    phase, charge = _checked(phase[order], charge[order])
+    pattern = np.asarray(pattern, dtype=float)
+    if pattern.ndim != 1 or pattern.size == 0 or not np.all(np.isfinite(pattern)):
+        raise MeasureError("the phase pattern is empty or not finite")
+    if not reach > 0:
+        raise MeasureError(f"reach {reach} is not positive")
+    low = phase[0] - pattern.min()
+    high = phase[-1] - pattern.max()
+    if not low < high:
+        raise MeasureError("the sweep is narrower than the pattern")
+
+    def mean_charge(centre):
+        return float(np.mean(np.interp(centre + pattern, phase, charge)))
+
+    grid = np.linspace(low, high, 2001)
+    values = np.array([mean_charge(centre) for centre in grid])
+    rising = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    if rising.size != 1:
+        raise MeasureError(f"the pattern's mean charge rises through zero {rising.size} times over the sweep")
+    k = rising[0]
+    left, right = grid[k], grid[k + 1]
+    for _ in range(60):
+        middle = 0.5 * (left + right)
+        if mean_charge(middle) < 0:
+            left = middle
+        else:
+            right = middle
+    zero = 0.5 * (left + right)
+    first, last = zero + pattern.min() - reach, zero + pattern.max() + reach
+    if first < phase[0] or last > phase[-1]:
+        raise MeasureError(f"the sweep of {phase[0] * 1e12:.1f} to {phase[-1] * 1e12:.1f} ps does not cover "
+                           f"{first * 1e12:.1f} to {last * 1e12:.1f} ps about the zero")
+    inside = (phase >= first - 0.01e-12) & (phase <= last + 0.01e-12)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"only {np.count_nonzero(inside)} sweep points lie about the zero")
+    slope = float(np.polyfit(phase[inside], charge[inside], 1)[0])
+    return dict(zero=float(zero), slope=slope)

@@ -49,6 +49,10 @@ class OperatingPointError(SimulationError):
     """The run stopped because its initial operating point was not found."""
 
 
+class StalledError(SimulationError):
+    """The run stopped with a time step too small, which a start nearer the solution can avoid."""
+
+
 def corner():
     """Name, temperature and supplies of the corner this run stands for."""
     if os.environ.get("SIGNOFF_CORNER"):
@@ -160,7 +164,9 @@ def run(deck, folder, name, timeout_s=3600, tolerated=None):
         raise SimulationError("ngspice is not installed") from exc
     text = result.stdout + result.stderr
     log_path.write_text(text)
-    failure = OperatingPointError if "operating point could not be simulated" in text.lower() else SimulationError
+    lower = text.lower()
+    failure = (OperatingPointError if "operating point could not be simulated" in lower
+               else StalledError if "timestep too small" in lower else SimulationError)
     if result.returncode != 0:
         raise failure(f"{name}: ngspice exited {result.returncode}, see {log_path}")
     for line in text.splitlines():

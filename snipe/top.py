@@ -61,7 +61,8 @@ def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK)
 
     The run starts from the bench's last initial solution where it has one, then from the two partial operating
     points, and last from the top's own operating point found at a start temperature and carried to the corner's
-    (see guess_for). solved then takes the run's own initial solution.
+    (see guess_for). A start whose run stalls with a time step too small gives way to the next start as one that
+    fails to find the operating point does. solved then takes the run's own initial solution.
     """
     starts = ["solved", "partial", "stepped"] if solved else ["partial", "stepped"]
     failure = spice.OperatingPointError(f"{name}: no start found")
@@ -76,7 +77,7 @@ def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK)
                     raise failure
             deck = spice.fill(deck_path, files + ([guess] if guess else []), params)
             log = spice.run(deck, folder / name, name, timeout_s=timeout_s)
-        except spice.OperatingPointError as error:
+        except (spice.OperatingPointError, spice.StalledError) as error:
             if start == starts[-1]:
                 raise
             failure = error
@@ -333,14 +334,20 @@ X3_EDGE_S = 30e-12  # estimate, the TSPC output edge into the counters' output s
 SWEEP_START_S = 1e-9
 
 
-def detector_curve(folder, files, entry, vctrl, c_vctrl):
-    """Net charge per reference cycle against the phase of fb, on transistors with the loop's own edges."""
+def detector_curve(folder, files, entry, vctrl, c_vctrl, first=SWEEP_FIRST_S, step=SWEEP_STEP_S,
+                   cycles=SWEEP_CYCLES, fast=0):
+    """Net charge per reference cycle against the phase of fb, on transistors with the loop's own edges.
+
+    The applied fb offset starts at first and moves by step a cycle. A sweep that never takes fb 50 ps late has
+    no reset pulse of its own, and returns nan for it. With fast the pump's acquisition boost is on, and its own
+    charge into C1 comes back as boost.
+    """
     period = 1 / REF_HZ
     common = files[:2]
     folder.mkdir(parents=True, exist_ok=True)
-    params = dict(vctrl=vctrl, c_vctrl=c_vctrl, start=SWEEP_START_S, phase=SWEEP_FIRST_S, period=period,
-                  sweep_step=SWEEP_STEP_S, x3_edge=X3_EDGE_S, tstep=STEP_S,
-                  tstop=SWEEP_START_S + (SWEEP_CYCLES + 0.5) * period)
+    params = dict(vctrl=vctrl, c_vctrl=c_vctrl, start=SWEEP_START_S, phase=first, period=period,
+                  sweep_step=step, x3_edge=X3_EDGE_S, tstep=STEP_S, fast=fast,
+                  tstop=SWEEP_START_S + (cycles + 0.5) * period)
     params.update(zip(["t0", "t1"], bits(entry["trim"], 2)))
     params.update(zip(["s0", "s1"], bits(entry["s"], 2)))
     params.update(zip(["f0", "f1", "f2"], bits(entry["f"], 3)))
@@ -373,13 +380,49 @@ def detector_curve(folder, files, entry, vctrl, c_vctrl):
             falls = measure.crossings(t[inside], table["v(dn)"][inside], half, "fall")
             if rises.size and falls.size and falls[-1] > rises[0]:
                 reset.append(falls[-1] - rises[0])
-    if len(phase) < 8 or not reset:
+    if len(phase) < 8 or (not reset and first + (cycles - 1) * step > 50e-12):
         raise measure.MeasureError(f"the detector sweep gave {len(phase)} cycles and {len(reset)} reset pulses")
     rises = measure.crossings(t, table["v(fb)"], 0.2 * 2 * half)
     tops = measure.crossings(t, table["v(fb)"], 0.8 * 2 * half)
     count = min(rises.size, tops.size)
     fb_rise = float(np.median(tops[-count:] - rises[-count:])) / 0.6
-    return dict(phase=phase, charge=charge, reset=float(np.median(reset)), vmid=vmid, fb_rise=fb_rise)
+    result = dict(phase=phase, charge=charge, reset=float(np.median(reset)) if reset else float("nan"), vmid=vmid,
+                  fb_rise=fb_rise)
+    if fast:
+        result["boost"] = cycle_charges(t, ref_edges, fb_edges, table["i(vbsense)"])[1]
+    return result
+
+
+FINE_STEP_S = 5e-12
+FINE_REACH_S = 35e-12  # the fine sweep's reach on either side of the coarse sweep's zero
+FINE_CYCLES = 15
+
+
+def detector_zero(sweep):
+    """Phase of fb against the reference at which a sweep's kinked fit gives zero net charge per cycle."""
+    return measure.kinked_zero(measure.kinked_line(sweep["phase"], sweep["charge"]))
+
+
+def fine_curve(folder, files, entry, vctrl, c_vctrl, coarse):
+    """A detector sweep in 5 ps steps about the zero of a coarse sweep at the same vctrl."""
+    first = detector_zero(coarse) - FINE_REACH_S - stage_delay(coarse)
+    return detector_curve(folder, files, entry, vctrl, c_vctrl, first=first, step=FINE_STEP_S, cycles=FINE_CYCLES)
+
+
+def stage_delay(curve):
+    """How much later fb meets the detector than the coarse sweep applies it, as the median over its cycles.
+
+    Cycle k from the second reference edge carries the applied offset of the first cycle plus k + 1 steps.
+    """
+    applied = SWEEP_FIRST_S + SWEEP_STEP_S * (np.arange(curve["phase"].size) + 1)
+    return float(np.median(curve["phase"] - applied))
+
+
+def merged_sweep(coarse, fine):
+    """Points of a coarse sweep and a fine one near the zero, the coarse ones inside the fine span left out."""
+    inside = (coarse["phase"] > fine["phase"].min()) & (coarse["phase"] < fine["phase"].max())
+    return (np.concatenate([coarse["phase"][~inside], fine["phase"]]),
+            np.concatenate([coarse["charge"][~inside], fine["charge"]]))
 
 
 def cycle_charges(t, ref_edges, fb_edges, current):

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RESET_BENCH = ROOT / "benches" / "logic" / "reset_test.sv"
 RESET_SUMMARY = re.compile(r"^reset_test outputs (\d+) unknown (\d+)$", re.MULTILINE)
-RESET_OUTPUTS = 2 * (12 + 8)  # twelve output ports and eight read addresses, in reset and after it
+RESET_OUTPUTS = 2 * (13 + 8)  # thirteen output ports and eight read addresses, in reset and after it
 
 
 class LogicError(RuntimeError):

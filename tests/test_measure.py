@@ -526,3 +526,63 @@ def test_settling_time_refuses_a_run_that_has_not_settled():
     errors[3] = np.nan
     with pytest.raises(measure.MeasureError):
         measure.settling_time(times, errors, 50e-12)
+
+
+def test_phase_pattern_of_an_integer_channel_is_flat():
+    assert np.allclose(measure.phase_pattern(0, 0, 5.8e9), 0.0)
+
+
+def test_phase_pattern_of_half_a_cycle():
+    # f = 4: every second period takes one more cycle, so the edges alternate a quarter cycle about their mean
+    pattern = measure.phase_pattern(1, 4, 6e9)
+    assert np.allclose(np.abs(pattern), 0.25 / 6e9)
+    assert pattern.mean() == pytest.approx(0.0, abs=1e-18)
+
+
+def test_pattern_response_of_a_straight_line():
+    phase = np.linspace(-200e-12, 200e-12, 41)
+    charge = 90e-6 * (phase - 20e-12)
+    pattern = measure.phase_pattern(2, 5, 5.9e9)
+    result = measure.pattern_response(phase, charge, pattern)
+    assert result["zero"] == pytest.approx(20e-12, abs=0.05e-12)
+    assert result["slope"] == pytest.approx(90e-6, rel=1e-6)
+
+
+def test_pattern_response_averages_two_slopes_over_a_wide_pattern():
+    # up 120 uA above the zero and 60 uA below, in either order: a flat pattern reads both sides about the zero,
+    # a pattern of +-50 ps puts the zero on the weaker side and reads the line through what it covers
+    phase = np.linspace(-200e-12, 200e-12, 81)
+    for up, dn in ((120e-6, 60e-6), (60e-6, 120e-6)):
+        charge = np.where(phase >= 0, up * phase, dn * phase)
+        flat = measure.pattern_response(phase, charge, np.zeros(8))
+        assert flat["zero"] == pytest.approx(0.0, abs=0.05e-12)
+        assert flat["slope"] == pytest.approx(0.5 * (up + dn), rel=0.03)
+        wide = measure.pattern_response(phase, charge, np.array([-50e-12, 50e-12]))
+        assert (wide["zero"] < 0) if up > dn else (wide["zero"] > 0)
+        assert min(up, dn) < wide["slope"] < max(up, dn)
+
+
+def test_pattern_response_reads_through_noise():
+    rng = np.random.default_rng(7)
+    phase = np.arange(-35e-12, 31e-12, 5e-12) + rng.uniform(-0.7e-12, 0.7e-12, 14)
+    charge = 90e-6 * (phase + 4e-12) + rng.normal(0.0, 0.05e-15, 14)
+    result = measure.pattern_response(phase, charge, np.zeros(8))
+    assert result["slope"] == pytest.approx(90e-6, rel=0.08)
+    assert result["zero"] == pytest.approx(-4e-12, abs=1.5e-12)
+
+
+def test_pattern_response_refuses_garbled_input():
+    phase = np.linspace(-100e-12, 100e-12, 21)
+    charge = 80e-6 * phase
+    with pytest.raises(measure.MeasureError):
+        measure.pattern_response(phase, charge, np.array([]))
+    with pytest.raises(measure.MeasureError):
+        measure.pattern_response(phase, np.where(phase > 0, np.nan, charge), np.zeros(8))
+    with pytest.raises(measure.MeasureError):
+        measure.pattern_response(phase, charge + 1.0, np.zeros(8))  # no zero in the sweep
+    with pytest.raises(measure.MeasureError):
+        measure.pattern_response(phase, charge, np.array([-120e-12, 120e-12]))  # wider than the sweep
+    with pytest.raises(measure.MeasureError):
+        measure.pattern_response(phase, charge, np.array([-90e-12, 90e-12]))  # no reach left about the zero
+    with pytest.raises(measure.MeasureError):
+        measure.pattern_response(phase[:5], charge, np.zeros(8))

@@ -3,7 +3,7 @@ import pytest
 
 from benches import model as bench
 from snipe import loopmodel as model
-from snipe import measure
+from snipe import measure, top
 
 
 def kinked(phase, up, dn, kink, offset):
@@ -90,20 +90,34 @@ def test_kinked_zero_refuses_a_flat_or_folded_fit():
         measure.kinked_zero(dict(up=1.0, dn=-1.0, kink=0.0, offset=1.0))
 
 
-def test_static_errors_interpolate_and_pick_each_channel():
-    errors = bench.static_errors({0.4: -60e-12, 0.6: 0.0, 0.8: 80e-12}, {29.0: 0.5, 30.0: 0.7, 30.25: 0.8})
+def test_values_at_lock_vctrl_interpolate_and_pick_each_channel():
+    errors = bench.at_lock_vctrl({0.4: -60e-12, 0.6: 0.0, 0.8: 80e-12}, {29.0: 0.5, 30.0: 0.7, 30.25: 0.8})
     assert errors[29.0] == pytest.approx(-30e-12)
     assert errors[30.0] == pytest.approx(40e-12)
     assert errors[30.25] == pytest.approx(80e-12)
-    reversed_order = bench.static_errors({0.8: 80e-12, 0.4: -60e-12, 0.6: 0.0}, {29.0: 0.5})
+    reversed_order = bench.at_lock_vctrl({0.8: 80e-12, 0.4: -60e-12, 0.6: 0.0}, {29.0: 0.5})
     assert reversed_order[29.0] == pytest.approx(-30e-12)
 
 
-def test_static_errors_refuse_a_channel_outside_the_sweep_or_one_point():
+def test_values_at_lock_vctrl_refuse_a_channel_outside_the_sweep_or_one_point():
     with pytest.raises(measure.MeasureError):
-        bench.static_errors({0.4: 0.0, 0.8: 0.0}, {29.0: 0.85})
+        bench.at_lock_vctrl({0.4: 0.0, 0.8: 0.0}, {29.0: 0.85})
     with pytest.raises(measure.MeasureError):
-        bench.static_errors({0.6: 0.0}, {29.0: 0.6})
+        bench.at_lock_vctrl({0.6: 0.0}, {29.0: 0.6})
+
+
+def test_stage_delay_reads_the_offset_of_a_known_sweep():
+    applied = top.SWEEP_FIRST_S + top.SWEEP_STEP_S * (np.arange(12) + 1)
+    assert top.stage_delay(dict(phase=applied + 31e-12)) == pytest.approx(31e-12)
+    assert top.stage_delay(dict(phase=applied - 12e-12)) == pytest.approx(-12e-12)
+
+
+def test_merged_sweep_takes_the_fine_points_inside_their_span():
+    coarse = dict(phase=np.array([-50e-12, -25e-12, 0.0, 25e-12, 50e-12]), charge=np.array([-5.0, -2.5, 0.0, 2.5, 5.0]))
+    fine = dict(phase=np.array([-10e-12, -5e-12, 0.0, 5e-12, 10e-12]), charge=np.array([-1.0, -0.4, 0.1, 0.6, 1.0]))
+    phase, charge = top.merged_sweep(coarse, fine)
+    assert sorted(phase) == pytest.approx([-50e-12, -25e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 25e-12, 50e-12])
+    assert charge[list(phase).index(0.0)] == 0.1
 
 
 def test_fit_difference_finds_the_largest_in_either_order():
@@ -118,3 +132,27 @@ def test_fit_difference_finds_the_largest_in_either_order():
 def test_fit_difference_refuses_a_missing_parameter():
     with pytest.raises(measure.MeasureError):
         bench.fit_difference(dict(i_up=80e-6, i_off=1e-6), dict(i_up=80e-6))
+
+
+def test_boost_view_takes_what_the_boost_adds_to_the_pump_view():
+    phase = np.linspace(-150e-12, 150e-12, 13)
+    kink, up, dn = -20e-12, 95e-6, 85e-6
+    line = np.where(phase >= kink, up * (phase - kink), dn * (phase - kink)) + 0.1e-15
+    curve = dict(phase=phase, charge=line, vmid=0.6, fb_rise=60e-12, reset=150e-12)
+    # with the boost on the pump itself gives 0.9 of its line and the boost 3.1 and 2.6 times it on either side
+    boost_line = np.where(phase >= kink, 3.1 * up * (phase - kink), 2.6 * dn * (phase - kink))
+    boost = dict(phase=phase, charge=0.9 * line, boost=boost_line)
+    params, _ = model.pump_params(dict(trim=1), curve, 1.5e-12, boost)
+    assert params["b_up"] == pytest.approx(3.0 * up, rel=0.02)
+    assert params["b_dn"] == pytest.approx(2.5 * dn, rel=0.02)
+    without, _ = model.pump_params(dict(trim=1), curve, 1.5e-12)
+    assert without["b_up"] == without["b_dn"] == without["b_off"] == 0.0
+
+
+def test_lock_slope_agreement_reads_a_known_difference_in_either_order():
+    phase = np.arange(-60e-12, 61e-12, 5e-12)
+    low, high = (phase, 90e-6 * (phase - 3e-12)), (phase, 99e-6 * (phase + 2e-12))
+    assert model.lock_slope_agreement(low, high)[0] == pytest.approx(10.0, rel=1e-3)
+    assert model.lock_slope_agreement(high, low)[0] == pytest.approx(100 * 9 / 99, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        model.lock_slope_agreement((phase, -90e-6 * phase), high)

@@ -7,7 +7,8 @@
 
 module logic_harness (
     input  wire [3:0]  in,     // lclk, fb4s0, fb4s1, near
-    output reg  [22:0] out     // control pins of the top, then ref_stop, osc_shift, freq_step, phase_pull, finished
+    output reg  [23:0] out     // fast and the other control pins of the top, then ref_stop, osc_shift, freq_step,
+                               // phase_pull, finished
 );
     string case_name = `CASE;
 
@@ -60,7 +61,7 @@ module logic_harness (
     reg        freq_step = 1'b0;
     reg        phase_pull = 1'b0;
     wire [7:0] rdata;
-    wire       bias_en, osc_en, cml_en, pump_en, hold, preset, run, load;
+    wire       bias_en, osc_en, cml_en, pump_en, hold, preset, run, load, fast;
     wire [1:0] trim, s;
     wire [2:0] band, f;
 
@@ -68,7 +69,7 @@ module logic_harness (
         .lclk(lclk), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .fb4s0(fb4_clock), .fb4s1(fb4s1), .near(near),
         .bias_en(bias_en), .osc_en(osc_en), .cml_en(cml_en), .pump_en(pump_en), .trim(trim), .hold(hold),
-        .preset(preset), .run(run), .load(load), .band(band), .s(s), .f(f)
+        .preset(preset), .run(run), .load(load), .band(band), .s(s), .f(f), .fast(fast)
     );
 
     // CHECKS
@@ -76,7 +77,7 @@ module logic_harness (
     integer failures = 0;
     bit     finished = 1'b0;
 
-    always_comb out = {bias_en, osc_en, cml_en, pump_en, trim, hold, preset, run, load, band, s, f,
+    always_comb out = {fast, bias_en, osc_en, cml_en, pump_en, trim, hold, preset, run, load, band, s, f,
                       ref_stop, osc_shift, freq_step, phase_pull, finished};
 
     task automatic verify(input bit ok, input string what);
@@ -156,6 +157,11 @@ module logic_harness (
 
     // EDGE TIMES
     real t_bias = 0, t_osc = 0, t_run = 0, t_run_low = 0, t_pump = 0, t_pump_low = 0, t_hold_low = 0;
+
+    // the acquisition boost runs only with the pump on and the filter free
+    always @(posedge lclk)
+        if (fast && (!pump_en || hold))
+            verify(1'b0, "the acquisition boost is on with the pump off or the filter held");
 
     always @(posedge bias_en) t_bias = $realtime;
     always @(posedge osc_en) t_osc = $realtime;
@@ -513,6 +519,10 @@ module logic_harness (
         bit met;
         wait_status(LOCKED, LOCKED, limit_us, met);
         verify(met, $sformatf("%s locks within %0.1f us", what, limit_us));
+        if (met) begin
+            repeat (2) @(posedge lclk);
+            verify(!fast || !dut.locked, $sformatf("%s: the acquisition boost is off once locked", what));
+        end
     endtask
 
     task automatic cold_start(input logic [7:0] code, output bit ok);

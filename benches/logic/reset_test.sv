@@ -11,7 +11,7 @@ module reset_test;
     reg        fb4s1 = 1'b1;
     reg        near = 1'b1;
     wire [7:0] rdata;
-    wire       bias_en, osc_en, cml_en, pump_en, hold, preset, run, load;
+    wire       bias_en, osc_en, cml_en, pump_en, hold, preset, run, load, fast;
     wire [1:0] trim, s;
     wire [2:0] band, f;
 
@@ -19,7 +19,7 @@ module reset_test;
         .lclk(lclk), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .fb4s0(fb4s0), .fb4s1(fb4s1), .near(near),
         .bias_en(bias_en), .osc_en(osc_en), .cml_en(cml_en), .pump_en(pump_en), .trim(trim), .hold(hold),
-        .preset(preset), .run(run), .load(load), .band(band), .s(s), .f(f)
+        .preset(preset), .run(run), .load(load), .band(band), .s(s), .f(f), .fast(fast)
     );
 
     always #5000 lclk = ~lclk;
@@ -48,6 +48,7 @@ module reset_test;
         look($isunknown(band), "band");
         look($isunknown(s), "s");
         look($isunknown(f), "f");
+        look($isunknown(fast), "fast");
         for (int a = 0; a < 8; a++) begin
             addr = 3'(a);
             #1;

@@ -158,7 +158,7 @@ module loop_standin (
 endmodule
 
 module standin_top;
-    wire [22:0] harness_out;
+    wire [23:0] harness_out;  // the top bit, the acquisition boost, does not move the stand-in
     wire [21:0] control = harness_out[22:1];  // the last bit says the case has finished
     wire [3:0]  sense;
 

@@ -6,7 +6,7 @@ module trim_table;
         .lclk(1'b0), .rst_n(1'b0), .addr(3'd0), .wdata(8'd0), .we(1'b0), .rdata(),
         .fb4s0(1'b1), .fb4s1(1'b1), .near(1'b0),
         .bias_en(), .osc_en(), .cml_en(), .pump_en(), .trim(), .hold(), .preset(), .run(), .load(), .band(),
-        .s(), .f()
+        .s(), .f(), .fast()
     );
 
     initial begin

@@ -155,6 +155,7 @@ standby and watches the reference from the feedback domain.
 | pump_en, hold, preset | out | pump enable, filter hold, vctrl preset to vmid |
 | run, load | out | divider and detector release; accumulator load strobe |
 | trim[1:0], band[2:0], s[1:0], f[2:0] | out | pump trim, band code, swallow count and fraction |
+| fast | out | the pump's acquisition boost: three times the pump current into C1, from the loop's closing until lock is qualified, and again after a loss of lock |
 
 | address | register | bits | field | access | reset |
 |---|---|---|---|---|---|
@@ -175,7 +176,7 @@ standby and watches the reference from the feedback domain.
 
 | sequence | steps | time in the model at tt (logic bench, hand run) |
 |---|---|---|
-| cold start | enable: bias, 1.5 us wait, oscillator and CML with vctrl preset to vmid, dividers 150 ns later, band search of three or four windows of 384 reference cycles, loop closed on one edge, lock after 64 clean logic cycles | 8.50 to 8.74 us to the lock flag on 29.000, 29.625 and 30.250 (earlier pump) |
+| cold start | enable: bias, 1.5 us wait, oscillator and CML with vctrl preset to vmid, dividers 150 ns later, band search of three or four windows of 384 reference cycles, loop closed on one edge with the acquisition boost, lock after 64 clean logic cycles, boost off | 8.99 to 10.60 us to the lock flag over the logic bench's cases (hand run of `make logic` on the repaired blocks with the boost) |
 | channel change | CHANNEL write, in any state: load strobe timed to fb, the loop opened and preset, the search repeated, lock qualified again; a write that lands while a search starts or on the last edge of wake is held as pending and honoured | |
 | standby | with the loop closed, pump off and filter held, then oscillator, CML and dividers stopped one cycle later; from any start-up state, everything stopped at once, and no output leaves its standby level while standby is set; bias, reference divider and the standby controller keep running | |
 | wake | oscillator and CML on, 150 ns later dividers and the detector's reference input released on one lclk edge with the pump and the filter; a pending search (set on enable and every CHANNEL write) starts again from its first bit | |
