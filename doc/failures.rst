@@ -494,6 +494,16 @@ Acquisition:
   its zero moved by 17 ps (detector sweep at 0.6 V, tt, schematic, hand run). The boost mirrors now take the pump's
   gates through pass gates and are held off at the rails: the pump's slopes stay at 96.4 and 81.3 uA with the boost
   on, the boost adds 310 and 250 uA, and the zero of the whole moves by about 4 ps.
+- The first RTL for the boost registered fast from the loop's state, so it stayed high for one lclk cycle after a
+  CHANNEL write or standby had turned the pump off. The harness's new check (no boost with the pump off or the filter
+  held) failed on 282 edges of the write sweep from enable, 66 from wake and 226 of the standby sweep in the
+  stand-in. fast is now gated with the pump and hold outputs as they stand.
+- At slow, after the boost, the model's cold start on 29.000 settled within 40 ps by 8.5 us but flagged lock only
+  at 20.01 us and lost it again at 24.3 us (model bench at slow, hand run). The model's lock window was the design
+  value of 400 ps at every corner, while the UP and DN pulses at slow carry a 357 ps reset pulse. The transistor
+  lock window alone, with UP pulses that widen by 5 ps each reference cycle (benches/lockwin.sp), flags from 312.5,
+  392.5 and 497.5 ps at fast, tt and slow: 130 to 140 ps beyond each corner's reset pulse. Every fit now measures
+  the window at its corner.
 
 Loop bench and model bench:
 

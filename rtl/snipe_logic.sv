@@ -110,5 +110,6 @@ module snipe_logic (
     // The fb4 flag acts on the pump and the filter switch without waiting for lclk, which has stopped.
     assign pump_en = pump_on & ~missing;
     assign hold = hold_on | missing;
-    assign fast = fast_on & ~missing;
+    // gated with the pump and the hold as they are now, so that the boost stops on the edge that opens the loop
+    assign fast = fast_on & pump_on & ~hold_on & ~missing;
 endmodule

@@ -15,7 +15,7 @@ from snipe.channel import REF_HZ, codes
 MODEL_DECK = spice.ROOT / "benches" / "model.sp"
 MODEL = spice.ROOT / "model"
 PUMP_UNITS = 32  # trim code 0; each code takes one unit of the pump mirror away
-NEAR_WINDOW_S = 400e-12  # the lock window's threshold on UP and DN
+NEAR_WINDOW_S = 400e-12  # the lock window's design threshold, for runs that do not read near; a fit measures it
 MODEL_TUNING_PERIODS = 8  # one accumulator cycle, so the mean ratio is N_frac
 MODEL_RELEASE_BASE_S = 1e-12
 BAND_POINTS_V = (0.35, 0.475, 0.6, 0.725, 0.85)
@@ -119,14 +119,16 @@ def pump_params(entry, curve, c_vctrl, boost=None):
     return params, fit
 
 
-def model_params(entry, tuning, curve, c_vctrl, boost=None):
-    """Parameters of benches/model.sp: the views fitted to the transistor runs of this corner."""
+def model_params(entry, tuning, curve, c_vctrl, boost=None, window=NEAR_WINDOW_S):
+    """Parameters of benches/model.sp: the views fitted to the transistor runs of this corner.
+
+    window is the lock window's threshold, measured on transistors where a run reads near."""
     v0 = tuning["vctrl"]
     base = 1e-12
     params = top.deck_params(entry, tuning["band"], v0)
     params.update(oscillator_params({tuning["band"]: tuning["points"]}, v0, tuning["band"]))
     pump, fit = pump_params(entry, curve, c_vctrl, boost)
-    params.update(pump, bias_delay=base, window=NEAR_WINDOW_S, release_delay=base)
+    params.update(pump, bias_delay=base, window=window, release_delay=base)
     return params, fit
 
 
@@ -300,10 +302,10 @@ def charge_at(fit, phase):
 
 
 # MODEL BENCH
-def fitted_views(folder, files, entry, curves, landed, c_vctrl, curve, boost):
+def fitted_views(folder, files, entry, curves, landed, c_vctrl, curve, boost, window):
     """Loop model parameters at the corner for one channel, with every band's curve."""
     tuning = dict(band=landed["band"], vctrl=landed["vctrl"], points=curves[landed["band"]])
-    params, fit = model_params(entry, tuning, curve, c_vctrl, boost)
+    params, fit = model_params(entry, tuning, curve, c_vctrl, boost, window)
     params.update(oscillator_params(curves, top.BAND_PROBE_V, landed["band"]))
     return params, fit
 
@@ -328,10 +330,11 @@ def fit_model(folder, trims, channels_used=None):
     *runs, boost = spice.side_by_side(transistor_sweep, jobs + [(folder, common, entry["trim"], landed["vctrl"],
                                                                 c_vctrl, 1)])
     sweeps = dict(zip(trims, runs))
-    params, fit = fitted_views(folder, files, entry, curves, landed, c_vctrl, sweeps[entry["trim"]], boost)
+    window = top.lock_window(folder, common)
+    params, fit = fitted_views(folder, files, entry, curves, landed, c_vctrl, sweeps[entry["trim"]], boost, window)
     print(f"* detector fit: up {fit['up'] * 1e6:.1f} uA, dn {fit['dn'] * 1e6:.1f} uA, kink {fit['kink'] * 1e12:.1f} ps"
           f", reset pulse {params['reset_pulse'] * 1e12:.0f} ps; boost up {params['b_up'] * 1e6:.1f} uA, dn "
-          f"{params['b_dn'] * 1e6:.1f} uA", file=sys.stderr)
+          f"{params['b_dn'] * 1e6:.1f} uA; lock window {window * 1e12:.1f} ps", file=sys.stderr)
     return dict(files=files, common=common, model_files=common + [MODEL / "views.spice",
                                                                  MODEL / "synth_model.spice"],
                 curves=curves, entry=entry, landed=landed, c_vctrl=c_vctrl, sweeps=sweeps, params=params,

@@ -491,3 +491,23 @@ def pattern_response(phase, charge, pattern, reach=15e-12):
         raise MeasureError(f"only {np.count_nonzero(inside)} sweep points lie about the zero")
     slope = float(np.polyfit(phase[inside], charge[inside], 1)[0])
     return dict(zero=float(zero), slope=slope)
+
+
+def window_threshold(widths, flagged):
+    """Narrowest pulse width from which every wider pulse is flagged, where the narrower ones are not.
+
+    widths rise; flagged holds each width's flag. The threshold lies between the last unflagged width and the
+    first flagged one, and is read as their midpoint.
+    """
+    widths = np.asarray(widths, dtype=float)
+    flagged = np.asarray(flagged, dtype=bool)
+    if widths.ndim != 1 or widths.shape != flagged.shape or widths.size < 2:
+        raise MeasureError("widths and flags must be one-dimensional, of equal length and two or more")
+    if not np.all(np.isfinite(widths)) or np.any(np.diff(widths) <= 0):
+        raise MeasureError("widths must be finite and rising")
+    if flagged[0] or not flagged[-1]:
+        raise MeasureError("the sweep does not start unflagged and end flagged")
+    first = int(np.argmax(flagged))
+    if not np.all(flagged[first:]):
+        raise MeasureError("a wider pulse than a flagged one goes unflagged")
+    return float(0.5 * (widths[first - 1] + widths[first]))

@@ -23,6 +23,7 @@ PRESET_TRIES = 3
 DECK = spice.ROOT / "benches" / "loop.sp"
 DETECTOR_DECK = spice.ROOT / "benches" / "detector.sp"
 LOAD_DECK = spice.ROOT / "benches" / "vctrl_load.sp"
+WINDOW_DECK = spice.ROOT / "benches" / "lockwin.sp"
 BIAS_DECK = spice.ROOT / "benches" / "bias_alone.sp"
 TOP = spice.ROOT / "circuits" / "synth.spice"
 STANDINS = (spice.ROOT / "benches" / "standins.spice").read_text()
@@ -325,6 +326,28 @@ def varactor_load(folder, files, band, vctrl):
     if "c_vctrl" not in values or not 0.1e-12 < values["c_vctrl"] < 5e-12:
         raise measure.MeasureError(f"no sensible vctrl load in {log}")
     return values["c_vctrl"]
+
+
+WINDOW_FIRST_S = 250e-12
+WINDOW_STEP_S = 5e-12
+WINDOW_CYCLES = 60  # up to 545 ps: 313, 393 and 498 ps at fast, tt and slow
+
+
+def lock_window(folder, files):
+    """The lock window's threshold on transistors: the narrowest UP pulse that the window flags, widening it 5 ps a
+    reference cycle from 250 ps."""
+    period = 1 / REF_HZ
+    start = 1e-9
+    params = dict(start=start, period=period, first=WINDOW_FIRST_S, step=WINDOW_STEP_S, tstep=2e-12,
+                  tstop=start + (WINDOW_CYCLES + 0.9) * period)
+    spice.run(spice.fill(WINDOW_DECK, files[:2], params), folder / "lockwin", "lockwin")
+    table = spice.read_table(folder / "lockwin" / "lockwin.txt")
+    half = spice.corner()["vdd"] / 2
+    # each cycle's flag, read just before the next reference edge, after the falling edge has sampled it
+    times = start + (np.arange(WINDOW_CYCLES) + 0.9) * period
+    flagged = np.interp(times, table["time"], table["v(near)"]) > half
+    widths = WINDOW_FIRST_S + WINDOW_STEP_S * np.arange(WINDOW_CYCLES)
+    return measure.window_threshold(widths, flagged)
 
 
 SWEEP_CYCLES = 13

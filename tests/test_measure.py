@@ -586,3 +586,23 @@ def test_pattern_response_refuses_garbled_input():
         measure.pattern_response(phase, charge, np.array([-90e-12, 90e-12]))  # no reach left about the zero
     with pytest.raises(measure.MeasureError):
         measure.pattern_response(phase[:5], charge, np.zeros(8))
+
+
+def test_window_threshold_between_the_last_clear_and_the_first_flag():
+    widths = np.arange(300e-12, 500e-12, 5e-12)
+    assert measure.window_threshold(widths, widths > 412e-12) == pytest.approx(412.5e-12)
+    assert measure.window_threshold(widths, widths >= 349e-12) == pytest.approx(347.5e-12)
+
+
+def test_window_threshold_refuses_an_unclean_sweep():
+    widths = np.arange(300e-12, 500e-12, 5e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.window_threshold(widths, np.ones(widths.size, dtype=bool))
+    with pytest.raises(measure.MeasureError):
+        measure.window_threshold(widths, np.zeros(widths.size, dtype=bool))
+    chatter = widths > 400e-12
+    chatter[-5] = False
+    with pytest.raises(measure.MeasureError):
+        measure.window_threshold(widths, chatter)
+    with pytest.raises(measure.MeasureError):
+        measure.window_threshold(widths[::-1], widths[::-1] > 400e-12)
