@@ -503,7 +503,11 @@ Acquisition:
   value of 400 ps at every corner, while the UP and DN pulses at slow carry a 357 ps reset pulse. The transistor
   lock window alone, with UP pulses that widen by 5 ps each reference cycle (benches/lockwin.sp), flags from 312.5,
   392.5 and 497.5 ps at fast, tt and slow: 130 to 140 ps beyond each corner's reset pulse. Every fit now measures
-  the window at its corner.
+  the window at its corner. That alone left the same failure at slow: the view places the kink of its charge curve by
+  delaying one detector input by the kink's distance, 112.9 ps at slow where the kinked fit puts the kink at
+  +112.9 ps, and the transistors' pulses carry no such skew, so the view's pulses near lock outlasted even 497.5 ps
+  (a debug copy of the harness showed the near flags from 8.4 us on). The view's window is now the transistors'
+  threshold plus that skew; the bench's own deck for that case, run again with it, locks at 9.06 us with 0 failures.
 
 Loop bench and model bench:
 

@@ -66,4 +66,4 @@
 .param tstop=6.03e-07
 .param vctrl=0.6962237933
 .param vmid=0.598116
-.param window=3.925e-10
+.param window=4.682855947e-10

@@ -128,7 +128,9 @@ def model_params(entry, tuning, curve, c_vctrl, boost=None, window=NEAR_WINDOW_S
     params = top.deck_params(entry, tuning["band"], v0)
     params.update(oscillator_params({tuning["band"]: tuning["points"]}, v0, tuning["band"]))
     pump, fit = pump_params(entry, curve, c_vctrl, boost)
-    params.update(pump, bias_delay=base, window=window, release_delay=base)
+    # The view delays one detector input by the kink's distance to place the kink, which makes its UP and DN pulses
+    # longer than the transistors' by that skew, so its window is the transistors' threshold plus the skew.
+    params.update(pump, bias_delay=base, window=window + abs(fit["kink"]), release_delay=base)
     return params, fit
 
 
