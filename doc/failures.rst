@@ -509,6 +509,21 @@ Acquisition:
   (a debug copy of the harness showed the near flags from 8.4 us on). The view's window is now the transistors'
   threshold plus that skew; the bench's own deck for that case, run again with it, locks at 9.06 us with 0 failures.
 
+Loop gain about the lock points (review N2):
+
+- The first measure of the slope about each channel's lock point took a central difference of +-5 ps on a fine
+  sweep of 5 ps steps. The sweep's phases land on the simulator's 3.3 ps steps, so its neighbouring slopes read 44 to
+  115 uA at tt, and the integer channels' gain came out at 101.8 to 108.2 uA with bandwidths up to 2.82 MHz (model
+  bench at tt, hand run). A least-squares line through the points that the channel's phase pattern covers, widened
+  by 15 ps, reads 86 to 94 uA on the same sweeps.
+- With that gain and the 20-unit pump reference the channels spanned 2.12 to 2.63 MHz at tt and fast and peaked at
+  1.64 dB at slow (hand runs). The reference now takes 22 units, 9 % less current on every trim code: the sign-off
+  run of CI on b6ba6d5 gives 1.602 to 2.429 MHz and at most 1.376 dB over the three corners and eleven channels.
+- In the same run pump_slope_split missed at fast with 5.56 % (0.66 % on a6e9ff8), after the boost's steering
+  switches joined the UP and DN lines and the reference rose to 22 units, and model_pump_slope missed at every
+  corner: the pump view's slope about the zero, two straight lines from the kinked fit, reads 8.2 % above the
+  transistors' at tt, where the transistors' curve is softer about the zero. Both stand open as first attempts.
+
 Loop bench and model bench:
 
 - The detector's zero with the first-cut pump, swept with the loop's own edges at the lowest and highest lock vctrl

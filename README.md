@@ -24,87 +24,94 @@ accumulation varactor (svaricap) stops a transient above 50 °C.
 
 The loop core was repaired after the design review of the model and logic landing (cases N1 to N8 and P1 to P5 in
 doc/design_review.rst): the detector and pump hold the zero of net charge within a few ps over 0.40 to 0.80 V, the
-filter has its drawn C3, the oscillator's bias settles within a few ns of its start, and the logic honours a CHANNEL
-write and a standby request on every edge. Every figure below comes from the schematic or from the loop model fitted
-to it (no block is drawn yet), and names the run that made it. "CI" is the sign-off run of `.ci/run` on a clean
-clone of commit a6e9ff8, with every bench at the corners that the locked rows name. Rows that miss stand in
-signoff/pending with their causes.
+filter has its drawn C3, the oscillator's bias settles within a few ns of its start, the logic honours a CHANNEL
+write and a standby request on every edge, and the pump has an acquisition boost into C1 that the logic runs from
+the loop's closing until lock. Every figure below comes from the schematic or from the loop model fitted to it (no
+block is drawn yet), and names the run that made it. "CI" is the sign-off run of `.ci/run` on a clean clone of
+commit b6ba6d5, with every bench at the corners that the locked rows name. Rows that miss stand in signoff/pending
+with their causes.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (GHz) | at most 5.80 | 5.382 / 5.382 | 5.165 / 5.165 | 5.622 / 5.620 | vco bench, schematic, CI; at -20 / 85 C |
-| range_high, highest frequency (GHz) | at least 6.05 | 6.394 / 6.385 | 6.180 / 6.168 | 6.643 / 6.632 | vco bench, schematic, CI; at -20 / 85 C |
-| band_overlap (%) | at least 20 | 46.3 / 46.2 | 50.1 / 47.9 | 41.0 / 43.1 | vco bench, schematic, CI; at -20 / 85 C |
-| vco_drift (MHz) | at most 0.3 | 0.135 | 0.112 | 0.060 | loop bench, the top at its preset with the pump off, 10 to 40 ns, schematic, CI |
-| ref_spur (dBc) | at most -40 | -101.1 | -98.2 | -102.6 | pump bench, schematic, CI |
-| ref_spur_mismatch (dBc) | at most -40 | -97.66 (worst of 8) | | | pump bench, 8 fixed-seed samples, schematic, CI |
-| pump_zero (ps) | -20 to 20 | -2.07 (-13.57 to +12.66 over 8 samples) | -12.72 | +5.44 | pump bench, loop's own edges, vctrl 0.60 V, schematic, CI |
-| pump_zero_spread (ps) | at most 20 | 7.38 (at most 9.74 over 8 samples) | 4.01 | 8.97 | pump bench, vctrl 0.40 and 0.80 V, schematic, CI |
-| pump_slope_split (%) | at most 5 | 0.71 (at most 3.02 over 8 samples) | 1.34 | 0.66 | pump bench, +-5 and +-10 ps about the zero, schematic, CI |
-| follower_error (mV) | at most 4 | 0.668 | 1.124 | 0.521 | follower bench, schematic, CI |
+| range_low, lowest frequency (GHz) | at most 5.80 | 5.3805 / 5.3802 | 5.1639 / 5.1639 | 5.6196 / 5.6184 | vco bench, schematic, CI; at -20 / 85 C |
+| range_high, highest frequency (GHz) | at least 6.05 | 6.3935 / 6.3842 | 6.1793 / 6.1675 | 6.6425 / 6.6313 | vco bench, schematic, CI; at -20 / 85 C |
+| band_overlap (%) | at least 20 | 45.60 / 45.63 | 49.81 / 47.62 | 40.06 / 42.28 | vco bench, schematic, CI; at -20 / 85 C |
+| vco_drift (MHz) | at most 0.3 | 0.276 | 0.179 | 0.282 | loop bench, the top at its preset with the pump off, 10 to 40 ns, schematic, CI |
+| ref_spur (dBc) | at most -40 | -96.70 | -93.14 | -98.58 | pump bench, schematic, CI |
+| ref_spur_mismatch (dBc) | at most -40 | -93.41 (worst of 8) | | | pump bench, 8 fixed-seed samples, schematic, CI |
+| pump_zero (ps) | -20 to 20 | +1.08 | -9.35 | +8.94 | pump bench, loop's own edges, vctrl 0.60 V, schematic, CI |
+| pump_zero_spread (ps) | at most 20 | 9.61 | 5.70 | 11.78 | pump bench, vctrl 0.40 and 0.80 V, schematic, CI |
+| pump_slope_split (%) | at most 5 | 2.87 | 2.47 | 5.56, missed | pump bench, +-5 and +-10 ps about the zero, schematic, CI; at most 4.90 over 8 samples |
+| follower_error (mV) | at most 4 | 0.673 | 1.133 | 0.528 | follower bench, schematic, CI |
 | output_swing (mV pp) | at least 400 | 529.8 | 463.0 | 595.6 | outbuf bench, schematic, CI |
 | divider_speed (GHz) | at least 6.5 | 7.0 (top of grid) | 7.0 (top of grid) | 7.0 (top of grid) | divider bench, schematic, CI |
-| bandwidth_low (MHz) | at least 1.5 | 2.191 | not measured | 1.720 | model bench, loop model fitted to the schematic, CI; the bench stopped at slow |
-| bandwidth_high (MHz) | at most 2.5 | 2.490 | not measured | 2.510, missed | as above |
-| peaking (dB) | at most 1.5 | 0.98 | not measured | 0.58 | as above |
-| cold_start (us) | at most 20 | 18.48 | not measured | 14.87 | as above, worst of 29.000, 29.625 and 30.250, with the logic |
-| model_pump_slope (%) | at most 3 | 2.89 | 2.04 | 1.38 | pump view bench, view against schematic, every trim code, CI |
-| model_pump_offset (%) | at most 3 | 0.88 | 0.15 | 0.35 | as above |
-| model_table_long (%) | at most 0.05 | 0.0007 | not measured | 0.0034 | model bench, loop model, CI |
-| lock_typical (ps) | at most 50 | 23.29 | | | loop bench, loop model fitted to the schematic, CI |
-| lock_corners (ps) | at most 50 | 23.29 | 38.15 | 10.76 | as above |
-| model_agreement (%) | at most 20 | 3.18 | 4.73 | 4.40 | loop bench, model against schematic, every reference cycle, CI |
-| active_power (mW) | at most 45 | 33.04 | | | loop bench, transistor top from lock, schematic, CI |
+| bandwidth_low (MHz) | at least 1.5 | 2.121 | 2.044 | 1.602 | model bench, loop model fitted to the schematic, loop gain about each channel's lock point, CI |
+| bandwidth_high (MHz) | at most 2.5 | 2.421 | 2.312 | 2.429 | as above |
+| peaking (dB) | at most 1.5 | 0.91 | 1.376 | 0.543 | as above |
+| cold_start (us) | at most 20 | 10.05 | 10.94 | 10.08 | as above, worst of 29.000, 29.625 and 30.250, with the logic and the acquisition boost |
+| model_pump_slope (%) | at most 3 | 8.23, missed | 4.18, missed | 5.88, missed | pump view bench, view against schematic, kinked fits at every trim code and the slope about the zero, CI |
+| model_pump_offset (%) | at most 3 | 1.15 | 0.38 | 0.79 | as above |
+| model_table_long (%) | at most 0.05 | 0.0001 | 0.0037 | 0.0011 | model bench, loop model, CI |
+| lock_typical (ps) | at most 50 | 19.98 | | | loop bench, loop model fitted to the schematic, CI |
+| lock_corners (ps) | at most 50 | 19.98 | 33.65 | 7.04 | as above |
+| model_agreement (%) | at most 20 | 3.01 | 4.62 | 3.26 | loop bench, model against schematic, every reference cycle, CI |
+| active_power (mW) | at most 45 | 33.03 | | | loop bench, transistor top from lock, schematic, CI |
 | transistor_counts (cycles) | 0 | 0 of 19 | 0 of 19 | 0 of 19 | loop bench, transistor top from lock, schematic, CI |
-| transistor_correction (ps) | at least 20 | 31.6 | 31.2 | 32.8 | as above |
-| model_table (%) | at most 0.05 | 0.0004 | 0.0004 | 0.0004 | loop bench, model, CI |
-| vctrl_ripple (mV) | at most 10 | 7.666 | 6.359 | 10.044, missed | loop bench, transistor top from lock, schematic, CI |
+| transistor_correction (ps) | at least 20 | 28.6 | 28.3 | 27.0 | as above |
+| model_table (%) | at most 0.05 | 0.0002 | 0.0005 | 0.0004 | loop bench, model, CI |
+| vctrl_ripple (mV) | at most 10 | 6.497 | 5.382 | 8.533 | loop bench, transistor top from lock, schematic, CI |
 | standin_failures, standin_reset | 0, 0 | 0 of 16 cases, 0 | | | stand-in bench, Icarus, CI |
-| logic_cases, logic_failures, logic_reset | | not measured | | | logic bench, loop model with the logic, CI: the bench stopped on its reference_stop case |
+| logic_cases, logic_failures, logic_reset | at least 8, 0, 0 | 16, 0, 0 | | | logic bench, loop model with the logic, CI |
 
 Other figures of the same run:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| band and vctrl preset of the loop bench on 29.625 (V) | 4, 0.6917 | 6, 0.6545 | 2, 0.6566 | loop bench, schematic, CI |
-| detector fit of the loop bench, up and down slopes (uA) | 92.5, 84.3 | 83.0, 79.6 | 106.3, 97.5 | loop bench, schematic, CI |
-| largest static error from the detector's zero at the channels' lock vctrl (ps) | -7.1 on 30.250 | | +9.1 on 30.250 | model bench, schematic sweeps, CI |
-| smallest phase margin of the linear loop (deg) | 54.1 | | 58.2 | model bench, loop model, CI |
-| Kvco where the channels land (MHz/V) | 441 to 488 | | 347 to 451 | model bench, schematic tuning curves, CI |
-| committed fit against the bench's own (%) | 0.013 | | | model bench, CI |
-| Kvco over vctrl 0.43 to 0.77 V on the landing band (MHz/V) | 443 to 494 (-20 C), 427 to 466 (85 C) | 451 to 503 (-20 C), 431 to 466 (85 C) | 444 to 513 (-20 C), 429 to 485 (85 C) | vco bench, schematic, CI |
-| divider restart error (ps) | -64.7 | +51.9 | | divider bench, schematic, CI |
+| band and vctrl preset of the loop bench on 29.625 (V) | 4, 0.6938 | 6, 0.6562 | 2, 0.6584 | loop bench, schematic, CI |
+| detector fit of the loop bench, up and down slopes (uA) | 83.98, 79.82 | 75.71, 73.50 | 97.06, 83.26 | loop bench, schematic, CI |
+| largest static error over the channels' phase patterns at their lock vctrl (ps) | -8.0 on 30.250 | -16.0 on 29.000 | +12.7 on 30.250 | model bench, schematic sweeps, CI |
+| smallest phase margin of the linear loop (deg) | 54.8 | 51.1 | 58.8 | model bench, loop model, CI |
+| lock window's threshold on UP and DN (ps) | 392.5 | 497.5 | 312.5 | model bench, lock window alone on transistors, CI |
+| acquisition boost's added slopes, up and down (uA) | 275.0, 174.4 | 274.2, 230.1 | 317.5, 169.3 | model bench, detector sweep with the boost on, schematic, CI |
+| cold starts on 29.000, 29.625, 30.250 (us) | 8.78, 10.05, 8.86 | 9.06, 10.65, 10.94 | 9.34, 10.08, 9.74 | model bench, loop model with the logic, CI |
+| committed fit against the bench's own (%) | 0.000 | | | model bench, CI |
+| Kvco over vctrl 0.43 to 0.77 V on the landing band (MHz/V) | 443 to 495 (-20 C), 427 to 467 (85 C) | 449 to 503 (-20 C), 430 to 466 (85 C) | 443 to 515 (-20 C), 428 to 487 (85 C) | vco bench, schematic, CI |
+| divider restart error (ps) | -64.7 | +51.9 | -143.4 | divider bench, schematic, CI |
 
 ### CPU
 
-CPU minutes of each bench run in CI, as the benches print them, with the machine loaded about twice over by the
-benches' own side-by-side runs (wall minutes in brackets):
+CPU minutes of each bench run in CI, as the benches print them, with the benches' own side-by-side runs sharing the
+machine (wall minutes in brackets):
 
 | bench | tt | slow | fast | other runs |
 |---|---|---|---|---|
-| loop | 39.9 (59.8) | 41.5 (62.5) | 43.9 (62.7) | |
-| model | 47.3 (49.6) | stopped | 47.4 (45.9) | |
-| pump view | 17.4 (10.9) | 17.8 (10.5) | 15.5 (9.3) | |
-| divider | 13.9 (12.0) | 13.9 (12.0) | 16.2 (13.4) | |
-| vco | 4.2, 3.9 | 4.1, 3.9 | 4.6, 4.0 | at -20 and 85 C |
-| pump | 1.9 | 2.1 | 2.2 | 2.0 to 2.1 for each of 8 samples |
-| follower | 0.03 | 0.04 | 0.03 | |
-| stand-in | 0.17 | | | |
+| loop | 31.3 (43.3) | 33.5 (46.8) | 36.5 (48.0) | |
+| model | 43.0 (31.6) | 48.0 (44.5) | 46.0 (36.6) | |
+| logic | 46.8 (33.3) | | | |
+| pump view | 17.9 (16.0) | 17.1 (15.8) | 15.5 (11.7) | |
+| divider | 8.5 (6.3) | 8.4 (6.0) | 10.3 (6.6) | |
+| vco | 3.0, 2.7 | 2.9, 2.7 | 3.1, 2.7 | at -20 and 85 C |
+| pump | 1.5 | 1.5 | 1.6 | 1.4 to 1.7 for each of 8 samples |
+| follower | 0.03 | 0.04 | 0.04 | |
+| stand-in | 0.10 | | | |
 
-The spec step took 4660 s, against the 45 minutes aimed at (signoff/pending, ci_budget).
+The spec step took 3316 s and about 400 CPU minutes, against the 45 minutes and 330 CPU minutes aimed at
+(signoff/pending, ci_budget).
 
 ### Hand runs
 
-- `make transistor-loop` at fast (the whole transistor loop for 0.6 us on 29.625, schematic, repaired blocks, tuning
-  window of 3 to 8 ns): band 2 at 0.6568 V, 174.3 ps of first error, lock error 10.64 ps over the last 64 reference
-  cycles, 39.87 mW, 103.0 CPU minutes. The same run on the first-cut blocks ended at 111.1 ps.
+- `make transistor-loop` at fast (the whole transistor loop for 0.6 us on 29.625, schematic, on commit 5f879e8,
+  before the acquisition boost, the 22-unit pump reference and the filter's C3 of 6.6 pF; tuning window of 3 to 8
+  ns): band 2 at 0.6568 V, 174.3 ps of first error, lock error 10.64 ps over the last 64 reference cycles,
+  39.87 mW, 103.0 CPU minutes. The same run on the first-cut blocks ended at 111.1 ps. It has not been run again.
 - A pump view with 0.7 of the fitted gain gives 12.41 % of per-cycle agreement at tt against 6.16 % for the fitted
   view (loop bench's model run, first-cut pump, schematic), so twenty reference cycles cannot fail a 30 % gain
   error against the 20 % row (review P1); the item stands open.
-- `make cold-start` on the views fitted at tt to the repaired blocks: 19.88 us on 29.625 with 0 failures (loop
-  model with the logic).
-- The pump bench at the crossings (schematic): zero_spread_ps 2.61 at slow_cold and 10.31 at fast_hot, with the
-  zero at -13.45 and -1.21 ps and slope splits of 0.5 and 1.6 %; the follower's error is 1.48 and 0.21 mV there.
+- `make cold-start` on the views fitted at tt to commit b6ba6d5: 10.36 us on 29.625 with 0 failures (loop model
+  with the logic and the acquisition boost), against 19.88 us without the boost.
+- The pump bench at the crossings (schematic, on commit a6e9ff8, before the boost and the 22-unit reference):
+  zero_spread_ps 2.61 at slow_cold and 10.31 at fast_hot, with the zero at -13.45 and -1.21 ps and slope splits of
+  0.5 and 1.6 %; the follower's error is 1.48 and 0.21 mV there.
 
 doc/plots/tuning_tt.png and doc/plots/lock_tt.png were made by benches/plots.py on the first-cut blocks and have not
 been made again.
@@ -123,8 +130,8 @@ Every bench has its own entry point, `python3 -m benches.NAME`, and is also a ma
 |---|---|
 | `make loop` | the loop bench: the model's settling run, the transistor top from lock and the oscillator's drift after start |
 | `make transistor-loop` | the whole transistor loop for 0.6 us |
-| `make model` | the model bench: band table, the views fitted at the landing point, the detector's zero at the channels' lowest and highest lock vctrl and every channel's static error, the linear loop on all eleven channels, and three cold starts with the logic |
-| `make pumpview` | the pump view bench: detector sweeps for every trim code against the pump view |
+| `make model` | the model bench: band table, the views fitted at the landing point with the acquisition boost and the lock window measured on transistors, detector sweeps at the channels' lowest, landing and highest lock vctrl with fine sweeps of 5 ps steps about each zero, every channel's static error and loop gain over its own phase pattern, the linear loop on all eleven channels, and three cold starts with the logic |
+| `make pumpview` | the pump view bench: detector sweeps for every trim code against the pump view, and the slope about the zero from a fine sweep against the view's |
 | `make relock` | the relock bench at 85 C: droop and wake path on transistors, then standby and wake in the model |
 | `make logic` | the logic bench: the reset test and sixteen cases of the harness in the model fitted at tt |
 | `make standin` | the stand-in bench: the reset test and the sixteen cases around a behavioural stand-in of the loop in Icarus |
@@ -176,7 +183,7 @@ standby and watches the reference from the feedback domain.
 
 | sequence | steps | time in the model at tt (logic bench, hand run) |
 |---|---|---|
-| cold start | enable: bias, 1.5 us wait, oscillator and CML with vctrl preset to vmid, dividers 150 ns later, band search of three or four windows of 384 reference cycles, loop closed on one edge with the acquisition boost, lock after 64 clean logic cycles, boost off | 8.99 to 10.60 us to the lock flag over the logic bench's cases (hand run of `make logic` on the repaired blocks with the boost) |
+| cold start | enable: bias, 1.5 us wait, oscillator and CML with vctrl preset to vmid, dividers 150 ns later, band search of three or four windows of 384 reference cycles, loop closed on one edge with the acquisition boost, lock after 64 clean logic cycles, boost off | 8.99 to 10.36 us to the lock flag over the logic bench's cases (logic bench, loop model fitted at tt, CI) |
 | channel change | CHANNEL write, in any state: load strobe timed to fb, the loop opened and preset, the search repeated, lock qualified again; a write that lands while a search starts or on the last edge of wake is held as pending and honoured | |
 | standby | with the loop closed, pump off and filter held, then oscillator, CML and dividers stopped one cycle later; from any start-up state, everything stopped at once, and no output leaves its standby level while standby is set; bias, reference divider and the standby controller keep running | |
 | wake | oscillator and CML on, 150 ns later dividers and the detector's reference input released on one lclk edge with the pump and the filter; a pending search (set on enable and every CHANNEL write) starts again from its first bit | |
