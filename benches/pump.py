@@ -1,5 +1,7 @@
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -32,6 +34,7 @@ DECK = spice.ROOT / "benches" / "pump.sp"
 TANK_DECK = spice.ROOT / "benches" / "pump_tank.sp"
 LOAD_DECK = spice.ROOT / "benches" / "pump_load.sp"
 BIAS_DECK = spice.ROOT / "benches" / "pump_bias.sp"
+TRIM_DECK = spice.ROOT / "benches" / "pump_trim.sp"
 
 
 def edges_file(path, phases, vdd):
@@ -56,6 +59,24 @@ def bias_levels(folder, files):
     if icp is None or vmid is None or not (5e-6 < icp < 15e-6 and 0.5 < vmid < 0.7):
         raise measure.MeasureError(f"no sensible pump reference or vmid in {log}")
     return dict(icp=icp, vmid=vmid)
+
+
+TRIM_UNITS = (32, 31, 30, 29)  # units of the pump's mirror at trim codes 0 to 3: the legs are on while their bit is low
+TRIM_LINE = re.compile(r"^trim_(up|dn) (\d) (\S+)$", re.M)
+
+
+def trim_currents(folder, files, bias):
+    """The pump's output current at every trim code with UP on and with DN on, at DC and vctrl 0.60 V."""
+    log = spice.run(spice.fill(TRIM_DECK, files, dict(icp=bias["icp"], vmid=bias["vmid"], vctrl=CENTRE_V)),
+                    folder / "trim", "trim", timeout_s=600)
+    found = TRIM_LINE.findall(Path(log).read_text())
+    currents = {side: {} for side in ("up", "dn")}
+    for side, code, value in found:
+        currents[side][int(code)] = float(value)
+    if len(found) != 2 * len(TRIM_UNITS) or any(sorted(codes) != list(range(len(TRIM_UNITS)))
+                                                 for codes in currents.values()):
+        raise measure.MeasureError(f"the trim deck printed {len(found)} currents, expected {2 * len(TRIM_UNITS)}")
+    return {side: [codes[code] for code in range(len(TRIM_UNITS))] for side, codes in currents.items()}
 
 
 def gate_loads(env, folder, files):
@@ -171,6 +192,7 @@ def main():
         loads = pool.submit(gate_loads, env, folder, files)
         bias = pool.submit(bias_levels, folder, files)
         gain = pool.submit(oscillator_gain, folder, files)
+        trims = pool.submit(lambda: trim_currents(folder, files, bias.result()))
         loads = {**loads.result(), **bias.result()}
         gain = gain.result()
         c_vctrl = gain["c_vctrl"]
@@ -219,6 +241,11 @@ def main():
     print(f"slope_up_ua = {slopes['up'] * 1e6:.2f}")
     print(f"slope_dn_ua = {slopes['dn'] * 1e6:.2f}")
     print(f"slope_split_pct = {100 * abs(slopes['up'] - slopes['dn']) / min(slopes.values()):.2f}")
+    trims = trims.result()
+    print("* output current at trim codes 0 to 3: " + "; ".join(
+        f"{side} " + ", ".join(f"{value * 1e6:.2f}" for value in trims[side]) + " uA" for side in trims),
+        file=sys.stderr)
+    print(f"trim_step_error_pct = {100 * max(detector.trim_step_error(trims[side], TRIM_UNITS) for side in trims):.2f}")
     print(f"kvco_mhz_v = {gain['kvco'] / 1e6:.2f}")
     print(f"varactor_load_pf = {c_vctrl * 1e12:.3f}")
     print(f"ripple_uv = {ripple_v * 1e6:.4f}")

@@ -11,6 +11,12 @@ from snipe.channel import codes
 
 BAND = 4
 VCTRL_V = 0.6
+# the view's detector takes its edges at the analog time points, so its charge per cycle scatters by about 0.1 fC,
+# twice the transistors'; it sweeps the same span in five times as many cycles, which take seconds
+VIEW_STEP_S = top.SWEEP_STEP_S / 5
+VIEW_CYCLES = 5 * (top.SWEEP_CYCLES - 1) + 1
+VIEW_FINE_STEP_S = 1e-12
+VIEW_FINE_CYCLES = round(2 * top.FINE_REACH_S / VIEW_FINE_STEP_S) + 1  # 71 cycles over the fine reach's span
 
 
 def placeholder_oscillator():
@@ -40,8 +46,9 @@ def main():
     worst_slope, worst_offset = 0.0, 0.0
     views = {}
     for trim, sweep in zip(trims, sweeps):
-        view = views[trim] = loopmodel.view_sweep(folder, model_files, params, trim, VCTRL_V, sweep["phase"][0])
-        slope_pct, offset_pct, mine = loopmodel.pump_agreement((sweep["phase"], sweep["charge"]), view)
+        view = views[trim] = loopmodel.view_sweep(folder, model_files, params, trim, VCTRL_V, sweep["phase"][0],
+                                                  VIEW_STEP_S, VIEW_CYCLES)
+        slope_pct, offset_pct, mine = loopmodel.pump_agreement((sweep["phase"], sweep["charge"]), view, fit["kink"])
         worst_slope = max(worst_slope, slope_pct)
         worst_offset = max(worst_offset, offset_pct)
         print(f"* trim {trim}: transistor slopes up {mine['up'] * 1e6:.1f} uA, dn {mine['dn'] * 1e6:.1f} uA; "
@@ -50,9 +57,13 @@ def main():
     # a fine sweep of 5 ps steps about the zero at the channel's code, on the transistors and on the view (review N2)
     coarse = sweeps[entry["trim"]]
     fine = top.fine_curve(folder / "fine", common, entry, VCTRL_V, c_vctrl, coarse)
+    # the view's fine sweep spans the same reach about its own zero in 1 ps steps
     view_coarse = views[entry["trim"]]
-    view_fine = loopmodel.view_sweep(folder, model_files, params, entry["trim"], VCTRL_V, fine["phase"][0],
-                                     top.FINE_STEP_S, top.FINE_CYCLES, name="view_fine")
+    view_zero = top.detector_zero(dict(phase=view_coarse[0], charge=view_coarse[1]))
+    delay = view_coarse[0][0] - coarse["phase"][0] - VIEW_STEP_S  # measured against the applied first phase
+    first = view_zero - top.FINE_REACH_S - VIEW_FINE_STEP_S - delay
+    view_fine = loopmodel.view_sweep(folder, model_files, params, entry["trim"], VCTRL_V, first, VIEW_FINE_STEP_S,
+                                     VIEW_FINE_CYCLES, name="view_fine")
     lock_pct, mine, theirs = loopmodel.lock_slope_agreement(
         top.merged_sweep(coarse, fine),
         top.merged_sweep(dict(phase=view_coarse[0], charge=view_coarse[1]), dict(phase=view_fine[0],

@@ -80,10 +80,16 @@ xp_bsrct bpcas vcp bpsrc VDD sg13_lv_pmos w=240u l=0.2u ng=60 m=3  ; three times
 * strong pull-down; it leaves a few ps of offset during acquisition only
 xn_bsinkt bncas vcn bnsink VSS sg13_lv_nmos w=16u l=0.5u m=34  ; 34 of the 36 units that match the source
 xn_bsinkb bnsink bng VSS VSS sg13_lv_nmos w=2u l=0.5u m=34  ; as xn_bsinkt
-xp_bup boost upb bpcas VDD sg13_lv_pmos w=9u l=0.13u  ; three times xp_up
-xp_bupd idle up bpcas VDD sg13_lv_pmos w=9u l=0.13u  ; matches xp_bup
-xn_bdn boost dn bncas VSS sg13_lv_nmos w=4.5u l=0.13u  ; three times xn_dn
-xn_bdnd idle dnb bncas VSS sg13_lv_nmos w=4.5u l=0.13u  ; matches xn_bdn
+* the boost switches take their gates through gates that fast enables, so that in lock they rest off and the UP
+* and DN lines carry only these gates' inputs; their kicks on idle at every edge would reach the output's pulses
+xbgate_up VDD VSS up fast bupb pump_nand2  ; low while UP is high with fast
+xbgate_upd VDD VSS upb fast bupdb pump_nand2  ; low while UP is low with fast
+xbgate_dn VDD VSS dnb fastb bdn pump_nor2  ; high while DN is high with fast
+xbgate_dnd VDD VSS dn fastb bdnd pump_nor2  ; high while DN is low with fast
+xp_bup boost bupb bpcas VDD sg13_lv_pmos w=9u l=0.13u  ; three times xp_up
+xp_bupd idle bupdb bpcas VDD sg13_lv_pmos w=9u l=0.13u  ; matches xp_bup
+xn_bdn boost bdn bncas VSS sg13_lv_nmos w=4.5u l=0.13u  ; three times xn_dn
+xn_bdnd idle bdnd bncas VSS sg13_lv_nmos w=4.5u l=0.13u  ; matches xn_bdn
 cwire_boost boost VSS 20f  ; estimate, route to C1
 .ends
 
@@ -115,4 +121,18 @@ xp_out y vcp VDD VDD sg13_lv_pmos w=3u l=2u m=8  ; 16 uA, headroom to 0.8 V at 1
 xr_zero x xz VSS rppd w=1u l=15u  ; 4 kohm, near 1/gm of xn_out, moves the Miller zero off the right half plane
 xc_miller xz y cap_cmim w=26u l=26u  ; 1 pF, the dominant pole
 xc_hold y VSS cap_cmim w=26u l=26u  ; 1 pF, takes the charge of the steering edges
+.ends
+
+.subckt pump_nand2 VDD VSS a b y
+xp_a y a VDD VDD sg13_lv_pmos w=1.5u l=0.13u  ; drives a 9 um switch gate in about 20 ps
+xp_b y b VDD VDD sg13_lv_pmos w=1.5u l=0.13u  ; as xp_a
+xn_a y a mid VSS sg13_lv_nmos w=1.5u l=0.13u  ; two in series, so as wide as the PMOS
+xn_b mid b VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; as xn_a
+.ends
+
+.subckt pump_nor2 VDD VSS a b y
+xp_a mid a VDD VDD sg13_lv_pmos w=2u l=0.13u  ; two in series, drive a 4.5 um switch gate in about 20 ps
+xp_b y b mid VDD sg13_lv_pmos w=2u l=0.13u  ; as xp_a
+xn_a y a VSS VSS sg13_lv_nmos w=0.7u l=0.13u  ; pulls down a 4.5 um switch gate
+xn_b y b VSS VSS sg13_lv_nmos w=0.7u l=0.13u  ; as xn_a
 .ends

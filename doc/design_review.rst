@@ -252,7 +252,7 @@ kept here with its fix and the bench or run that covers it. Parts marked *not bu
        pump's up and down slopes agree within 3 % at every corner and sample. The model bench sweeps the detector
        in 5 ps steps about its zero at the lowest, the landing and the highest lock vctrl, and takes each channel's
        loop gain as the slope through the points that the channel's own phase pattern covers about its static
-       error, widened by 15 ps; its static error is the zero of the charge averaged over that pattern. With that
+       error, widened by 25 ps; its static error is the zero of the charge averaged over that pattern. With that
        gain the channels spanned 1.76 to 2.63 MHz over the corners, so the pump's reference takes 22 units instead
        of 20, which lowers every trim code's current by 9 %.
      - project row pump_slope_split: pump bench; rows bandwidth_low, bandwidth_high, peaking: model bench
@@ -288,8 +288,8 @@ kept here with its fix and the bench or run that covers it. Parts marked *not bu
      - The sign-off step took 4414 s on 8 cores, and the two faults reran the model and logic benches whole.
      - high
      - Each bench has its own entry point over shared modules, runs its independent simulations side by side and
-       prints its CPU minutes. The pump view is its own short bench, and the logic slip is caught by the stand-in
-       bench in Icarus alone.
+       prints its CPU minutes. The pump view is its own bench, the logic slip is caught by the stand-in bench in
+       Icarus alone, and the pump's trim slip by the pump bench's trim steps at DC (project row pump_trim_steps).
      - the CPU table of the README and the clean-clone CI time
    * - N8
      - The review table named an oscillator deck that no commit held.

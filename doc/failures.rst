@@ -287,6 +287,11 @@ Loop model, logic and corners
   85 C the bench ran to its last check and stopped there, because the model's first error after wake, 176.2 ps,
   differs from the transistors' worst of 156.1 ps by 20.1 ps, over the 20 ps it allows. The wake runs write their
   folder first now; the first run at tt stopped on that.
+- The relock bench at tt and 85 C on the repaired blocks (hand run) read a droop of +0.43 mV over 200 us with
+  0.79 nA of leakage and wake errors of -6.4, -48.6, -90.8 and 35.8 ps, and stopped again where the view's own first
+  error, -37.2 ps, is later than the -90.8 ps wanted. A release delay shifts the view's first edge only later. An
+  error earlier than the view's own now takes a reference period more of delay, so that the first feedback edge
+  meets the next reference edge, and the detector, released with the view, sees no edge of the period between.
 - With the pump off in a tuning run, the bias block's pump current pin floated up to VDDC, took its cascode out of
   saturation and kicked the shared cascode bias by 45 mV, so vmid sagged 12.7 mV and the oscillator's tail
   reference dipped for over 100 ns: 4.4 MHz of drift at tt and 9.9 MHz at fast between 3 to 8 ns and 40 to 60 ns.
@@ -523,6 +528,26 @@ Loop gain about the lock points (review N2):
   switches joined the UP and DN lines and the reference rose to 22 units, and model_pump_slope missed at every
   corner: the pump view's slope about the zero, two straight lines from the kinked fit, reads 8.2 % above the
   transistors' at tt, where the transistors' curve is softer about the zero. Both stand open as first attempts.
+- Second attempt on pump_slope_split: the boost's steering switches, three times the output switches, took their
+  gates straight from the UP and DN lines, so they switched at every edge in lock too, with their idle-side drains
+  on the follower's node, and loaded the lines three times over. They now take their gates through NAND and NOR
+  gates that fast enables and rest off while it is low. Pump bench at fast, schematic, hand run: the split 2.30 %
+  (5.56 % before), the zero +5.25 ps (+8.94) and its spread 11.21 ps (11.78); at tt 2.20 % (2.87), -2.55 ps and
+  9.43 ps; at slow 2.32 % (2.47), -13.56 ps and 5.73 ps.
+- Second attempt on model_pump_slope: the misses were the measure's. Each cycle's charge scatters by about 0.05 fC
+  on transistors and 0.1 fC on the view, whose detector takes its edges at the analog time points, so a line
+  through the six cycles within 15 ps of the zero is uncertain by about 3 %. Read again over the whole fine sweep,
+  the sign-off run's own sweeps give 86.9 against 88.0 uA at tt, 75.8 against 75.3 at slow and 98.3 against 100.1
+  at fast. The kinked fits' 3.5 % came the same way: where the two slopes differ by a tenth or less, a free kink
+  wanders with the scatter, and on the view's sweep at tt it landed at -38.8 ps against the transistors' -74.1 ps,
+  which took the view's down slope to 82.1 uA against its own 79.4. Now both sweeps are read with the kink where
+  the view places it, the view sweeps the same span in 5 ps steps and about its own zero in 1 ps steps, and the
+  slope about a zero (here and for each channel's loop gain in the model bench) is a line through 25 ps on either
+  side of it, which holds the +-5 and +-10 ps offsets. Pump view bench with the gated boost switches, schematic,
+  hand runs: at most 1.28, 1.30 and 0.73 % at tt, slow and fast over the trim codes' kinked fits, and 0.91, 0.78
+  and 0.14 % about the zero (transistors 87.9, 75.9 and 99.0 uA). The pump's trim slip of the planted fault, which
+  the view's row had to catch, is now caught at DC by the pump bench's trim steps (188 % against the 20 % row at
+  tt, hand run; 1.66 % without it).
 
 Loop bench and model bench:
 

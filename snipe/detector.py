@@ -137,6 +137,25 @@ def zero_spread(zeros, centre):
     return float(max(abs(value - zeros[centre]) for value in others))
 
 
+def trim_step_error(currents, units):
+    """Largest difference of a trim step from one unit of the pump's mirror, as a share of that unit.
+
+    currents holds the output current at each trim code in order, and units the mirror's units at each; the unit
+    is the mean of every code's current per unit, and a step is the change from one code to the next.
+    """
+    currents = np.asarray(currents, dtype=float)
+    units = np.asarray(units, dtype=float)
+    if currents.ndim != 1 or currents.shape != units.shape or currents.size < 2:
+        raise MeasureError("currents and units must be one-dimensional, of equal length and two or more")
+    if not (np.all(np.isfinite(currents)) and np.all(currents > 0)):
+        raise MeasureError(f"currents {currents} are not all positive")
+    if not (np.all(units > 0) and np.all(np.diff(units) != 0)):
+        raise MeasureError(f"units {units} are not positive and distinct from code to code")
+    unit = float(np.mean(currents / units))
+    steps = np.diff(currents) / (np.diff(units) * unit)
+    return float(np.max(np.abs(steps - 1.0)))
+
+
 def resonance(freq, z_re, z_im):
     """Frequency at which the susceptance of a tank, from its impedance, rises through zero."""
     freq = np.asarray(freq, dtype=float)

@@ -45,7 +45,9 @@ def compile_views(folder):
 def model_release_delay(folder, files, params, error, name="model_release"):
     """Release delay of the model's oscillator view that gives its first feedback edge this detector error.
 
-    The view starts on the first reference edge after run, so the error does not depend on the reference phase.
+    The view starts on the first reference edge after run, so the error does not depend on the reference phase. An
+    error earlier than the view's own takes a reference period more of delay, so that the first feedback edge meets
+    the next reference edge; the detector is released with the view, so it sees no edge of the period between.
     """
     period = 1 / REF_HZ
     table = top.run_top(folder, name, files, {**params, "pump_en": 0, "release_delay": MODEL_RELEASE_BASE_S,
@@ -59,8 +61,10 @@ def model_release_delay(folder, files, params, error, name="model_release"):
     own = float(fb_edges[0] - ref_edges[np.argmin(np.abs(ref_edges - fb_edges[0]))])
     delay = MODEL_RELEASE_BASE_S + error - own
     if delay < MODEL_RELEASE_BASE_S:
-        raise measure.MeasureError(f"{name}: the view's own first error {own * 1e12:.1f} ps is later than the "
-                                   f"{error * 1e12:.1f} ps wanted")
+        delay += period
+    if not MODEL_RELEASE_BASE_S <= delay < MODEL_RELEASE_BASE_S + period:
+        raise measure.MeasureError(f"{name}: no release delay within a period gives {error * 1e12:.1f} ps from the "
+                                   f"view's own first error of {own * 1e12:.1f} ps")
     return delay
 
 
@@ -109,13 +113,10 @@ def pump_params(entry, curve, c_vctrl, boost=None):
         # The boost view carries what the boost adds to the pump view: the sweep's whole charge with the boost on,
         # into the pump's output and C1, less the pump view's line, which the boost's idle current moves a little.
         # It takes the pump's kink, because both follow the same UP and DN pulses.
-        above = np.maximum(boost["phase"] - fit["kink"], 0.0)
-        below = np.minimum(boost["phase"] - fit["kink"], 0.0)
-        basis = np.column_stack([above, below, np.ones_like(above)])
-        added = boost["charge"] + boost["boost"] - basis @ np.array([fit["up"], fit["dn"], fit["offset"]])
-        (b_up, b_dn, b_offset), *_ = np.linalg.lstsq(basis, added, rcond=None)
-        params.update(b_up=float(b_up), b_dn=float(b_dn),
-                      b_off=float((b_offset - (b_up - b_dn) * curve["reset"]) * REF_HZ))
+        line = np.array([charge_at(fit, phase) for phase in boost["phase"]])
+        added = measure.kinked_line_at(boost["phase"], boost["charge"] + boost["boost"] - line, fit["kink"])
+        params.update(b_up=added["up"], b_dn=added["dn"],
+                      b_off=(added["offset"] - (added["up"] - added["dn"]) * curve["reset"]) * REF_HZ)
     return params, fit
 
 
@@ -274,10 +275,15 @@ def view_sweep(folder, files, params, trim, vctrl, first_phase, step=top.SWEEP_S
                               measure.crossings(t, table["v(fb)"], half), table["i(vsense)"])
 
 
-def pump_agreement(transistor, view):
-    """Largest slope difference and the offset difference, in % of the transistors' figures."""
-    mine = measure.kinked_line(*transistor)
-    theirs = measure.kinked_line(*view)
+def pump_agreement(transistor, view, kink):
+    """Largest slope difference and the offset difference, in % of the transistors' figures.
+
+    Both sweeps are read with the kink where the view places it, the fit at the channel's trim code: the two slopes
+    differ by a tenth or less, so a free kink wanders by tens of ps on each sweep's scatter and takes the slopes
+    with it (doc/failures.rst).
+    """
+    mine = measure.kinked_line_at(*transistor, kink)
+    theirs = measure.kinked_line_at(*view, kink)
     slope = max(abs(theirs[side] - mine[side]) / abs(mine[side]) for side in ("up", "dn"))
     span = 0.5 * (abs(mine["up"]) + abs(mine["dn"])) * PUMP_OFFSET_SPAN_S
     offset = abs(charge_at(theirs, 0.0) - charge_at(mine, 0.0)) / span
@@ -287,8 +293,8 @@ def pump_agreement(transistor, view):
 def lock_slope_agreement(transistor, view):
     """Difference of the view's slope about its zero from the transistors' about theirs, in % of the latter.
 
-    Each is a (phase, charge) sweep; the slope is the least-squares line within 15 ps of the zero, as the model
-    bench takes an integer channel's loop gain.
+    Each is a (phase, charge) sweep; the slope is the least-squares line within measure.PATTERN_REACH_S of the zero,
+    as the model bench takes an integer channel's loop gain.
     """
     flat = np.zeros(8)
     mine = measure.pattern_response(*transistor, flat)["slope"]

@@ -214,15 +214,29 @@ def kinked_line(phase, charge, steps=2001):
         raise MeasureError(f"only {phase.size} points, need 6")
     best = None
     for kink in np.linspace(phase[2], phase[-3], steps):
-        above = np.maximum(phase - kink, 0.0)
-        below = np.minimum(phase - kink, 0.0)
-        basis = np.column_stack([above, below, np.ones_like(phase)])
-        coef, *_ = np.linalg.lstsq(basis, charge, rcond=None)
-        residual = float(np.sum((basis @ coef - charge) ** 2))
+        fit, residual = _kinked_at(phase, charge, kink)
         if best is None or residual < best[0]:
-            best = (residual, kink, coef)
-    _, kink, (up, dn, offset) = best
-    return dict(up=float(up), dn=float(dn), kink=float(kink), offset=float(offset))
+            best = (residual, fit)
+    return best[1]
+
+
+def _kinked_at(phase, charge, kink):
+    above = np.maximum(phase - kink, 0.0)
+    below = np.minimum(phase - kink, 0.0)
+    basis = np.column_stack([above, below, np.ones_like(phase)])
+    (up, dn, offset), *_ = np.linalg.lstsq(basis, charge, rcond=None)
+    residual = float(np.sum((basis @ np.array([up, dn, offset]) - charge) ** 2))
+    return dict(up=float(up), dn=float(dn), kink=float(kink), offset=float(offset)), residual
+
+
+def kinked_line_at(phase, charge, kink):
+    """kinked_line with the kink given, as where another sweep's fit placed it; each side needs two points."""
+    phase, charge = _checked(*(np.asarray(a, dtype=float) for a in zip(*sorted(zip(phase, charge)))))
+    if not np.isfinite(kink):
+        raise MeasureError(f"kink {kink} is not finite")
+    if np.count_nonzero(phase > kink) < 2 or np.count_nonzero(phase < kink) < 2:
+        raise MeasureError(f"fewer than two points on a side of the kink at {kink * 1e12:.1f} ps")
+    return _kinked_at(phase, charge, kink)[0]
 
 
 DRIFT_WINDOWS = [(start * 1e-9, (start + 5) * 1e-9) for start in range(10, 40, 5)]
@@ -441,7 +455,13 @@ def phase_pattern(s, f, f_out, program=7):
     return phase - phase.mean()
 
 
-def pattern_response(phase, charge, pattern, reach=15e-12):
+# 25 ps holds the +-5 and +-10 ps offsets and ten cycles of a 5 ps sweep: a cycle's charge scatters by about
+# 0.05 fC on transistors and 0.1 fC on the loop model's view, whose detector takes its edges at the analog time
+# points, so the six cycles within 15 ps left a slope uncertain by about 3 % (doc/failures.rst)
+PATTERN_REACH_S = 25e-12
+
+
+def pattern_response(phase, charge, pattern, reach=PATTERN_REACH_S):
     """Zero and slope of the net charge per cycle averaged over a channel's phase pattern.
 
     phase and charge are a detector sweep's points, read as straight lines between neighbouring phases; pattern is

@@ -100,6 +100,38 @@ def test_zero_spread_takes_the_farther_end_in_either_order():
         detector.zero_spread({0.4: float("nan"), 0.6: 1e-12}, 0.6)
 
 
+def test_trim_step_error_of_exact_and_slipped_legs():
+    units = [32, 31, 30, 29]
+    exact = [2.7e-6 * u for u in units]
+    assert detector.trim_step_error(exact, units) == pytest.approx(0.0, abs=1e-12)
+    # a second leg of four units instead of two: 34, 33, 30 and 29 units, a step of three units in the middle
+    slipped = [2.7e-6 * u for u in (34, 33, 30, 29)]
+    unit = np.mean([34 / 32, 33 / 31, 1.0, 1.0])
+    assert detector.trim_step_error(slipped, units) == pytest.approx(3 / unit - 1, rel=1e-9)
+
+
+def test_trim_step_error_takes_the_worse_step_in_either_order():
+    units = [32, 31, 30, 29]
+    short_first = [2.7e-6 * u for u in (32, 31.5, 30.5, 29.5)]  # steps of 0.5, 1 and 1 units
+    short_last = [2.7e-6 * u for u in (32, 31, 30, 29.5)]  # steps of 1, 1 and 0.5 units
+    for currents in (short_first, short_last):
+        unit = np.mean(np.array(currents) / np.array(units)) / 2.7e-6
+        assert detector.trim_step_error(currents, units) == pytest.approx(1 - 0.5 / unit, rel=1e-9)
+
+
+def test_trim_step_error_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        detector.trim_step_error([80e-6], [31])
+    with pytest.raises(MeasureError):
+        detector.trim_step_error([80e-6, np.nan], [31, 30])
+    with pytest.raises(MeasureError):
+        detector.trim_step_error([80e-6, -77e-6], [31, 30])
+    with pytest.raises(MeasureError):
+        detector.trim_step_error([80e-6, 77e-6], [31, 31])
+    with pytest.raises(MeasureError):
+        detector.trim_step_error([80e-6, 77e-6, 75e-6], [31, 30])
+
+
 def test_resonance_of_a_parallel_tank():
     inductance, capacitance, conductance = 1e-9, 0.7e-12, -5e-3
     freq = np.linspace(5e9, 7e9, 201)

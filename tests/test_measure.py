@@ -281,6 +281,27 @@ def test_kinked_line_refuses_short_or_garbled_input():
         measure.kinked_line(np.arange(8.0), [0, 1, 2, np.nan, 4, 5, 6, 7])
 
 
+def test_kinked_line_at_a_given_kink_in_either_order():
+    phase = np.linspace(-150e-12, 100e-12, 11)
+    for up, dn in ((110e-6, 85e-6), (85e-6, 110e-6)):
+        charge = np.where(phase > -30e-12, up * (phase + 30e-12), dn * (phase + 30e-12)) - 2e-15
+        fit = measure.kinked_line_at(phase[::-1], charge[::-1], -30e-12)
+        assert fit["up"] == pytest.approx(up, rel=1e-6)
+        assert fit["dn"] == pytest.approx(dn, rel=1e-6)
+        assert fit["offset"] == pytest.approx(-2e-15, rel=1e-6)
+        assert fit["kink"] == -30e-12
+
+
+def test_kinked_line_at_refuses_a_kink_without_two_points_a_side():
+    phase = np.linspace(-150e-12, 100e-12, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.kinked_line_at(phase, 80e-6 * phase, -140e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.kinked_line_at(phase, 80e-6 * phase, float("inf"))
+    with pytest.raises(measure.MeasureError):
+        measure.kinked_line_at(phase, np.where(phase > 0, np.nan, phase), 0.0)
+
+
 # COUNTS AND RATIOS
 def test_counts_between_counts_each_interval():
     clock = np.arange(100) * 1.0 - 0.5

@@ -16,7 +16,7 @@ PHASE = np.linspace(-150e-12, 150e-12, 13)
 # PUMP VIEW AGAINST THE TRANSISTORS
 def test_pump_agreement_of_equal_curves_is_zero():
     curve = (PHASE, kinked(PHASE, 100e-6, 80e-6, -20e-12, 1e-15))
-    slope, offset, fit = model.pump_agreement(curve, curve)
+    slope, offset, fit = model.pump_agreement(curve, curve, -20e-12)
     assert slope < 1e-6 and offset < 1e-6
     assert fit["up"] == pytest.approx(100e-6, rel=1e-3)
 
@@ -25,27 +25,45 @@ def test_pump_agreement_takes_the_worse_side_in_either_order():
     transistors = (PHASE, kinked(PHASE, 100e-6, 80e-6, -20e-12, 0.0))
     up_off = (PHASE, kinked(PHASE, 106e-6, 80e-6, -20e-12, 0.0))
     dn_off = (PHASE, kinked(PHASE, 100e-6, 84.8e-6, -20e-12, 0.0))
-    assert model.pump_agreement(transistors, up_off)[0] == pytest.approx(6.0, abs=0.1)
-    assert model.pump_agreement(transistors, dn_off)[0] == pytest.approx(6.0, abs=0.1)
+    assert model.pump_agreement(transistors, up_off, -20e-12)[0] == pytest.approx(6.0, abs=0.1)
+    assert model.pump_agreement(transistors, dn_off, -20e-12)[0] == pytest.approx(6.0, abs=0.1)
     # a view at half the gain is 50 % off, not 100 % or 200 %
     half = (PHASE, kinked(PHASE, 50e-6, 40e-6, -20e-12, 0.0))
-    assert model.pump_agreement(transistors, half)[0] == pytest.approx(50.0, abs=0.5)
+    assert model.pump_agreement(transistors, half, -20e-12)[0] == pytest.approx(50.0, abs=0.5)
 
 
 def test_pump_agreement_offset_is_a_share_of_the_charge_at_100_ps():
     transistors = (PHASE, kinked(PHASE, 100e-6, 80e-6, -20e-12, 0.0))
     shifted = (PHASE, kinked(PHASE, 100e-6, 80e-6, -20e-12, 0.45e-15))
     # 0.45 fC against 90 uA times 100 ps, 9 fC
-    assert model.pump_agreement(transistors, shifted)[1] == pytest.approx(5.0, abs=0.1)
+    assert model.pump_agreement(transistors, shifted, -20e-12)[1] == pytest.approx(5.0, abs=0.1)
 
 
 def test_pump_agreement_refuses_garbled_curves():
     with pytest.raises(measure.MeasureError):
-        model.pump_agreement((PHASE[:4], PHASE[:4]), (PHASE, PHASE))
+        model.pump_agreement((PHASE[:4], PHASE[:4]), (PHASE, PHASE), -20e-12)
     bad = kinked(PHASE, 100e-6, 80e-6, 0.0, 0.0)
     bad[3] = np.nan
     with pytest.raises(measure.MeasureError):
-        model.pump_agreement((PHASE, bad), (PHASE, bad))
+        model.pump_agreement((PHASE, bad), (PHASE, bad), 0.0)
+    good = (PHASE, kinked(PHASE, 100e-6, 80e-6, 0.0, 0.0))
+    with pytest.raises(measure.MeasureError):
+        model.pump_agreement(good, good, 145e-12)  # no two points above the kink
+    with pytest.raises(measure.MeasureError):
+        model.pump_agreement(good, good, float("nan"))
+
+
+def test_pump_agreement_reads_both_sweeps_at_the_views_kink():
+    # slopes 86 and 79 uA: the view's own scatter of 0.1 fC a cycle over a dense sweep leaves the slopes at the
+    # given kink within 2.2 % over forty seeds, where a free kink took them up to 5 %
+    dense = np.linspace(-150e-12, 150e-12, 61)
+    rng = np.random.default_rng(3)
+    transistors = (PHASE, kinked(PHASE, 86e-6, 79e-6, -74e-12, -6e-15))
+    view = (dense, kinked(dense, 86e-6, 79e-6, -74e-12, -6e-15) + rng.normal(0.0, 0.1e-15, dense.size))
+    assert model.pump_agreement(transistors, view, -74e-12)[0] < 2.2
+    dn_high = (dense, kinked(dense, 86e-6, 79e-6 * 1.05, -74e-12, -6e-15))
+    assert model.pump_agreement(transistors, dn_high, -74e-12)[0] == pytest.approx(5.0, abs=0.01)
+    assert model.pump_agreement(dn_high, transistors, -74e-12)[0] == pytest.approx(100 * 0.05 / 1.05, abs=0.01)
 
 
 # ICARUS SHIM REPORTS
