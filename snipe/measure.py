@@ -459,16 +459,19 @@ def phase_pattern(s, f, f_out, program=7):
 # 0.05 fC on transistors and 0.1 fC on the loop model's view, whose detector takes its edges at the analog time
 # points, so the six cycles within 15 ps left a slope uncertain by about 3 % (doc/failures.rst)
 PATTERN_REACH_S = 25e-12
+# a wide pattern near a sweep's end takes what the sweep holds beyond it, but never less than this
+PATTERN_LEAST_REACH_S = 15e-12
 
 
-def pattern_response(phase, charge, pattern, reach=PATTERN_REACH_S):
+def pattern_response(phase, charge, pattern, reach=PATTERN_REACH_S, least=PATTERN_LEAST_REACH_S):
     """Zero and slope of the net charge per cycle averaged over a channel's phase pattern.
 
     phase and charge are a detector sweep's points, read as straight lines between neighbouring phases; pattern is
     the channel's phase of each cycle about its mean. The mean charge over the pattern, as the pattern's mean phase
     moves, is what the loop sees below the accumulator rate, and its zero is the channel's static error. The slope,
     the loop's gain in A, is a least-squares line through the sweep's points that the pattern covers about that
-    zero, widened by reach on either side so that a flat pattern still takes several cycles of the sweep.
+    zero, widened by reach on either side so that a flat pattern still takes several cycles of the sweep, or as far
+    as the sweep goes where that is less, but by least at the very least.
     """
     phase, charge = np.asarray(phase, dtype=float), np.asarray(charge, dtype=float)
     if phase.ndim != 1 or phase.shape != charge.shape:
@@ -478,8 +481,8 @@ def pattern_response(phase, charge, pattern, reach=PATTERN_REACH_S):
     pattern = np.asarray(pattern, dtype=float)
     if pattern.ndim != 1 or pattern.size == 0 or not np.all(np.isfinite(pattern)):
         raise MeasureError("the phase pattern is empty or not finite")
-    if not reach > 0:
-        raise MeasureError(f"reach {reach} is not positive")
+    if not reach >= least > 0:
+        raise MeasureError(f"reach {reach} and least reach {least} are not positive and in order")
     low = phase[0] - pattern.min()
     high = phase[-1] - pattern.max()
     if not low < high:
@@ -502,10 +505,12 @@ def pattern_response(phase, charge, pattern, reach=PATTERN_REACH_S):
         else:
             right = middle
     zero = 0.5 * (left + right)
-    first, last = zero + pattern.min() - reach, zero + pattern.max() + reach
+    first, last = zero + pattern.min() - least, zero + pattern.max() + least
     if first < phase[0] or last > phase[-1]:
         raise MeasureError(f"the sweep of {phase[0] * 1e12:.1f} to {phase[-1] * 1e12:.1f} ps does not cover "
                            f"{first * 1e12:.1f} to {last * 1e12:.1f} ps about the zero")
+    first = max(zero + pattern.min() - reach, phase[0])
+    last = min(zero + pattern.max() + reach, phase[-1])
     inside = (phase >= first - 0.01e-12) & (phase <= last + 0.01e-12)
     if np.count_nonzero(inside) < 4:
         raise MeasureError(f"only {np.count_nonzero(inside)} sweep points lie about the zero")

@@ -592,6 +592,17 @@ def test_pattern_response_reads_through_noise():
     assert result["zero"] == pytest.approx(-4e-12, abs=1.5e-12)
 
 
+def test_pattern_response_takes_less_reach_at_a_sweeps_end():
+    # a pattern of +-80 ps about a zero at -10 ps on a sweep from -113 ps: 25 ps of reach would pass its end, 15 do not
+    phase = np.arange(-113e-12, 163e-12, 5e-12)
+    for up, dn in ((90e-6, 80e-6), (80e-6, 90e-6)):
+        charge = np.where(phase >= -10e-12, up * (phase + 10e-12), dn * (phase + 10e-12))
+        result = measure.pattern_response(phase, charge, np.array([-80e-12, 80e-12]))
+        assert min(up, dn) < result["slope"] < max(up, dn)
+        with pytest.raises(measure.MeasureError):
+            measure.pattern_response(phase, charge, np.array([-95e-12, 95e-12]))
+
+
 def test_pattern_response_refuses_garbled_input():
     phase = np.linspace(-100e-12, 100e-12, 21)
     charge = 80e-6 * phase
@@ -607,6 +618,8 @@ def test_pattern_response_refuses_garbled_input():
         measure.pattern_response(phase, charge, np.array([-90e-12, 90e-12]))  # no reach left about the zero
     with pytest.raises(measure.MeasureError):
         measure.pattern_response(phase[:5], charge, np.zeros(8))
+    with pytest.raises(measure.MeasureError):
+        measure.pattern_response(phase, charge, np.zeros(8), reach=10e-12)  # less than the least reach
 
 
 def test_window_threshold_between_the_last_clear_and_the_first_flag():
