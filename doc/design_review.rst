@@ -276,7 +276,8 @@ kept here with its fix and the bench or run that covers it. Parts marked *not bu
      - high
      - The loop bench prints no lock_error_ps where its agreement misses, so the lock rows fail there and stand
        pending with both figures.
-     - rows lock_corners, model_agreement: loop bench
+     - rows lock_corners, model_agreement: loop bench; `make transistor-loop` at fast on the blocks of commit
+       c789188 ends its 0.6 us at 4.73 ps (hand run, README)
    * - N6
      - The oscillator's bias nodes settle over 20 to 40 ns after start and move the frequency by about 3 MHz, so a
        tuning window of 3 to 8 ns read a frequency that the loop never sees.
@@ -325,4 +326,5 @@ kept here with its fix and the bench or run that covers it. Parts marked *not bu
      - C1 is 360 pF and the held network about 368 pF. The pump clamps its open output to vmid in standby, and the
        hold switch and clamp leak under 0.12 nA into the held network at 85 C (operating point, tt, slow and
        fast_hot), against the 5.5 nA that 3 mV over 200 us allow.
-     - row relock (relock bench, not yet in the sign-off)
+     - row relock (relock bench, not yet in the sign-off; 0.825 us at tt and 85 C by hand on commit c789188, with
+       0.79 nA of leakage and 0.43 mV of droop)

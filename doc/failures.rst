@@ -584,3 +584,11 @@ Loop bench and model bench:
   at 10.64 ps of lock error, against 111.1 ps on the first-cut blocks (review N5), in agreement with the loop bench's
   model figure of 10.76 ps there.
 
+
+- The sign-off run of CI on c789188 stopped the model bench at slow: with 25 ps of reach, a fractional channel's
+  pattern took the least-squares window past the coarse sweep's first cycle (-117.3 against -113.0 ps). The window
+  now stops at the sweep's end where the pattern is wide, and needs at least 15 ps beyond it. The sign-off run of CI
+  on f36c131 (clean clone, schematic and loop model fitted to it) then ended in SIGNOFF OPEN after 4595 s, with
+  pump_slope_split at most 2.32 % (3 corners, 8 samples), model_pump_slope at most 1.30 %, pump_trim_steps at most
+  4.31 % (17.49 % at a mismatch sample), bandwidth 1.592 to 2.437 MHz, peaking at most 1.384 dB, cold start at most
+  11.12 us, lock 10.76 to 38.56 ps and agreement at most 4.08 %, and both faults caught.

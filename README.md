@@ -28,7 +28,8 @@ filter has its drawn C3, the oscillator's bias settles within a few ns of its st
 write and a standby request on every edge, and the pump has an acquisition boost into C1 that the logic runs from
 the loop's closing until lock. Every figure below comes from the schematic or from the loop model fitted to it (no
 block is drawn yet), and names the run that made it. "CI" is the sign-off run of `.ci/run` on a clean clone of
-commit b6ba6d5, with every bench at the corners that the locked rows name. Rows that miss stand in signoff/pending
+commit b6ba6d5 (the rows below; the sign-off run on f36c131, which ended in SIGNOFF OPEN, is in doc/failures.rst
+and signoff/pending), with every bench at the corners that the locked rows name. Rows that miss stand in signoff/pending
 with their causes.
 
 | row | limit | tt | slow | fast | run |
@@ -100,15 +101,19 @@ The spec step took 3316 s and about 400 CPU minutes, against the 45 minutes and 
 
 ### Hand runs
 
-- `make transistor-loop` at fast (the whole transistor loop for 0.6 us on 29.625, schematic, on commit 5f879e8,
-  before the acquisition boost, the 22-unit pump reference and the filter's C3 of 6.6 pF; tuning window of 3 to 8
-  ns): band 2 at 0.6568 V, 174.3 ps of first error, lock error 10.64 ps over the last 64 reference cycles,
-  39.87 mW, 103.0 CPU minutes. The same run on the first-cut blocks ended at 111.1 ps. It has not been run again.
+- `make transistor-loop` at fast (the whole transistor loop for 0.6 us on 29.625, schematic, on the blocks of commit
+  c789188, with the acquisition boost's fast input held low by the loop deck, the 22-unit pump reference and C3 of 6.6
+  pF): band 2 at 0.6584 V, 174.3 ps of first error, lock error 4.73 ps over the last 64 reference cycles, 39.85 mW,
+  106.0 CPU minutes. On commit 5f879e8 the same run ended at 10.64 ps, and on the first-cut blocks at 111.1 ps.
+- The relock bench at tt and 85 C (`make relock`, on commit c789188, schematic and loop model): droop 0.43 mV over 200
+  us with 0.79 nA of leakage, wake errors of -6.4 to -90.8 ps on transistors, and the model relocked in 0.825 us
+  against the 1.5 us of relock, in 61.9 CPU minutes (79 wall minutes, sharing the machine). It is not in the sign-off
+  (signoff/pending).
 - A pump view with 0.7 of the fitted gain gives 12.41 % of per-cycle agreement at tt against 6.16 % for the fitted
   view (loop bench's model run, first-cut pump, schematic), so twenty reference cycles cannot fail a 30 % gain
   error against the 20 % row (review P1); the item stands open.
-- `make cold-start` on the views fitted at tt to commit b6ba6d5: 10.36 us on 29.625 with 0 failures (loop model
-  with the logic and the acquisition boost), against 19.88 us without the boost.
+- `make cold-start` on the views fitted at tt to commit c789188: 10.40 us on 29.625 with 0 failures (loop model
+  with the logic and the acquisition boost), against 19.88 us without the boost on earlier blocks.
 - The pump bench at the crossings (schematic, on commit a6e9ff8, before the boost and the 22-unit reference):
   zero_spread_ps 2.61 at slow_cold and 10.31 at fast_hot, with the zero at -13.45 and -1.21 ps and slope splits of
   0.5 and 1.6 %; the follower's error is 1.48 and 0.21 mV there.
