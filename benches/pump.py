@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from snipe import detector, measure, spice
+from snipe import detector, loopmodel, measure, spice
 
 REF_HZ = 200e6
 PERIOD_S = 1 / REF_HZ
@@ -61,7 +61,9 @@ def bias_levels(folder, files):
     return dict(icp=icp, vmid=vmid)
 
 
-TRIM_UNITS = (32, 31, 30, 29)  # units of the pump's mirror at trim codes 0 to 3: the legs are on while their bit is low
+TRIM_CODES = 4
+# units of the pump's mirror at each trim code, as the pump view takes them: each code takes one unit away
+TRIM_UNITS = tuple(loopmodel.PUMP_UNITS - code for code in range(TRIM_CODES))
 TRIM_LINE = re.compile(r"^trim_(up|dn) (\d) (\S+)$", re.M)
 
 

@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -144,6 +145,50 @@ def workdir(bench="hand"):
     return folder
 
 
+RUNS = []  # (CPU seconds, run folder and name) of every ngspice run of this process
+_RUNS_LOCK = threading.Lock()
+
+
+def _ngspice(deck_path, log_path, name, timeout_s):
+    """Run ngspice on a deck with its output in the log; its exit code and its own CPU seconds."""
+    killed = threading.Event()
+    with open(log_path, "w") as log:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, stdout=log,
+                                       stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except FileNotFoundError as exc:
+            raise SimulationError("ngspice is not installed") from exc
+
+        def kill():
+            killed.set()
+            process.kill()
+
+        timer = threading.Timer(timeout_s, kill)
+        timer.start()
+        try:
+            # wait4 gives this child's own CPU time, which a thread of a bench cannot read from its process's total
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if killed.is_set():
+        raise SimulationError(f"{name}: ngspice ran past {timeout_s} s")
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def cpu_by_run(runs, count=8):
+    """Lines naming the runs that took the most CPU, each kind of run (its name without digits) summed."""
+    if not runs:
+        return ["no ngspice run"]
+    kinds = {}
+    for cpu_s, path in runs:
+        kind = re.sub(r"[-+\d.]+", "#", Path(path).name)
+        total, number = kinds.get(kind, (0.0, 0))
+        kinds[kind] = (total + cpu_s, number + 1)
+    ranked = sorted(kinds.items(), key=lambda item: -item[1][0])[:count]
+    return [f"{kind}: {total / 60:.2f} CPU minutes in {number} runs" for kind, (total, number) in ranked]
+
+
 def run(deck, folder, name, timeout_s=3600, tolerated=None):
     """Run one deck in batch mode and return its log; any error is raised.
 
@@ -155,20 +200,15 @@ def run(deck, folder, name, timeout_s=3600, tolerated=None):
     deck_path = folder / f"{name}.cir"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout_s, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from exc
-    except FileNotFoundError as exc:
-        raise SimulationError("ngspice is not installed") from exc
-    text = result.stdout + result.stderr
-    log_path.write_text(text)
+    returncode, cpu_s = _ngspice(deck_path, log_path, name, timeout_s)
+    with _RUNS_LOCK:
+        RUNS.append((cpu_s, str(folder / name)))
+    text = log_path.read_text(errors="replace")
     lower = text.lower()
     failure = (OperatingPointError if "operating point could not be simulated" in lower
                else StalledError if "timestep too small" in lower else SimulationError)
-    if result.returncode != 0:
-        raise failure(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    if returncode != 0:
+        raise failure(f"{name}: ngspice exited {returncode}, see {log_path}")
     for line in text.splitlines():
         if ERROR_LINE.search(line) and not (tolerated and tolerated(line)):
             raise failure(f"{name}: {line.strip()} (see {log_path})")
@@ -294,5 +334,7 @@ def bench(name, body):
         # SimulationError and the benches' own errors are RuntimeErrors, and measure.MeasureError is a ValueError
         print(f"{name} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    for line in cpu_by_run(RUNS):
+        print(f"* {line}", file=sys.stderr)
     print(f"cpu_min = {cpu_minutes():.2f}")
     print(f"wall_min = {(time.time() - started) / 60:.2f}")

@@ -164,3 +164,21 @@ def test_a_bench_that_fails_exits_non_zero_and_one_that_runs_prints_its_minutes(
     spice.bench("test", lambda: print("figure = 1"))
     printed = capsys.readouterr().out.splitlines()
     assert printed[0] == "figure = 1" and printed[1].startswith("cpu_min = ") and printed[2].startswith("wall_min = ")
+
+
+def test_runs_are_summed_by_kind_largest_first():
+    runs = [(60.0, "/x/band4_0.600"), (30.0, "/x/detector"), (120.0, "/x/band2_0.450"), (6.0, "/y/band7_0.750")]
+    for order in (runs, runs[::-1]):
+        lines = spice.cpu_by_run(order)
+        assert lines[0] == "band#_#: 3.10 CPU minutes in 3 runs"
+        assert lines[1] == "detector: 0.50 CPU minutes in 1 runs"
+    assert spice.cpu_by_run([]) == ["no ngspice run"]
+
+
+def test_each_run_is_recorded_and_one_past_its_time_is_stopped(tmp_path):
+    deck = "slow\nv1 a 0 sin(0 1 1g)\nr1 a 0 1k\n.control\ntran 1p 100u\n.endc\n.end\n"
+    before = len(spice.RUNS)
+    spice.run("quick\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n", tmp_path, "quick")
+    assert len(spice.RUNS) == before + 1 and spice.RUNS[-1][1].endswith("quick") and spice.RUNS[-1][0] >= 0
+    with pytest.raises(spice.SimulationError, match="ran past"):
+        spice.run(deck, tmp_path, "slow", timeout_s=1)
