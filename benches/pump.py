@@ -61,9 +61,8 @@ def bias_levels(folder, files):
     return dict(icp=icp, vmid=vmid)
 
 
-TRIM_CODES = 4
 # units of the pump's mirror at each trim code, as the pump view takes them: each code takes one unit away
-TRIM_UNITS = tuple(loopmodel.PUMP_UNITS - code for code in range(TRIM_CODES))
+TRIM_UNITS = tuple(loopmodel.PUMP_UNITS - code for code in range(loopmodel.PUMP_TRIM_CODES))
 TRIM_LINE = re.compile(r"^trim_(up|dn) (\d) (\S+)$", re.M)
 
 

@@ -36,7 +36,7 @@ def main():
 
     # TRANSISTOR SWEEPS
     c_vctrl = top.varactor_load(folder, files, BAND, VCTRL_V)
-    trims = range(4)
+    trims = range(loopmodel.PUMP_TRIM_CODES)
     sweeps = spice.side_by_side(loopmodel.transistor_sweep,
                                     [(folder, common, trim, VCTRL_V, c_vctrl) for trim in trims])
 

@@ -15,6 +15,7 @@ from snipe.channel import REF_HZ, codes
 MODEL_DECK = spice.ROOT / "benches" / "model.sp"
 MODEL = spice.ROOT / "model"
 PUMP_UNITS = 32  # trim code 0; each code takes one unit of the pump mirror away
+PUMP_TRIM_CODES = 4  # two trim bits
 NEAR_WINDOW_S = 400e-12  # the lock window's design threshold, for runs that do not read near; a fit measures it
 MODEL_TUNING_PERIODS = 8  # one accumulator cycle, so the mean ratio is N_frac
 MODEL_RELEASE_BASE_S = 1e-12
