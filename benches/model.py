@@ -9,30 +9,10 @@ Run from the project root as `python3 -m benches.model`; `fit` writes the views 
 import argparse
 import sys
 
-import numpy as np
-
 from snipe import bandwidth, loopmodel, measure, spice, top
 from snipe.channel import channels, codes
 
 RUN_SETTINGS = ("tstep", "tstop")  # not fitted
-
-
-def at_lock_vctrl(values, landed_vctrl):
-    """Each channel's value, interpolated at its lock vctrl between the values at the swept vctrl points.
-
-    values maps vctrl to a figure there; landed_vctrl maps each channel to its lock vctrl.
-    """
-    points = sorted(values.items())
-    if len(points) < 2:
-        raise measure.MeasureError("an interpolation over vctrl needs two points or more")
-    v, z = np.array(points).T
-    result = {}
-    for channel, vctrl in landed_vctrl.items():
-        if not v[0] - 1e-3 <= vctrl <= v[-1] + 1e-3:
-            raise measure.MeasureError(f"{channel:.3f} lands at {vctrl:.3f} V, outside the swept {v[0]:.2f} to "
-                                       f"{v[-1]:.2f} V")
-        result[channel] = float(np.interp(vctrl, v, z))
-    return result
 
 
 def fit_difference(params, committed):
@@ -52,59 +32,33 @@ def fit_difference(params, committed):
 def run_model_bench(env, folder):
     model = loopmodel.fit_model(folder, [], channels())
     files, common, model_files = model["files"], model["common"], model["model_files"]
-    curves, entry, params, vmid = model["curves"], model["entry"], model["params"], model["vmid"]
-    sweep = model["sweeps"][entry["trim"]]
+    entry, params, vmid = model["entry"], model["params"], model["vmid"]
 
-    # LANDING OF EVERY CHANNEL
-    landed = {n_frac: loopmodel.landing(curves, top.BAND_PROBE_V, vmid, codes(n_frac)) for n_frac in channels()}
-
-    # DETECTOR OVER THE LANDING RANGE
-    # Sweeps at the lowest and highest lock vctrl of the channels, with the landing sweep between them, and at each
-    # a fine sweep of 5 ps steps about its zero (review N2).
-    ends = sorted({min(place["vctrl"] for place in landed.values()), max(place["vctrl"] for place in landed.values())})
-    zero_sweeps = spice.side_by_side(
-        lambda vctrl: top.detector_curve(folder / f"zero_{vctrl:.3f}", common, entry, vctrl, model["c_vctrl"]),
-        [(vctrl,) for vctrl in ends])
-    coarse = {**dict(zip(ends, zero_sweeps)), model["landed"]["vctrl"]: sweep}
-    zeros = {vctrl: top.detector_zero(curve) for vctrl, curve in coarse.items()}
-    fine = dict(zip(coarse, spice.side_by_side(
-        lambda vctrl: top.fine_curve(folder / f"fine_{vctrl:.3f}", common, entry, vctrl, model["c_vctrl"],
-                                     coarse[vctrl]),
-        [(vctrl,) for vctrl in coarse])))
-    merged = {vctrl: top.merged_sweep(coarse[vctrl], fine[vctrl]) for vctrl in coarse}
+    # EVERY LANDING OF EVERY CHANNEL, ITS STATIC ERROR AND LOOP GAIN
+    # A channel near the middle between two bands at vmid lands on either, and each landing is a case.
+    spread = loopmodel.channel_errors(folder, model, channels())
+    landed, errors, gains = spread["landed"], spread["errors"], spread["gains"]
     print("* detector zero of the kinked fit: " + ", ".join(
-        f"{z * 1e12:+.1f} ps at {v:.3f} V" for v, z in sorted(zeros.items())), file=sys.stderr)
+        f"{z * 1e12:+.1f} ps at {v:.3f} V" for v, z in sorted(spread["zeros"].items())), file=sys.stderr)
 
-    # Each channel's static error and loop gain: the zero and slope of the charge averaged over its own phase
-    # pattern, at each swept vctrl and interpolated at its lock vctrl
-    errors, gains = {}, {}
-    for n_frac in channels():
-        channel = codes(n_frac)
-        pattern = measure.phase_pattern(channel["s"], channel["f"], channel["f_out_hz"])
-        responses = {vctrl: measure.pattern_response(*merged[vctrl], pattern) for vctrl in merged}
-        lock_v = {n_frac: landed[n_frac]["vctrl"]}
-        errors[n_frac] = at_lock_vctrl({v: r["zero"] for v, r in responses.items()}, lock_v)[n_frac]
-        gains[n_frac] = at_lock_vctrl({v: r["slope"] for v, r in responses.items()}, lock_v)[n_frac]
-
-    # LINEAR LOOP ON EVERY CHANNEL
+    # LINEAR LOOP ON EVERY LANDING
     # Each trim code scales the slope by its pump units, as the pump view does; the pump view bench holds that
     # scaling against the transistors at every code.
     results = []
-    for n_frac in channels():
+    for (n_frac, band), place in landed.items():
         channel = codes(n_frac)
-        place = landed[n_frac]
         units = (loopmodel.PUMP_UNITS - channel["trim"]) / (loopmodel.PUMP_UNITS - entry["trim"])
-        slope = gains[n_frac] * units
-        c_vctrl = top.varactor_load(folder, files, place["band"], place["vctrl"])
-        response = bandwidth.loop_response(folder / f"ac_{n_frac:.3f}", common, slope, place["kvco"],
+        slope = gains[n_frac, band] * units
+        c_vctrl = top.varactor_load(folder, files, band, place["vctrl"])
+        response = bandwidth.loop_response(folder / f"ac_{n_frac:.3f}_{band}", common, slope, place["kvco"],
                                            n_frac, c_vctrl, place["vctrl"], vmid)
         results.append({**response, "channel": n_frac})
-        print(f"* {n_frac:.3f}: band {place['band']}, vctrl {place['vctrl']:.3f} V, Kvco "
+        print(f"* {n_frac:.3f}: band {band}, vctrl {place['vctrl']:.3f} V, Kvco "
               f"{place['kvco'] / 1e6:.0f} MHz/V, slope about its lock point {slope * 1e6:.1f} uA, bandwidth "
               f"{response['bandwidth_hz'] / 1e6:.3f} MHz, peaking {response['peaking_db']:.2f} dB, margin "
-              f"{response['phase_margin_deg']:.1f} deg, static error {errors[n_frac] * 1e12:+.1f} ps")
+              f"{response['phase_margin_deg']:.1f} deg, static error {errors[n_frac, band] * 1e12:+.1f} ps")
     worst = bandwidth.worst(results)
-    worst_static = max(errors, key=lambda n_frac: abs(errors[n_frac]))
+    worst_static, worst_band = loopmodel.worst_static(errors)
 
     # OSCILLATOR VIEW AGAINST ITS TABLE
     # at the long runs' step, on the sweep channel's landing band
@@ -131,12 +85,13 @@ def run_model_bench(env, folder):
         print(f"fit_file_difference_pct = {100 * difference:.3f}")
 
     print(f"* worst channels: lowest bandwidth {worst['bw_min'][1]:.3f}, highest {worst['bw_max'][1]:.3f}, "
-          f"most peaking {worst['peaking'][1]:.3f}, largest static error {worst_static:.3f}", file=sys.stderr)
+          f"most peaking {worst['peaking'][1]:.3f}, largest static error {worst_static:.3f} on band {worst_band}",
+          file=sys.stderr)
     print(f"bw_min_mhz = {worst['bw_min'][0] / 1e6:.3f}")
     print(f"bw_max_mhz = {worst['bw_max'][0] / 1e6:.3f}")
     print(f"peaking_db = {worst['peaking'][0]:.3f}")
     print(f"phase_margin_min_deg = {min(result['phase_margin_deg'] for result in results):.1f}")
-    print(f"static_error_worst_ps = {errors[worst_static] * 1e12:.1f}")
+    print(f"static_error_worst_ps = {errors[worst_static, worst_band] * 1e12:.1f}")
     print(f"static_error_worst_channel = {worst_static:.3f}")
     print(f"table_error_pct = {100 * abs(table_error):.4f}")
     print(f"cold_start_us = {max(starts) * 1e6:.2f}")

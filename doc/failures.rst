@@ -592,3 +592,30 @@ Loop bench and model bench:
   pump_slope_split at most 2.32 % (3 corners, 8 samples), model_pump_slope at most 1.30 %, pump_trim_steps at most
   4.31 % (17.49 % at a mismatch sample), bandwidth 1.592 to 2.437 MHz, peaking at most 1.384 dB, cold start at most
   11.12 us, lock 10.76 to 38.56 ps and agreement at most 4.08 %, and both faults caught.
+
+Relock in the sign-off:
+
+- The relock bench at tt and 85 C on commit 68e3336 took 28.4 CPU minutes (hand run): 29 of its 46 runs of the
+  top failed from the other bands' solution and from the partial guesses, after about 20 s of CPU each, before the
+  stepped start (about 7 s) served. A run at a temperature other than its corner's own now takes the stepped start
+  first.
+- In a hand run of the relock bench at tt and 85 C, with every channel's static error taken as the model bench takes
+  it, 29.625 lay at the middle between bands 4 and 5 at vmid (5.870 and 5.980 GHz against 5.925 GHz). The bench
+  predicted band 4 at 0.719 V, where the transistors' static error is largest, and the model's own search took band
+  5 and locked at 0.476 V. The search counts feedback edges over 384 reference cycles, and each count rounds down or
+  up as the window's phase falls, so near such a tie either band is an outcome. The search's rule is now mirrored
+  with both roundings (measure.search_outcomes), every band that a channel can land on is a landing of its own in
+  the model and relock benches (29.125, 29.625 and 30.250 have two at tt and 85 C), the band table takes full
+  curves on all of them, and the relock case overrides the search with the chosen landing's band through the BAND
+  register.
+- In the same runs the model's first error after wake missed the transistors' worst by 19.8 ps (29.625) and 35.8 ps
+  (30.250 on band 5), against the 20 ps that the bench allows: the release delay comes from a run of the view alone
+  at the transistor step, and the relock run is at the long step of 33 ps. The bench now moves the delay by the
+  miss and runs the case again, at most three times.
+- The relock bench at fast and 85 C stopped in its band table: the run of band 3 at 0.475 V stalled 0.15 ns into
+  the run with a time step too small in an oscillator npn13G2, from every start. A tuning point whose run stalls
+  from every start is now taken 13 mV higher, as one whose operating point fails already was.
+- Two hand runs of the relock bench at tt and 85 C on the same sources found the top's operating point at 25 C for
+  band 4 at 0.850 V in one and not in the other, whose stepped start then came from -20 C and whose point was taken
+  at 0.863 V. The two decks differ only in their run folders' paths; the cause is not known. The first error after
+  wake of the model's first relock run missed the transistors' by +35.8 ps in one and +8.6 ps in the other.

@@ -22,7 +22,7 @@
 .param osc_f0_3=5765276414
 .param osc_f0_4=5878144439
 .param osc_f0_5=5988771132
-.param osc_f0_6=6115208783
+.param osc_f0_6=6115533470
 .param osc_f0_7=6249116258
 .param osc_k1_0=487176715.5
 .param osc_k1_1=487176715.5
@@ -30,7 +30,7 @@
 .param osc_k1_3=484975345.7
 .param osc_k1_4=487176715.5
 .param osc_k1_5=479536058.2
-.param osc_k1_6=487176715.5
+.param osc_k1_6=453003860.1
 .param osc_k1_7=487176715.5
 .param osc_k2_0=71261833.49
 .param osc_k2_1=71261833.49
@@ -38,7 +38,7 @@
 .param osc_k2_3=43003918.13
 .param osc_k2_4=71261833.49
 .param osc_k2_5=97674837.18
-.param osc_k2_6=71261833.49
+.param osc_k2_6=108593022.7
 .param osc_k2_7=71261833.49
 .param osc_k3_0=-756261113
 .param osc_k3_1=-756261113
@@ -46,7 +46,7 @@
 .param osc_k3_3=-728782462.6
 .param osc_k3_4=-756261113
 .param osc_k3_5=-737917380.2
-.param osc_k3_6=-756261113
+.param osc_k3_6=-607083313.4
 .param osc_k3_7=-756261113
 .param osc_v0=0.6
 .param period=5e-09

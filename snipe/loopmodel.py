@@ -21,7 +21,8 @@ MODEL_TUNING_PERIODS = 8  # one accumulator cycle, so the mean ratio is N_frac
 MODEL_RELEASE_BASE_S = 1e-12
 BAND_POINTS_V = (0.35, 0.475, 0.6, 0.725, 0.85)
 FIRST_BAND = 4  # the middle band, whose probe run starts every other band's
-BAND_NUDGE_V = 0.013  # a point whose operating point fails is taken this much higher
+# a point whose operating point fails, or whose run stalls from every start, is taken this much higher
+BAND_NUDGE_V = 0.013
 LONG_STEP_S = 10 * top.STEP_S  # long runs: the breakpoints' first-order steps keep the table within 0.002 %
 VIEW_SWEEP_DECK = spice.ROOT / "benches" / "detector_model.sp"
 SWEEP_CHANNEL = 29.625
@@ -191,7 +192,7 @@ def band_curve(folder, files, band, points_v=BAND_POINTS_V, start=None):
         try:
             table = top.run_top(folder, f"band{band}_{vctrl:.3f}", files,
                                  top.deck_params(entry, band, vctrl, pump_en=0, stop=BAND_STOP_S), solved)
-        except spice.OperatingPointError:
+        except (spice.OperatingPointError, spice.StalledError):
             vctrl += BAND_NUDGE_V
             table = top.run_top(folder, f"band{band}_{vctrl:.3f}", files,
                                  top.deck_params(entry, band, vctrl, pump_en=0, stop=BAND_STOP_S), solved)
@@ -219,8 +220,11 @@ def band_table(folder, files, channels_used=None):
         preset = [(folder, files, band, (top.BAND_PROBE_V,), solved) for band in others]
         curves = {FIRST_BAND: first, **{band: points for band, (points, _) in
                                         zip(others, spice.side_by_side(band_curve, preset))}}
-        landed = sorted({measure.nearest_band(lambda code: curves[code][0][1], codes(n)["f_out_hz"])[0]
-                         for n in channels_used})
+        # every band that the search can land a channel on, with a count of slack for the preset's distance from
+        # the vmid that the search presets
+        landed = sorted({band for n in channels_used
+                         for band in measure.search_outcomes(lambda code: curves[code][0][1], codes(n)["f_out_hz"],
+                                                             slack=1)})
         jobs = [(folder, files, band, rest, solved) for band in landed]
         for band, (points, _) in zip(landed, spice.side_by_side(band_curve, jobs)):
             curves[band] = sorted(curves[band] + points)
@@ -240,6 +244,24 @@ def landing(curves, v0, vmid, entry):
     """Band that the search picks with vctrl preset to vmid, the lock vctrl on it, and Kvco there."""
     target = entry["f_out_hz"]
     band, _ = measure.nearest_band(lambda code: curve_frequency(curves[code], v0, vmid), target)
+    return lock_point(curves, v0, vmid, band, target)
+
+
+def landings(curves, v0, vmid, entry):
+    """Every band that the search can land the channel on with vctrl preset to vmid, as its counts fall, each with
+    its lock vctrl and Kvco."""
+    target = entry["f_out_hz"]
+    bands = measure.search_outcomes(lambda code: curve_frequency(curves[code], v0, vmid), target)
+    if not bands:
+        raise measure.MeasureError(f"the search cannot land {target / 1e9:.4f} GHz within its reach")
+    unmeasured = [band for band in bands if len(curves[band]) < 2]
+    if unmeasured:
+        raise measure.MeasureError(f"{target / 1e9:.4f} GHz can land on band {unmeasured}, whose curve was not taken")
+    return [lock_point(curves, v0, vmid, band, target) for band in bands]
+
+
+def lock_point(curves, v0, vmid, band, target):
+    """Lock vctrl on band for the target frequency, nearest vmid, and Kvco there."""
     coef = band_coefficients(curves[band], v0)
     roots = np.roots((coef - np.array([target, 0, 0, 0]))[::-1])
     roots = [r.real + v0 for r in roots if abs(r.imag) < 1e-9 and 0.3 <= r.real + v0 <= 0.9]
@@ -346,8 +368,112 @@ def fit_model(folder, trims, channels_used=None):
           f"{params['b_dn'] * 1e6:.1f} uA; lock window {window * 1e12:.1f} ps", file=sys.stderr)
     return dict(files=files, common=common, model_files=common + [MODEL / "views.spice",
                                                                  MODEL / "synth_model.spice"],
-                curves=curves, entry=entry, landed=landed, c_vctrl=c_vctrl, sweeps=sweeps, params=params,
+                curves=curves, entry=entry, landed=landed, c_vctrl=c_vctrl, sweeps=sweeps, params=params, fit=fit,
                 vmid=sweeps[entry["trim"]]["vmid"])
+
+
+# EVERY CHANNEL'S STATIC ERROR
+def at_lock_vctrl(values, landed_vctrl):
+    """Each channel's value, interpolated at its lock vctrl between the values at the swept vctrl points.
+
+    values maps vctrl to a figure there; landed_vctrl maps each channel to its lock vctrl.
+    """
+    points = sorted(values.items())
+    if len(points) < 2:
+        raise measure.MeasureError("an interpolation over vctrl needs two points or more")
+    v, z = np.array(points).T
+    result = {}
+    for channel, vctrl in landed_vctrl.items():
+        if not v[0] - 1e-3 <= vctrl <= v[-1] + 1e-3:
+            raise measure.MeasureError(f"{channel} lands at {vctrl:.3f} V, outside the swept {v[0]:.2f} to "
+                                       f"{v[-1]:.2f} V")
+        result[channel] = float(np.interp(vctrl, v, z))
+    return result
+
+
+def channel_errors(folder, model, n_fracs):
+    """Every landing that the search can make of each channel, and its static error and loop gain at its lock vctrl.
+
+    A channel near the middle between two bands at vmid can land on either, as the search's counts fall, and each
+    landing is a case of its own. Detector sweeps at the lowest and highest lock vctrl of the landings, with the
+    fit's own sweep between them, and at each a fine sweep of 5 ps steps about its zero (review N2). A landing's
+    static error and gain are the zero and slope of the charge averaged over the channel's own phase pattern, at
+    each swept vctrl, interpolated at its lock vctrl; both are at the sweep channel's trim code. Landings are keyed
+    by (channel, band).
+    """
+    common, entry, c_vctrl = model["common"], model["entry"], model["c_vctrl"]
+    landed = {(n_frac, place["band"]): place for n_frac in n_fracs
+              for place in landings(model["curves"], top.BAND_PROBE_V, model["vmid"], codes(n_frac))}
+    ends = sorted({min(place["vctrl"] for place in landed.values()), max(place["vctrl"] for place in landed.values())})
+    zero_sweeps = spice.side_by_side(
+        lambda vctrl: top.detector_curve(folder / f"zero_{vctrl:.3f}", common, entry, vctrl, c_vctrl),
+        [(vctrl,) for vctrl in ends])
+    coarse = {**dict(zip(ends, zero_sweeps)), model["landed"]["vctrl"]: model["sweeps"][entry["trim"]]}
+    zeros = {vctrl: top.detector_zero(curve) for vctrl, curve in coarse.items()}
+    fine = dict(zip(coarse, spice.side_by_side(
+        lambda vctrl: top.fine_curve(folder / f"fine_{vctrl:.3f}", common, entry, vctrl, c_vctrl, coarse[vctrl]),
+        [(vctrl,) for vctrl in coarse])))
+    merged = {vctrl: top.merged_sweep(coarse[vctrl], fine[vctrl]) for vctrl in coarse}
+    errors, gains = {}, {}
+    for n_frac in n_fracs:
+        channel = codes(n_frac)
+        pattern = measure.phase_pattern(channel["s"], channel["f"], channel["f_out_hz"])
+        responses = {vctrl: measure.pattern_response(*merged[vctrl], pattern) for vctrl in merged}
+        lock_v = {key: place["vctrl"] for key, place in landed.items() if key[0] == n_frac}
+        errors.update(at_lock_vctrl({v: r["zero"] for v, r in responses.items()}, lock_v))
+        gains.update(at_lock_vctrl({v: r["slope"] for v, r in responses.items()}, lock_v))
+    return dict(landed=landed, zeros=zeros, errors=errors, gains=gains)
+
+
+def band_at_lock(curves, v0, target, vctrl, tolerance_v=0.03):
+    """The band on which the model locked at vctrl: of the bands with a measured curve, the one whose lock point for
+    the target lies nearest vctrl, and within tolerance_v of it; its lock point on the curve."""
+    places = []
+    for band, points in curves.items():
+        if len(points) < 2:
+            continue
+        try:
+            places.append(lock_point(curves, v0, vctrl, band, target))
+        except measure.MeasureError:
+            continue
+    if not places:
+        raise measure.MeasureError(f"no measured band reaches {target / 1e9:.4f} GHz")
+    place = min(places, key=lambda place: abs(place["vctrl"] - vctrl))
+    if abs(place["vctrl"] - vctrl) > tolerance_v:
+        raise measure.MeasureError(f"the model locked at {vctrl:.3f} V, {abs(place['vctrl'] - vctrl) * 1e3:.0f} mV "
+                                   f"from the nearest measured lock point, on band {place['band']}")
+    return place
+
+
+def worst_static(errors):
+    """The key (a channel, or a channel and band) whose static error is largest in size; of equal sizes, the first
+    given."""
+    if not errors:
+        raise measure.MeasureError("no channel's static error")
+    values = np.array(list(errors.values()), dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"a static error is not finite: {errors}")
+    return list(errors)[int(np.argmax(np.abs(values)))]
+
+
+VIEW_GRID_S = np.arange(-400e-12, 400.1e-12, 5e-12)  # the pump view's line, read at the transistor sweeps' steps
+
+
+def charge_shift_for_error(fit, pattern, error, tolerance=0.1e-12):
+    """Charge per cycle that, added to the pump view's kinked line, puts its zero over the channel's phase pattern
+    at error: the static error that the transistors' detector gives at the channel's lock vctrl.
+
+    The follower's offset and the pump's leakage move the zero as a charge added to every cycle, which is what the
+    view's constant current i_off carries (REF_HZ times this charge).
+    """
+    line = np.array([charge_at(fit, phase) for phase in VIEW_GRID_S])
+    shift = 0.0
+    for _ in range(8):
+        response = measure.pattern_response(VIEW_GRID_S, line + shift, pattern)
+        if abs(response["zero"] - error) <= tolerance:
+            return shift
+        shift -= response["slope"] * (error - response["zero"])
+    raise measure.MeasureError(f"the pump view's zero did not reach {error * 1e12:.1f} ps over the pattern")
 
 
 
@@ -374,12 +500,13 @@ def small_reversal(line, step):
     return bool(match) and 0 <= float(match[1]) - float(match[2]) <= step
 
 
-def logic_case(folder, model_files, params, case, length_s, step=LONG_STEP_S):
-    """One case of the logic's harness in the loop model, in its own folder."""
+def logic_case(folder, model_files, params, case, length_s, step=LONG_STEP_S, defines=()):
+    """One case of the logic's harness in the loop model, in its own folder; defines go to the harness."""
     sub = folder / f"logic_{case}"
     sub.mkdir(exist_ok=True)
     shutil.copy(folder / "oscillator.osdi", sub / "oscillator.osdi")
-    verilog.compile_sim([HARNESS] + verilog.rtl_files(), "logic_harness", sub / "logic.vvp", defines=[f'CASE="{case}"'])
+    verilog.compile_sim([HARNESS] + verilog.rtl_files(), "logic_harness", sub / "logic.vvp",
+                        defines=[f'CASE="{case}"', *defines])
     run_params = {**params, "tstep": step, "tstop": length_s, "shift_hz": SHIFT_HZ, "step_hz": STEP_HZ,
                   "pull_hz": PULL_HZ, "ref_delay": 1e-9}
     log = spice.run(spice.fill(LOGIC_DECK, model_files, run_params), sub / "run", "run", timeout_s=4 * 3600,
@@ -467,6 +594,20 @@ def standby_droop(result, vdd, wake_s):
         raise measure.MeasureError("the filter was never held before wake")
     zero = table["v(xs.xfilter.zero)"]
     return float(np.interp(wake_s, t, zero) - np.interp(held[-1], t, zero))
+
+
+def vctrl_before_standby(result, vdd, wake_s, span_s=0.2e-6):
+    """The model's vctrl averaged over span_s before the filter was held for the standby that ended at wake_s."""
+    table = result["table"]
+    t = table["time"]
+    held = measure.crossings(t, table["v(hold)"], vdd / 2, "rise")
+    held = held[held < wake_s]
+    if held.size == 0 or held[-1] - span_s < t[0]:
+        raise measure.MeasureError("the filter was never held after a locked span before wake")
+    inside = (t >= held[-1] - span_s) & (t < held[-1])
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("too few points before standby")
+    return float(np.trapezoid(table["v(xs.vctrl)"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
 def wake_error_after(result, vdd, wake_s):

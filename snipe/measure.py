@@ -61,6 +61,57 @@ def band_overlap_pct(bands):
     return worst
 
 
+SEARCH_WINDOW = 384  # the search's count target: fb edges over 384 reference cycles
+SEARCH_REACH = 7  # counts from the target beyond which the search reports a failure
+
+
+def search_outcomes(frequency_of, target, bits=3, window=SEARCH_WINDOW, reach=SEARCH_REACH, slack=0):
+    """Every band that the logic's successive-approximation search can end on, as its counts fall.
+
+    Mirrors the band search: a trial whose count is at or below the window takes the band as the result, the last
+    trial chooses between the result and the next band up by their counts' distances from the window (the lower on a
+    tie), and a search where every trial came out above tries code 0 once more. The count of a trial is
+    window * f / target rounded down or up, as the window's phase against the feedback edges falls, so near a tie
+    both neighbours can be outcomes. slack widens every count by that many counts either way, for frequencies known
+    only to about a count. A search whose final count lies more than reach from the window fails, and its band is
+    not an outcome. Returns the sorted bands.
+    """
+    counts = {}
+
+    def choices(band):
+        if band not in counts:
+            value = float(frequency_of(band))
+            if not (np.isfinite(value) and value > 0 and target > 0):
+                raise MeasureError(f"band {band} gave no positive frequency for target {target}")
+            x = window * value / target
+            counts[band] = list(range(int(np.floor(x)) - slack, int(np.ceil(x)) + slack + 1))
+        return counts[band]
+
+    outcomes = set()
+
+    def trial(band, mask, result, below, above):
+        for count in choices(band):
+            new_result, new_below, new_above = result, below, above
+            if mask == 0 or count <= window:
+                new_below, new_result = count, band
+            else:
+                new_above = count
+            keep_high = new_below is None or (new_above is not None
+                                              and abs(new_above - window) < abs(new_below - window))
+            if mask > 1:
+                trial(new_result | (mask >> 1), mask >> 1, new_result, new_below, new_above)
+            elif mask == 1 and new_below is None:
+                trial(0, 0, new_result, new_below, new_above)
+            else:
+                error = abs((new_above if keep_high else new_below) - window)
+                if error <= reach:
+                    outcomes.add(new_result + 1 if keep_high else new_result)
+
+    top_bit = 1 << (bits - 1)
+    trial(top_bit, top_bit, 0, None, None)
+    return sorted(outcomes)
+
+
 def nearest_band(frequency_of, target, bits=3):
     """Band whose frequency lies nearest target, found by successive approximation over the band bits.
 

@@ -64,8 +64,15 @@ def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK)
     points, and last from the top's own operating point found at a start temperature and carried to the corner's
     (see guess_for). A start whose run stalls with a time step too small gives way to the next start as one that
     fails to find the operating point does. solved then takes the run's own initial solution.
+
+    At a temperature other than the corner's own the stepped start goes first: in the relock bench at tt and 85 C,
+    29 of 46 runs of the top failed from the other two starts, at about 20 s of CPU each, before the stepped start
+    (about 7 s) served.
     """
     starts = ["solved", "partial", "stepped"] if solved else ["partial", "stepped"]
+    env = spice.corner()
+    if env["temp"] != spice.CORNERS.get(env["name"], {}).get("temp", env["temp"]):
+        starts = ["stepped"] + [start for start in starts if start != "stepped"]
     failure = spice.OperatingPointError(f"{name}: no start found")
     for start in starts:
         try:

@@ -201,16 +201,16 @@ def standby_start(folder, name, includes, params):
 
 
 # WAKE PATH
-def wake_errors(folder, includes, band=None, vctrl=None, logic_delay=LOGIC_DELAY_S):
+def wake_errors(folder, includes, band=None, vctrl=None, logic_delay=LOGIC_DELAY_S, n_frac=top.N_FRAC):
     """Phase error of the first fb edge after release at four oscillator phases, and the worst.
 
-    The top runs with the pump off and the filter held at vctrl on band. Without band and vctrl, they come from the
-    loop bench's tuning of the top at the corner. Each run releases run logic_delay after a reference edge, and
-    the edge and the release move by a quarter of the oscillator period from one run to the next.
+    The top runs on channel n_frac with the pump off and the filter held at vctrl on band. Without band and vctrl,
+    they come from the loop bench's tuning of the top at the corner. Each run releases run logic_delay after a
+    reference edge, and the edge and the release move by a quarter of the oscillator period from one run to the next.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    entry = codes(top.N_FRAC)
+    entry = codes(n_frac)
     top_file = folder / "top.spice"
     top_file.write_text(top.TOP.read_text())
     files = list(includes) + [top_file]

@@ -3,7 +3,7 @@ import pytest
 
 from snipe import measure
 from snipe.measure import (MeasureError, average_power, band_overlap_pct, crossings, fm_spur_dbc, frequency,
-                           kvco_window, lock_error, nearest_band, phase_errors, tone_amplitude)
+                           kvco_window, lock_error, nearest_band, search_outcomes, phase_errors, tone_amplitude)
 
 
 def sine(freq, cycles=20, steps=50, phase=0.0):
@@ -640,3 +640,41 @@ def test_window_threshold_refuses_an_unclean_sweep():
         measure.window_threshold(widths, chatter)
     with pytest.raises(measure.MeasureError):
         measure.window_threshold(widths[::-1], widths[::-1] > 400e-12)
+
+
+def test_search_outcomes_hold_one_band_away_from_a_tie():
+    # 5.93 GHz: band 4 counts 382 or 383 and band 5 389 or 390 of 384, so only band 4
+    assert search_outcomes(probe(BANDS_GHZ)[0], 5.93) == [4]
+    assert search_outcomes(probe(BANDS_GHZ)[0], 5.99) == [5]
+    assert search_outcomes(probe(BANDS_GHZ)[0], 5.65) == [2]
+
+
+def test_search_outcomes_hold_both_neighbours_near_a_tie():
+    # 5.96 GHz: band 4 counts 380 or 381 and band 5 387 or 388, 3 or 4 counts away each
+    assert search_outcomes(probe(BANDS_GHZ)[0], 5.96) == [4, 5]
+
+
+def test_search_outcomes_tie_goes_to_the_lower_band():
+    # the counts 382 and 386 lie 2 from the window each whatever the rounding, and the lower band is kept
+    bands = [5.0, 5.1, 5.2, 5.3, 5.4, 5.5, 5.6, 5.7]
+    target = 5.4 * 384 / 382
+    bands[5] = target * 386 / 384
+    assert search_outcomes(probe(bands)[0], target) == [4]
+
+
+def test_search_outcomes_leave_out_a_failed_search():
+    assert search_outcomes(probe(BANDS_GHZ)[0], 5.0) == []
+    assert search_outcomes(probe(BANDS_GHZ)[0], 7.0) == []
+
+
+def test_search_outcomes_refuse_a_garbled_frequency():
+    with pytest.raises(MeasureError):
+        search_outcomes(probe([float("nan")] * 8)[0], 5.9)
+
+
+def test_search_outcomes_slack_takes_in_a_neighbour_a_count_from_a_tie():
+    # 5.93 GHz: band 5 is 6 counts away against band 4's 1 or 2; a count of slack each way does not reach it, but
+    # 5.945 GHz (band 4 at 381 or 382 and band 5 388 or 389) does
+    assert search_outcomes(probe(BANDS_GHZ)[0], 5.93, slack=1) == [4]
+    assert search_outcomes(probe(BANDS_GHZ)[0], 5.945) == [4]
+    assert search_outcomes(probe(BANDS_GHZ)[0], 5.945, slack=1) == [4, 5]

@@ -109,19 +109,19 @@ def test_kinked_zero_refuses_a_flat_or_folded_fit():
 
 
 def test_values_at_lock_vctrl_interpolate_and_pick_each_channel():
-    errors = bench.at_lock_vctrl({0.4: -60e-12, 0.6: 0.0, 0.8: 80e-12}, {29.0: 0.5, 30.0: 0.7, 30.25: 0.8})
+    errors = model.at_lock_vctrl({0.4: -60e-12, 0.6: 0.0, 0.8: 80e-12}, {29.0: 0.5, 30.0: 0.7, 30.25: 0.8})
     assert errors[29.0] == pytest.approx(-30e-12)
     assert errors[30.0] == pytest.approx(40e-12)
     assert errors[30.25] == pytest.approx(80e-12)
-    reversed_order = bench.at_lock_vctrl({0.8: 80e-12, 0.4: -60e-12, 0.6: 0.0}, {29.0: 0.5})
+    reversed_order = model.at_lock_vctrl({0.8: 80e-12, 0.4: -60e-12, 0.6: 0.0}, {29.0: 0.5})
     assert reversed_order[29.0] == pytest.approx(-30e-12)
 
 
 def test_values_at_lock_vctrl_refuse_a_channel_outside_the_sweep_or_one_point():
     with pytest.raises(measure.MeasureError):
-        bench.at_lock_vctrl({0.4: 0.0, 0.8: 0.0}, {29.0: 0.85})
+        model.at_lock_vctrl({0.4: 0.0, 0.8: 0.0}, {29.0: 0.85})
     with pytest.raises(measure.MeasureError):
-        bench.at_lock_vctrl({0.6: 0.0}, {29.0: 0.6})
+        model.at_lock_vctrl({0.6: 0.0}, {29.0: 0.6})
 
 
 def test_stage_delay_reads_the_offset_of_a_known_sweep():
@@ -174,3 +174,82 @@ def test_lock_slope_agreement_reads_a_known_difference_in_either_order():
     assert model.lock_slope_agreement(high, low)[0] == pytest.approx(100 * 9 / 99, rel=1e-3)
     with pytest.raises(measure.MeasureError):
         model.lock_slope_agreement((phase, -90e-6 * phase), high)
+
+
+def test_worst_static_picks_the_largest_size_in_either_order():
+    assert model.worst_static({29.0: -16e-12, 30.25: 12e-12}) == 29.0
+    assert model.worst_static({30.25: 12e-12, 29.0: -16e-12}) == 29.0
+    assert model.worst_static({29.0: 5e-12, 30.25: -9e-12}) == 30.25
+    assert model.worst_static({30.25: -9e-12, 29.0: 5e-12}) == 30.25
+
+
+def test_worst_static_refuses_no_channel_or_a_garbled_error():
+    with pytest.raises(measure.MeasureError):
+        model.worst_static({})
+    with pytest.raises(measure.MeasureError):
+        model.worst_static({29.0: float("nan"), 30.0: 1e-12})
+
+
+def test_charge_shift_moves_the_view_zero_to_the_channel_error():
+    fit = dict(up=90e-6 / 200e6, dn=75e-6 / 200e6, kink=-40e-12, offset=0.0)  # C per s of phase
+    flat = np.zeros(8)
+    for target in (-30e-12, 25e-12):
+        shift = model.charge_shift_for_error(fit, flat, target)
+        # on a flat pattern the zero lies where the line plus the shift crosses zero
+        line = np.array([model.charge_at(fit, p) for p in model.VIEW_GRID_S]) + shift
+        zero = measure.pattern_response(model.VIEW_GRID_S, line, flat)["zero"]
+        assert zero == pytest.approx(target, abs=0.2e-12)
+    # the known answer above the kink: a zero later by 20 ps takes 20 ps of the up slope's charge away
+    assert model.charge_shift_for_error(fit, flat, 20e-12) == pytest.approx(-fit["up"] * 20e-12, rel=0.02)
+    # and below it the dn slope's charge added
+    assert model.charge_shift_for_error(fit, flat, -60e-12) == pytest.approx(
+        -(model.charge_at(fit, -60e-12)), rel=0.02)
+
+
+def test_charge_shift_follows_a_channel_pattern():
+    fit = dict(up=90e-6 / 200e6, dn=75e-6 / 200e6, kink=-40e-12, offset=0.0)
+    pattern = measure.phase_pattern(1, 5, 29.625 * 200e6)
+    shift = model.charge_shift_for_error(fit, pattern, -16e-12)
+    line = np.array([model.charge_at(fit, p) for p in model.VIEW_GRID_S]) + shift
+    assert measure.pattern_response(model.VIEW_GRID_S, line, pattern)["zero"] == pytest.approx(-16e-12, abs=0.2e-12)
+
+
+def test_charge_shift_refuses_an_error_beyond_the_view():
+    fit = dict(up=90e-6 / 200e6, dn=75e-6 / 200e6, kink=-40e-12, offset=0.0)
+    with pytest.raises(measure.MeasureError):
+        model.charge_shift_for_error(fit, np.zeros(8), 2e-9)
+
+
+def two_bands():
+    # band 4 tunes 5.77 to 5.98 GHz and band 5 5.88 to 6.09 GHz over 0.35 to 0.85 V
+    volts = [0.35, 0.475, 0.6, 0.725, 0.85]
+    return {4: [(v, 5.77e9 + (v - 0.35) * 0.42e9) for v in volts],
+            5: [(v, 5.88e9 + (v - 0.35) * 0.42e9) for v in volts],
+            6: [(0.6, 6.1e9)]}
+
+
+def test_band_at_lock_finds_the_band_of_the_model_lock_vctrl():
+    curves = two_bands()
+    target = 5.925e9
+    low = model.band_at_lock(curves, 0.6, target, 0.465)
+    assert low["band"] == 5 and low["vctrl"] == pytest.approx(0.35 + 0.045e9 / 0.42e9)
+    high = model.band_at_lock(curves, 0.6, target, 0.73)
+    assert high["band"] == 4 and high["vctrl"] == pytest.approx(0.35 + 0.155e9 / 0.42e9)
+    assert high["kvco"] == pytest.approx(0.42e9)
+
+
+def test_band_at_lock_refuses_a_vctrl_far_from_every_lock_point():
+    with pytest.raises(measure.MeasureError):
+        model.band_at_lock(two_bands(), 0.6, 5.925e9, 0.6)
+    with pytest.raises(measure.MeasureError):
+        model.band_at_lock({6: [(0.6, 6.1e9)]}, 0.6, 5.925e9, 0.6)
+
+
+def test_vctrl_before_standby_reads_the_locked_span_before_hold():
+    t = np.linspace(0, 10e-6, 10001)
+    vctrl = np.where(t < 5.5e-6, 0.47 + 0.01 * np.sin(2 * np.pi * t / 5e-9), 0.40)
+    hold = np.where((t > 5e-6) & (t < 6e-6), 1.2, 0.0)
+    result = dict(table={"time": t, "v(xs.vctrl)": vctrl, "v(hold)": hold})
+    assert model.vctrl_before_standby(result, 1.2, 7e-6) == pytest.approx(0.47, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        model.vctrl_before_standby(result, 1.2, 4e-6)

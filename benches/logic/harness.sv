@@ -32,6 +32,7 @@ module logic_harness (
 
     localparam logic [7:0] ENABLE = 8'h01;
     localparam logic [7:0] STANDBY = 8'h03;
+    localparam logic [7:0] OVERRIDE = 8'h04;
 
     localparam int TARGET = 384;
     localparam int REACH = 7;
@@ -42,6 +43,12 @@ module logic_harness (
     localparam real NS = 1e3;
     localparam real COLD_START_LIMIT = 20.0;   // us, bias enable to lock
     localparam real RELOCK_STANDBY_US = 1.0;   // the held filter settles to its droop in this time
+`ifndef RELOCK_EIGHTHS
+`define RELOCK_EIGHTHS 5
+`endif
+    // The relock case's channel in eighths above 29, and with RELOCK_BAND the band that it overrides the search
+    // with: the relock bench sets the landing with the largest static error.
+    localparam int RELOCK_EIGHTHS = `RELOCK_EIGHTHS;
 
     wire lclk = in[3];
     wire fb4s0 = in[2];
@@ -525,6 +532,8 @@ module logic_harness (
         end
     endtask
 
+    logic [7:0] ctrl_extra = 8'h00;  // CTRL bits that the start-up and standby writes keep: the relock case's override
+
     task automatic cold_start(input logic [7:0] code, output bit ok);
         logic [7:0] word;
         bit met;
@@ -533,7 +542,7 @@ module logic_harness (
         write_reg(CHANNEL, code);
         read_reg(CHANNEL, word);
         verify(word == code, $sformatf("CHANNEL reads back %h", word));
-        write_reg(CTRL, ENABLE);
+        write_reg(CTRL, ENABLE | ctrl_extra);
         cycles(3);
         verify(bias_en && !osc_en && !run, "bias first");
         wait_status(DONE, DONE, 12.0, met);
@@ -571,7 +580,7 @@ module logic_harness (
 
     task automatic enter_standby;
         logic [7:0] word;
-        write_reg(CTRL, STANDBY);
+        write_reg(CTRL, STANDBY | ctrl_extra);
         cycles(4);
         verify(!pump_en && hold && !run && !osc_en && !cml_en && bias_en && !load, "standby pins");
         verify(t_pump_low <= t_run_low, "pump off no later than the dividers stop");
@@ -711,7 +720,7 @@ module logic_harness (
         logic [7:0] word;
         int windows_before, loads_before;
         bit ok;
-        cold_start(channel(5), ok);
+        cold_start(channel(RELOCK_EIGHTHS), ok);
         cycles(50);
         enter_standby;
         windows_before = windows;
@@ -757,7 +766,7 @@ module logic_harness (
         logic [7:0] word;
         int loads_before;
         bit ok;
-        cold_start(channel(5), ok);
+        cold_start(channel(RELOCK_EIGHTHS), ok);
         cycles(50);
         enter_standby;
         loads_before = loads;
@@ -869,11 +878,18 @@ module logic_harness (
     // Relock of the loop model: the deck moves the held filter by the measured droop during the short standby.
     task automatic case_relock;
         bit ok;
-        cold_start(channel(5), ok);
+`ifdef RELOCK_BAND
+        write_reg(BAND, 8'(`RELOCK_BAND));
+        ctrl_extra = OVERRIDE;
+`endif
+        cold_start(channel(RELOCK_EIGHTHS), ok);
+`ifdef RELOCK_BAND
+        verify(dut.band == 3'(`RELOCK_BAND), $sformatf("band %0d, overridden", dut.band));
+`endif
         cycles(50);
         enter_standby;
         #(RELOCK_STANDBY_US * US);
-        write_reg(CTRL, ENABLE);
+        write_reg(CTRL, ENABLE | ctrl_extra);
         $display("logic_note %s wake %0.4f us", case_name, $realtime / US);
         wait_lock(3.0, "relock");
         #(1.5 * US);
