@@ -37,7 +37,7 @@ kept here with its fix and the bench or run that covers it. Parts marked *not bu
      - high
      - Resettable prescaler released with the counters and the detector's reference input, a first count
        shortened by the divider latency, and the whole filter held as one network behind one switch.
-     - row relock (relock bench built, not yet in the sign-off), divider bench restart error
+     - row relock: relock bench at 85 C at tt, slow and fast; divider bench restart error
    * - R4
      - With N and F in separate registers, a move from 29.875 to 30.000 passes through 29.000, and the band kept
        from the last search cannot reach a channel two steps away.
@@ -277,7 +277,9 @@ kept here with its fix and the bench or run that covers it. Parts marked *not bu
      - The loop bench prints no lock_error_ps where its agreement misses, so the lock rows fail there and stand
        pending with both figures.
      - rows lock_corners, model_agreement: loop bench; `make transistor-loop` at fast on the blocks of commit
-       c789188 ends its 0.6 us at 4.73 ps (hand run, README)
+       c789188 ends its 0.6 us at 4.73 ps (hand run, README); row relock: relock bench at 85 C on every
+       process corner, on the landing (channel and band, either band of a channel near a tie) with the largest
+       static error, which the pump view then holds
    * - N6
      - The oscillator's bias nodes settle over 20 to 40 ns after start and move the frequency by about 3 MHz, so a
        tuning window of 3 to 8 ns read a frequency that the loop never sees.
@@ -325,6 +327,7 @@ kept here with its fix and the bench or run that covers it. Parts marked *not bu
      - medium
      - C1 is 360 pF and the held network about 368 pF. The pump clamps its open output to vmid in standby, and the
        hold switch and clamp leak under 0.12 nA into the held network at 85 C (operating point, tt, slow and
-       fast_hot), against the 5.5 nA that 3 mV over 200 us allow.
-     - row relock (relock bench, not yet in the sign-off; 0.825 us at tt and 85 C by hand on commit c789188, with
-       0.79 nA of leakage and 0.43 mV of droop)
+       fast_hot), against the 5.5 nA that 3 mV over 200 us allow. The relock bench's droop run at fast and 85 C,
+       the whole held network with the top around it, read 4.73 nA and +2.85 mV (hand run on commit 6686334).
+     - row relock: relock bench at 85 C at tt, slow and fast, with the droop and leakage of the held network on
+       transistors (README); open at fast

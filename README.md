@@ -105,10 +105,18 @@ The spec step took 3316 s and about 400 CPU minutes, against the 45 minutes and 
   c789188, with the acquisition boost's fast input held low by the loop deck, the 22-unit pump reference and C3 of 6.6
   pF): band 2 at 0.6584 V, 174.3 ps of first error, lock error 4.73 ps over the last 64 reference cycles, 39.85 mW,
   106.0 CPU minutes. On commit 5f879e8 the same run ended at 10.64 ps, and on the first-cut blocks at 111.1 ps.
-- The relock bench at tt and 85 C (`make relock`, on commit c789188, schematic and loop model): droop 0.43 mV over 200
-  us with 0.79 nA of leakage, wake errors of -6.4 to -90.8 ps on transistors, and the model relocked in 0.825 us
-  against the 1.5 us of relock, in 61.9 CPU minutes (79 wall minutes, sharing the machine). It is not in the sign-off
-  (signoff/pending).
+- The relock bench at 85 C (`make relock`, hand runs on commit 6686334, loop model with the droop and wake error of
+  the schematic), on the landing with the largest static error at each corner:
+
+  | corner | landing, static error | droop over 200 us, leakage | wake error, worst of four | relock | CPU minutes |
+  |---|---|---|---|---|---|
+  | tt | 30.250 on band 5, -13.2 ps | -0.07 mV, -0.13 nA | -164.0 ps | 0.780 us | 32.0 |
+  | slow | 29.000 on band 5, -20.2 ps | +0.04 mV, 0.09 nA | +284.6 ps | 0.700 us | 22.3 |
+  | fast | 30.250 on band 4, +9.1 ps | +2.85 mV, 4.73 nA | -312.5 ps | 2.065 us, missed | 64.5 |
+
+  At tt and 85 C 29.125, 29.625 and 30.250 each land on either of two bands (the search's counts decide near the
+  middle between them). At fast and 85 C the droop and the wake error both run the same way, and the row stands
+  open (signoff/pending).
 - A pump view with 0.7 of the fitted gain gives 12.41 % of per-cycle agreement at tt against 6.16 % for the fitted
   view (loop bench's model run, first-cut pump, schematic), so twenty reference cycles cannot fail a 30 % gain
   error against the 20 % row (review P1); the item stands open.
@@ -135,9 +143,9 @@ Every bench has its own entry point, `python3 -m benches.NAME`, and is also a ma
 |---|---|
 | `make loop` | the loop bench: the model's settling run, the transistor top from lock and the oscillator's drift after start |
 | `make transistor-loop` | the whole transistor loop for 0.6 us |
-| `make model` | the model bench: band table, the views fitted at the landing point with the acquisition boost and the lock window measured on transistors, detector sweeps at the channels' lowest, landing and highest lock vctrl with fine sweeps of 5 ps steps about each zero, every channel's static error and loop gain over its own phase pattern, the linear loop on all eleven channels, and three cold starts with the logic |
+| `make model` | the model bench: band table, the views fitted at the landing point with the acquisition boost and the lock window measured on transistors, detector sweeps at the channels' lowest, landing and highest lock vctrl with fine sweeps of 5 ps steps about each zero, the static error and loop gain of every landing over its channel's own phase pattern (a channel near the middle between two bands at vmid lands on either, as the search's counts fall, and each such band is a landing), the linear loop on every landing, and three cold starts with the logic |
 | `make pumpview` | the pump view bench: detector sweeps for every trim code against the pump view, and the slope about the zero from a fine sweep against the view's |
-| `make relock` | the relock bench at 85 C: droop and wake path on transistors, then standby and wake in the model |
+| `make relock` | the relock bench at 85 C: every landing's static error as in the model bench, then on the landing with the largest, the droop and wake path on transistors and standby and wake in the model, with the search overridden to that landing's band and the pump view holding its static error |
 | `make logic` | the logic bench: the reset test and sixteen cases of the harness in the model fitted at tt |
 | `make standin` | the stand-in bench: the reset test and the sixteen cases around a behavioural stand-in of the loop in Icarus |
 | `make fit` | fits the views at tt again and writes model/fitted_tt.spice, which `make cold-start` reads |
