@@ -81,23 +81,26 @@ Other figures of the same run:
 
 ### CPU
 
-CPU minutes of each bench run in CI, as the benches print them, with the benches' own side-by-side runs sharing the
-machine (wall minutes in brackets):
+CPU minutes of each bench run in the sign-off run of CI on commit 47d7a9a (clean clone, 8 cores), as the benches
+print them, with the benches' own side-by-side runs sharing the machine (wall minutes in brackets):
 
 | bench | tt | slow | fast | other runs |
 |---|---|---|---|---|
-| loop | 31.3 (43.3) | 33.5 (46.8) | 36.5 (48.0) | |
-| model | 43.0 (31.6) | 48.0 (44.5) | 46.0 (36.6) | |
-| logic | 46.8 (33.3) | | | |
-| pump view | 17.9 (16.0) | 17.1 (15.8) | 15.5 (11.7) | |
-| divider | 8.5 (6.3) | 8.4 (6.0) | 10.3 (6.6) | |
-| vco | 3.0, 2.7 | 2.9, 2.7 | 3.1, 2.7 | at -20 and 85 C |
-| pump | 1.5 | 1.5 | 1.6 | 1.4 to 1.7 for each of 8 samples |
-| follower | 0.03 | 0.04 | 0.04 | |
-| stand-in | 0.10 | | | |
+| loop | 19.6 (32.3) | 18.9 (30.7) | 21.8 (27.4) | |
+| model | 26.6 (21.6) | 25.5 (21.6) | 28.0 (23.8) | |
+| relock, at 85 C | 37.6 (35.9) | 25.1 (27.4) | 76.9 (55.1) | |
+| logic | 31.8 (16.4) | | | |
+| pump view | 11.8 (9.9) | 11.6 (9.1) | 10.5 (6.1) | |
+| divider | 5.3 (4.7) | 5.4 (4.3) | 6.3 (4.5) | |
+| vco | 1.3, 1.2 | 1.3, 1.2 | 1.4, 1.3 | at -20 and 85 C |
+| pump | 1.1 | 1.1 | 1.2 | 0.9 to 1.3 for each of 8 samples |
+| follower | 0.03 | 0.02 | 0.02 | |
+| stand-in | 0.06 | | | |
 
-The spec step took 3316 s and about 400 CPU minutes, against the 45 minutes and 330 CPU minutes aimed at
-(signoff/pending, ci_budget).
+The spec step took 3602 s and about 382 CPU minutes, against the 45 minutes and 330 CPU minutes aimed at
+(signoff/pending, ci_budget). The results table above still gives the run on b6ba6d5; in the run on 47d7a9a the model
+bench gave bandwidth 1.592 (fast) to 2.437 (tt) MHz, peaking at most 1.384 dB, cold start at most 11.12 us, and the
+relock bench 0.780, 0.700 and 2.065 us at tt, slow and fast at 85 C.
 
 ### Hand runs
 
