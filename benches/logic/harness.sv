@@ -720,7 +720,7 @@ module logic_harness (
         logic [7:0] word;
         int windows_before, loads_before;
         bit ok;
-        cold_start(channel(RELOCK_EIGHTHS), ok);
+        cold_start(channel(5), ok);
         cycles(50);
         enter_standby;
         windows_before = windows;
@@ -766,7 +766,7 @@ module logic_harness (
         logic [7:0] word;
         int loads_before;
         bit ok;
-        cold_start(channel(RELOCK_EIGHTHS), ok);
+        cold_start(channel(5), ok);
         cycles(50);
         enter_standby;
         loads_before = loads;
