@@ -90,6 +90,10 @@ xp_bup boost bupb bpcas VDD sg13_lv_pmos w=9u l=0.13u  ; three times xp_up
 xp_bupd idle bupdb bpcas VDD sg13_lv_pmos w=9u l=0.13u  ; matches xp_bup
 xn_bdn boost bdn bncas VSS sg13_lv_nmos w=4.5u l=0.13u  ; three times xn_dn
 xn_bdnd idle bdnd bncas VSS sg13_lv_nmos w=4.5u l=0.13u  ; matches xn_bdn
+* with fast low the boost cascodes' drains are parked at vmid: left floating, the off mirrors lift bpcas to the rail
+* and pull bncas to ground, and the 0.7 V then across the off boost switches leaked 4.6 nA into C1 at ff and 85 C
+xn_bppark bpcas fastb vmid VSS sg13_lv_nmos w=0.5u l=0.13u  ; small, sinks only the off mirror's leakage
+xn_bnpark bncas fastb vmid VSS sg13_lv_nmos w=0.5u l=0.13u  ; as xn_bppark, for the sink's cascode
 cwire_boost boost VSS 20f  ; estimate, route to C1
 .ends
 

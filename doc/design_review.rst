@@ -328,6 +328,10 @@ kept here with its fix and the bench or run that covers it. Parts marked *not bu
      - C1 is 360 pF and the held network about 368 pF. The pump clamps its open output to vmid in standby, and the
        hold switch and clamp leak under 0.12 nA into the held network at 85 C (operating point, tt, slow and
        fast_hot), against the 5.5 nA that 3 mV over 200 us allow. The relock bench's droop run at fast and 85 C,
-       the whole held network with the top around it, read 4.73 nA and +2.85 mV (hand run on commit 6686334).
+       the whole held network with the top around it, read 4.73 nA and +2.85 mV (hand run on commit 6686334): the
+       pump's boost cascodes floated to the rails with fast low and leaked through the off boost switches into C1.
+       They are now parked at vmid, and the same run reads 0.16 nA and +0.10 mV. The model's detector is released
+       half a reference period after its oscillator view, so that a negative wake error no longer meets an extra
+       reference edge (doc/failures.rst).
      - row relock: relock bench at 85 C at tt, slow and fast, with the droop and leakage of the held network on
-       transistors (README); open at fast
+       transistors (README)

@@ -619,3 +619,26 @@ Relock in the sign-off:
   band 4 at 0.850 V in one and not in the other, whose stepped start then came from -20 C and whose point was taken
   at 0.863 V. The two decks differ only in their run folders' paths; the cause is not known. The first error after
   wake of the model's first relock run missed the transistors' by +35.8 ps in one and +8.6 ps in the other.
+- The relock bench at fast and 85 C read 2.065 us against 1.5 us on commit 6686334 (hand run and the sign-off run of
+  CI on 47d7a9a), with the held network drooping +2.85 mV over 200 us from 4.73 nA of leakage on 30.250 at 0.496 V.
+  An operating point of the droop deck at fast and 85 C, with the held network forced to 0.496 V and ammeters in the
+  pump's output and boost pins, put 4.64 nA of it in the boost pin: with fast low the boost mirrors' cascode drains floated, bpcas rose to 1.239 V and bncas fell
+  to 1 mV, and the off boost switches then held 0.74 V and 0.50 V. The pump now parks both drains at vmid while fast
+  is low; the same operating point reads 0.15 nA at 0.496 V and at most 0.21 nA over 0.40 to 0.80 V, and the relock
+  bench's droop run at fast and 85 C reads +0.10 mV and 0.16 nA (hand run).
+- With the droop mended the relock bench at fast and 85 C still read 2.055 us (hand run). The wake path's error there
+  is -312.7 ps, and the model's release delay, which must lie within one reference period, wrapped to 4.74 ns to give
+  it. The model released the detector's reference input with the oscillator view, 0.26 ns before a reference edge
+  whose feedback edge came one period later, so the detector pumped up for 4.7 ns, vctrl ran to 0.885 V and the loop
+  slipped cycles before it settled. On transistors run releases the detector before the first count ends, and the
+  first edge it meets is the feedback edge's own reference edge. The model now releases its detector half a
+  reference period after the oscillator view, so that the first reference edge it meets is the first feedback edge's
+  own on either side; with a positive error or none (the loop bench's 200 ps step, the cold start) the pairing is as
+  before. The relock bench at fast and 85 C then read 0.970 us (hand run).
+- The relock bench at fast and 85 C spent 28.6 of its 76.9 CPU minutes finding the top's operating point from -20 C,
+  a stepped start for each of its 39 runs of the top. The stepped start now tries the start temperature nearest the
+  target first (25 C for 85 C), and a run whose static control pins (band, trim and channel bits) match the bench's
+  last run starts with every node held at that run's initial solution. Its first version held the filter's
+  capacitors' inner nodes at the last run's vctrl, and a tuning point set to 0.35 V read 0.575 V in its window (hand
+  run at fast and 85 C); the blocks that hold one of the deck's .ic nodes now stay free. The bench then took 52.5 CPU
+  minutes and 24.6 wall minutes at fast and 85 C (hand run), with 9 stepped starts.

@@ -25,7 +25,12 @@ bband band VSS V = v(band0) + 2 * v(band1) + 4 * v(band2)
 arelsync run_d ref_sync null held_d run_sync null divider_dff
 arelease run_sync run_late release_view
 arunout [run_late] [run_level] level_out
-arunpfd [run_late] [run_released] logic_out
+* The detector's reference input is released half a reference period after the pair, so that the first reference
+* edge it sees is the one that the first feedback edge meets, on either side of it, as on transistors, where run
+* releases the detector before the first count ends. Released with the pair, it met an edge one period early when
+* the wake path's error is negative and the fitted delay wraps to nearly a period, and pumped up for 4.7 ns.
+arelpfd run_late run_pfd pfd_release_view
+arunpfd [run_pfd] [run_released] logic_out
 aratioout [sa1_d sa0_d carry_d] [sa1 sa0 carry] ratio_out
 bratio ratio VSS V = 28 + 2 * v(sa1) + v(sa0) + v(carry)  ; 4 P with P = 7
 nosc vctrl band detune ratio run_level x y osc_view

@@ -14,6 +14,7 @@
 .model ratio_out dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)
 .model bias_start d_buffer(rise_delay={bias_delay} fall_delay=1e-9)
 .model release_view d_buffer(rise_delay={release_delay} fall_delay=1e-12)
+.model pfd_release_view d_buffer(rise_delay={period/2} fall_delay=1e-12)
 .model divider_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model divider_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 .model divider_xor d_xor(rise_delay=1e-12 fall_delay=1e-12)

@@ -218,14 +218,17 @@ def band_table(folder, files, channels_used=None):
                   **{band: points for band, (points, _) in zip(others, results[1:])}}
     else:
         preset = [(folder, files, band, (top.BAND_PROBE_V,), solved) for band in others]
-        curves = {FIRST_BAND: first, **{band: points for band, (points, _) in
-                                        zip(others, spice.side_by_side(band_curve, preset))}}
+        probes = dict(zip(others, spice.side_by_side(band_curve, preset)))
+        curves = {FIRST_BAND: first, **{band: points for band, (points, _) in probes.items()}}
+        # each band's curve starts from its own probe's solution, which the held start of a run away from the
+        # corner's temperature takes whole (top.run_top)
+        starts = {FIRST_BAND: solved, **{band: start for band, (_, start) in probes.items()}}
         # every band that the search can land a channel on, with a count of slack for the preset's distance from
         # the vmid that the search presets
         landed = sorted({band for n in channels_used
                          for band in measure.search_outcomes(lambda code: curves[code][0][1], codes(n)["f_out_hz"],
                                                              slack=1)})
-        jobs = [(folder, files, band, rest, solved) for band in landed]
+        jobs = [(folder, files, band, rest, starts[band]) for band in landed]
         for band, (points, _) in zip(landed, spice.side_by_side(band_curve, jobs)):
             curves[band] = sorted(curves[band] + points)
     for band, points in curves.items():

@@ -67,18 +67,24 @@ def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK)
 
     At a temperature other than the corner's own the stepped start goes first: in the relock bench at tt and 85 C,
     29 of 46 runs of the top failed from the other two starts, at about 20 s of CPU each, before the stepped start
-    (about 7 s) served.
+    (about 7 s) served. Ahead of it goes the held start, every node held at the bench's last initial solution as the
+    stepped start holds them, where that solution comes from a run with the same static control pins (see
+    held_start): only vctrl and the filter differ, and the deck's own .ic sets those.
     """
     starts = ["solved", "partial", "stepped"] if solved else ["partial", "stepped"]
     env = spice.corner()
     if env["temp"] != spice.CORNERS.get(env["name"], {}).get("temp", env["temp"]):
         starts = ["stepped"] + [start for start in starts if start != "stepped"]
+        if solved and same_controls(solved, params):
+            starts = ["held"] + starts
     failure = spice.OperatingPointError(f"{name}: no start found")
     for start in starts:
         try:
             if start == "solved":
                 guess = folder / f"{name}_nodeset.spice"
                 guess.write_text(spice.nodeset(solved))
+            elif start == "held":
+                guess = held_start(folder, name, files, params, solved, deck_path)
             else:
                 guess = guess_for(folder, name, files, params, stepped=start == "stepped")
                 if guess is None and start == "stepped":
@@ -118,27 +124,14 @@ def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
     if not stepped:
         return partial_guess(folder, name, spice.fill(DECK, common + [standin_top], params), common, "xs.")
 
-    # HELD NODES
-    # The sweep holds the deck's .ic nodes with sources. They and every node that a source drives keep their own
-    # values in the run. The nodes of a block with an inductor stay free too: an .ic on a node with a branch current
-    # replaces its current balance, and the inductors would start without the current of the tank kick.
-    deck = spice.fill(DECK, files, params)
-    _, pinned = held_initial_conditions(deck)
-    driven = {node.lower() for node, _ in pinned}
-    driven |= {node.lower() for line in deck.splitlines() if line.startswith(("v", "V")) for node in line.split()[1:3]}
-    coils = {block.group(1).lower()
-             for block in re.finditer(r"^\.subckt (\S+).*?^\.ends", common[1].read_text(),
-                                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
-             if re.search(r"^l", block.group(0), flags=re.MULTILINE | re.IGNORECASE)}
-    free = tuple(f"xs.{line.split()[0].lower()}." for line in text.splitlines()
-                 if line.startswith(("x", "X")) and line.split()[-1].lower() in coils)
-
     # TEMPERATURE STEPS
     env = spice.corner()
     target = env["temp"]
     nominal = spice.CORNERS.get(env["name"], {}).get("temp", 25.0)
     tried = []
-    for start in dict.fromkeys(t for t in (nominal, 25.0, -20.0) if t != target):
+    # the nearest start first: it takes the fewest steps, each a DC point of the whole top
+    for start in sorted(dict.fromkeys(t for t in (nominal, 25.0, -20.0) if t != target),
+                        key=lambda t: abs(t - target)):
         tried.append(start)
         header = folder / f"{name}_start_header.spice"
         header.write_text(re.sub(r"^\.temp .*$", f".temp {start:g}", common[0].read_text(), flags=re.MULTILINE))
@@ -162,15 +155,62 @@ def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
         if abs(values["temp-sweep"] - target) > 1e-6 or not np.all(np.isfinite(list(values.values()))):
             continue
 
-        # EVERY NODE HELD
-        pairs = [f"v({key})={value:.10g}" for key, value in values.items()
-                 if key != "temp-sweep" and "#" not in key and key not in driven and not key.startswith(free)]
-        path = folder / f"{name}_start.spice"
-        path.write_text("".join(("+ " if index else ".ic ") + " ".join(pairs[index:index + 8]) + "\n"
-                                for index in range(0, len(pairs), 8)))
-        return path
+        values.pop("temp-sweep")
+        return every_node_held(folder / f"{name}_start.spice", files, params, values)
     raise spice.OperatingPointError(f"{name}: no operating point from the start temperatures "
                                     + ", ".join(f"{t:g}" for t in tried) + f" C carried to {target:g} C")
+
+
+# HELD NODES
+# A held start gives every node an .ic at a solution of the top, except the deck's own .ic nodes and every node that
+# a source drives, which keep their own values in the run. The nodes of a block with an inductor stay free too: an
+# .ic on a node with a branch current replaces its current balance, and the inductors would start without the current
+# of the tank kick.
+STATIC_PINS = ("t0", "t1", "b0", "b1", "b2", "s0", "s1", "f0", "f1", "f2")  # set by constant sources from params
+
+
+def every_node_held(path, files, params, values, deck_path=DECK):
+    """An .ic file at path holding every node that may be held at its value in values."""
+    *common, top = files
+    deck = spice.fill(deck_path, files, params)
+    _, pinned = held_initial_conditions(deck)
+    driven = {node.lower() for node, _ in pinned}
+    driven |= {node.lower() for line in deck.splitlines() if line.startswith(("v", "V")) for node in line.split()[1:3]}
+    coils = {block.group(1).lower()
+             for block in re.finditer(r"^\.subckt (\S+).*?^\.ends", common[1].read_text(),
+                                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+             if re.search(r"^l", block.group(0), flags=re.MULTILINE | re.IGNORECASE)}
+    free = tuple(f"xs.{line.split()[0].lower()}." for line in top.read_text().splitlines()
+                 if line.startswith(("x", "X")) and line.split()[-1].lower() in coils)
+    pairs = [f"v({key})={value:.10g}" for key, value in values.items()
+             if "#" not in key and key.lower() not in driven and not key.lower().startswith(free)]
+    if not pairs:
+        raise spice.SimulationError(f"{path.name}: no node to hold")
+    path.write_text("".join(("+ " if index else ".ic ") + " ".join(pairs[index:index + 8]) + "\n"
+                            for index in range(0, len(pairs), 8)))
+    return path
+
+
+def same_controls(solved, params):
+    """Whether a run's initial solution has every static control pin of params at its level, within a quarter of
+    the supply: a band, trim or channel bit that differs leaves the nodes behind it away from their solution."""
+    vdd = spice.corner()["vdd"]
+    for pin in STATIC_PINS:
+        if pin in params:
+            if f"{pin}_src" not in solved or abs(solved[f"{pin}_src"] - params[pin] * vdd) > vdd / 4:
+                return False
+    return True
+
+
+def held_start(folder, name, files, params, solved, deck_path=DECK):
+    """The held start: every node held at solved, the bench's last initial solution, but those of a block that holds
+    one of the deck's .ic nodes. The filter's capacitors have inner nodes that sit at the last run's vctrl, and held
+    there they pulled a point of 0.35 V to 0.575 V in the window at fast and 85 C."""
+    deck = spice.fill(deck_path, files, params)
+    _, pinned = held_initial_conditions(deck)
+    blocks = tuple({node.lower().rsplit(".", 1)[0] + "." for node, _ in pinned if node.count(".") >= 2})
+    values = {key: value for key, value in solved.items() if not key.lower().startswith(blocks)}
+    return every_node_held(folder / f"{name}_held.spice", files, params, values, deck_path)
 
 
 def held_initial_conditions(deck):

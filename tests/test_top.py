@@ -1,6 +1,6 @@
 import pytest
 
-from snipe import spice
+from snipe import spice, top
 from snipe.top import held_initial_conditions
 
 DECK = """held nodes
@@ -33,3 +33,49 @@ def test_held_nodes_tie_in_either_order():
 def test_a_deck_without_initial_conditions_fails():
     with pytest.raises(spice.SimulationError):
         held_initial_conditions("no conditions\nr1 a 0 1k\n.end\n")
+
+
+# HELD START
+HELD_DECK = """held start
+v_b0 b0_src 0 {b0*vdd}
+r_b0 b0_src b0 1k
+vdd VDD 0 1.2
+.ic v(xs.vctrl)={vctrl} v(xs.xfilter.net)={vctrl}
+.end
+"""
+
+
+def held_files(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(HELD_DECK)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 85\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt coil a b\nl1 a b 1n\n.ends\n.subckt filter a\nc1 a 0 1p\n.ends\n")
+    top_file = tmp_path / "top.spice"
+    top_file.write_text("xcoil tp tn coil\nxfilter vctrl filter\n")
+    return deck, [header, cells, top_file]
+
+
+def test_held_start_frees_the_blocks_of_the_deck_initial_conditions(tmp_path):
+    deck, files = held_files(tmp_path)
+    solved = {"xs.xfilter.xc1.1": 0.6, "xs.xbias.vref": 0.604, "xs.vctrl": 0.6, "b0": 1.2, "b0_src": 1.2,
+              "xs.xcoil.n1": 0.3, "xs.tp": 1.1, "xs.xvco.xm1#dint": 0.1}
+    path = top.held_start(tmp_path, "run", files, {"vctrl": 0.35, "b0": 1}, solved, deck)
+    held = path.read_text()
+    # the filter's inner node, the .ic node, the source-driven pin, the coil's nodes and device nodes stay free; a pin
+    # behind its resistor is held as any node
+    assert held.startswith(".ic ")
+    assert "v(xs.xbias.vref)=0.604" in held and "v(xs.tp)=1.1" in held and "v(b0)=1.2" in held
+    for free in ("xfilter", "xs.vctrl", "b0_src", "xcoil", "#"):
+        assert free not in held
+
+
+def test_held_start_serves_only_the_same_static_pins(monkeypatch):
+    monkeypatch.setenv("SNIPE_CORNER", "tt")
+    solved = {"b0_src": 1.2, "b1_src": 0.0, "t0_src": 1.2}
+    assert top.same_controls(solved, {"b0": 1, "b1": 0, "t0": 1, "vctrl": 0.35})
+    assert not top.same_controls(solved, {"b0": 0, "b1": 0, "t0": 1})
+    assert not top.same_controls(solved, {"b0": 1, "b1": 1, "t0": 1})
+    # a pin that the solution does not hold cannot be told
+    assert not top.same_controls(solved, {"b0": 1, "b2": 0})
