@@ -90,10 +90,15 @@ xp_bup boost bupb bpcas VDD sg13_lv_pmos w=9u l=0.13u  ; three times xp_up
 xp_bupd idle bupdb bpcas VDD sg13_lv_pmos w=9u l=0.13u  ; matches xp_bup
 xn_bdn boost bdn bncas VSS sg13_lv_nmos w=4.5u l=0.13u  ; three times xn_dn
 xn_bdnd idle bdnd bncas VSS sg13_lv_nmos w=4.5u l=0.13u  ; matches xn_bdn
-* with fast low the boost cascodes' drains are parked at vmid: left floating, the off mirrors lift bpcas to the rail
-* and pull bncas to ground, and the 0.7 V then across the off boost switches leaked 4.6 nA into C1 at ff and 85 C
-xn_bppark bpcas fastb vmid VSS sg13_lv_nmos w=0.5u l=0.13u  ; small, sinks only the off mirror's leakage
-xn_bnpark bncas fastb vmid VSS sg13_lv_nmos w=0.5u l=0.13u  ; as xn_bppark, for the sink's cascode
+* With fast low the boost cascodes' drains are parked near vmid: left floating, the off mirrors lift bpcas to the
+* rail and pull bncas to ground, and the 0.7 V then across the off boost switches leaked 4.6 nA into C1 at ff and
+* 85 C. They park on vpark, which follows vmid through an RC of 0.6 us: parked on vmid itself, the charge coupled
+* into the large cascodes' drains in the first ns of the run (bpcas moved 0.15 V) reached vmid and the varactor
+* ladder, and the oscillator drifted 0.675 MHz from 10 to 40 ns at fast.
+xn_bppark bpcas fastb vpark VSS sg13_lv_nmos w=0.5u l=0.13u  ; small, sinks only the off mirror's leakage
+xn_bnpark bncas fastb vpark VSS sg13_lv_nmos w=0.5u l=0.13u  ; as xn_bppark, for the sink's cascode
+xr_park vpark vmid VSS rhigh w=0.5u l=36u  ; 117 kohm, 24 mV at the 0.2 uA of off-mirror leakage at ff and 85 C
+xc_park vpark VSS cap_cmim w=58u l=58u  ; 5 pF, holds the coupled charge off vmid and its 18 pF
 cwire_boost boost VSS 20f  ; estimate, route to C1
 .ends
 

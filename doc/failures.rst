@@ -642,3 +642,12 @@ Relock in the sign-off:
   capacitors' inner nodes at the last run's vctrl, and a tuning point set to 0.35 V read 0.575 V in its window (hand
   run at fast and 85 C); the blocks that hold one of the deck's .ic nodes now stay free. The bench then took 52.5 CPU
   minutes and 24.6 wall minutes at fast and 85 C (hand run), with 9 stepped starts.
+- The sign-off run of CI on 36dbe93 then read vco_drift at 0.379 to 0.675 MHz against 0.3 MHz at every corner (0.072
+  to 0.159 MHz on 47d7a9a). In the loop bench's drift deck the parked drain bpcas moved by 0.15 V in the first 10
+  ns, as the pump turns off and the oscillator starts, and the charge behind that reached vmid and the varactor
+  ladder through the park switches (which of the coupled edges carries most of it was not separated). The drains now park on vpark, which a 117 kohm rhigh and a 5 pF cap_cmim hold near vmid
+  with a time constant of 0.6 us. The drift deck of that run at fast read 0.675 MHz with the park on vmid, 0.048
+  MHz with no park and 0.066 MHz with vpark, and at tt and slow 0.140 and 0.111 MHz with vpark (hand runs of the
+  run's drift decks with the pumps changed), and the droop deck's
+  operating point at fast and 85 C still reads 0.15 nA into the held network at 0.496 V, with vpark 23 mV under
+  vmid.
