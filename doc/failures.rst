@@ -651,3 +651,7 @@ Relock in the sign-off:
   run's drift decks with the pumps changed), and the droop deck's
   operating point at fast and 85 C still reads 0.15 nA into the held network at 0.496 V, with vpark 23 mV under
   vmid.
+- The sign-off runs of CI on 36dbe93 and 0e2f462 stopped the divider bench at slow and fast: a run loaded no device
+  model ("Unable to find definition of model"). The bench runs its grid points side by side in one folder, and each
+  run wrote the folder's .spiceinit in place, so a run that started while another rewrote it read an empty file. A
+  run now writes it under its own name and renames it over the shared one, and only when it differs.

@@ -196,7 +196,15 @@ def run(deck, folder, name, timeout_s=3600, tolerated=None):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=KIT_MODELS / "osdi"))
+    # Runs side by side in one folder share its .spiceinit. A file written in place was empty for a moment, and a run
+    # that started then loaded no device models (the divider bench at slow and fast in a sign-off run), so it is
+    # written under the run's own name and renamed over the shared one, which a reader sees whole or not at all.
+    init = folder / ".spiceinit"
+    text = SPICEINIT.format(osdi=KIT_MODELS / "osdi")
+    if not init.exists() or init.read_text() != text:
+        own = folder / f".spiceinit.{name}"
+        own.write_text(text)
+        os.replace(own, init)
     deck_path = folder / f"{name}.cir"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)

@@ -108,18 +108,19 @@ relock bench 0.780, 0.700 and 2.065 us at tt, slow and fast at 85 C.
   c789188, with the acquisition boost's fast input held low by the loop deck, the 22-unit pump reference and C3 of 6.6
   pF): band 2 at 0.6584 V, 174.3 ps of first error, lock error 4.73 ps over the last 64 reference cycles, 39.85 mW,
   106.0 CPU minutes. On commit 5f879e8 the same run ended at 10.64 ps, and on the first-cut blocks at 111.1 ps.
-- The relock bench at 85 C (`make relock`, hand runs on commit 6686334, loop model with the droop and wake error of
-  the schematic), on the landing with the largest static error at each corner:
+- The relock bench at 85 C (`make relock`, hand runs on the sources of commit 36dbe93, loop model with the droop and
+  wake error of the schematic), on the landing with the largest static error at each corner; slow from the sign-off
+  run of CI on 36dbe93:
 
   | corner | landing, static error | droop over 200 us, leakage | wake error, worst of four | relock | CPU minutes |
   |---|---|---|---|---|---|
-  | tt | 30.250 on band 5, -13.2 ps | -0.07 mV, -0.13 nA | -164.0 ps | 0.780 us | 32.0 |
-  | slow | 29.000 on band 5, -20.2 ps | +0.04 mV, 0.09 nA | +284.6 ps | 0.700 us | 22.3 |
-  | fast | 30.250 on band 4, +9.1 ps | +2.85 mV, 4.73 nA | -312.5 ps | 2.065 us, missed | 64.5 |
+  | tt | 30.250 on band 5, -13.2 ps | +0.01 mV, 0.02 nA | -164.0 ps | 0.735 us | 31.9 |
+  | slow | see the CI figures | | | 0.670 us | 30.7 |
+  | fast | 30.250 on band 4, +9.1 ps | +0.10 mV, 0.16 nA | -312.7 ps | 0.970 us | 52.5 |
 
   At tt and 85 C 29.125, 29.625 and 30.250 each land on either of two bands (the search's counts decide near the
-  middle between them). At fast and 85 C the droop and the wake error both run the same way, and the row stands
-  open (signoff/pending).
+  middle between them). On commit 6686334 fast read 2.065 us, with 4.73 nA of leakage from the pump's floating boost
+  cascodes and a model detector that met an extra reference edge after a negative wake error (doc/failures.rst).
 - A pump view with 0.7 of the fitted gain gives 12.41 % of per-cycle agreement at tt against 6.16 % for the fitted
   view (loop bench's model run, first-cut pump, schematic), so twenty reference cycles cannot fail a 30 % gain
   error against the 20 % row (review P1); the item stands open.
