@@ -293,6 +293,9 @@ kept here with its fix and the bench or run that covers it. Parts marked *not bu
      - Each bench has its own entry point over shared modules, runs its independent simulations side by side and
        prints its CPU minutes. The pump view is its own bench, the logic slip is caught by the stand-in bench in
        Icarus alone, and the pump's trim slip by the pump bench's trim steps at DC (project row pump_trim_steps).
+       Runs of the top away from a corner's temperature start from the bench's last solution with every node held,
+       which took the relock bench at fast and 85 C from 76.9 to about 40 CPU minutes; relock, at about 109 CPU
+       minutes for its three corners against 30, keeps the step over its 330 CPU minutes (signoff/pending).
      - the CPU table of the README and the clean-clone CI time
    * - N8
      - The review table named an oscillator deck that no commit held.
