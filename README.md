@@ -28,8 +28,7 @@ filter has its drawn C3, the oscillator's bias settles within a few ns of its st
 write and a standby request on every edge, and the pump has an acquisition boost into C1 that the logic runs from
 the loop's closing until lock. Every figure below comes from the schematic or from the loop model fitted to it (no
 block is drawn yet), and names the run that made it. "CI" is the sign-off run of `.ci/run` on a clean clone of
-commit b6ba6d5 (the rows below; the sign-off run on f36c131, which ended in SIGNOFF OPEN, is in doc/failures.rst
-and signoff/pending), with every bench at the corners that the locked rows name. Rows that miss stand in signoff/pending
+commit 0e2f462, with every bench at the corners that the locked rows name. Rows that miss stand in signoff/pending
 with their causes.
 
 | row | limit | tt | slow | fast | run |
@@ -37,34 +36,35 @@ with their causes.
 | range_low, lowest frequency (GHz) | at most 5.80 | 5.3805 / 5.3802 | 5.1639 / 5.1639 | 5.6196 / 5.6184 | vco bench, schematic, CI; at -20 / 85 C |
 | range_high, highest frequency (GHz) | at least 6.05 | 6.3935 / 6.3842 | 6.1793 / 6.1675 | 6.6425 / 6.6313 | vco bench, schematic, CI; at -20 / 85 C |
 | band_overlap (%) | at least 20 | 45.60 / 45.63 | 49.81 / 47.62 | 40.06 / 42.28 | vco bench, schematic, CI; at -20 / 85 C |
-| vco_drift (MHz) | at most 0.3 | 0.276 | 0.179 | 0.282 | loop bench, the top at its preset with the pump off, 10 to 40 ns, schematic, CI |
-| ref_spur (dBc) | at most -40 | -96.70 | -93.14 | -98.58 | pump bench, schematic, CI |
-| ref_spur_mismatch (dBc) | at most -40 | -93.41 (worst of 8) | | | pump bench, 8 fixed-seed samples, schematic, CI |
-| pump_zero (ps) | -20 to 20 | +1.08 | -9.35 | +8.94 | pump bench, loop's own edges, vctrl 0.60 V, schematic, CI |
-| pump_zero_spread (ps) | at most 20 | 9.61 | 5.70 | 11.78 | pump bench, vctrl 0.40 and 0.80 V, schematic, CI |
-| pump_slope_split (%) | at most 5 | 2.87 | 2.47 | 5.56, missed | pump bench, +-5 and +-10 ps about the zero, schematic, CI; at most 4.90 over 8 samples |
-| follower_error (mV) | at most 4 | 0.673 | 1.133 | 0.528 | follower bench, schematic, CI |
+| vco_drift (MHz) | at most 0.3 | 0.143 | 0.108 | 0.095 | loop bench, the top at its preset with the pump off, 10 to 40 ns, schematic, CI |
+| ref_spur (dBc) | at most -40 | -97.735 | -94.370 | -99.618 | pump bench, schematic, CI |
+| ref_spur_mismatch (dBc) | at most -40 | -94.22 (worst of 8) | | | pump bench, 8 fixed-seed samples, schematic, CI |
+| pump_zero (ps) | -20 to 20 | -2.535 | -13.534 | 5.271 | pump bench, loop's own edges, vctrl 0.60 V, schematic, CI |
+| pump_zero_spread (ps) | at most 20 | 9.422 | 5.725 | 11.210 | pump bench, vctrl 0.40 and 0.80 V, schematic, CI |
+| pump_slope_split (%) | at most 5 | 2.19 | 2.83 | 2.37 | pump bench, +-5 and +-10 ps about the zero, schematic, CI; at most 3.00 over 8 samples |
+| follower_error (mV) | at most 4 | 0.673 | 1.137 | 0.528 | follower bench, schematic, CI |
 | output_swing (mV pp) | at least 400 | 529.8 | 463.0 | 595.6 | outbuf bench, schematic, CI |
-| divider_speed (GHz) | at least 6.5 | 7.0 (top of grid) | 7.0 (top of grid) | 7.0 (top of grid) | divider bench, schematic, CI |
-| bandwidth_low (MHz) | at least 1.5 | 2.121 | 2.044 | 1.602 | model bench, loop model fitted to the schematic, loop gain about each channel's lock point, CI |
-| bandwidth_high (MHz) | at most 2.5 | 2.421 | 2.312 | 2.429 | as above |
-| peaking (dB) | at most 1.5 | 0.91 | 1.376 | 0.543 | as above |
-| cold_start (us) | at most 20 | 10.05 | 10.94 | 10.08 | as above, worst of 29.000, 29.625 and 30.250, with the logic and the acquisition boost |
-| model_pump_slope (%) | at most 3 | 8.23, missed | 4.18, missed | 5.88, missed | pump view bench, view against schematic, kinked fits at every trim code and the slope about the zero, CI |
-| model_pump_offset (%) | at most 3 | 1.15 | 0.38 | 0.79 | as above |
-| model_table_long (%) | at most 0.05 | 0.0001 | 0.0037 | 0.0011 | model bench, loop model, CI |
-| lock_typical (ps) | at most 50 | 19.98 | | | loop bench, loop model fitted to the schematic, CI |
-| lock_corners (ps) | at most 50 | 19.98 | 33.65 | 7.04 | as above |
-| model_agreement (%) | at most 20 | 3.01 | 4.62 | 3.26 | loop bench, model against schematic, every reference cycle, CI |
+| divider_speed (GHz) | at least 6.5 | 7.0 (top of grid) | stopped, see doc/failures.rst | stopped | divider bench, schematic, CI; 7.0 at every corner in the sign-off run of CI on 7c57c9c |
+| bandwidth_low (MHz) | at least 1.5 | 2.092 | 2.045 | 1.592 | model bench, loop model fitted to the schematic, loop gain about each channel's lock point, CI |
+| bandwidth_high (MHz) | at most 2.5 | 2.437 | 2.317 | 2.420 | as above |
+| peaking (dB) | at most 1.5 | 0.928 | 1.384 | 0.538 | as above |
+| cold_start (us) | at most 20 | 10.21 | 11.26 | 10.24 | as above, worst of 29.000, 29.625 and 30.250, with the logic and the acquisition boost |
+| relock (us) | at most 1.5 | 0.710 | 0.690 | 0.980 | relock bench at 85 C, loop model with the droop and wake error of the schematic, on the landing with the largest static error, CI |
+| model_pump_slope (%) | at most 3 | 1.28 | 1.34 | 0.72 | pump view bench, view against schematic, kinked fits at every trim code and the slope about the zero, CI |
+| model_pump_offset (%) | at most 3 | 0.68 | 0.33 | 0.27 | as above |
+| model_table_long (%) | at most 0.05 | 0.0003 | 0.0003 | 0.0011 | model bench, loop model, CI |
+| lock_typical (ps) | at most 50 | 22.87 | | | loop bench, loop model fitted to the schematic, CI |
+| lock_corners (ps) | at most 50 | 22.87 | 38.15 | 10.76 | as above |
+| model_agreement (%) | at most 20 | 2.77 | 4.09 | 2.74 | loop bench, model against schematic, every reference cycle, CI |
 | active_power (mW) | at most 45 | 33.03 | | | loop bench, transistor top from lock, schematic, CI |
 | transistor_counts (cycles) | 0 | 0 of 19 | 0 of 19 | 0 of 19 | loop bench, transistor top from lock, schematic, CI |
-| transistor_correction (ps) | at least 20 | 28.6 | 28.3 | 27.0 | as above |
-| model_table (%) | at most 0.05 | 0.0002 | 0.0005 | 0.0004 | loop bench, model, CI |
-| vctrl_ripple (mV) | at most 10 | 6.497 | 5.382 | 8.533 | loop bench, transistor top from lock, schematic, CI |
+| transistor_correction (ps) | at least 20 | 29.2 | 29.2 | 27.5 | as above |
+| model_table (%) | at most 0.05 | 0.0002 | 0.0004 | 0.0004 | loop bench, model, CI |
+| vctrl_ripple (mV) | at most 10 | 6.495 | 5.380 | 8.531 | loop bench, transistor top from lock, schematic, CI |
 | standin_failures, standin_reset | 0, 0 | 0 of 16 cases, 0 | | | stand-in bench, Icarus, CI |
 | logic_cases, logic_failures, logic_reset | at least 8, 0, 0 | 16, 0, 0 | | | logic bench, loop model with the logic, CI |
 
-Other figures of the same run:
+Other figures, of the sign-off run of CI on b6ba6d5, before the relock repairs:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
@@ -81,26 +81,24 @@ Other figures of the same run:
 
 ### CPU
 
-CPU minutes of each bench run in the sign-off run of CI on commit 47d7a9a (clean clone, 8 cores), as the benches
+CPU minutes of each bench run in the sign-off run of CI on commit 0e2f462 (clean clone, 8 cores), as the benches
 print them, with the benches' own side-by-side runs sharing the machine (wall minutes in brackets):
 
 | bench | tt | slow | fast | other runs |
 |---|---|---|---|---|
-| loop | 19.6 (32.3) | 18.9 (30.7) | 21.8 (27.4) | |
-| model | 26.6 (21.6) | 25.5 (21.6) | 28.0 (23.8) | |
-| relock, at 85 C | 37.6 (35.9) | 25.1 (27.4) | 76.9 (55.1) | |
-| logic | 31.8 (16.4) | | | |
-| pump view | 11.8 (9.9) | 11.6 (9.1) | 10.5 (6.1) | |
-| divider | 5.3 (4.7) | 5.4 (4.3) | 6.3 (4.5) | |
-| vco | 1.3, 1.2 | 1.3, 1.2 | 1.4, 1.3 | at -20 and 85 C |
-| pump | 1.1 | 1.1 | 1.2 | 0.9 to 1.3 for each of 8 samples |
-| follower | 0.03 | 0.02 | 0.02 | |
-| stand-in | 0.06 | | | |
+| loop | 18.3 (28.4) | 20.8 (31.5) | 21.3 (25.8) | |
+| model | 24.3 (18.9) | 26.7 (24.5) | 26.7 (21.2) | |
+| relock, at 85 C | 38.9 (34.7) | 30.2 (35.0) | 39.8 (37.4) | |
+| logic | 29.6 (14.9) | | | |
+| pump view | 10.0 (7.4) | 9.8 (7.6) | 9.3 (5.6) | |
+| divider | 4.9 (3.5) | - | - | |
+| vco | 1.2, 1.1 | 1.1, 1.1 | 1.3, 1.1 | at -20 and 85 C |
+| pump | 0.9 | 0.9 | 1.1 | 0.9 to 1.1 for each of 8 samples |
+| follower | 0.02 | 0.02 | 0.02 | |
+| stand-in | 0.05 | | | |
 
-The spec step took 3602 s and about 382 CPU minutes, against the 45 minutes and 330 CPU minutes aimed at
-(signoff/pending, ci_budget). The results table above still gives the run on b6ba6d5; in the run on 47d7a9a the model
-bench gave bandwidth 1.592 (fast) to 2.437 (tt) MHz, peaking at most 1.384 dB, cold start at most 11.12 us, and the
-relock bench 0.780, 0.700 and 2.065 us at tt, slow and fast at 85 C.
+The spec step took 2683 s and 328 CPU minutes, and all of .ci/run 46.9 minutes, against the 45
+minutes and 330 CPU minutes aimed at (signoff/pending, ci_budget).
 
 ### Hand runs
 
@@ -108,15 +106,14 @@ relock bench 0.780, 0.700 and 2.065 us at tt, slow and fast at 85 C.
   c789188, with the acquisition boost's fast input held low by the loop deck, the 22-unit pump reference and C3 of 6.6
   pF): band 2 at 0.6584 V, 174.3 ps of first error, lock error 4.73 ps over the last 64 reference cycles, 39.85 mW,
   106.0 CPU minutes. On commit 5f879e8 the same run ended at 10.64 ps, and on the first-cut blocks at 111.1 ps.
-- The relock bench at 85 C (`make relock`, hand runs on the sources of commit 36dbe93, loop model with the droop and
-  wake error of the schematic), on the landing with the largest static error at each corner; slow from the sign-off
-  run of CI on 36dbe93:
+- The relock bench at 85 C (`make relock`; figures of the sign-off run of CI on 0e2f462, loop model with the droop
+  and wake error of the schematic), on the landing with the largest static error at each corner:
 
   | corner | landing, static error | droop over 200 us, leakage | wake error, worst of four | relock | CPU minutes |
   |---|---|---|---|---|---|
-  | tt | 30.250 on band 5, -13.2 ps | +0.01 mV, 0.02 nA | -164.0 ps | 0.735 us | 31.9 |
-  | slow | see the CI figures | | | 0.670 us | 30.7 |
-  | fast | 30.250 on band 4, +9.1 ps | +0.10 mV, 0.16 nA | -312.7 ps | 0.970 us | 52.5 |
+  | tt | 30.250 on band 5, -13.2 ps | +0.01 mV, 0.02 nA | -164.0 ps | 0.710 us | 38.9 |
+  | slow | 29.000 on band 5, -20.2 ps | +0.02 mV, 0.04 nA | +284.6 ps | 0.690 us | 30.2 |
+  | fast | 30.250 on band 4, +9.1 ps | +0.10 mV, 0.16 nA | -312.7 ps | 0.980 us | 39.8 |
 
   At tt and 85 C 29.125, 29.625 and 30.250 each land on either of two bands (the search's counts decide near the
   middle between them). On commit 6686334 fast read 2.065 us, with 4.73 nA of leakage from the pump's floating boost
