@@ -169,8 +169,9 @@ def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
 STATIC_PINS = ("t0", "t1", "b0", "b1", "b2", "s0", "s1", "f0", "f1", "f2")  # set by constant sources from params
 
 
-def every_node_held(path, files, params, values, deck_path=DECK):
-    """An .ic file at path holding every node that may be held at its value in values."""
+def every_node_held(path, files, params, values, deck_path=DECK, free_ic_blocks=False):
+    """An .ic file at path holding every node that may be held at its value in values; with free_ic_blocks, none of
+    a block that holds one of the deck's .ic nodes either."""
     *common, top = files
     deck = spice.fill(deck_path, files, params)
     _, pinned = held_initial_conditions(deck)
@@ -182,6 +183,8 @@ def every_node_held(path, files, params, values, deck_path=DECK):
              if re.search(r"^l", block.group(0), flags=re.MULTILINE | re.IGNORECASE)}
     free = tuple(f"xs.{line.split()[0].lower()}." for line in top.read_text().splitlines()
                  if line.startswith(("x", "X")) and line.split()[-1].lower() in coils)
+    if free_ic_blocks:
+        free += tuple({node.lower().rsplit(".", 1)[0] + "." for node, _ in pinned if node.count(".") >= 2})
     pairs = [f"v({key})={value:.10g}" for key, value in values.items()
              if "#" not in key and key.lower() not in driven and not key.lower().startswith(free)]
     if not pairs:
@@ -206,11 +209,7 @@ def held_start(folder, name, files, params, solved, deck_path=DECK):
     """The held start: every node held at solved, the bench's last initial solution, but those of a block that holds
     one of the deck's .ic nodes. The filter's capacitors have inner nodes that sit at the last run's vctrl, and held
     there they pulled a point of 0.35 V to 0.575 V in the window at fast and 85 C."""
-    deck = spice.fill(deck_path, files, params)
-    _, pinned = held_initial_conditions(deck)
-    blocks = tuple({node.lower().rsplit(".", 1)[0] + "." for node, _ in pinned if node.count(".") >= 2})
-    values = {key: value for key, value in solved.items() if not key.lower().startswith(blocks)}
-    return every_node_held(folder / f"{name}_held.spice", files, params, values, deck_path)
+    return every_node_held(folder / f"{name}_held.spice", files, params, solved, deck_path, free_ic_blocks=True)
 
 
 def held_initial_conditions(deck):
