@@ -21,12 +21,16 @@ CROSSINGS = ("slow_cold", "fast_hot", "slow_rc_best", "fast_rc_worst")
 
 # longest first, so that two workers finish close together
 BENCHES = {
+    "model": ["-m", "benches.model", "linear"],
     "divider": ["-m", "benches.divider"],
     "vco": ["-m", "benches.vco"],
     "pump": ["-m", "benches.pump"],
     "outbuf": ["-m", "benches.crossings", "outbuf"],
 }
 WORKERS = 2
+# the model bench runs only its linear loop here, with the crossing's own band table and detector sweeps, so its
+# other figures are not expected
+PRINTED = {"model": ("bw_min_mhz", "bw_max_mhz", "peaking_db", "phase_margin_min_deg")}
 TIMEOUT_FACTOR = 3     # times the bench's minutes in the sign-off configuration
 DECK_MINUTES = 10      # a deck bench has no minutes there
 POLL_S = 2.0
@@ -203,7 +207,8 @@ def rows_of(result, by_figure):
     """Table rows of one run; a failed run is one row with its error, and a figure its rows expect is never dropped."""
     crossing, bench = result["crossing"], result["bench"]
     applicable = {figure: [row for row in rows if applies(row, crossing)] for figure, rows in by_figure.items()
-                  if figure.split(".", 1)[0] == bench}
+                  if figure.split(".", 1)[0] == bench
+                  and (bench not in PRINTED or figure.split(".", 1)[1] in PRINTED[bench])}
     table = []
     for name, value in result["figures"].items():
         limit, verdict = judge(value, applicable.get(f"{bench}.{name}", []))

@@ -92,6 +92,7 @@ def run_two(env, folder, entry):
                          deck_path=loopmodel.MODEL_DECK)
     merrors, _ = top.phase_errors(env, mtable)
     agreement = measure.agreement_pct(merrors, errors, top.PHASE_STEP_S)
+    correction_difference = measure.correction_difference_pct(merrors, errors)
 
     fit, curve = model["fit"], model["curve"]
     print(f"* lock_error_ps comes from the model's settling run; count, correction, agreement and power from the "
@@ -122,6 +123,8 @@ def run_two(env, folder, entry):
     print(f"counted_cycles = {counted}")
     print(f"correction_ps = {1e12 * measure.correction(errors):.1f}")
     print(f"agreement_pct = {agreement:.2f}")
+    print(f"model_correction_ps = {1e12 * measure.correction(merrors[:errors.size]):.1f}")
+    print(f"correction_difference_pct = {correction_difference:.2f}")
     print(f"power_mw = {1e3 * top.supply_power(env, table, 50e-9):.2f}")
     print(f"vctrl_ripple_mv = {1e3 * ripple:.3f}")
     print("* oscillator at the preset, pump off, from 10 ns in 5 ns windows: "

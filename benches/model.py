@@ -2,8 +2,8 @@
 channel, the static error that the detector's zero gives each channel, the oscillator view against its table and
 three cold starts with the logic.
 
-Run from the project root as `python3 -m benches.model`; `fit` writes the views at tt to model/fitted_tt.spice and
-`cold-start` runs the quick cold start from that file.
+Run from the project root as `python3 -m benches.model`; `linear` stops after the linear loop (the crossings run
+it), `fit` writes the views at tt to model/fitted_tt.spice and `cold-start` runs the quick cold start from that file.
 """
 
 import argparse
@@ -29,7 +29,7 @@ def fit_difference(params, committed):
     return worst
 
 
-def run_model_bench(env, folder):
+def run_model_bench(env, folder, linear_only=False):
     model = loopmodel.fit_model(folder, [], channels())
     files, common, model_files = model["files"], model["common"], model["model_files"]
     entry, params, vmid = model["entry"], model["params"], model["vmid"]
@@ -59,6 +59,17 @@ def run_model_bench(env, folder):
               f"{response['phase_margin_deg']:.1f} deg, static error {errors[n_frac, band] * 1e12:+.1f} ps")
     worst = bandwidth.worst(results)
     worst_static, worst_band = loopmodel.worst_static(errors)
+    print(f"* worst channels: lowest bandwidth {worst['bw_min'][1]:.3f}, highest {worst['bw_max'][1]:.3f}, "
+          f"most peaking {worst['peaking'][1]:.3f}, largest static error {worst_static:.3f} on band {worst_band}",
+          file=sys.stderr)
+    print(f"bw_min_mhz = {worst['bw_min'][0] / 1e6:.3f}")
+    print(f"bw_max_mhz = {worst['bw_max'][0] / 1e6:.3f}")
+    print(f"peaking_db = {worst['peaking'][0]:.3f}")
+    print(f"phase_margin_min_deg = {min(result['phase_margin_deg'] for result in results):.1f}")
+    print(f"static_error_worst_ps = {errors[worst_static, worst_band] * 1e12:.1f}")
+    print(f"static_error_worst_channel = {worst_static:.3f}")
+    if linear_only:
+        return
 
     # OSCILLATOR VIEW AGAINST ITS TABLE
     # at the long runs' step, on the sweep channel's landing band
@@ -84,15 +95,6 @@ def run_model_bench(env, folder):
               "`make fit` writes it again", file=sys.stderr)
         print(f"fit_file_difference_pct = {100 * difference:.3f}")
 
-    print(f"* worst channels: lowest bandwidth {worst['bw_min'][1]:.3f}, highest {worst['bw_max'][1]:.3f}, "
-          f"most peaking {worst['peaking'][1]:.3f}, largest static error {worst_static:.3f} on band {worst_band}",
-          file=sys.stderr)
-    print(f"bw_min_mhz = {worst['bw_min'][0] / 1e6:.3f}")
-    print(f"bw_max_mhz = {worst['bw_max'][0] / 1e6:.3f}")
-    print(f"peaking_db = {worst['peaking'][0]:.3f}")
-    print(f"phase_margin_min_deg = {min(result['phase_margin_deg'] for result in results):.1f}")
-    print(f"static_error_worst_ps = {errors[worst_static, worst_band] * 1e12:.1f}")
-    print(f"static_error_worst_channel = {worst_static:.3f}")
     print(f"table_error_pct = {100 * abs(table_error):.4f}")
     print(f"cold_start_us = {max(starts) * 1e6:.2f}")
 
@@ -123,10 +125,14 @@ def run_quick_cold_start(env, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", nargs="?", default="bench", choices=["bench", "fit", "cold-start"])
+    parser.add_argument("mode", nargs="?", default="bench", choices=["bench", "linear", "fit", "cold-start"],
+                        help="linear: the bench up to the linear loop on every landing, for the crossings")
     args = parser.parse_args()
-    bench = {"bench": run_model_bench, "fit": run_fit, "cold-start": run_quick_cold_start}[args.mode]
-    bench(spice.corner(), spice.workdir("model" if args.mode == "bench" else args.mode))
+    if args.mode in ("bench", "linear"):
+        run_model_bench(spice.corner(), spice.workdir("model"), linear_only=args.mode == "linear")
+    else:
+        bench = {"fit": run_fit, "cold-start": run_quick_cold_start}[args.mode]
+        bench(spice.corner(), spice.workdir(args.mode))
 
 
 if __name__ == "__main__":

@@ -375,6 +375,22 @@ def correction(errors, group=8):
     return float((means[0] - means[-1]) * np.sign(means[0]))
 
 
+def correction_difference_pct(model_errors, transistor_errors, group=8):
+    """Difference of the model's correction from the transistors' over the transistors' cycles, in % of the latter.
+
+    The correction shows the loop gain directly, where a per-cycle difference of a short run does not: a view with
+    0.7 of the gain corrects about 0.7 as far.
+    """
+    count = len(transistor_errors)
+    if len(model_errors) < count:
+        raise MeasureError(f"the model ran {len(model_errors)} cycles, fewer than the transistors' {count}")
+    theirs = correction(transistor_errors, group)
+    if not theirs > 0:
+        raise MeasureError(f"the transistors' correction is {theirs * 1e12:.1f} ps, which gives no share")
+    mine = correction(np.asarray(model_errors, dtype=float)[:count], group)
+    return float(100.0 * abs(mine - theirs) / theirs)
+
+
 def agreement_pct(model_errors, transistor_errors, step):
     """Largest difference of two step responses in any reference cycle, as a share of the step.
 

@@ -148,6 +148,19 @@ def test_failed_run_and_missing_figure_are_failed_rows():
     assert crossings.rows_of(high, by_figure) == [["fast_hot", "vco", "f_min_ghz", "5.9", "at most 5.8 GHz", "miss"]]
 
 
+def test_model_linear_run_expects_only_the_linear_loop_figures():
+    by_figure = {"model.bw_max_mhz": [dict(name="bandwidth_high", figure="model.bw_max_mhz", max=2.5, unit="MHz")],
+                 "model.cold_start_us": [dict(name="cold_start", figure="model.cold_start_us", max=20, unit="us")],
+                 "model.phase_margin_min_deg": [dict(name="phase_margin", figure="model.phase_margin_min_deg",
+                                                     min=55, unit="deg")]}
+    linear = dict(crossing="slow_cold", bench="model", figures=dict(bw_max_mhz=2.6), error=None, cpu_s=1.0,
+                  wall_s=1.0)
+    rows = crossings.rows_of(linear, by_figure)
+    assert ["slow_cold", "model", "bw_max_mhz", "2.6", "at most 2.5 MHz", "miss"] in rows
+    assert ["slow_cold", "model", "phase_margin_min_deg", "missing", "at least 55 deg", "failed"] in rows
+    assert not any(row[2] == "cold_start_us" for row in rows)
+
+
 def test_document_says_it_is_generated_and_lists_failures():
     failed = dict(crossing="slow_cold", bench="pump", figures={}, error="exit 1: no *zero* offset", cpu_s=60.0,
                   wall_s=60.0)

@@ -362,6 +362,34 @@ def test_agreement_is_the_largest_difference_in_any_cycle_as_a_share_of_the_step
     assert measure.agreement_pct(pattern, pattern * 1.5, 100e-12) == pytest.approx(30.0)
 
 
+def test_correction_difference_reads_a_gain_error_in_either_direction():
+    cycles = np.arange(20)
+    transistor = 200e-12 * np.exp(-cycles / 40)
+    weak = 200e-12 * np.exp(-0.7 * cycles / 40)
+    theirs = measure.correction(transistor)
+    assert measure.correction_difference_pct(transistor, transistor) == pytest.approx(0.0)
+    # a model that corrects 0.7 as far, or 1.3 as far, over the transistors' twenty cycles
+    assert measure.correction_difference_pct(weak, transistor) == pytest.approx(
+        100 * (theirs - measure.correction(weak)) / theirs)
+    assert 25 < measure.correction_difference_pct(weak, transistor) < 35
+    strong = transistor[0] - 1.3 * (transistor[0] - transistor)
+    assert measure.correction_difference_pct(strong, transistor) == pytest.approx(30.0, rel=0.02)
+    # the model's run is longer, and only the transistors' cycles count
+    assert measure.correction_difference_pct(np.concatenate([transistor, np.zeros(30)]), transistor) \
+        == pytest.approx(0.0)
+
+
+def test_correction_difference_refuses_short_or_wrong_way_runs():
+    cycles = np.arange(20)
+    transistor = 200e-12 * np.exp(-cycles / 40)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_difference_pct(transistor[:10], transistor)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_difference_pct(transistor, transistor[::-1])
+    with pytest.raises(measure.MeasureError):
+        measure.correction_difference_pct(np.full(20, np.nan), transistor)
+
+
 def test_agreement_refuses_a_zero_step_or_short_runs():
     with pytest.raises(measure.MeasureError):
         measure.agreement_pct(np.zeros(10), np.zeros(10), 0.0)
