@@ -13,6 +13,13 @@ VMID = 0.6
 OUTPUT_RANGE = (5.80e9, 6.05e9)
 LANDING_TARGET = 5.925e9
 
+# KVCO OVER THE LANDINGS
+KVCO_CENTRES = tuple(round(0.40 + 0.05 * step, 2) for step in range(9))
+KVCO_HALF_SPAN = 0.025  # secant over 50 mV about each centre
+KVCO_SWEEP = tuple(sorted({round(centre + side * KVCO_HALF_SPAN, 3) for centre in KVCO_CENTRES for side in (-1, 1)}))
+FLAT = (0.45, 0.75)    # where the search usually lands a channel
+WIDE = (0.40, 0.80)    # where it can land one at worst
+
 # TRANSIENT
 F_CEILING = 7.0e9      # every band stays below this, which the run checks
 STEP = 1.0 / (50 * F_CEILING)
@@ -89,6 +96,47 @@ set wr_vecnames
 """
 
 
+def secant_kvco(vctrl, frequency, centres, half_span):
+    """Slope df/dv of the secant from centre - half_span to centre + half_span, for each centre."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != frequency.shape:
+        raise measure.MeasureError("vctrl and frequency must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
+        raise measure.MeasureError("a tuning point is not finite")
+    if not half_span > 0:
+        raise measure.MeasureError(f"half span {half_span} is not positive")
+    slopes = []
+    for centre in centres:
+        ends = []
+        for edge in (centre - half_span, centre + half_span):
+            match = np.nonzero(np.abs(vctrl - edge) < 1e-6)[0]
+            if match.size != 1:
+                raise measure.MeasureError(f"{match.size} tuning points at {edge:.3f} V, need exactly one")
+            ends.append(frequency[match[0]])
+        slopes.append((ends[1] - ends[0]) / (2 * half_span))
+    return np.array(slopes)
+
+
+def kvco_ratio(centres, slopes, low, high):
+    """Smallest Kvco over low to high divided by the largest there; the centres must reach both ends."""
+    centres = np.asarray(centres, dtype=float)
+    slopes = np.asarray(slopes, dtype=float)
+    if centres.ndim != 1 or centres.shape != slopes.shape:
+        raise measure.MeasureError("centres and slopes must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(centres)) and np.all(np.isfinite(slopes))):
+        raise measure.MeasureError("a Kvco point is not finite")
+    for end in (low, high):
+        if not np.any(np.abs(centres - end) < 1e-6):
+            raise measure.MeasureError(f"no Kvco point at {end} V")
+    inside = slopes[(centres >= low - 1e-6) & (centres <= high + 1e-6)]
+    if inside.size < 2:
+        raise measure.MeasureError(f"fewer than two Kvco points in {low} to {high} V")
+    if np.any(inside <= 0):
+        raise measure.MeasureError(f"the band does not tune upward everywhere in {low} to {high} V")
+    return float(inside.min() / inside.max())
+
+
 def simulate(band, vctrl_points, folder):
     """Frequency, tank swing, buffer swing and supply currents at each vctrl point of one band."""
     folder = Path(folder) / f"band{band}"
@@ -141,6 +189,13 @@ def main():
     curves = {centre_band: simulate(centre_band, LANDING, folder / "window")}
     k_min, k_max, v_peak = measure.kvco_window(LANDING, [p["frequency"] for p in curves[centre_band]], *WINDOW)
 
+    # KVCO OVER THE LANDINGS
+    sweep = simulate(centre_band, KVCO_SWEEP, folder / "sweep")
+    slopes = secant_kvco([p["vctrl"] for p in sweep], [p["frequency"] for p in sweep], KVCO_CENTRES, KVCO_HALF_SPAN)
+    flat_ratio = kvco_ratio(KVCO_CENTRES, slopes, *FLAT)
+    wide_ratio = kvco_ratio(KVCO_CENTRES, slopes, *WIDE)
+    kvco_mid = slopes[KVCO_CENTRES.index(VMID)]
+
     # CURRENT AND SWING
     every = [point for points in edges.values() for point in points]
     every += [point for points in curves.values() for point in points]
@@ -150,10 +205,15 @@ def main():
     with report.open("w") as handle:
         handle.write(f"# {env['name']} {env['temp']:g} C\n# band vctrl f_ghz swing_v out_swing_v i_vddo_ma i_vddc_ma\n")
         for band in BANDS:
-            for point in edges[band] + curves.get(band, []):
+            for point in edges[band] + curves.get(band, []) + (sweep if band == centre_band else []):
                 handle.write(f"{band} {point['vctrl']:.3f} {point['frequency'] / 1e9:.4f} {point['swing']:.3f} "
                              f"{point['output_swing']:.3f} {point['osc_current'] * 1e3:.3f} "
                              f"{point['buf_current'] * 1e3:.3f}\n")
+    with (folder / "kvco.txt").open("w") as handle:
+        handle.write(f"# {env['name']} {env['temp']:g} C, band {centre_band}, "
+                     f"secant over +-{KVCO_HALF_SPAN * 1e3:g} mV\n# vctrl_v kvco_mhz_v\n")
+        for centre, slope in zip(KVCO_CENTRES, slopes):
+            handle.write(f"{centre:.2f} {slope / 1e6:.1f}\n")
 
     print(f"f_min_ghz = {min(low for low, _ in bands) / 1e9:.4f}")
     print(f"f_max_ghz = {max(high for _, high in bands) / 1e9:.4f}")
@@ -161,11 +221,17 @@ def main():
     print(f"kvco_min_mhz_v = {k_min / 1e6:.1f}")
     print(f"kvco_max_mhz_v = {k_max / 1e6:.1f}")
     print(f"kvco_peak_v = {v_peak:.3f}")
+    print(f"kvco_flat_ratio = {flat_ratio:.3f}")
+    print(f"kvco_wide_ratio = {wide_ratio:.3f}")
+    print(f"kvco_mid_mhz_v = {kvco_mid / 1e6:.1f}")
     print(f"vco_current_ma = {centre['osc_current'] * 1e3:.3f}")
     print(f"swing_v = {min(point['swing'] for point in every):.3f}")
     print(f"band {centre_band} at vmid: tank {centre['swing']:.3f} V pp, buffer {centre['output_swing']:.3f} V pp, "
           f"VDDC {centre['buf_current'] * 1e3:.3f} mA; smallest buffer swing "
           f"{min(point['output_swing'] for point in every):.3f} V pp; table in {report}", file=sys.stderr)
+    print(f"band {centre_band} Kvco in MHz/V: " + ", ".join(f"{slope / 1e6:.1f} at {centre:.2f} V"
+                                                          for centre, slope in zip(KVCO_CENTRES, slopes)),
+          file=sys.stderr)
 
 
 if __name__ == "__main__":
