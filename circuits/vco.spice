@@ -41,41 +41,43 @@ xrep t0 rg vmid VSS sg13_lv_nmos w=2u l=0.25u m=9   ; varactor unit size at 4.4 
 xcmid vmid VSS cap_cmim w=42.4u l=42.4u             ; 2.7 pF, keeps pickup on the long vmid route off the ladder
 
 * VARACTOR SLICES
-* The outer slices are larger, so the summed C-V slope is flat over vctrl 0.43 to 0.77 V.
+* Each slice's step spreads over about 0.3 V of vctrl, so the outer slices, which have no
+* neighbour beyond them, are about twice the inner ones. The summed C-V slope then holds
+* within 20 % over vctrl 0.40 to 0.80 V, where the search lands channels.
 xccp0 tp gp0 cap_cmim w=9.6u l=9.6u                               ; 138 fF, series C trims Kvco
 xccn0 tn gn0 cap_cmim w=9.6u l=9.6u                               ; matches xccp0
 xrbp0 gp0 t0 VSS rppd w=0.5u l=38.22u                             ; 20 kohm, 100x xccp reactance at 6 GHz
 xrbn0 gn0 t0 VSS rppd w=0.5u l=38.22u                             ; matches xrbp0
-xvp0 vctrl gp0 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=14 rfmode=1  ; 14 units, outer slice at low vctrl
-xvn0 vctrl gn0 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=14 rfmode=1  ; matches xvp0
+xvp0 vctrl gp0 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=22 rfmode=1  ; 22 units, holds Kvco down to 0.40 V
+xvn0 vctrl gn0 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=22 rfmode=1  ; matches xvp0
 
 xccp1 tp gp1 cap_cmim w=9.6u l=9.6u                              ; 138 fF, series C trims Kvco
 xccn1 tn gn1 cap_cmim w=9.6u l=9.6u                              ; matches xccp1
 xrbp1 gp1 t1 VSS rppd w=0.5u l=38.22u                            ; 20 kohm, 100x xccp reactance at 6 GHz
 xrbn1 gn1 t1 VSS rppd w=0.5u l=38.22u                            ; matches xrbp1
-xvp1 vctrl gp1 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1  ; 9 units, inner slice sets mid Kvco
-xvn1 vctrl gn1 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1  ; matches xvp1
+xvp1 vctrl gp1 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=13 rfmode=1  ; 13 units, fills Kvco near 0.50 V
+xvn1 vctrl gn1 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=13 rfmode=1  ; matches xvp1
 
 xccp2 tp gp2 cap_cmim w=9.6u l=9.6u                              ; 138 fF, series C trims Kvco
 xccn2 tn gn2 cap_cmim w=9.6u l=9.6u                              ; matches xccp2
 xrbp2 gp2 t2 VSS rppd w=0.5u l=38.22u                            ; 20 kohm, 100x xccp reactance at 6 GHz
 xrbn2 gn2 t2 VSS rppd w=0.5u l=38.22u                            ; matches xrbp2
-xvp2 vctrl gp2 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1  ; 9 units, inner slice sets mid Kvco
+xvp2 vctrl gp2 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1  ; 9 units, sets Kvco at vmid
 xvn2 vctrl gn2 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1  ; matches xvp2
 
 xccp3 tp gp3 cap_cmim w=9.6u l=9.6u                              ; 138 fF, series C trims Kvco
 xccn3 tn gn3 cap_cmim w=9.6u l=9.6u                              ; matches xccp3
 xrbp3 gp3 t3 VSS rppd w=0.5u l=38.22u                            ; 20 kohm, 100x xccp reactance at 6 GHz
 xrbn3 gn3 t3 VSS rppd w=0.5u l=38.22u                            ; matches xrbp3
-xvp3 vctrl gp3 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1  ; 9 units, inner slice sets mid Kvco
-xvn3 vctrl gn3 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=9 rfmode=1  ; matches xvp3
+xvp3 vctrl gp3 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=8 rfmode=1  ; 8 units, xvp4 already reaches down here
+xvn3 vctrl gn3 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=8 rfmode=1  ; matches xvp3
 
 xccp4 tp gp4 cap_cmim w=9.6u l=9.6u                               ; 138 fF, series C trims Kvco
 xccn4 tn gn4 cap_cmim w=9.6u l=9.6u                               ; matches xccp4
 xrbp4 gp4 t4 VSS rppd w=0.5u l=38.22u                             ; 20 kohm, 100x xccp reactance at 6 GHz
 xrbn4 gn4 t4 VSS rppd w=0.5u l=38.22u                             ; matches xrbp4
-xvp4 vctrl gp4 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=18 rfmode=1  ; 18 units, outer slice at high vctrl
-xvn4 vctrl gn4 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=18 rfmode=1  ; matches xvp4
+xvp4 vctrl gp4 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=20 rfmode=1  ; 20 units, holds Kvco up to 0.80 V
+xvn4 vctrl gn4 vctrl VSS sg13_lv_nmos w=2u l=0.25u m=20 rfmode=1  ; matches xvp4
 
 * BAND BANK
 * A low bit switches its pair in. The plates are pulled to the bit itself, so an open
@@ -105,7 +107,7 @@ xrxp2 xp2 b2 VSS rppd w=0.5u l=38.22u                 ; 20 kohm, sets plate DC w
 xrxn2 xn2 b2 VSS rppd w=0.5u l=38.22u                 ; matches xrxp2
 
 * FIXED TANK CAPACITANCE
-xcf tp tn cap_cmim w=17.6u l=17.6u  ; 465 fF, places the bands with the coil
+xcf tp tn cap_cmim w=17.36u l=17.36u  ; 452 fF, places the bands with the coil and varactors
 
 * WIRE LOADS
 cwp tp VSS 15f   ; estimate, tank routing across pair, varactors and bank
