@@ -212,8 +212,8 @@ def main():
     with (folder / "kvco.txt").open("w") as handle:
         handle.write(f"# {env['name']} {env['temp']:g} C, band {centre_band}, "
                      f"secant over +-{KVCO_HALF_SPAN * 1e3:g} mV\n# vctrl_v kvco_mhz_v\n")
-        for centre, slope in zip(KVCO_CENTRES, slopes):
-            handle.write(f"{centre:.2f} {slope / 1e6:.1f}\n")
+        for vctrl, slope in zip(KVCO_CENTRES, slopes):
+            handle.write(f"{vctrl:.2f} {slope / 1e6:.1f}\n")
 
     print(f"f_min_ghz = {min(low for low, _ in bands) / 1e9:.4f}")
     print(f"f_max_ghz = {max(high for _, high in bands) / 1e9:.4f}")
@@ -229,8 +229,8 @@ def main():
     print(f"band {centre_band} at vmid: tank {centre['swing']:.3f} V pp, buffer {centre['output_swing']:.3f} V pp, "
           f"VDDC {centre['buf_current'] * 1e3:.3f} mA; smallest buffer swing "
           f"{min(point['output_swing'] for point in every):.3f} V pp; table in {report}", file=sys.stderr)
-    print(f"band {centre_band} Kvco in MHz/V: " + ", ".join(f"{slope / 1e6:.1f} at {centre:.2f} V"
-                                                          for centre, slope in zip(KVCO_CENTRES, slopes)),
+    print(f"band {centre_band} Kvco in MHz/V: " + ", ".join(f"{slope / 1e6:.1f} at {vctrl:.2f} V"
+                                                          for vctrl, slope in zip(KVCO_CENTRES, slopes)),
           file=sys.stderr)
 
 
