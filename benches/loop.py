@@ -44,8 +44,13 @@ def transistor_setup(folder, entry):
     preset = top.preset_from_tuning(folder, files, solved, entry)
     print(f"* band frequencies at {top.BAND_PROBE_V} V: "
           + " ".join(f"{band}:{f / 1e9:.4f}" for band, f in sorted(preset["at_mid"].items())), file=sys.stderr)
-    params = top.deck_params(entry, preset["band"], preset["vctrl"])
-    params["ref_delay"] = top.reference_delay(folder, files, params, solved)
+    params = top.deck_params(entry, preset["band"], preset["vctrl"], ref_delay=top.RELEASE_EDGE_S)
+    step = top.phase_step(folder, files, params, solved)
+    found = step.pop("found")
+    print(f"* release {found['retime_delay'] * 1e12:.1f} ps after its reference edge at {found['retimed'] * 1e9:.3f} ns,"
+          f" first fb edge {found['error'] * 1e12:+.1f} ps from its own, later reference edges shifted by "
+          f"{(found['error'] - top.PHASE_STEP_S) * 1e12:+.1f} ps", file=sys.stderr)
+    params.update(step)
     return files, solved, preset, params
 
 

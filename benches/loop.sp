@@ -15,7 +15,8 @@ v_cml_en cml_en_src 0 {vdd}
 r_cml_en cml_en_src cml_en 1k
 * A tuning run turns the pump off 100 ps after the operating point, because the operating point with the pump
 * off fails at the fast corner.
-v_pump_en pump_en_src 0 pwl(0 {vdd} 100p {vdd} 150p {pump_en*vdd})
+v_pump_en pump_en_timed 0 pwl(0 {vdd} 100p {vdd} 150p {pump_en*vdd})
+b_pump_en pump_en_src 0 V = max(v(pump_en_timed), {logic_sync} * v(logic_run))
 r_pump_en pump_en_src pump_en 1k
 * the logic holds the acquisition boost off once the loop is locked, and every run of this deck starts in lock
 * or tunes open-loop
@@ -25,7 +26,7 @@ v_t0 t0_src 0 {t0*vdd}
 r_t0 t0_src t0 1k
 v_t1 t1_src 0 {t1*vdd}
 r_t1 t1_src t1 1k
-v_hold hold_src 0 {hold*vdd}
+b_hold hold_src 0 V = {hold*vdd} - {hold*logic_sync} * v(logic_run)
 r_hold hold_src hold 1k
 v_preset preset_src 0 0
 r_preset preset_src preset 1k
@@ -48,10 +49,27 @@ r_f1 f1_src f1 1k
 v_f2 f2_src 0 {f2*vdd}
 r_f2 f2_src f2 1k
 
+* LOGIC ON LCLK
+* With logic_sync = 1, run, pump_en and hold change logic_delay after the first rising edge of lclk that follows
+* logic_arm and at least 0.5 ns of lclk low, as the logic's flip-flops change them on wake. Each stage is a 1 F
+* integrator that charges only after time zero, since the operating point would charge it to I R.
+b_armed 0 lclk_low I = {logic_sync} * (time > {logic_arm} ? 1 : 0) * (v(lclk) < {vdd/2} ? 1 : 0)
++ * (v(lclk_low) < 1 ? 2e9 : 0)
+c_armed lclk_low 0 1
+b_count 0 lclk_high I = {logic_sync / logic_delay} * (v(lclk_low) >= 1 ? 1 : 0) * (v(lclk) > {vdd/2} ? 1 : 0)
++ * (v(lclk_high) < 2 ? 1 : 0)
+c_count lclk_high 0 1
+b_logic logic_run 0 V = {vdd} * min(max((v(lclk_high) - 1) * {logic_delay / 50p} + 0.5, 0), 1)
+
 * RELEASE AND REFERENCE
-vrun run_src 0 pwl(0 0 {release} 0 {release+50p} {vdd})
+* run otherwise rises at run_rise. The reference edges from ref_switch on are shifted by ref_shift; the switch is
+* placed where both sources are low.
+vrun run_timed 0 pwl(0 0 {run_rise} 0 {run_rise+50p} {vdd})
+brun run_src 0 V = {logic_sync} > 0.5 ? v(logic_run) : v(run_timed)
 rrun run_src run 1k
-vref ref_src 0 pulse(0 {vdd} {ref_delay} 50p 50p {period/2-50p} {period})
+vref ref_first 0 pulse(0 {vdd} {ref_delay} 50p 50p {period/2-50p} {period})
+vref_shifted ref_shifted 0 pulse(0 {vdd} {ref_delay+ref_shift} 50p 50p {period/2-50p} {period})
+bref ref_src 0 V = time < {ref_switch} ? v(ref_first) : v(ref_shifted)
 rref ref_src REF 50
 
 * TOP AND LOAD
@@ -62,9 +80,10 @@ cloadp OUTP 0 200f
 cloadn OUTN 0 200f
 
 * START
-* every capacitor of the filter sits at vctrl in lock, and the tank gets a small kick to start
+* Every capacitor of the filter sits at vctrl in lock, and the tank gets a small kick to start. The release
+* flip-flop starts cleared, as the rise of osc_en leaves it, because its slave latch is closed while REF is low.
 .ic v(xs.vctrl)={vctrl} v(xs.cpout)={vctrl} v(xs.xfilter.net)={vctrl} v(xs.xfilter.zero)={vctrl}
-+ v(xs.tp)={vdd_osc+0.1} v(xs.tn)={vdd_osc-0.1}
++ v(xs.tp)={vdd_osc+0.1} v(xs.tn)={vdd_osc-0.1} v(xs.xrelease.s)=0
 
 .csparam tstep={tstep}
 .csparam tstop={tstop}
@@ -76,8 +95,8 @@ set wr_vecnames
 option method=trap
 option rshunt=1e12
 option klu
-save v(REF) v(xs.fb) v(xs.vctrl) v(run) i(vddo) i(vddc) i(vdd) v(xs.tp) v(xs.tn)
+save v(REF) v(xs.fb) v(xs.vctrl) v(run) v(lclk) v(xs.release) i(vddo) i(vddc) i(vdd) v(xs.tp) v(xs.tn)
 tran $&tstep $&tstop 0 $&tstep
-wrdata loop.txt v(REF) v(xs.fb) v(xs.vctrl) v(run) i(vddo) i(vddc) i(vdd) v(xs.tp) v(xs.tn)
+wrdata loop.txt v(REF) v(xs.fb) v(xs.vctrl) v(run) v(lclk) v(xs.release) i(vddo) i(vddc) i(vdd) v(xs.tp) v(xs.tn)
 .endc
 .end

@@ -11,6 +11,7 @@ from snipe.channel import REF_HZ
 N_FRAC = 29.625  # the channel of the loop, relock and wake runs
 PHASE_STEP_S = 200e-12
 RELEASE_S = 3e-9
+RELEASE_EDGE_S = RELEASE_S + 0.25 / REF_HZ  # the loop's first reference edge, which takes run in the top
 RUN_S = 0.6e-6  # the whole transistor loop, a make target
 STEP_S = 1 / (6.05e9 * 50)  # 50 time steps a cycle at the top of the range
 TUNING_POINTS_V = (0.45, 0.6, 0.75)
@@ -34,14 +35,19 @@ def bits(value, count):
 
 
 def deck_params(entry, band, vctrl, pump_en=1, ref_delay=None, step=STEP_S, stop=None):
-    """Parameters of benches/loop.sp for one channel, band and vctrl preset."""
+    """Parameters of benches/loop.sp for one channel, band and vctrl preset.
+
+    run rises at run_rise, the reference is not shifted, and the logic's run on lclk is off (logic_sync)."""
     period = 1 / REF_HZ
     if ref_delay is None:
-        # reference leads the first feedback edge, taken one reference period after release
+        # a reference edge 200 ps before run rises, so the top's release flip-flop takes run on the next one
         ref_delay = (RELEASE_S + period - PHASE_STEP_S) % period
-    # the logic never turns the pump off without holding the filter, and the pump clamps its open output to vmid
-    params = dict(pump_en=pump_en, hold=0 if pump_en else 1, vctrl=vctrl, release=RELEASE_S, ref_delay=ref_delay, period=period,
-                  tstep=step, tstop=stop or RELEASE_S + RUN_S)
+    # The logic never turns the pump off without holding the filter, and the pump clamps its open output to vmid.
+    # run rises at run_rise in benches/loop.sp, where the top's release cell hides a parameter named release, and at
+    # release in the model's deck.
+    params = dict(pump_en=pump_en, hold=0 if pump_en else 1, vctrl=vctrl, release=RELEASE_S, run_rise=RELEASE_S,
+                  ref_delay=ref_delay, ref_shift=0.0, ref_switch=0.0, logic_sync=0, logic_delay=300e-12,
+                  logic_arm=0.0, period=period, tstep=step, tstop=stop or RELEASE_S + RUN_S)
     params.update(zip(["t0", "t1"], bits(entry["trim"], 2)))
     params.update(zip(["b0", "b1", "b2"], bits(band, 3)))
     params.update(zip(["s0", "s1"], bits(entry["s"], 2)))
@@ -176,7 +182,8 @@ def every_node_held(path, files, params, values, deck_path=DECK, free_ic_blocks=
     deck = spice.fill(deck_path, files, params)
     _, pinned = held_initial_conditions(deck)
     driven = {node.lower() for node, _ in pinned}
-    driven |= {node.lower() for line in deck.splitlines() if line.startswith(("v", "V")) for node in line.split()[1:3]}
+    driven |= {node.lower() for line in deck.splitlines() if line.startswith(("v", "V", "b", "B"))
+               for node in line.split()[1:3]}
     coils = {block.group(1).lower()
              for block in re.finditer(r"^\.subckt (\S+).*?^\.ends", common[1].read_text(),
                                       flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -343,24 +350,70 @@ def lock_figures(env, table):
                 power_mw=1e3 * supply_power(env, table, 100e-9), cycles=errors.size)
 
 
-def reference_delay(folder, files, params, solved):
-    """Reference phase that puts the first reference edge PHASE_STEP_S ahead of the first feedback edge.
+# FIRST EDGE AFTER RELEASE
+# The release flip-flop takes the logic's run on a reference edge and releases the dividers and the detector. The
+# detector arms once the reference is low, so it compares the first fb edge with the reference edge a period later.
+STEP_REACH_S = 1e-9  # the shifted edges must stay low with the unshifted ones at the switch
 
-    The divider's release latency depends on the corner, so a short run up to the first feedback edge finds it.
+
+def first_error(ref_edges, release_edges, fb_edges, period):
+    """The first fb edge after the release against the reference edge that the detector compares with it.
+
+    The release edge is the last reference edge before the release rises, within half a period.
     """
-    period = 1 / REF_HZ
-    table = run_top(folder, "release", files, {**params, "tstop": RELEASE_S + 1.5 * period}, solved)
-    edges = measure.crossings(table["time"], table["v(xs.fb)"], spice.corner()["vdd"] / 2)
-    edges = edges[edges > RELEASE_S]
-    if edges.size == 0:
-        raise measure.MeasureError("no feedback edge within 1.5 reference periods of release")
-    first = edges[0]
-    if not RELEASE_S + 100e-12 < first - PHASE_STEP_S < RELEASE_S + period:
-        raise measure.MeasureError(f"first feedback edge at {first * 1e9:.3f} ns leaves no single reference edge "
-                                   f"{PHASE_STEP_S * 1e12:.0f} ps ahead of it after release")
-    return (first - PHASE_STEP_S) % period
+    edges = [np.asarray(e, dtype=float) for e in (ref_edges, release_edges, fb_edges)]
+    for name, e in zip(("reference", "release", "fb"), edges):
+        if e.ndim != 1 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+            raise measure.MeasureError(f"{name} edges are garbled")
+    ref_edges, release_edges, fb_edges = edges
+    if release_edges.size == 0:
+        raise measure.MeasureError("the release never rose")
+    release = release_edges[0]
+    before = ref_edges[ref_edges < release]
+    if before.size == 0 or release - before[-1] > period / 2:
+        raise measure.MeasureError("no reference edge within half a period before the release")
+    retimed = before[-1]
+    compared = ref_edges[ref_edges > retimed + period / 2]
+    if compared.size == 0 or abs(compared[0] - retimed - period) > 0.01 * period:
+        raise measure.MeasureError("no reference edge one period after the release edge")
+    first = fb_edges[fb_edges > release]
+    if first.size == 0:
+        raise measure.MeasureError("no fb edge after the release")
+    error = first[0] - compared[0]
+    if abs(error) > period / 2:
+        raise measure.MeasureError(f"first fb edge {error * 1e9:.3f} ns from its reference edge: a wrong first count")
+    return dict(error=float(error), retimed=float(retimed), release=float(release), compared=float(compared[0]),
+                first=float(first[0]), retime_delay=float(release - retimed))
 
 
+def step_shift(found, period, step=PHASE_STEP_S):
+    """ref_shift and ref_switch of benches/loop.sp that make the first error of found step, fb late.
+
+    The edges from the compared one on move by the first error less the step; the shift is taken modulo the period,
+    so that the shifted source's delay stays positive. The switch falls in the low half after the release edge.
+    """
+    shift = found["error"] - step
+    if abs(shift) > STEP_REACH_S:
+        raise measure.MeasureError(f"a shift of {shift * 1e12:.0f} ps leaves the reference edges at the switch")
+    return dict(ref_shift=shift % period, ref_switch=found["retimed"] + 0.75 * period)
+
+
+def phase_step(folder, files, params, solved, step=PHASE_STEP_S):
+    """Reference shift and switch that start the loop with its first fb edge step late, and the first edge's own error.
+
+    The release follows a reference edge, and moving the whole reference moves the release with it, so a short run
+    up to the first fb edge with an unshifted reference finds its own error, and only the later edges are shifted.
+    """
+    period = params["period"]
+    # the first reference edge at or after run; the release flip-flop takes run there unless run misses its setup
+    edge = params["ref_delay"] + period * max(0, np.ceil((params["run_rise"] - params["ref_delay"]) / period))
+    table = run_top(folder, "release", files,
+                    {**params, "ref_shift": 0.0, "ref_switch": 0.0, "tstop": edge + 1.6 * period}, solved)
+    half = spice.corner()["vdd"] / 2
+    t = table["time"]
+    found = first_error(measure.crossings(t, table["v(ref)"], half), measure.crossings(t, table["v(xs.release)"], half),
+                        measure.crossings(t, table["v(xs.fb)"], half), period)
+    return {**step_shift(found, period, step), "found": found}
 
 
 def varactor_load(folder, files, band, vctrl):

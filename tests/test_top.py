@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
 from snipe import spice, top
+from snipe.measure import MeasureError
 from snipe.top import held_initial_conditions
 
 DECK = """held nodes
@@ -79,3 +81,61 @@ def test_held_start_serves_only_the_same_static_pins(monkeypatch):
     assert not top.same_controls(solved, {"b0": 1, "b1": 1, "t0": 1})
     # a pin that the solution does not hold cannot be told
     assert not top.same_controls(solved, {"b0": 1, "b2": 0})
+
+
+def test_held_start_leaves_behavioural_sources_free(tmp_path):
+    deck, files = held_files(tmp_path)
+    deck.write_text(HELD_DECK.replace("vdd VDD 0 1.2\n", "vdd VDD 0 1.2\nb_hold hold_src 0 V = {vdd} - v(lclk)\n"))
+    solved = {"hold_src": 1.2, "xs.xbias.vref": 0.604}
+    held = top.held_start(tmp_path, "run", files, {"vctrl": 0.35, "b0": 1}, solved, deck).read_text()
+    assert "v(xs.xbias.vref)=0.604" in held and "hold_src" not in held
+
+
+# FIRST EDGE AFTER RELEASE
+# the reference rises every 5 ns from 4.25 ns, the release flip-flop takes run on the first edge
+PERIOD = 5e-9
+REF = np.array([4.25e-9, 9.25e-9, 14.25e-9])
+
+
+def test_first_error_of_a_retimed_release_late_and_early():
+    late = top.first_error(REF, [4.48e-9], [2.1e-9, 9.35e-9, 14.3e-9], PERIOD)
+    assert late["error"] == pytest.approx(100e-12)
+    assert late["retimed"] == pytest.approx(4.25e-9) and late["compared"] == pytest.approx(9.25e-9)
+    assert late["retime_delay"] == pytest.approx(230e-12)
+    early = top.first_error(REF, [4.48e-9], [9.19e-9], PERIOD)
+    assert early["error"] == pytest.approx(-60e-12)
+
+
+def test_first_error_refuses_missing_and_garbled_edges():
+    with pytest.raises(MeasureError):
+        top.first_error(REF, [], [9.3e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        top.first_error(REF, [4.48e-9], [4.0e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        top.first_error(REF[:1], [4.48e-9], [9.3e-9], PERIOD)
+    # a release 3 ns after its edge was not retimed by it
+    with pytest.raises(MeasureError):
+        top.first_error(REF, [7.25e-9], [12.3e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        top.first_error(REF, [4.48e-9], [12.0e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        top.first_error(REF[::-1], [4.48e-9], [9.3e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        top.first_error(REF, [4.48e-9], [np.nan], PERIOD)
+
+
+def test_step_shift_moves_the_later_edges_to_the_step():
+    # fb 60 ps early on its own: the later edges move 260 ps earlier, taken modulo the period
+    early = top.step_shift(top.first_error(REF, [4.48e-9], [9.19e-9], PERIOD), PERIOD, 200e-12)
+    assert early["ref_shift"] == pytest.approx(PERIOD - 260e-12)
+    assert early["ref_switch"] == pytest.approx(4.25e-9 + 3.75e-9)
+    # fb 350 ps late on its own: the later edges move 150 ps later
+    late = top.step_shift(top.first_error(REF, [4.48e-9], [9.6e-9], PERIOD), PERIOD, 200e-12)
+    assert late["ref_shift"] == pytest.approx(150e-12)
+    # the step's edge then lies the step before the first fb edge
+    for found, shift in ((9.19e-9, early), (9.6e-9, late)):
+        compared = 4.25e-9 + shift["ref_shift"] + 2 * PERIOD
+        compared -= PERIOD * np.floor((compared - 7e-9) / PERIOD)
+        assert found - compared == pytest.approx(200e-12)
+    with pytest.raises(MeasureError):
+        top.step_shift(dict(error=1.5e-9, retimed=4.25e-9), PERIOD, 200e-12)
