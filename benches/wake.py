@@ -24,19 +24,27 @@ def print_droop(folder, includes, levels, oscillator):
         print(f"vmid_v_{tag} = {result['vmid']:.4f}")
 
 
-def print_wake(folder, includes, band, vctrl, logic_delay):
-    result = wake.wake_errors(folder, includes, band, vctrl, logic_delay)
+def print_wake(folder, includes, band, vctrl, delays):
+    result = wake.wake_sweep(folder, includes, band, vctrl, delays)
     print(f"band = {result['band']}")
     print(f"vctrl_v = {result['vctrl']:.4f}")
     if result["preset"]:
         print(f"preset_error_mhz = {result['preset']['error_hz'] / 1e6:.3f}")
-    print(f"logic_delay_ps = {logic_delay * 1e12:.0f}")
-    for phase, (error, delay, retime) in enumerate(zip(result["errors"], result["delays"],
-                                                       result["retime_delays"])):
-        print(f"wake_error_ps_{phase} = {error * 1e12:.1f}")
+    for index, row in enumerate(result["sweep"]):
+        print(f"logic_delay_ps_{index} = {row['logic_delay'] * 1e12:.1f}")
+        print(f"* run rose {min(row['logic_delays']) * 1e12:.1f} to {max(row['logic_delays']) * 1e12:.1f} ps after "
+              "lclk", file=sys.stderr)
+        for phase, error in enumerate(row["errors"]):
+            print(f"wake_error_ps_{index}_{phase} = {error * 1e12:.1f}")
+        print(f"wake_error_worst_ps_{index} = {row['worst'] * 1e12:.1f}")
+    retimes = [delay for row in result["sweep"] for delay in row["retime_delays"]]
+    for phase, delay in enumerate(result["sweep"][0]["wake_delays"]):
         print(f"wake_delay_ns_{phase} = {delay * 1e9:.4f}")
-        print(f"retime_delay_ps_{phase} = {retime * 1e12:.1f}")
-    print(f"wake_error_worst_ps = {result['worst'] * 1e12:.1f}")
+    print(f"retime_delay_ps = {sum(retimes) / len(retimes) * 1e12:.1f}")
+    print(f"retime_delay_spread_ps = {(max(retimes) - min(retimes)) * 1e12:.1f}")
+    print(f"wake_error_worst_ps = {wake.worst([row['worst'] for row in result['sweep']]) * 1e12:.1f}")
+    if result["change"] is not None:
+        print(f"wake_error_change_ps = {result['change'] * 1e12:.2f}")
 
 
 def print_bias(folder, includes):
@@ -57,7 +65,9 @@ def main():
     parser.add_argument("--vctrl", type=float, nargs="+", help="droop: held levels; wake: vctrl with --band")
     parser.add_argument("--band", type=int, help="wake: band, with --vctrl, instead of the tuning runs")
     parser.add_argument("--alone", action="store_true", help="droop: the filter and pump without the oscillator")
-    parser.add_argument("--logic-delay-ps", type=float, default=wake.LOGIC_DELAY_S * 1e12)
+    parser.add_argument("--logic-delay-ps", type=float, nargs="+",
+                        default=[delay * 1e12 for delay in wake.LOGIC_DELAYS_S],
+                        help="wake: the logic's delays after lclk, by default five from 300 to 3000 ps")
     args = parser.parse_args()
     if args.figure == "wake" and ((args.band is None) != (args.vctrl is None) or (args.vctrl and len(args.vctrl) != 1)):
         parser.error("wake takes --band and one --vctrl together, or neither")
@@ -72,7 +82,7 @@ def main():
             print_droop(folder, includes, args.vctrl or wake.DROOP_VCTRL_V, not args.alone)
         elif args.figure == "wake":
             print_wake(folder, includes, args.band, args.vctrl[0] if args.vctrl else None,
-                       args.logic_delay_ps * 1e-12)
+                       [delay * 1e-12 for delay in args.logic_delay_ps])
         else:
             print_bias(folder, includes)
     except (spice.SimulationError, measure.MeasureError) as error:

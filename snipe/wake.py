@@ -24,10 +24,14 @@ STANDBY_BAND = 4
 VMID_RANGE_V = (0.54, 0.66)
 
 # WAKE PATH
-# The release strobe is a flip-flop of the logic clocked by REF, driving the run net through a buffer, so run rises
-# LOGIC_DELAY_S after the reference edge at half supply.
+# The logic raises run and pump_en and drops hold on one lclk edge, a logic delay after it, and the release
+# flip-flop in the top takes run on the next reference edge, after the oscillator has started.
 LOGIC_DELAY_S = 300e-12
-WAKE_EDGE_S = 3e-9  # reference edge that retimes the release, after the oscillator has started
+LOGIC_DELAYS_S = tuple(np.linspace(0.3e-9, 3e-9, 5))  # the logic's delay after lclk, across the reference period
+LOGIC_DELAY_TOLERANCE_S = 10e-12
+# The first reference edge, on which lclk rises; the next one retimes the release. At 1.084 ns, a quarter period
+# later than 1 ns, the reference's breakpoint stalled the starting oscillator at tt, so it stays at 3 ns.
+WAKE_REF_S = 3e-9
 WAKE_TAIL_S = 1e-9  # run goes on this long after the reference edge that the first fb edge meets
 PHASES = 4
 
@@ -78,34 +82,37 @@ def leakage_current(capacitance, change, span):
     return float(capacitance * change / span)
 
 
-def wake_error(ref_edges, run_edges, fb_edges, period):
-    """Phase error of the first fb edge at the detector, and the retiming delay of the release.
+def wake_error(ref_edges, lclk_edges, run_edges, release_edges, fb_edges, period):
+    """Phase error of the first fb edge at the detector, the retiming delay of the release, and the logic's delay.
 
-    The release edge is the last reference edge before run rises. The detector compares the first fb edge after
-    release with the reference edge one period after the release edge.
+    The release edge is the reference edge that retimes the release (see top.first_error). The logic's run must rise
+    within the reference period before it, and its delay is taken from the last rising edge of lclk before it.
     """
-    edges = [np.asarray(e, dtype=float) for e in (ref_edges, run_edges, fb_edges)]
-    for name, e in zip(("reference", "run", "fb"), edges):
+    found = top.first_error(ref_edges, release_edges, fb_edges, period)
+    edges = [np.asarray(e, dtype=float) for e in (lclk_edges, run_edges)]
+    for name, e in zip(("lclk", "run"), edges):
         if e.ndim != 1 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
             raise measure.MeasureError(f"{name} edges are garbled")
-    ref_edges, run_edges, fb_edges = edges
+    lclk_edges, run_edges = edges
     if run_edges.size == 0:
         raise measure.MeasureError("run never rose")
-    release = run_edges[0]
-    before = ref_edges[ref_edges < release]
-    if before.size == 0 or release - before[-1] > period:
-        raise measure.MeasureError("no reference edge within one period before the release")
-    retimed = before[-1]
-    compared = ref_edges[ref_edges > retimed + period / 2]
-    if compared.size == 0 or abs(compared[0] - retimed - period) > 0.01 * period:
-        raise measure.MeasureError("no reference edge one period after the release edge")
-    first = fb_edges[fb_edges > release]
-    if first.size == 0:
-        raise measure.MeasureError("no fb edge after the release")
-    error = first[0] - compared[0]
-    if abs(error) > period / 2:
-        raise measure.MeasureError(f"first fb edge {error * 1e9:.3f} ns from its reference edge: a wrong first count")
-    return dict(error=float(error), retime_delay=float(release - retimed), delay=float(first[0] - retimed))
+    run = run_edges[0]
+    if not found["retimed"] - period < run < found["retimed"]:
+        raise measure.MeasureError(f"run rose {(found['retimed'] - run) * 1e9:.3f} ns before the release edge, "
+                                   "outside the reference period before it")
+    clock = lclk_edges[lclk_edges < run]
+    if clock.size == 0 or run - clock[-1] > 2 * period:
+        raise measure.MeasureError("no lclk edge within its own period before run")
+    return dict(error=found["error"], retime_delay=found["retime_delay"], delay=found["first"] - found["retimed"],
+                logic_delay=float(run - clock[-1]), setup=float(found["retimed"] - run))
+
+
+def largest_change(errors):
+    """The largest change of the error at any one phase, over rows of errors at each phase."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 2 or errors.shape[0] < 2 or errors.shape[1] == 0 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("the errors must be finite, one row for each of at least two delays")
+    return float(np.max(np.ptp(errors, axis=0)))
 
 
 def worst(errors):
@@ -201,12 +208,12 @@ def standby_start(folder, name, includes, params):
 
 
 # WAKE PATH
-def wake_errors(folder, includes, band=None, vctrl=None, logic_delay=LOGIC_DELAY_S, n_frac=top.N_FRAC):
-    """Phase error of the first fb edge after release at four oscillator phases, and the worst.
+def wake_sweep(folder, includes, band=None, vctrl=None, delays=LOGIC_DELAYS_S, n_frac=top.N_FRAC):
+    """The first fb edge's error after wake at four oscillator phases, for each of the logic's delays.
 
-    The top runs on channel n_frac with the pump off and the filter held at vctrl on band. Without band and vctrl,
-    they come from the loop bench's tuning of the top at the corner. Each run releases run logic_delay after a
-    reference edge, and the edge and the release move by a quarter of the oscillator period from one run to the next.
+    The top runs on channel n_frac with the filter held at vctrl on band until the logic's run. Without band and
+    vctrl, they come from the loop bench's tuning of the top at the corner. The reference and with it lclk move by a
+    quarter of the oscillator period from one phase to the next.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -223,19 +230,40 @@ def wake_errors(folder, includes, band=None, vctrl=None, logic_delay=LOGIC_DELAY
     period = 1 / REF_HZ
     quarter = 1 / (PHASES * entry["f_out_hz"])
     half = spice.corner()["vdd"] / 2
-    runs = []
-    for phase in range(PHASES):
-        edge = WAKE_EDGE_S + phase * quarter
-        params = top.deck_params(entry, band, vctrl, pump_en=0, ref_delay=edge, stop=edge + period + WAKE_TAIL_S)
-        params.update(release=edge + logic_delay, hold=1)
-        table = top.run_top(folder, f"wake{phase}", files, params, solved)
+
+    def wake_run(index, phase, delay, start):
+        edge = WAKE_REF_S + phase * quarter
+        params = top.deck_params(entry, band, vctrl, pump_en=0, ref_delay=edge,
+                                 stop=edge + 2 * period + WAKE_TAIL_S)
+        params.update(logic_sync=1, logic_delay=delay, logic_arm=0.0)
+        table = top.run_top(folder, f"wake{index}_{phase}", files, params, start)
         t = table["time"]
-        runs.append(wake_error(measure.crossings(t, table["v(ref)"], half),
-                               measure.crossings(t, table["v(run)"], half),
-                               measure.crossings(t, table["v(xs.fb)"], half), period))
-    errors = [run["error"] for run in runs]
-    return dict(errors=errors, worst=worst(errors), delays=[run["delay"] for run in runs],
-                retime_delays=[run["retime_delay"] for run in runs], band=band, vctrl=vctrl, preset=preset)
+        run = wake_error(*(measure.crossings(t, table[column], half)
+                           for column in ("v(ref)", "v(lclk)", "v(run)", "v(xs.release)", "v(xs.fb)")), period)
+        if abs(run["logic_delay"] - delay) > LOGIC_DELAY_TOLERANCE_S:
+            raise measure.MeasureError(f"wake{index}_{phase}: run rose {run['logic_delay'] * 1e12:.1f} ps after lclk, "
+                                       f"not {delay * 1e12:.1f} ps")
+        return run
+
+    # the first run alone gives every other run its start
+    jobs = [(index, phase, delay) for index, delay in enumerate(delays) for phase in range(PHASES)]
+    first = wake_run(*jobs[0], solved)
+    runs = [first] + spice.side_by_side(wake_run, [job + (dict(solved),) for job in jobs[1:]])
+    rows = [runs[index * PHASES:(index + 1) * PHASES] for index in range(len(delays))]
+    sweep = [dict(logic_delay=delay, errors=[run["error"] for run in row], worst=worst([run["error"] for run in row]),
+                  wake_delays=[run["delay"] for run in row], retime_delays=[run["retime_delay"] for run in row],
+                  logic_delays=[run["logic_delay"] for run in row]) for delay, row in zip(delays, rows)]
+    # a single delay has no change to give
+    change = largest_change([row["errors"] for row in sweep]) if len(delays) > 1 else None
+    return dict(sweep=sweep, change=change, band=band, vctrl=vctrl, preset=preset)
+
+
+def wake_errors(folder, includes, band=None, vctrl=None, logic_delay=LOGIC_DELAY_S, n_frac=top.N_FRAC):
+    """Phase error of the first fb edge after release at four oscillator phases, and the worst, at one logic delay."""
+    result = wake_sweep(folder, includes, band, vctrl, (logic_delay,), n_frac)
+    row, = result["sweep"]
+    return dict(errors=row["errors"], worst=row["worst"], delays=row["wake_delays"], retime_delays=row["retime_delays"],
+                band=result["band"], vctrl=result["vctrl"], preset=result["preset"])
 
 
 # BIAS START-UP

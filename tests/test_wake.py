@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from snipe.wake import (held_changes, leakage_current, network_capacitance, settling_time, value_at, wake_error,
-                          worst)
+from snipe.wake import (held_changes, largest_change, leakage_current, network_capacitance, settling_time, value_at,
+                        wake_error, worst)
 from snipe.measure import MeasureError
 
 PERIOD = 5e-9
@@ -65,41 +65,83 @@ def test_leakage_of_the_plan_budget_keeps_its_sign():
 
 
 # WAKE ERROR
-REF = np.array([3e-9, 8e-9, 13e-9])
+# The reference rises every 5 ns from 3 ns and lclk on every other edge, 50 ps after it; run rises a logic delay
+# after lclk and the release flip-flop retimes it on the edge at 8 ns.
+REF = np.array([3e-9, 8e-9, 13e-9, 18e-9])
+LCLK = np.array([3.05e-9, 13.05e-9])
+RELEASE = [8.25e-9]
 
 
-def test_wake_error_of_a_late_and_an_early_first_edge():
-    late = wake_error(REF, [3.3e-9], [8.25e-9, 13.2e-9], PERIOD)
-    assert late["error"] == pytest.approx(250e-12)
-    assert late["retime_delay"] == pytest.approx(300e-12)
-    assert late["delay"] == pytest.approx(5.25e-9)
-    early = wake_error(REF, [3.3e-9], [7.9e-9], PERIOD)
+def test_wake_error_of_a_retimed_release_and_a_late_and_an_early_first_edge():
+    late = wake_error(REF, LCLK, [3.35e-9], RELEASE, [13.2e-9, 18.2e-9], PERIOD)
+    assert late["error"] == pytest.approx(200e-12)
+    assert late["retime_delay"] == pytest.approx(250e-12)
+    assert late["delay"] == pytest.approx(5.2e-9)
+    assert late["logic_delay"] == pytest.approx(300e-12)
+    assert late["setup"] == pytest.approx(4.65e-9)
+    early = wake_error(REF, LCLK, [3.35e-9], RELEASE, [12.9e-9], PERIOD)
     assert early["error"] == pytest.approx(-100e-12)
 
 
+def test_wake_error_does_not_move_with_the_logic_delay():
+    short = wake_error(REF, LCLK, [3.35e-9], RELEASE, [13.1e-9], PERIOD)
+    long = wake_error(REF, LCLK, [6.05e-9], RELEASE, [13.1e-9], PERIOD)
+    assert short["error"] == pytest.approx(100e-12) and long["error"] == pytest.approx(100e-12)
+    assert long["logic_delay"] == pytest.approx(3e-9)
+    assert long["setup"] == pytest.approx(1.95e-9)
+
+
 def test_wake_error_ignores_fb_edges_before_release():
-    result = wake_error(REF, [3.3e-9], [1.0e-9, 2.9e-9, 8.1e-9], PERIOD)
+    result = wake_error(REF, LCLK, [3.35e-9], RELEASE, [1.0e-9, 7.9e-9, 13.1e-9], PERIOD)
     assert result["error"] == pytest.approx(100e-12)
 
 
 def test_wake_error_refuses_missing_edges():
     with pytest.raises(MeasureError):
-        wake_error(REF, [], [8.1e-9], PERIOD)
+        wake_error(REF, LCLK, [], RELEASE, [13.1e-9], PERIOD)
     with pytest.raises(MeasureError):
-        wake_error(REF, [2.5e-9], [8.1e-9], PERIOD)
+        wake_error(REF, LCLK, [3.35e-9], [], [13.1e-9], PERIOD)
     with pytest.raises(MeasureError):
-        wake_error(REF[:1], [3.3e-9], [8.1e-9], PERIOD)
+        wake_error(REF, [], [3.35e-9], RELEASE, [13.1e-9], PERIOD)
     with pytest.raises(MeasureError):
-        wake_error(REF, [3.3e-9], [2.0e-9], PERIOD)
+        wake_error(REF[:2], LCLK, [3.35e-9], RELEASE, [13.1e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        wake_error(REF, LCLK, [3.35e-9], RELEASE, [7.0e-9], PERIOD)
+
+
+def test_wake_error_refuses_a_release_that_no_reference_edge_retimed():
+    # the release 3 ns after the last edge, and run a period and more before the release edge
+    with pytest.raises(MeasureError):
+        wake_error(REF, LCLK, [3.35e-9], [11e-9], [13.1e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        wake_error(REF, LCLK, [2.9e-9], RELEASE, [13.1e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        wake_error(REF, LCLK, [8.1e-9], RELEASE, [13.1e-9], PERIOD)
 
 
 def test_wake_error_refuses_a_wrong_first_count_and_garbled_edges():
     with pytest.raises(MeasureError):
-        wake_error(REF, [3.3e-9], [11.0e-9], PERIOD)
+        wake_error(REF, LCLK, [3.35e-9], RELEASE, [16.0e-9], PERIOD)
     with pytest.raises(MeasureError):
-        wake_error(REF[::-1], [3.3e-9], [8.1e-9], PERIOD)
+        wake_error(REF[::-1], LCLK, [3.35e-9], RELEASE, [13.1e-9], PERIOD)
     with pytest.raises(MeasureError):
-        wake_error(REF, [3.3e-9], [np.nan], PERIOD)
+        wake_error(REF, LCLK[::-1], [3.35e-9], RELEASE, [13.1e-9], PERIOD)
+    with pytest.raises(MeasureError):
+        wake_error(REF, LCLK, [3.35e-9], RELEASE, [np.nan], PERIOD)
+
+
+def test_largest_change_at_one_phase_in_either_order():
+    # rows are delays, columns phases; the second phase moves most, by 4 ps
+    errors = np.array([[100e-12, -50e-12, 20e-12], [101e-12, -54e-12, 19e-12], [99e-12, -52e-12, 21e-12]])
+    assert largest_change(errors) == pytest.approx(4e-12)
+    assert largest_change(errors[::-1]) == pytest.approx(4e-12)
+    assert largest_change(errors[:, ::-1]) == pytest.approx(4e-12)
+    # a phase offset between the phases is no change
+    assert largest_change([[0.0, 150e-12], [0.0, 150e-12]]) == 0.0
+    with pytest.raises(MeasureError):
+        largest_change([[1e-12, 2e-12]])
+    with pytest.raises(MeasureError):
+        largest_change([[1e-12], [np.nan]])
 
 
 def test_worst_keeps_the_sign_in_either_order():
