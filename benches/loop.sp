@@ -80,10 +80,9 @@ cloadp OUTP 0 200f
 cloadn OUTN 0 200f
 
 * START
-* Every capacitor of the filter sits at vctrl in lock, and the tank gets a small kick to start. The release
-* flip-flop starts cleared, as the rise of osc_en leaves it, because its slave latch is closed while REF is low.
+* every capacitor of the filter sits at vctrl in lock, and the tank gets a small kick to start
 .ic v(xs.vctrl)={vctrl} v(xs.cpout)={vctrl} v(xs.xfilter.net)={vctrl} v(xs.xfilter.zero)={vctrl}
-+ v(xs.tp)={vdd_osc+0.1} v(xs.tn)={vdd_osc-0.1} v(xs.xrelease.s)=0
++ v(xs.tp)={vdd_osc+0.1} v(xs.tn)={vdd_osc-0.1}
 
 .csparam tstep={tstep}
 .csparam tstop={tstop}

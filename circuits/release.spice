@@ -25,15 +25,18 @@ xn_k2 m ck k1n VSS sg13_lv_nmos w=0.3u l=0.13u  ; narrow keeper, series stack wi
 xn_k1 k1n mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; matches xn_k2
 
 * SLAVE
-* Transparent while ck is high; the NAND with en both closes its loop and clears it while en is low.
+* Transparent while ck is high. The NAND closes its loop and clears it while en or d is low, so the release also
+* falls with run, and the latch has one state while REF rests low at power-up.
 xp_s1 s1p m VDD VDD sg13_lv_pmos w=1u l=0.13u  ; 1 um series pair, sets the rise of the release
 xp_s2 s ckb s1p VDD sg13_lv_pmos w=1u l=0.13u  ; matches xp_s1
 xn_s2 s ck s1n VSS sg13_lv_nmos w=0.5u l=0.13u  ; half of xp_s2, series stack with xn_s1
 xn_s1 s1n m VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; matches xn_s2
 xp_ns sb s VDD VDD sg13_lv_pmos w=1u l=0.13u  ; 1 um, drives the output stage
 xp_ne sb en VDD VDD sg13_lv_pmos w=1u l=0.13u  ; matches xp_ns, holds sb high while en is low
-xn_ns sb s nmid VSS sg13_lv_nmos w=1u l=0.13u  ; s nearest the output, for the fast edge
-xn_ne nmid en VSS VSS sg13_lv_nmos w=1u l=0.13u  ; matches xn_ns, series stack
+xp_nd sb d VDD VDD sg13_lv_pmos w=1u l=0.13u  ; matches xp_ns, holds sb high while d is low
+xn_ns sb s nmid VSS sg13_lv_nmos w=1.5u l=0.13u  ; s nearest the output, 1.5 um for the three-high stack
+xn_ne nmid en ndat VSS sg13_lv_nmos w=1.5u l=0.13u  ; matches xn_ns, series stack
+xn_nd ndat d VSS VSS sg13_lv_nmos w=1.5u l=0.13u  ; matches xn_ns, series stack
 xp_h1 h1p sb VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; narrow keeper, holds s while ck is low
 xp_h2 s ck h1p VDD sg13_lv_pmos w=0.3u l=0.13u  ; matches xp_h1, series stack
 xn_h2 s ckb h1n VSS sg13_lv_nmos w=0.3u l=0.13u  ; narrow keeper, series stack with xn_h1
