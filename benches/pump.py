@@ -28,6 +28,18 @@ FOURIER_CYCLES = 8
 TANK_LEVELS_V = (0.40, 0.50, 0.60, 0.70, 0.80)  # as in the tank deck
 TANK_POINTS = 121
 TANK_RANGE_HZ = (4.6e9, 7.0e9)
+# start at wake: the logic clock edge that wakes the pump follows this reference edge by the logic's own delay, and
+# the release follows one period later
+WAKE_EDGE = 2
+LOGIC_DELAY_S = 300e-12
+START_OFFSET_S = 100e-12  # fb's phase from the centre's zero, late and then early
+START_CYCLES = 20
+START_FIRST = 10
+START_SETTLED = (15, 20)
+PRESET_FROM_S = 10e-9
+PRESET_STOP_S = 6e-6
+PRESET_STEP_S = 1e-9
+PRESET_BAND_V = 1e-3
 WORKERS = 3
 
 DECK = spice.ROOT / "benches" / "pump.sp"
@@ -35,6 +47,8 @@ TANK_DECK = spice.ROOT / "benches" / "pump_tank.sp"
 LOAD_DECK = spice.ROOT / "benches" / "pump_load.sp"
 BIAS_DECK = spice.ROOT / "benches" / "pump_bias.sp"
 TRIM_DECK = spice.ROOT / "benches" / "pump_trim.sp"
+START_DECK = spice.ROOT / "benches" / "pump_start.sp"
+PRESET_DECK = spice.ROOT / "benches" / "pump_preset.sp"
 
 
 def edges_file(path, phases, vdd):
@@ -154,6 +168,64 @@ def zero_search(env, folder, files, vctrl, c_vctrl, loads, first):
     raise measure.MeasureError(f"no zero at {vctrl} V within {SEARCH_RUNS} runs: {points}")
 
 
+def start_run(env, folder, files, name, applied, c_vctrl, loads):
+    """Charge of each whole reference cycle after the release of a start from standby with fb at one applied phase,
+    and the pump's supply current in standby before the wake."""
+    run_folder = folder / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    edges = edges_file(run_folder / "edges.spice", [applied] * (WAKE_EDGE + START_CYCLES + 2), env["vdd"])
+    wake = START_S + WAKE_EDGE * PERIOD_S + LOGIC_DELAY_S
+    params = dict(vctrl=CENTRE_V, c_vctrl=c_vctrl, start=START_S, period=PERIOD_S, wake=wake,
+                  release=wake + PERIOD_S, t0=TRIM_CODE & 1, t1=TRIM_CODE >> 1 & 1, tstep=STEP_S,
+                  tstop=START_S + (WAKE_EDGE + START_CYCLES + 1.6) * PERIOD_S,
+                  **{key: value for key, value in loads.items() if key.startswith("c_")})
+    spice.run(spice.fill(START_DECK, files + [edges], params), run_folder, name, timeout_s=1200)
+    table = spice.read_table(run_folder / "start.txt")
+    t = table["time"]
+    half = env["vdd"] / 2
+    ref_edges = measure.crossings(t, table["v(ref)"], half)
+    run_edges = measure.crossings(t, table["v(run)"], half)
+    wake_edges = measure.crossings(t, table["v(pump_en)"], half)
+    if run_edges.size != 1 or wake_edges.size != 1 or not wake_edges[0] < run_edges[0]:
+        raise measure.MeasureError(f"{name}: pump_en rose {wake_edges.size} and run {run_edges.size} times")
+    retimed = ref_edges[ref_edges < run_edges[0]]
+    if retimed.size == 0:
+        raise measure.MeasureError(f"{name}: no reference edge before the release")
+    fb_edges = measure.crossings(t, table["v(fb)"], half)
+    _, charge = detector.cycle_charges(t, table["i(vsense)"], ref_edges[ref_edges >= retimed[-1]], fb_edges,
+                                       PERIOD_S)
+    if charge.size < START_CYCLES:
+        raise measure.MeasureError(f"{name}: {charge.size} whole cycles after the release, {START_CYCLES} needed")
+
+    # the source's current flows into its positive node, so the pump's supply current reads negative
+    standby = (t > START_S / 2) & (t < wake_edges[0] - 0.1e-9)
+    if np.count_nonzero(standby) < 2:
+        raise measure.MeasureError(f"{name}: too few points in standby before the wake")
+    current = -float(np.trapezoid(table["i(vdd_pump)"][standby], t[standby]) / np.ptp(t[standby]))
+    return charge[:START_CYCLES], current
+
+
+def preset_time(env, folder, files):
+    """Time from preset until C1, from 0 V, stays within 1 mV of the bias block's settled vmid."""
+    params = dict(preset_from=PRESET_FROM_S, tmax=PRESET_STEP_S, tstop=PRESET_STOP_S)
+    spice.run(spice.fill(PRESET_DECK, files, params), folder / "preset", "preset", timeout_s=900)
+    table = spice.read_table(folder / "preset" / "preset.txt")
+    t = table["time"]
+    if abs(t[-1] - PRESET_STOP_S) > 1e-9:
+        raise measure.MeasureError(f"the preset run stopped at {t[-1]:.4g} s")
+    presets = measure.crossings(t, table["v(preset)"], env["vdd"] / 2)
+    if presets.size != 1:
+        raise measure.MeasureError(f"preset rose {presets.size} times")
+    vmid = table["v(vmid)"]
+    tail = t > PRESET_STOP_S - 0.2e-6
+    if np.ptp(vmid[tail]) > PRESET_BAND_V / 4:
+        raise measure.MeasureError(f"vmid spans {np.ptp(vmid[tail]) * 1e3:.3f} mV over the end of the preset run")
+    settled = float(vmid[-1])
+    time = detector.settling_time(t, table["v(xfilter.zero)"], settled, presets[0], PRESET_BAND_V)
+    sag = settled - float(np.min(vmid[t >= presets[0]]))
+    return dict(time=time, vmid=settled, sag=sag)
+
+
 def oscillator_gain(folder, files):
     """Largest small-signal Kvco over the landing range of any band, from the tank's resonance at rest, and the
     oscillator's load on vctrl at the centre in band 4."""
@@ -193,6 +265,7 @@ def main():
         loads = pool.submit(gate_loads, env, folder, files)
         bias = pool.submit(bias_levels, folder, files)
         gain = pool.submit(oscillator_gain, folder, files)
+        preset = pool.submit(preset_time, env, folder, files)
         trims = pool.submit(lambda: trim_currents(folder, files, bias.result()))
         loads = {**loads.result(), **bias.result()}
         gain = gain.result()
@@ -201,6 +274,11 @@ def main():
         # ZERO AT THE CENTRE
         centre = zero_search(env, folder, files, CENTRE_V, c_vctrl, loads, CENTRE_LEVELS_S)
         _, applied, _ = centre
+
+        # START FROM STANDBY AND PRESET
+        starts = {side: pool.submit(start_run, env, folder, files, f"start_{side}", applied + sign * START_OFFSET_S,
+                                    c_vctrl, loads)
+                  for side, sign in (("late", 1), ("early", -1))}
 
         # ZERO AT THE ENDS, LOCKED ROW AND SLOPES ABOUT THE CENTRE'S ZERO
         levels = [applied] * LOCK_HOLDS + [applied + 1e-12 * step for step in STAIRCASE_PS]
@@ -252,6 +330,21 @@ def main():
     print(f"ripple_uv = {ripple_v * 1e6:.4f}")
     print(f"ref_spur_dbc = {spur_dbc:.3f}")
     print(f"bias_icp_ua = {loads['icp'] * 1e6:.3f}")
+
+    starts = {side: future.result() for side, future in starts.items()}
+    error, ratios = detector.start_charge_error([starts[side][0] for side in starts], START_FIRST, START_SETTLED)
+    for (side, (charges, _)), ratio in zip(starts.items(), ratios):
+        settled = np.mean(charges[START_SETTLED[0] - 1:START_SETTLED[1]])
+        print(f"* start with fb {START_OFFSET_S * 1e12:.0f} ps {side}: settled {settled * 1e15:+.3f} fC, first cycles "
+              + ", ".join(f"{q * 1e15:+.3f}" for q in charges[:START_FIRST]) + " fC, against settled "
+              + ", ".join(f"{r:.4f}" for r in ratio), file=sys.stderr)
+    print(f"start_charge_error_pct = {100 * error:.2f}")
+    standby = [current for _, current in starts.values()]
+    print(f"standby_ua = {max(standby) * 1e6:.3f}")
+    preset = preset.result()
+    print(f"* preset: C1 from 0 V within 1 mV of vmid {preset['vmid']:.4f} V after {preset['time'] * 1e9:.1f} ns, "
+          f"vmid sagging by {preset['sag'] * 1e3:.1f} mV on the way", file=sys.stderr)
+    print(f"preset_ns = {preset['time'] * 1e9:.1f}")
 
 
 if __name__ == "__main__":

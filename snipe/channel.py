@@ -5,9 +5,9 @@ import math
 REF_HZ = 200e6
 PROGRAM = 7
 # Detector gain of each trim code, 32 to 29 units: the pump bench's slope about the zero with the bias block's
-# reference, 71.7, 82.4 and 93.2 uA at trim code 1 at slow, tt and fast with 20 reference units, centred on that
-# spread, and scaled by 20/22 for the 22 reference units that centre the bandwidth rows
-ICP_UA = (77.4, 75.0, 72.5, 70.1)
+# reference, the mean of its up and down slopes, 167.9, 192.0 and 207.7 uA at trim code 1 at slow, tt and fast,
+# centred on that spread and scaled by each code's units
+ICP_UA = (193.9, 187.8, 181.7, 175.7)
 ICP_AT_29_UA = ICP_UA[0]
 
 

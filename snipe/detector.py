@@ -185,3 +185,53 @@ def largest_slope(levels, freqs):
     slopes = np.diff(freqs) / np.diff(levels)
     k = int(np.argmax(slopes))
     return float(slopes[k]), float((levels[k] + levels[k + 1]) / 2)
+
+
+def start_charge_error(runs, first=10, settled=(15, 20), spread=0.03):
+    """Largest |q_k / q_settled - 1| over the first cycles after a release, over every run.
+
+    Each run holds the charges of its whole reference cycles in order from the first after the release, numbered
+    from 1; its settled charge is the mean of cycles settled[0] to settled[1], which may span at most spread of it.
+    Returns the worst error and each run's ratios q_k / q_settled over its first cycles.
+    """
+    if not runs:
+        raise MeasureError("no start runs")
+    if not (1 <= first < settled[0] <= settled[1]):
+        raise MeasureError(f"the first {first} cycles must come before the settled cycles {settled}")
+    worst, ratios = 0.0, []
+    for index, charges in enumerate(runs):
+        charges = np.asarray(charges, dtype=float)
+        if charges.ndim != 1 or charges.size < settled[1] or not np.all(np.isfinite(charges)):
+            raise MeasureError(f"start run {index}: {charges.size} cycles or a charge that is not finite, "
+                               f"{settled[1]} finite cycles needed")
+        tail = charges[settled[0] - 1:settled[1]]
+        reference = float(np.mean(tail))
+        if reference == 0 or np.any(np.sign(tail) != np.sign(reference)):
+            raise MeasureError(f"start run {index}: the settled cycles do not share one sign of charge")
+        if np.ptp(tail) > spread * abs(reference):
+            raise MeasureError(f"start run {index}: the settled cycles span {np.ptp(tail) / abs(reference):.2%} "
+                               f"of their mean, more than {spread:.0%}")
+        ratio = charges[:first] / reference
+        ratios.append(ratio)
+        worst = max(worst, float(np.max(np.abs(ratio - 1))))
+    return worst, ratios
+
+
+def settling_time(t, v, target, start, band):
+    """Time from start until v stays within band of target to the end of the run."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("time and voltage must be finite, one-dimensional and of equal length")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    if not (band > 0 and np.isfinite(target) and t[0] <= start < t[-1]):
+        raise MeasureError("the band must be positive, the target finite and the start inside the run")
+    outside = np.nonzero((np.abs(v - target) > band) & (t >= start))[0]
+    if outside.size and outside[-1] == t.size - 1:
+        raise MeasureError(f"still {v[-1] - target:+.4g} V from the target at the end of the run")
+    if not outside.size:
+        raise MeasureError("never outside the band after the start: no settling seen")
+    k = outside[-1]
+    edge = target + np.sign(v[k] - target) * band
+    return float(t[k] + (edge - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k]) - start)

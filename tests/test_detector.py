@@ -162,3 +162,71 @@ def test_refined_zero_moves_each_point_along_its_side():
         detector.refined_zero([], slopes)
     with pytest.raises(MeasureError):
         detector.refined_zero([(2e-12, 0.1e-15)], dict(up=100e-6, dn=-50e-6))
+
+
+# START AFTER WAKE
+def start_charges(first, settled=20e-15, count=20):
+    """Charges of a start run whose first cycles are given and whose later cycles all carry settled."""
+    return list(first) + [settled] * (count - len(first))
+
+
+def test_start_charge_error_reads_the_worst_first_cycle():
+    late = start_charges([19e-15, 19.8e-15])
+    early = start_charges([-21e-15], settled=-20e-15)
+    error, ratios = detector.start_charge_error([late, early])
+    assert error == pytest.approx(0.05)
+    assert ratios[0][:3] == pytest.approx([0.95, 0.99, 1.0])
+    assert ratios[1][0] == pytest.approx(1.05)
+    assert len(ratios[0]) == 10
+
+
+def test_start_charge_error_catches_a_doubled_cycle_in_either_run_and_order():
+    good = start_charges([20.2e-15])
+    doubled = start_charges([20e-15, 40e-15])
+    for runs in ([good, doubled], [doubled, good]):
+        error, _ = detector.start_charge_error(runs)
+        assert error == pytest.approx(1.0)
+    # a doubled cycle after the first ten is not a start error
+    error, _ = detector.start_charge_error([start_charges([20e-15] * 10 + [40e-15])])
+    assert error == pytest.approx(0.0)
+
+
+def test_start_charge_error_refuses_garbled_runs():
+    with pytest.raises(MeasureError):
+        detector.start_charge_error([])
+    with pytest.raises(MeasureError):
+        detector.start_charge_error([start_charges([], count=19)])
+    with pytest.raises(MeasureError):
+        detector.start_charge_error([start_charges([np.nan])])
+    with pytest.raises(MeasureError):
+        detector.start_charge_error([start_charges([20e-15] * 14 + [-20e-15])])
+    with pytest.raises(MeasureError):
+        detector.start_charge_error([start_charges([20e-15] * 19 + [21e-15])])
+    with pytest.raises(MeasureError):
+        detector.start_charge_error([start_charges([], settled=0.0)])
+    with pytest.raises(MeasureError):
+        detector.start_charge_error([start_charges([])], first=15)
+
+
+def test_settling_time_of_an_exponential_from_either_side():
+    t = np.linspace(0, 5e-6, 50001)
+    start, tau = 0.5e-6, 0.4e-6
+    rise = np.where(t < start, 0.0, 0.6 - 0.6 * np.exp(-(t - start) / tau))
+    assert detector.settling_time(t, rise, 0.6, start, 1e-3) == pytest.approx(tau * np.log(600), rel=1e-3)
+    fall = 1.2 - rise
+    assert detector.settling_time(t, fall, 0.6, start, 1e-3) == pytest.approx(tau * np.log(600), rel=1e-3)
+    assert detector.settling_time(t, rise, 0.6, start, 2e-3) == pytest.approx(tau * np.log(300), rel=1e-3)
+
+
+def test_settling_time_refuses_runs_that_never_settle_or_are_garbled():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        detector.settling_time(t, 0.59 * t / t[-1], 0.6, 0.0, 1e-3)
+    with pytest.raises(MeasureError):
+        detector.settling_time(t, np.full_like(t, 0.6), 0.6, 0.0, 1e-3)
+    with pytest.raises(MeasureError):
+        detector.settling_time(t, np.where(t > 0.5e-6, np.nan, 0.6), 0.6, 0.0, 1e-3)
+    with pytest.raises(MeasureError):
+        detector.settling_time(t[::-1], t, 0.6, 0.0, 1e-3)
+    with pytest.raises(MeasureError):
+        detector.settling_time(t, t, 0.6, 2e-6, 1e-3)

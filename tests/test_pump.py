@@ -59,3 +59,42 @@ def test_zero_search_fails_where_the_charge_never_changes_sign(monkeypatch):
     monkeypatch.setattr(pump, "detector_run", flat)
     with pytest.raises(MeasureError):
         pump.zero_search({}, None, [], 0.6, 1e-12, {}, pump.CENTRE_LEVELS_S)
+
+
+def start_table(charges, standby_a=33e-6, step=2e-12):
+    """A start run's table: the release one period after the wake, and each cycle after it carrying its charge in a
+    100 ps pulse after its reference edge."""
+    period, start = pump.PERIOD_S, pump.START_S
+    wake = start + pump.WAKE_EDGE * period + pump.LOGIC_DELAY_S
+    release = wake + period
+    stop = start + (pump.WAKE_EDGE + pump.START_CYCLES + 1.6) * period
+    t = np.arange(0, stop, step)
+    phase = (t - start) % period
+    ref = np.where((t >= start) & (phase < period / 2), 1.2, 0.0)
+    fb = np.where((t >= start) & ((t - start - 20e-12) % period < period / 2), 1.2, 0.0)
+    current = np.zeros_like(t)
+    first = int(np.ceil((release - start) / period))
+    for k, charge in enumerate(charges):
+        edge = start + (first + k) * period
+        current[(t >= edge) & (t < edge + 100e-12)] = charge / 100e-12
+    return {"time": t, "v(ref)": ref, "v(fb)": fb, "v(run)": np.where(t > release, 1.2, 0.0),
+            "v(pump_en)": np.where(t > wake, 1.2, 0.0), "i(vsense)": current,
+            "i(vdd_pump)": np.full_like(t, -standby_a)}
+
+
+def test_start_run_takes_the_cycles_after_the_release_and_the_standby_current(monkeypatch, tmp_path):
+    charges = [10e-15 + k * 1e-15 for k in range(pump.START_CYCLES)]
+    monkeypatch.setattr(pump.spice, "run", lambda *args, **kwargs: None)
+    monkeypatch.setattr(pump.spice, "read_table", lambda path: start_table(charges))
+    found, standby = pump.start_run({"vdd": 1.2}, tmp_path, [], "start", 0.0, 0.8e-12, {"c_fb": 1e-15})
+    assert found == pytest.approx(charges, rel=0.02)
+    assert standby == pytest.approx(33e-6)
+
+
+def test_start_run_refuses_a_run_without_its_release(monkeypatch, tmp_path):
+    table = start_table([10e-15] * pump.START_CYCLES)
+    table["v(run)"] = np.zeros_like(table["time"])
+    monkeypatch.setattr(pump.spice, "run", lambda *args, **kwargs: None)
+    monkeypatch.setattr(pump.spice, "read_table", lambda path: table)
+    with pytest.raises(MeasureError):
+        pump.start_run({"vdd": 1.2}, tmp_path, [], "start", 0.0, 0.8e-12, {})
