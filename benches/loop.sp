@@ -52,8 +52,12 @@ r_f2 f2_src f2 1k
 * LOGIC ON LCLK
 * With logic_sync = 1, run, pump_en and hold change logic_delay after the first rising edge of lclk that follows
 * logic_arm and at least 0.5 ns of lclk low, as the logic's flip-flops change them on wake. Each stage is a 1 F
-* integrator that charges only after time zero, since the operating point would charge it to I R.
-b_armed 0 lclk_low I = {logic_sync} * (time > {logic_arm} ? 1 : 0) * (v(lclk) < {vdd/2} ? 1 : 0)
+* integrator that charges only after time zero, since the operating point would charge it to I R. The arming comes
+* from a source, which holds its value at time zero in a DC analysis. Armed by time instead, even with logic_sync
+* at 0, the stepped start's DC sweep of temperature stopped in its first steps in the wake runs of the relock bench
+* at tt and 85 C and in the model bench's first tuning run at slow.
+v_arm arm 0 pwl(0 0 {max(logic_arm, 1p)} 0 {max(logic_arm, 1p) + 1p} 1)
+b_armed 0 lclk_low I = {logic_sync} * (v(arm) > 0.5 ? 1 : 0) * (v(lclk) < {vdd/2} ? 1 : 0)
 + * (v(lclk_low) < 1 ? 2e9 : 0)
 c_armed lclk_low 0 1
 b_count 0 lclk_high I = {logic_sync / logic_delay} * (v(lclk_low) >= 1 ? 1 : 0) * (v(lclk) > {vdd/2} ? 1 : 0)

@@ -49,7 +49,7 @@ v_f2 f2_src 0 {f2*vdd}
 r_f2 f2_src f2 1k
 
 * RELEASE AND REFERENCE
-vrun run_src 0 pwl(0 0 {release} 0 {release+50p} {vdd})
+vrun run_src 0 pwl(0 0 {run_rise} 0 {run_rise+50p} {vdd})
 rrun run_src run 1k
 vref ref_src 0 pulse(0 {vdd} {ref_delay} 50p 50p {period/2-50p} {period})
 rref ref_src REF 50

@@ -176,7 +176,7 @@ def start_run(env, folder, files, name, applied, c_vctrl, loads):
     edges = edges_file(run_folder / "edges.spice", [applied] * (WAKE_EDGE + START_CYCLES + 2), env["vdd"])
     wake = START_S + WAKE_EDGE * PERIOD_S + LOGIC_DELAY_S
     params = dict(vctrl=CENTRE_V, c_vctrl=c_vctrl, start=START_S, period=PERIOD_S, wake=wake,
-                  release=wake + PERIOD_S, t0=TRIM_CODE & 1, t1=TRIM_CODE >> 1 & 1, tstep=STEP_S,
+                  run_rise=wake + PERIOD_S, t0=TRIM_CODE & 1, t1=TRIM_CODE >> 1 & 1, tstep=STEP_S,
                   tstop=START_S + (WAKE_EDGE + START_CYCLES + 1.6) * PERIOD_S,
                   **{key: value for key, value in loads.items() if key.startswith("c_")})
     spice.run(spice.fill(START_DECK, files + [edges], params), run_folder, name, timeout_s=1200)

@@ -17,7 +17,7 @@ r_pump_en pump_en_src pump_en 1k
 vhold hold_src 0 pwl(0 {vdd} {wake} {vdd} {wake+50p} 0)
 r_hold hold_src hold 1k
 r_preset low_src preset 1k
-vrun run_src 0 pwl(0 0 {release} 0 {release+50p} {vdd})
+vrun run_src 0 pwl(0 0 {run_rise} 0 {run_rise+50p} {vdd})
 rrun run_src run 1k
 v_t0 t0_src 0 {t0*vdd}
 r_t0 t0_src t0 1k

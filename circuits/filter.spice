@@ -13,7 +13,7 @@ xn_holdb holdb hold VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; small, hold is static
 xn_preset zero preset vmid VSS sg13_lv_nmos w=40u l=0.13u  ; 40 um, drops little beside the bias block's vmid buffer, which sets the 550 pF C1's charging time
 
 * NETWORK
-xr1 net zero VSS rppd w=1u l=12.58u  ; 3.30 kohm R1, 88 kHz zero with C1, and with C2 and C3 the second pole near 6.1 MHz
+xr1 net zero VSS rppd w=1u l=11.2u  ; 2.94 kohm R1, 98 kHz zero with C1, and with C2 and C3 the second pole near 7.6 MHz; centres the landings' 1.61 to 2.30 MHz in the bandwidth rows
 * the pump's acquisition boost enters C1 directly, past R1 and the hold switch; the pump turns it off in standby
 rboost boost zero 1  ; estimate, the route from the pin to the C1 node
 xc1 zero VSS cap_cmim w=428.1u l=428.1u m=2  ; 550 pF C1, sets the zero with R1 and the held voltage's droop

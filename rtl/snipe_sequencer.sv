@@ -62,18 +62,19 @@ module snipe_sequencer (
     assign load_edges = fb_count - load_base;
 
     // PUMP TRIM
-    // Icp falls as 1/N_frac^2 in four steps over the eleven channels.
+    // Icp rises by one unit of the pump in each of four steps over the eleven channels, because the oscillator's
+    // Kvco / N falls by about 10 % from 29.000 to 30.250; a lower code carries more units.
     function automatic logic [1:0] trim_code(input logic [4:0] n, input logic [2:0] f_code);
         logic [3:0] eighths;
         eighths = {n == 5'd30, f_code};
         if (eighths < 4'd2)
-            return 2'd0;
-        else if (eighths < 4'd6)
-            return 2'd1;
-        else if (eighths < 4'd10)
-            return 2'd2;
-        else
             return 2'd3;
+        else if (eighths < 4'd6)
+            return 2'd2;
+        else if (eighths < 4'd10)
+            return 2'd1;
+        else
+            return 2'd0;
     endfunction
 
     // STATE

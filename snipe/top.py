@@ -43,9 +43,9 @@ def deck_params(entry, band, vctrl, pump_en=1, ref_delay=None, step=STEP_S, stop
         # a reference edge 200 ps before run rises, so the top's release flip-flop takes run on the next one
         ref_delay = (RELEASE_S + period - PHASE_STEP_S) % period
     # The logic never turns the pump off without holding the filter, and the pump clamps its open output to vmid.
-    # run rises at run_rise in benches/loop.sp, where the top's release cell hides a parameter named release, and at
-    # release in the model's deck.
-    params = dict(pump_en=pump_en, hold=0 if pump_en else 1, vctrl=vctrl, release=RELEASE_S, run_rise=RELEASE_S,
+    # run rises at run_rise in every deck: a parameter named release is undefined in a deck that includes the top's
+    # release cell (ngspice, "Undefined parameter [release]").
+    params = dict(pump_en=pump_en, hold=0 if pump_en else 1, vctrl=vctrl, run_rise=RELEASE_S,
                   ref_delay=ref_delay, ref_shift=0.0, ref_switch=0.0, logic_sync=0, logic_delay=300e-12,
                   logic_arm=0.0, period=period, tstep=step, tstop=stop or RELEASE_S + RUN_S)
     params.update(zip(["t0", "t1"], bits(entry["trim"], 2)))

@@ -5,10 +5,10 @@ import pytest
 
 from snipe import bandwidth, measure, spice
 
-NOMINAL = dict(icp=180e-6, kvco=400e6, n_frac=29.625, c_vctrl=0.8e-12, vctrl=0.6, vmid=0.6)
+NOMINAL = dict(icp=200e-6, kvco=450e6, n_frac=29.625, c_vctrl=0.8e-12, vctrl=0.6, vmid=0.6)
 
 # IDEAL FILTER
-R1, C1, C2, R3, C3 = 3.3e3, 550e-12, 0.5e-12, 0.89e3, 6.6e-12
+R1, C1, C2, R3, C3 = 2.94e3, 550e-12, 0.5e-12, 0.89e3, 6.6e-12
 WIRE = 4e-15  # the deck's own route load on vctrl
 
 IDEAL_FILTER = f"""* ideal elements in place of the switches and kit devices

@@ -15,14 +15,13 @@ def test_channel_ends():
     assert len(channels()) == 11
 
 
-def test_pump_trim_falls_as_the_channel_rises():
-    assert (codes(29.0)["trim"], codes(30.25)["trim"]) == (0, 3)
-    assert codes(29.0)["icp_ua"] == ICP_UA[0]
-    assert codes(30.25)["icp_ua"] == ICP_UA[3]
+def test_pump_trim_raises_the_gain_as_the_channel_rises():
+    assert (codes(29.0)["trim"], codes(30.25)["trim"]) == (3, 0)
+    assert codes(29.0)["icp_ua"] == ICP_UA[3]
+    assert codes(30.25)["icp_ua"] == ICP_UA[0]
     trims = [codes(n)["trim"] for n in channels()]
-    assert trims == sorted(trims)
-    for n in channels():
-        assert abs(codes(n)["icp_ua"] * n ** 2 / (ICP_UA[0] * 29 ** 2) - 1) < 0.025
+    assert trims == sorted(trims, reverse=True)
+    assert trims == [3, 3, 2, 2, 2, 2, 1, 1, 1, 1, 0]
 
 
 def test_trim_codes_step_by_one_unit_of_detector_gain():

@@ -120,7 +120,7 @@ module logic_harness (
     function automatic logic [1:0] trim_of(input logic [7:0] code);
         int eighths;
         eighths = (code[7:3] - 29) * 8 + code[2:0];
-        return eighths < 2 ? 2'd0 : eighths < 6 ? 2'd1 : eighths < 10 ? 2'd2 : 2'd3;
+        return eighths < 2 ? 2'd3 : eighths < 6 ? 2'd2 : eighths < 10 ? 2'd1 : 2'd0;
     endfunction
 
     // BUS
