@@ -135,16 +135,20 @@ def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
     target = env["temp"]
     nominal = spice.CORNERS.get(env["name"], {}).get("temp", 25.0)
     tried = []
-    # the nearest start first: it takes the fewest steps, each a DC point of the whole top
-    for start in sorted(dict.fromkeys(t for t in (nominal, 25.0, -20.0) if t != target),
+    # the nearest start first: it takes the fewest steps, each a DC point of the whole top. Half a degree under the
+    # target goes first: at slow and 85 C a wake run's start from the partial guess failed in the transient's
+    # operating point, and so did a DC point at 85 C itself and every sweep from 25 C and -20 C, while DC points at
+    # 84.5, 85.0001 and 85.3 C served from the same guess (hand runs); the stepping is a numerical aid only.
+    for start in sorted((t for t in dict.fromkeys((target - 0.5, nominal, 25.0, -20.0)) if t != target),
                         key=lambda t: abs(t - target)):
         tried.append(start)
         header = folder / f"{name}_start_header.spice"
         header.write_text(re.sub(r"^\.temp .*$", f".temp {start:g}", common[0].read_text(), flags=re.MULTILINE))
         start_common = [header, *common[1:]]
         steps = max(1, int(np.ceil(abs(target - start) / step_c)))
+        step = (target - start) / steps
         control = (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption rshunt=1e12\n"
-                   f"option klu\ndc temp {start:g} {target:g} {(target - start) / steps:.10g}\n"
+                   f"option klu\ndc temp {start:g} {target:g} {step:.10g}\n"
                    "wrdata steps.txt all\n.endc\n.end\n")
         try:
             nodeset = partial_guess(folder, f"{name}_start", spice.fill(DECK, start_common + [standin_top], params),
