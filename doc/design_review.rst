@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit was designed. The reviewers had no part in the plan and worked from the
 requirements and the plan alone. A second set of cases came later from a reading of the plan, the L cases from a
 review of the first loop, the M cases from a review of the model's plan, the N cases from a review of the model and
-logic as they landed, and the P cases from a review of the plan as the N cases changed it. Each case that held is
-kept here with its fix and the bench or run that covers it. Parts marked *not built yet* stand in
-``signoff/pending`` until they exist.
+logic as they landed, the P cases from a review of the plan as the N cases changed it, and the Q cases from a
+review of the repaired loop core's netlists and benches against the plan, with a reading of the plan as they changed
+it. Each case that held is kept here with its fix and the bench or run that covers it. Parts marked *not built yet*
+stand in ``signoff/pending`` until they exist.
 
 .. list-table::
    :header-rows: 1
@@ -338,3 +339,98 @@ kept here with its fix and the bench or run that covers it. Parts marked *not bu
        reference edge (doc/failures.rst).
      - row relock: relock bench at 85 C at tt, slow and fast, with the droop and leakage of the held network on
        transistors (README)
+   * - Q1
+     - The pump's mirrors started with pump_en, which rises on the release edge, and took 244 to 293 ns to come
+       within 3 % of their final currents (a deck of the bias block and the pump alone, tt and slow), so the loop's
+       first corrections after wake were missing. Starting the bias with the oscillator leaves 150 ns, too little.
+     - high
+     - The pump's reference, cascode bias and both mirrors' gates run whenever the bias block runs, standby
+       included, held by 50 pF on each mirror gate and 100 pF on each cascode bias, and pump_en gates only the
+       steering switches (NAND and NOR gates), the follower and the boost. The pump bench starts the pump from
+       standby with fb 100 ps late and early and prints the charge of each of the first ten reference cycles against
+       the settled charge, and its standby supply current (33.6 uA at tt). The first cycle still misses the settled
+       charge by 9.87 % at tt (pump bench, hand run on the pump of commit 4fb6fa0) against the 3 % of project row pump_start.
+     - project row pump_start: pump bench (open, signoff/pending); relock bench, whose wake run starts the pump's
+       steering as the transistors do
+   * - Q2
+     - The release was the logic's run from an lclk flip-flop, so every picosecond of the logic's delay after the
+       reference edge was a picosecond of wake error: at slow on band 6 at 0.656 V the worst of four phases read
+       162.3 ps with 300 ps of logic delay and 879.7 ps with 1000 ps.
+     - high
+     - A static flip-flop in the top (circuits/release.spice), clocked by REF and gated by osc_en, samples the
+       logic's run and releases the prescaler reset, the counters, the accumulator, the divide-by-4 and the
+       detector; run low or osc_en low clears it. The wake bench sweeps the logic's delay from 0.3 to 3 ns after the
+       lclk edge. Over 0.3 to 3 ns the worst wake error of four phases changes by at most 0.05 ps at slow (band 6,
+       0.656 V, 85 C: 218.1 ps, the release 321.1 ps after its reference edge) and 0.14 ps at fast (band 2, 0.6581
+       V, -20 C: -336.5 ps, 175.8 ps), against the 5 ps allowed (wake bench, schematic, hand runs on commits
+       904fcdc and 5a4bafc with the deck repairs of doc/failures.rst).
+     - wake bench sweep at slow and fast (hand runs, README); row relock
+   * - Q3
+     - R1 (C2 + C3) placed the filter's second pole at 2.76 MHz, inside the bandwidth rows, and the slow corner
+       peaked 1.384 dB with 51.1 degrees of margin; with the cold end's 8 % more Kvco it would peak 1.61 dB.
+     - high
+     - R1 2.94 kohm, C1 550 pF, C2 0.5 pF, R3 0.89 kohm and C3 6.6 pF, with the pump's output legs at sixteen
+       times their diodes (detector gain about 180 to 240 uA at the landings): the second pole sits near 7.6 MHz
+       with nominal passives. The model bench prints the smallest phase margin of its linear loop over every
+       landing. Its linear loop at tt, slow and fast reads 1.888 to 2.158, 1.982 to 2.308 and 1.634 to 1.867 MHz,
+       at most 0.656 dB of peaking and at least 67.6 degrees of margin (hand runs on commit 4fb6fa0, loop model
+       fitted to the schematic).
+     - rows bandwidth_low, bandwidth_high, peaking and project row phase_margin: model bench; the crossings'
+       linear loop (doc/crossings.rst)
+   * - Q4
+     - The output buffer bench drove the buffer from 1.5 times the oscillator buffer's swing at a common mode
+       0.23 V too low, so output_swing was signed on the wrong drive.
+     - high
+     - *Not built yet*: the bench is to drive the output buffer from the oscillator buffer itself, with the
+       prescaler's input as its other load.
+     - row output_swing; outbuf_drive in signoff/pending
+   * - Q5
+     - L5's largest Vce of the prescaler's npn13G2 (1.57 V in the supply ramp at fast, against 1.5 V) is neither
+       a row nor listed.
+     - medium
+     - *Not built yet*: the divider bench is to print the largest Vce as a project row.
+     - prescaler_vce in signoff/pending
+   * - Q6
+     - A reference gap of 40 to 140 ns inside a search window ends the start-up with search failed and the loop
+       open, with no retry.
+     - high
+     - *Not built yet*: a gap over about 10 ns is to be flagged and re-arm the search from its first bit.
+     - search_reference_gap in signoff/pending
+   * - Q7
+     - The divider miscounts at 6.0 GHz at the slow and cold crossing, which the sign-off did not run.
+     - high
+     - The locked divider_speed row now runs at both temperature ends. *Not built yet*: the mode shifter, converter
+       and counters mended.
+     - row divider_speed (open at the cold end of slow and the hot end of fast, signoff/pending)
+   * - Q8
+     - The low second pole compressed the bandwidth's spread; moved out of band, the loop gain's spread (Kvco 340
+       to 510 MHz/V with the detector gain's spread) exceeds the 1.67:1 between the bandwidth rows, which the 2-bit
+       trim cannot follow.
+     - high
+     - Kvco made flatter at the landings: the varactor slices are 22, 13, 9, 8 and 20 units (were 14, 9, 9, 9 and
+       18) with the fixed tank capacitor at 452 fF, and the vco bench prints Kvco over 0.40 to 0.80 V on the landing
+       band as two ratios. Kvco still does not grow as f^3 over the bands, as the trim assumed: at equal vctrl it
+       falls from the lowest channel's band to the highest channel's (500, 492 and 471 MHz/V on bands 5, 6 and 7 at
+       slow), so the trim now raises the detector gain with the channel, from 29 units on 29.000 to 32 on 30.250,
+       and R1 is 2.94 kohm. The landings then span 1.634 to 2.308 MHz over the three corners (1.41:1), against
+       1.725 to 2.753 MHz with the old trim and R1 3.30 kohm (model bench, hand runs; doc/failures.rst). C3 stays
+       6.6 pF for the ripple.
+     - rows bandwidth_low, bandwidth_high, peaking, phase_margin; vco bench figures kvco_flat_ratio,
+       kvco_wide_ratio, kvco_mid_mhz_v
+   * - Q9
+     - The CPU budget left out the pump view bench and the divider's second temperature end.
+     - medium
+     - *Not built yet*: relock is to fit the model at 85 C only where its choice of channel needs it, within 15 CPU
+       minutes a corner, and the budget table is to carry every bench.
+     - the CPU table of the README; ci_budget in signoff/pending
+   * - Q10
+     - With REF stopped in standby, the reference divider's TSPC node floats to mid level and draws 26.2 uA.
+     - high
+     - *Not built yet*: every node of the divider held at a rail with its clock stopped in either state.
+     - refdiv2_stopped in signoff/pending; row standby_current
+   * - Q11
+     - The logic has no clock gating, so 209 flip-flops switch in standby, some 0.6 mA.
+     - high
+     - *Not built yet*: lclk gated with sg13g2_lgcp_1 to every flip-flop that standby does not need, and the
+       standby budget written block by block.
+     - logic_clock_gate in signoff/pending; row standby_current

@@ -655,3 +655,99 @@ Relock in the sign-off:
   model ("Unable to find definition of model"). The bench runs its grid points side by side in one folder, and each
   run wrote the folder's .spiceinit in place, so a run that started while another rewrote it read an empty file. A
   run now writes it under its own name and renames it over the shared one, and only when it differs.
+
+Wake path, pump start and filter margin
+---------------------------------------
+
+Release flip-flop:
+
+- The release flip-flop's slave kept whatever state the operating point gave it while REF rested low, and an
+  initial condition that set it low made the stand-in operating point of the loop deck fail at slow on band 6. run
+  low now clears the slave as osc_en low does, so the latch has one state before the first reference edge and the
+  deck needs no initial condition on it.
+
+Pump start (review Q1):
+
+- With the mirrors' gates biased in standby and only the steering switched at wake, the output legs' channels still
+  drew their charge from the gates: pg and ng moved by 25 to 30 mV and vcn by 80 mV, and took 30 to 200 ns to
+  return, which moved UP and DN and their balance over the first 20 reference cycles. 50 pF now hold each mirror
+  gate and 100 pF each cascode bias.
+- The follower's cascode gate vcb fell from its standby level through its 2 uA sink alone and took 100 ns. The sink
+  now carries 16 uA.
+- Gating the steering switches with NAND and NOR gates moved the detector's zero by +29.5 ps. The UP gates pull down
+  through 3 um and the DN gates pull up through 1.3 um, so that both switches turn on and off together; the pump
+  bench then reads the zero at -3.32, -1.74 and +4.48 ps at tt, slow and fast (hand runs).
+- With fifteen times the diodes in the output legs the detector gain fell short of the filter's need; the legs are
+  sixteen times the diodes (slopes about the zero 189.5 and 194.5 uA at tt, 166.7 and 169.1 at slow, 208.7 and
+  206.7 at fast, pump bench, hand runs).
+- The first reference cycle after wake still carried 0.895 of the settled charge with fb 100 ps late at tt:
+  start_charge_error_pct read 10.50, 16.27 and 7.72 % at tt, slow and fast, 11.49 at slow_cold and 20.33 at
+  fast_hot, against 3 % (pump bench, hand runs on the pump of commit dd7ad29), and 9.87 % at tt with the follower's
+  output parked through a weak device (below); cycles 2 to 10 are within 1.5 % at tt. What is left is the
+  steering's and the follower's own start. Three follower designs were tried, the one in the netlist among them (a
+  faster follower that parks x and its mirror at ng in standby), and none brought the first cycle within 3 %; the
+  row stands open.
+- The pump bench's preset deck of C1 from 0 V stopped at slow with the oscillator's varactors on vctrl; a 2.7 pF
+  capacitor stands in for them there. The bias block's vmid buffer presets the 550 pF C1 from 0 V to within 1 mV of
+  vmid in 2.91, 4.17 and 2.16 us at tt, slow and fast, with vmid sagging up to 565 mV on the way, against the 450 ns
+  from the oscillator's start to the first search window (signoff/pending, vmid_preset).
+
+Filter and loop gain (reviews Q3, Q8):
+
+- With R1 3.30 kohm, C1 550 pF and C2 0.5 pF, and the trim falling as 1 / N_frac^2, the model bench's linear loop
+  read 2.225 to 2.753 MHz at slow (85 C), 1.988 to 2.613 at tt and 1.725 to 2.390 at fast (-20 C), with at least
+  64.2 degrees of margin (hand runs on commit 5a4bafc with the deck repairs below): bandwidth_high missed at slow.
+  A linear estimate over the landings before it had used the pump bench's slope at 0.60 V (166.7 uA at slow),
+  below the 175 to 204 uA that the landings' own slopes read there. Two causes spread the landings: the slope about
+  the lock point falls as vctrl rises (from 204 uA at 0.46 V to 175 uA at 0.75 V at slow, per unit of the pump
+  15 %, against 6 % at fast), and Kvco at equal vctrl falls from the lowest channel's band to the highest channel's
+  (500, 492 and 471 MHz/V on bands 5, 6 and 7 at slow near 0.64 V; 443, 429 and 408 on bands 1, 2 and 3 at fast
+  near 0.61 V), where a tank with one varactor would give 13.5 % more. The trim, which cut the gain by 10 % from
+  29.000 to 30.250 for an f^3 that the oscillator does not show, therefore widened the spread within each corner
+  (1.24:1 at slow, 1.39:1 at fast). The trim now raises the gain by the same steps (29 units on 29.000 and 29.125,
+  32 on 30.250), and R1 is 2.94 kohm, which centres the landings: 1.888 to 2.158 MHz at tt, 1.982 to 2.308 at
+  slow and 1.634 to 1.867 at fast, at most 0.656 dB of peaking and at least 67.6 degrees of margin (hand runs on
+  commit 4fb6fa0). The slope's fall with vctrl at slow, the pump's headroom at 1.14 V, is left as it is.
+
+Oscillator drift at the preset (row vco_drift):
+
+- The loop bench at tt on the blocks of commit 5a4bafc read 0.949 MHz of drift from 10 to 40 ns against 0.3 MHz
+  (0.143 MHz in the sign-off run of CI on 0e2f462). Hand runs of its drift deck with more nodes saved, and with one
+  block at a time taken back to commit cd0dc14, put 0.255 MHz on the old pump, 0.823 on the old filter and 0.978 on
+  the old oscillator: over the window vmid rose 1.02 mV and the varactor ladder's top level 1.41 mV, and vctrl fell
+  0.55 mV. The deck starts with the pump on and turns it off after 150 ps, and the pump's turn-off now parks the
+  follower's output, with its 5 pF, on vmid: about 0.3 pC went into vmid within a few ns. Three repairs of the park
+  were tried: the follower's output parked on vpark (0.381 MHz), not parked (0.361 MHz, but the pump bench's first
+  cycle after wake then missed its charge by 102 % at tt, because idle starts wherever a deck's operating point
+  leaves it), and parked through a weak device of 0.15 um by 10 um (0.403 MHz, with the pump bench's first cycle at
+  9.87 % at tt), which is the one in the netlist. With R1 2.94 kohm the loop bench at tt reads 0.411 MHz (hand run
+  on commit 4fb6fa0). What is left is vctrl: the oscillator's start lifts vctrl by about 1.5 mV within 2 ns, and
+  that step relaxes into C1 through R1 and R3 with a time constant near 30 ns, inside the 10 to 40 ns window (it
+  was near 60 ns with R1 7.7 kohm, where the same step gave 0.30 mV over the window against 0.59 mV now). A fourth
+  try, C3 of 10 pF with the weak park, read 0.306 MHz (hand run at tt on commit 4fb6fa0's top); it would lower the
+  loop's second pole to about 5 MHz and was not taken. The row stands open (signoff/pending).
+
+Decks:
+
+- A parameter named release is undefined in a deck that includes the release cell ("Undefined parameter
+  [release]"): the loop bench's model runs and the pump bench's start runs, whose decks still raised run at
+  release, stopped at their first run once the cell was in the netlist. Every deck now raises run at run_rise.
+- The loop deck's logic stimulus armed its first integrator from time. With it, even with logic_sync at 0, the
+  stepped start's DC sweep of temperature stopped in its first steps (a time step too small in the bias block's
+  npn13G2) in every wake run of the relock bench at tt and 85 C and in the model bench's first tuning run at slow,
+  whose partial starts also failed. The arming now comes from a source, which holds its value at time zero in a DC
+  analysis, and the same sweeps run from 25 C to 85 C (hand runs).
+- At slow and 85 C a wake run of the wake bench (band 6, 0.656 V) still found no operating point: the partial start
+  failed in the transient's operating point, the DC point at 85 C from the partial guess failed, and so did the
+  sweeps from 25 C and -20 C, while DC points at 84.5, 85.0001 and 85.3 C from the same guess served. The stepped
+  start now takes a DC point half a degree under the target first and carries it to the target in one step; the
+  same wake run then starts (hand run).
+
+Model's correction (row model_correction):
+
+- A pump view with 0.7 of the fitted gain, in the loop bench's model run at tt against the same transistor run (hand
+  run on the loop bench's run folder of commit 5a4bafc with the deck repairs above, schematic), corrects 35.4 ps of
+  the 200 ps step where the transistors correct 46.3 ps: correction_difference_pct reads 23.56 % against the 10 %
+  of the row, while its per-cycle agreement reads 8.39 %, under the 20 % of model_agreement. The fitted view reads
+  4.22 % and 3.33 % in the same run. The row therefore fails a view with 30 % too little gain, which the agreement
+  alone could not.
