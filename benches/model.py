@@ -56,7 +56,8 @@ def run_model_bench(env, folder, linear_only=False):
         print(f"* {n_frac:.3f}: band {band}, vctrl {place['vctrl']:.3f} V, Kvco "
               f"{place['kvco'] / 1e6:.0f} MHz/V, slope about its lock point {slope * 1e6:.1f} uA, bandwidth "
               f"{response['bandwidth_hz'] / 1e6:.3f} MHz, peaking {response['peaking_db']:.2f} dB, margin "
-              f"{response['phase_margin_deg']:.1f} deg, static error {errors[n_frac, band] * 1e12:+.1f} ps")
+              f"{response['phase_margin_deg']:.1f} deg, static error {errors[n_frac, band] * 1e12:+.1f} ps",
+              file=sys.stderr)
     worst = bandwidth.worst(results)
     worst_static, worst_band = loopmodel.worst_static(errors)
     print(f"* worst channels: lowest bandwidth {worst['bw_min'][1]:.3f}, highest {worst['bw_max'][1]:.3f}, "

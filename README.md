@@ -22,14 +22,14 @@ accumulation varactor (svaricap) stops a transient above 50 °C.
 
 ## Results
 
-The loop core was repaired after the design review of the model and logic landing (cases N1 to N8 and P1 to P5 in
-doc/design_review.rst): the detector and pump hold the zero of net charge within a few ps over 0.40 to 0.80 V, the
-filter has its drawn C3, the oscillator's bias settles within a few ns of its start, the logic honours a CHANNEL
-write and a standby request on every edge, and the pump has an acquisition boost into C1 that the logic runs from
-the loop's closing until lock. Every figure below comes from the schematic or from the loop model fitted to it (no
-block is drawn yet), and names the run that made it. "CI" is the sign-off run of `.ci/run` on a clean clone of
-commit 0e2f462, with every bench at the corners that the locked rows name. Rows that miss stand in signoff/pending
-with their causes.
+The wake path, the pump's start and the filter were mended after the review of the repaired loop core (cases Q1
+to Q11 in doc/design_review.rst): a release flip-flop in the top retimes the logic's run on REF, the pump's
+reference, cascode bias and mirror gates run whenever the bias block runs, the filter's second pole sits near
+7.6 MHz (R1 2.94 kohm, C1 550 pF, C2 0.5 pF, R3 0.89 kohm, C3 6.6 pF) with about 2.2 times the detector gain, the
+oscillator's Kvco is flatter over its tuning range, and the pump trim raises the detector gain with the channel.
+Every figure below comes from the schematic or from the loop model fitted to it (no block is drawn yet), and names
+the run that made it. "CI" is the sign-off run of `.ci/run` on a clean clone of commit ff606f5, with every bench at
+the corners that the locked rows name. Rows that miss stand in signoff/pending with their causes.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -118,9 +118,33 @@ minutes and 330 CPU minutes aimed at (signoff/pending, ci_budget).
   At tt and 85 C 29.125, 29.625 and 30.250 each land on either of two bands (the search's counts decide near the
   middle between them). On commit 6686334 fast read 2.065 us, with 4.73 nA of leakage from the pump's floating boost
   cascodes and a model detector that met an extra reference edge after a negative wake error (doc/failures.rst).
-- A pump view with 0.7 of the fitted gain gives 12.41 % of per-cycle agreement at tt against 6.16 % for the fitted
-  view (loop bench's model run, first-cut pump, schematic), so twenty reference cycles cannot fail a 30 % gain
-  error against the 20 % row (review P1); the item stands open.
+- A pump view with 0.7 of the fitted gain, in the loop bench's model run at tt against the same transistor run
+  (loop model fitted to the schematic, run folder of commit 5a4bafc with the deck repairs of doc/failures.rst),
+  corrects 35.4 ps of the 200 ps step against the transistors' 46.3 ps: correction_difference_pct 23.56 % against
+  the 10 % of row model_correction, while its per-cycle agreement reads 8.39 %, under model_agreement's 20 %. The
+  fitted view reads 4.22 % and 3.33 % (review P1).
+- The wake bench's sweep of the logic's delay from 0.3 to 3 ns after the lclk edge (`python3 -m benches.wake wake
+  --band B --vctrl V`, schematic), with the top's release flip-flop retiming run on REF:
+
+  | corner | landing | worst wake error of four phases | largest change over the sweep | release after its REF edge | run |
+  |---|---|---|---|---|---|
+  | slow, 85 C | band 6, 0.656 V | +218.1 ps | 0.05 ps | 321.1 ps | commit 904fcdc |
+  | fast, -20 C | band 2, 0.6581 V | -336.5 ps | 0.14 ps | 175.8 ps | commit 5a4bafc with the deck repairs |
+
+  Before the flip-flop, the same slow landing gave 162.3 ps with 300 ps of logic delay and 879.7 ps with 1000 ps
+  (review Q2).
+- The pump bench's start from standby (schematic): the first reference cycle after wake misses the settled charge
+  by 9.87 % at tt with fb 100 ps late (pump of commit 4fb6fa0), and by 10.50, 16.27 and 7.72 % at tt, slow and
+  fast, 11.49 % at slow_cold and 20.33 % at fast_hot on the pump of commit dd7ad29, against the 3 % of row
+  pump_start (open); cycles 2 to 10 are within 1.5 % at tt. The pump draws 33.6, 30.6 and 37.4 uA in standby at
+  tt, slow and fast (its reference, cascode bias and mirror gates run with the bias block).
+- The loop bench's drift deck at tt reads 0.411 MHz from 10 to 40 ns (commit 4fb6fa0) against the 0.3 MHz of row
+  vco_drift (open): the oscillator's start lifts vctrl by about 1.5 mV, which relaxes into C1 with a time constant
+  near 30 ns (doc/failures.rst).
+- The relock bench at 85 C on commit 904fcdc (hand runs; loop model with the droop and wake error of the schematic):
+  slow relocks 29.875 on band 7 in 0.320 us (wake error +159.9 ps, droop +0.04 mV, 25.3 CPU minutes) and fast
+  30.250 on band 4 in 0.980 us (wake error -437.7 ps, droop +0.11 mV, 38.5 CPU minutes); at tt on commit 5a4bafc
+  with the deck repairs, 29.125 on band 4 in 0.520 us.
 - `make cold-start` on the views fitted at tt to commit c789188: 10.40 us on 29.625 with 0 failures (loop model
   with the logic and the acquisition boost), against 19.88 us without the boost on earlier blocks.
 - The pump bench at the crossings (schematic, on commit a6e9ff8, before the boost and the 22-unit reference):
@@ -200,7 +224,7 @@ standby and watches the reference from the feedback domain.
 | cold start | enable: bias, 1.5 us wait, oscillator and CML with vctrl preset to vmid, dividers 150 ns later, band search of three or four windows of 384 reference cycles, loop closed on one edge with the acquisition boost, lock after 64 clean logic cycles, boost off | 8.99 to 10.36 us to the lock flag over the logic bench's cases (logic bench, loop model fitted at tt, CI) |
 | channel change | CHANNEL write, in any state: load strobe timed to fb, the loop opened and preset, the search repeated, lock qualified again; a write that lands while a search starts or on the last edge of wake is held as pending and honoured | |
 | standby | with the loop closed, pump off and filter held, then oscillator, CML and dividers stopped one cycle later; from any start-up state, everything stopped at once, and no output leaves its standby level while standby is set; bias, reference divider and the standby controller keep running | |
-| wake | oscillator and CML on, 150 ns later dividers and the detector's reference input released on one lclk edge with the pump and the filter; a pending search (set on enable and every CHANNEL write) starts again from its first bit | |
+| wake | oscillator and CML on; 150 ns later the logic raises run on one lclk edge with the pump and the filter, and the top's release flip-flop passes it to the dividers and the detector on the next REF edge; a pending search (set on enable and every CHANNEL write) starts again from its first bit | |
 | reference lost | a counter in the fb4 domain, cleared by lclk's toggles, flags a missing reference after 8 fb4 cycles, turns the pump off and holds the filter without the logic clock | pump off about 200 ns after the reference stops |
 
 The logic bench (`make logic`) runs the harness benches/logic/harness.sv around the RTL in the loop model fitted
