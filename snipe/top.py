@@ -146,9 +146,8 @@ def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
         header.write_text(re.sub(r"^\.temp .*$", f".temp {start:g}", common[0].read_text(), flags=re.MULTILINE))
         start_common = [header, *common[1:]]
         steps = max(1, int(np.ceil(abs(target - start) / step_c)))
-        step = (target - start) / steps
         control = (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption rshunt=1e12\n"
-                   f"option klu\ndc temp {start:g} {target:g} {step:.10g}\n"
+                   f"option klu\ndc temp {start:g} {target:g} {(target - start) / steps:.10g}\n"
                    "wrdata steps.txt all\n.endc\n.end\n")
         try:
             nodeset = partial_guess(folder, f"{name}_start", spice.fill(DECK, start_common + [standin_top], params),
