@@ -14,8 +14,9 @@ xn_clamp out enb vmid VSS sg13_lv_nmos w=0.5u l=0.5u  ; small and long, leaks li
 * The follower's output, idle, is parked on vmid through a weak, long device, so that the 5 pF of the follower's
 * output take about a microsecond to reach vmid (an estimate from the device's size, not simulated). Parked through
 * 0.5 um at 0.13 um they put about 0.3 pC into vmid within a few ns each time the pump turned off, and vmid and the
-* varactor ladder rose 1 mV over the next 40 ns (0.95 MHz of drift at tt, loop bench). Not parked at all, idle started wherever a deck's operating point left
-* it, and the first cycle after wake missed its charge by 102 % (pump bench at tt).
+* varactor ladder rose 1 mV over the next 40 ns (0.95 MHz of drift at tt, loop bench). Not parked at all, idle
+* started wherever a deck's operating point left it, and the first cycle after wake missed its charge by 102 %
+* (pump bench at tt).
 xn_idle idle enb vmid VSS sg13_lv_nmos w=0.15u l=10u  ; weak and long, about a microsecond with the follower's 5 pF by estimate
 
 * CASCODE BIAS
