@@ -168,6 +168,15 @@ def zero_search(env, folder, files, vctrl, c_vctrl, loads, first):
     raise measure.MeasureError(f"no zero at {vctrl} V within {SEARCH_RUNS} runs: {points}")
 
 
+def bias_guess(folder, files):
+    """Node voltages inside the bias block, and its vmid, at the bias deck's operating point, run in folder."""
+    values = spice.operating_point(spice.fill(BIAS_DECK, files), folder, "bias_op")
+    guess = {key: value for key, value in values.items() if key.startswith("xbias.") or key == "vmid"}
+    if "vmid" not in guess or len(guess) < 10:
+        raise measure.MeasureError(f"the bias deck's operating point gave {len(guess)} of the bias block's nodes")
+    return guess
+
+
 def start_run(env, folder, files, name, applied, c_vctrl, loads):
     """Charge of each whole reference cycle after the release of a start from standby with fb at one applied phase,
     and the pump's supply current in standby before the wake."""
@@ -179,7 +188,11 @@ def start_run(env, folder, files, name, applied, c_vctrl, loads):
                   run_rise=wake + PERIOD_S, t0=TRIM_CODE & 1, t1=TRIM_CODE >> 1 & 1, tstep=STEP_S,
                   tstop=START_S + (WAKE_EDGE + START_CYCLES + 1.6) * PERIOD_S,
                   **{key: value for key, value in loads.items() if key.startswith("c_")})
-    spice.run(spice.fill(START_DECK, files + [edges], params), run_folder, name, timeout_s=1200)
+    # the solver starts the bias block from its own operating point: from nothing, the start deck's operating point
+    # failed at slow and 85 C on a pump with one trim leg resized (the pump_trim_leg fault's copy)
+    guess = run_folder / "bias_nodeset.spice"
+    guess.write_text(spice.nodeset(bias_guess(run_folder, files)))
+    spice.run(spice.fill(START_DECK, files + [edges, guess], params), run_folder, name, timeout_s=1200)
     table = spice.read_table(run_folder / "start.txt")
     t = table["time"]
     half = env["vdd"] / 2

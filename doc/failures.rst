@@ -743,6 +743,34 @@ Decks:
   start now takes a DC point half a degree under the target first and carries it to the target in one step; the
   same wake run then starts (hand run).
 
+- Under the pump_trim_leg fault's patch, which draws the second trim leg with four units, the pump bench's start
+  run with fb late found no operating point at slow and 85 C (gmin and source stepping failed, then a time step too
+  small in the bias block's npn13G2), so the bench printed no trim figure and the fault went uncaught in the
+  sign-off run of CI on ff606f5. The start runs now start the bias block from its own operating point, taken from
+  the bias deck, and the same patched run gives trim_step_error_pct 185.43 % against the 20 % of pump_trim_steps
+  (hand run at slow, schematic); the unpatched pump reads 9.87 % on its first cycle at tt as before.
+
+Pump view's slope about the zero (row model_pump_slope):
+
+- The sign-off run of CI on ff606f5 read 4.4 to 8.48 % against 3 %, worst at fast. The same bench at fast on commit
+  5a4bafc, before the trim was reversed, reads 9.55 % (hand run), so the miss came with the pump of commit dd7ad29,
+  whose steering switches take their gates through NAND and NOR gates and whose legs carry 2.7 times the current.
+  The transistors' slope about the zero is 231.7 uA at fast against 201.0 uA UP and 220.8 uA DN far from it (hand
+  run on cc6a98c), and a sweep in 10 ps steps over 280 ps reads 235.4 uA within 25 ps of the zero against 212.5
+  and 199.5 uA beyond 70 ps, 1.143 times their mean. The kinked view cannot follow a slope that is steeper at the
+  zero than on either side, and its fitted kink wanders to 83.5 ps. About half of the excess is in the detector's
+  outputs: near the zero the difference of the UP and DN widths grows 1.045 ps per ps of phase, 1.056 at the
+  switches' gates. A fit of the charge to the UP and DN widths leaves a residual bump of 0.45 fC over 0 to 40 ps,
+  the other half.
+- First attempt: the detector's output drivers doubled (6 um and 3 um), since the gated switches, the boost gates
+  and the reset gate load each output with 11 to 13 um of gate. The ratio rose to 1.187 and the zero moved by
+  +27 ps (hand run at fast, transistor sweep on a copy of the cells).
+- Second attempt: the output drivers three times as wide and the first stages doubled. The ratio rose to 1.247 and
+  the zero moved by +47 ps.
+- Third attempt: the reset gate's series PMOS pair split into two pairs in swapped order, so that neither input
+  always switches the device next to the output. The ratio read 1.144, no change, so the stack order is not the
+  cause. The row stands open with its best figure, 4.4 to 8.48 % (signoff/pending).
+
 Model's correction (row model_correction):
 
 - A pump view with 0.7 of the fitted gain, in the loop bench's model run at tt against the same transistor run (hand
