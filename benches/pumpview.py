@@ -17,6 +17,10 @@ VIEW_STEP_S = top.SWEEP_STEP_S / 5
 VIEW_CYCLES = 5 * (top.SWEEP_CYCLES - 1) + 1
 VIEW_FINE_STEP_S = 1e-12
 VIEW_FINE_CYCLES = round(2 * top.FINE_REACH_S / VIEW_FINE_STEP_S) + 1  # 71 cycles over the fine reach's span
+# The view's detector edges fall on the analog time points, so at the loop's step its charge against phase is a
+# staircase of 3.3 ps treads, and a least-squares slope over 50 ps about the zero read 3 to 5 % low at every corner
+# (doc/failures.rst). Its sweeps run at a quarter of that step.
+VIEW_TSTEP_S = top.STEP_S / 4
 
 
 def placeholder_oscillator():
@@ -47,7 +51,7 @@ def main():
     views = {}
     for trim, sweep in zip(trims, sweeps):
         view = views[trim] = loopmodel.view_sweep(folder, model_files, params, trim, VCTRL_V, sweep["phase"][0],
-                                                  VIEW_STEP_S, VIEW_CYCLES)
+                                                  VIEW_STEP_S, VIEW_CYCLES, tstep=VIEW_TSTEP_S)
         slope_pct, offset_pct, mine = loopmodel.pump_agreement((sweep["phase"], sweep["charge"]), view, fit["kink"])
         worst_slope = max(worst_slope, slope_pct)
         worst_offset = max(worst_offset, offset_pct)
@@ -63,7 +67,7 @@ def main():
     delay = view_coarse[0][0] - coarse["phase"][0] - VIEW_STEP_S  # measured against the applied first phase
     first = view_zero - top.FINE_REACH_S - VIEW_FINE_STEP_S - delay
     view_fine = loopmodel.view_sweep(folder, model_files, params, entry["trim"], VCTRL_V, first, VIEW_FINE_STEP_S,
-                                     VIEW_FINE_CYCLES, name="view_fine")
+                                     VIEW_FINE_CYCLES, name="view_fine", tstep=VIEW_TSTEP_S)
     lock_pct, mine, theirs = loopmodel.lock_slope_agreement(
         top.merged_sweep(coarse, fine),
         top.merged_sweep(dict(phase=view_coarse[0], charge=view_coarse[1]), dict(phase=view_fine[0],

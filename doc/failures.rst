@@ -769,7 +769,18 @@ Pump view's slope about the zero (row model_pump_slope):
   the zero moved by +47 ps.
 - Third attempt: the reset gate's series PMOS pair split into two pairs in swapped order, so that neither input
   always switches the device next to the output. The ratio read 1.144, no change, so the stack order is not the
-  cause. The row stands open with its best figure, 4.4 to 8.48 % (signoff/pending).
+  cause.
+- Fourth attempt, on the view: its fit gains a slope of its own within 50 ps of the kink (i_mid, which flows while
+  one pulse runs alone, for 50 ps at most), so that the view follows the transistors' steeper charge about the zero.
+  A fit of that form to the coarse sweep at fast puts the kink at 33.3 ps instead of 83.5 ps, and its line's slope
+  about the zero lies within 1.4 % of the transistors' at tt, slow and fast. The view itself still read 2.4 to 4.6 %
+  low in the bench: its detector edges fall on the analog time points, so at the loop's step of 3.3 ps its charge
+  against phase is a staircase, and the bench's least-squares slope over 50 ps about the zero reads low on it. The
+  fine sweep's deck at tt read 204.7 uA at the loop's step and 211.2 uA at a quarter of it, against 212.1 uA on the
+  transistors, so the bench now sweeps the view at a quarter of the loop's step. With 1 ps edges on the new term a
+  sweep at that step stopped on a time step too small at fast, and the term's gate has 5 ps edges. The pump view
+  bench then reads 0.55 % at tt, 1.64 % at slow (hand runs with 1 ps edges on the term) and 1.78 % at fast (5 ps
+  edges), against 3 %.
 
 Model's correction (row model_correction):
 

@@ -2,9 +2,9 @@
 .param b0=0
 .param b1=0
 .param b2=1
-.param b_dn=0.0007633474109
-.param b_off=2.266810807e-06
-.param b_up=0.0007936853682
+.param b_dn=0.0007639909025
+.param b_off=2.620377875e-06
+.param b_up=0.0007931981586
 .param bias_delay=1.56589978e-06
 .param c_vctrl=7.699699814e-13
 .param f0=1
@@ -13,12 +13,14 @@
 .param fb_in_delay=1e-12
 .param fb_rise=8.112024784e-11
 .param hold=0
-.param i_dn=0.0002011475759
-.param i_off=3.053279691e-06
-.param i_up=0.000179246183
+.param i_dn=0.0002013867073
+.param i_mid=-1.294345412e-06
+.param i_off=3.096235588e-06
+.param i_up=0.0001799578451
 .param logic_arm=0
 .param logic_delay=3e-10
 .param logic_sync=0
+.param mid_reach=5e-11
 .param osc_f0_0=5475466287
 .param osc_f0_1=5565094409
 .param osc_f0_2=5663184696
@@ -57,7 +59,7 @@
 .param pump_en=1
 .param pump_units=30
 .param ref_delay=2.8e-09
-.param ref_in_delay=4.563382338e-11
+.param ref_in_delay=4.747563512e-11
 .param ref_shift=0
 .param ref_switch=0
 .param release_delay=1e-12
@@ -71,4 +73,4 @@
 .param tstop=6.03e-07
 .param vctrl=0.6993074668
 .param vmid=0.598095
-.param window=4.371338234e-10
+.param window=4.389756351e-10

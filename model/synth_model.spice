@@ -144,15 +144,24 @@ areset [both ~run_d] reset detector_or
 * PUMP
 aready [pump_en_d bias_ready_d] pump_ready_d detector_and_fast
 aenable [up_d dn_d pump_ready_d] [up_on dn_on en_on] pump_gate
-* the trim legs scale both currents, 29 to 32 units of the pump's mirror
-bpump VSS cpout I = v(en_on) * ({i_up} * v(up_on) - {i_dn} * v(dn_on) + {i_off})
-+ * (32 - v(t0) / {vdd} - 2 * v(t1) / {vdd}) / {pump_units}
+* The transistors' charge is steeper within mid_reach of the kink, so i_mid flows while one pulse runs alone, for
+* mid_reach at most.
+aupheld up_d up_held_d mid_delay
+adnheld dn_d dn_held_d mid_delay
+aupmid [up_d ~dn_d ~up_held_d] upmid_d detector_and_fast
+adnmid [dn_d ~up_d ~dn_held_d] dnmid_d detector_and_fast
+amid [upmid_d dnmid_d] [upmid_on dnmid_on] mid_gate
+* the trim legs scale every current, 29 to 32 units of the pump's mirror
+bpump VSS cpout I = v(en_on) * ({i_up} * v(up_on) - {i_dn} * v(dn_on) + {i_mid} * (v(upmid_on) - v(dnmid_on))
++ + {i_off}) * (32 - v(t0) / {vdd} - 2 * v(t1) / {vdd}) / {pump_units}
 * the acquisition boost, into C1 while fast is high, fitted to the transistors' own boost charge
 bboost VSS boost I = v(en_on) * v(fast) / {vdd} * ({b_up} * v(up_on) - {b_dn} * v(dn_on) + {b_off})
 + * (32 - v(t0) / {vdd} - 2 * v(t1) / {vdd}) / {pump_units}
 rup_on up_on VSS 1meg
 rdn_on dn_on VSS 1meg
 ren_on en_on VSS 1meg
+rupmid_on upmid_on VSS 1meg
+rdnmid_on dnmid_on VSS 1meg
 
 * LOCK WINDOW
 * a cycle is flagged when an UP or DN pulse outlasts the window, and the flag is sampled on the falling REF edge

@@ -34,3 +34,7 @@
 .model window_delay d_buffer(rise_delay={window} fall_delay=1e-12)
 .model window_clear d_buffer(rise_delay=50e-12 fall_delay=1e-12)
 .model pump_gate dac_bridge(out_low=0 out_high=1 t_rise={pump_edge} t_fall={pump_edge})
+.model mid_delay d_buffer(rise_delay={mid_reach} fall_delay=1e-12)
+* the mid gate's edges are 5 ps, since with 1 ps edges a view sweep at a quarter of the loop's step stopped on a
+* time step too small
+.model mid_gate dac_bridge(out_low=0 out_high=1 t_rise=5e-12 t_fall=5e-12)

@@ -28,6 +28,9 @@ VIEW_SWEEP_DECK = spice.ROOT / "benches" / "detector_model.sp"
 SWEEP_CHANNEL = 29.625
 PUMP_AGREEMENT_PCT = 3.0
 PUMP_OFFSET_SPAN_S = 100e-12  # the offset is judged against the charge of this phase error
+# The transistors' charge rises more steeply within about this reach of the kink than beyond it (1.14 times at fast),
+# so the view adds a slope there of its own (doc/failures.rst)
+PUMP_MID_REACH_S = 50e-12
 
 
 # MODEL VIEWS
@@ -104,18 +107,19 @@ def pump_params(entry, curve, c_vctrl, boost=None):
     boost, where given, is a sweep with the acquisition boost on, whose boost charge the boost view takes. Without
     it the boost view carries no current, as in a run that holds fast low throughout.
     """
-    fit = measure.kinked_line(curve["phase"], curve["charge"])
+    fit = measure.kinked_line(curve["phase"], curve["charge"], reach=PUMP_MID_REACH_S)
     base = 1e-12
     params = dict(c_vctrl=c_vctrl, vmid=curve["vmid"], fb_rise=curve["fb_rise"], reset_pulse=curve["reset"],
                   pump_edge=top.X3_EDGE_S, ref_in_delay=base + max(fit["kink"], 0.0),
                   fb_in_delay=base + max(-fit["kink"], 0.0), i_up=fit["up"], i_dn=fit["dn"],
-                  i_off=(fit["offset"] - (fit["up"] - fit["dn"]) * curve["reset"]) * REF_HZ,
+                  i_off=(fit["offset"] - (fit["up"] - fit["dn"]) * curve["reset"]) * REF_HZ, i_mid=fit["mid"],
+                  mid_reach=fit["reach"],
                   pump_units=PUMP_UNITS - entry["trim"], b_up=0.0, b_dn=0.0, b_off=0.0)
     if boost is not None:
         # The boost view carries what the boost adds to the pump view: the sweep's whole charge with the boost on,
         # into the pump's output and C1, less the pump view's line, which the boost's idle current moves a little.
         # It takes the pump's kink, because both follow the same UP and DN pulses.
-        line = np.array([charge_at(fit, phase) for phase in boost["phase"]])
+        line = np.array([measure.kinked_charge(fit, phase) for phase in boost["phase"]])
         added = measure.kinked_line_at(boost["phase"], boost["charge"] + boost["boost"] - line, fit["kink"])
         params.update(b_up=added["up"], b_dn=added["dn"],
                       b_off=(added["offset"] - (added["up"] - added["dn"]) * curve["reset"]) * REF_HZ)
@@ -285,12 +289,13 @@ def transistor_sweep(folder, files, trim, vctrl, c_vctrl, fast=0):
 
 
 def view_sweep(folder, files, params, trim, vctrl, first_phase, step=top.SWEEP_STEP_S, cycles=top.SWEEP_CYCLES,
-               name=None):
-    """A transistor sweep's cycles on the detector and pump view, from the same first phase and by the same step."""
+               name=None, tstep=top.STEP_S):
+    """A transistor sweep's cycles on the detector and pump view, from the same first phase and by the same step,
+    at the time step tstep."""
     period = 1 / REF_HZ
     name = name or f"view_trim{trim}"
     sweep = dict(vctrl=vctrl, start=top.SWEEP_START_S, period=period, sweep_step=step,
-                 phase=first_phase - params["fb_rise"] / 2, tstep=top.STEP_S,
+                 phase=first_phase - params["fb_rise"] / 2, tstep=tstep,
                  tstop=top.SWEEP_START_S + (cycles + 0.5) * period,
                  **dict(zip(["t0", "t1"], top.bits(trim, 2))))
     spice.run(spice.fill(VIEW_SWEEP_DECK, files, {**params, **sweep}), folder / name, name)
@@ -308,11 +313,11 @@ def pump_agreement(transistor, view, kink):
     differ by a tenth or less, so a free kink wanders by tens of ps on each sweep's scatter and takes the slopes
     with it (doc/failures.rst).
     """
-    mine = measure.kinked_line_at(*transistor, kink)
-    theirs = measure.kinked_line_at(*view, kink)
+    mine = measure.kinked_line_at(*transistor, kink, PUMP_MID_REACH_S)
+    theirs = measure.kinked_line_at(*view, kink, PUMP_MID_REACH_S)
     slope = max(abs(theirs[side] - mine[side]) / abs(mine[side]) for side in ("up", "dn"))
     span = 0.5 * (abs(mine["up"]) + abs(mine["dn"])) * PUMP_OFFSET_SPAN_S
-    offset = abs(charge_at(theirs, 0.0) - charge_at(mine, 0.0)) / span
+    offset = abs(measure.kinked_charge(theirs, 0.0) - measure.kinked_charge(mine, 0.0)) / span
     return 100 * slope, 100 * offset, mine
 
 
@@ -328,11 +333,6 @@ def lock_slope_agreement(transistor, view):
     if not mine > 0:
         raise measure.MeasureError(f"the transistors' slope about the zero is {mine:.3g} A")
     return 100 * abs(theirs - mine) / mine, mine, theirs
-
-
-def charge_at(fit, phase):
-    side = fit["up"] if phase >= fit["kink"] else fit["dn"]
-    return fit["offset"] + side * (phase - fit["kink"])
 
 
 # MODEL BENCH
@@ -469,7 +469,7 @@ def charge_shift_for_error(fit, pattern, error, tolerance=0.1e-12):
     The follower's offset and the pump's leakage move the zero as a charge added to every cycle, which is what the
     view's constant current i_off carries (REF_HZ times this charge).
     """
-    line = np.array([charge_at(fit, phase) for phase in VIEW_GRID_S])
+    line = np.array([measure.kinked_charge(fit, phase) for phase in VIEW_GRID_S])
     shift = 0.0
     for _ in range(8):
         response = measure.pattern_response(VIEW_GRID_S, line + shift, pattern)

@@ -254,40 +254,56 @@ def fm_spur_dbc(kvco_hz_v, amplitude_v, f_mod_hz):
     return float(20 * np.log10(beta / 2))
 
 
-def kinked_line(phase, charge, steps=2001):
-    """Fit of charge = up (phase - kink) above the kink and dn (phase - kink) below it, plus offset.
+def kinked_line(phase, charge, steps=2001, reach=0.0):
+    """Fit of charge = up (phase - kink) above the kink and dn (phase - kink) below it, plus offset, and with a reach
+    given, plus mid (phase - kink) clipped to within reach of the kink.
 
-    Returns up, dn, kink and offset. The kink is searched between the third lowest and third highest phase, so
-    that each slope rests on at least three points.
+    Returns up, dn, mid, reach, kink and offset, mid 0 without a reach. The kink is searched between the third lowest
+    and third highest phase, so that each slope rests on at least three points.
     """
     phase, charge = _checked(*(np.asarray(a, dtype=float) for a in zip(*sorted(zip(phase, charge)))))
     if phase.size < 6:
         raise MeasureError(f"only {phase.size} points, need 6")
+    if not (np.isfinite(reach) and reach >= 0):
+        raise MeasureError(f"reach {reach} is not a finite, non-negative phase")
     best = None
     for kink in np.linspace(phase[2], phase[-3], steps):
-        fit, residual = _kinked_at(phase, charge, kink)
+        fit, residual = _kinked_at(phase, charge, kink, reach)
         if best is None or residual < best[0]:
             best = (residual, fit)
     return best[1]
 
 
-def _kinked_at(phase, charge, kink):
-    above = np.maximum(phase - kink, 0.0)
-    below = np.minimum(phase - kink, 0.0)
-    basis = np.column_stack([above, below, np.ones_like(phase)])
-    (up, dn, offset), *_ = np.linalg.lstsq(basis, charge, rcond=None)
-    residual = float(np.sum((basis @ np.array([up, dn, offset]) - charge) ** 2))
-    return dict(up=float(up), dn=float(dn), kink=float(kink), offset=float(offset)), residual
+def _kinked_at(phase, charge, kink, reach):
+    offset = phase - kink
+    columns = [np.maximum(offset, 0.0), np.minimum(offset, 0.0), np.ones_like(phase)]
+    if reach > 0:
+        columns.append(np.clip(offset, -reach, reach))
+    basis = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(basis, charge, rcond=None)
+    residual = float(np.sum((basis @ solution - charge) ** 2))
+    mid = float(solution[3]) if reach > 0 else 0.0
+    return dict(up=float(solution[0]), dn=float(solution[1]), mid=mid, reach=float(reach), kink=float(kink),
+                offset=float(solution[2])), residual
 
 
-def kinked_line_at(phase, charge, kink):
+def kinked_line_at(phase, charge, kink, reach=0.0):
     """kinked_line with the kink given, as where another sweep's fit placed it; each side needs two points."""
     phase, charge = _checked(*(np.asarray(a, dtype=float) for a in zip(*sorted(zip(phase, charge)))))
     if not np.isfinite(kink):
         raise MeasureError(f"kink {kink} is not finite")
+    if not (np.isfinite(reach) and reach >= 0):
+        raise MeasureError(f"reach {reach} is not a finite, non-negative phase")
     if np.count_nonzero(phase > kink) < 2 or np.count_nonzero(phase < kink) < 2:
         raise MeasureError(f"fewer than two points on a side of the kink at {kink * 1e12:.1f} ps")
-    return _kinked_at(phase, charge, kink)[0]
+    return _kinked_at(phase, charge, kink, reach)[0]
+
+
+def kinked_charge(fit, phase):
+    """A kinked_line fit's charge at a phase."""
+    offset = phase - fit["kink"]
+    side = fit["up"] if offset >= 0 else fit["dn"]
+    return fit["offset"] + side * offset + fit["mid"] * float(np.clip(offset, -fit["reach"], fit["reach"]))
 
 
 DRIFT_WINDOWS = [(start * 1e-9, (start + 5) * 1e-9) for start in range(10, 40, 5)]
@@ -313,12 +329,22 @@ def drift(time, tank, windows=DRIFT_WINDOWS):
 
 def kinked_zero(fit):
     """Phase at which a kinked_line fit's charge is zero."""
-    for side, above in (("up", True), ("dn", False)):
+    for side in ("up", "dn"):
         if fit[side] == 0 or not np.isfinite(fit[side]):
             raise MeasureError(f"the fit's {side} slope is {fit[side]}, so the zero is not defined")
-        zero = fit["kink"] - fit["offset"] / fit[side]
-        if (zero >= fit["kink"]) == above:
-            return float(zero)
+    kink, reach = fit["kink"], fit["reach"]
+    knots = [kink - reach, kink, kink + reach] if reach > 0 else [kink]
+    values = [kinked_charge(fit, knot) for knot in knots]
+    # above the last knot on the up slope, then between the knots, then below the first on the dn slope
+    zero = knots[-1] - values[-1] / fit["up"]
+    if zero >= knots[-1]:
+        return float(zero)
+    for (low, q_low), (high, q_high) in zip(zip(knots, values), zip(knots[1:], values[1:])):
+        if q_low == 0 or (q_low < 0) != (q_high < 0):
+            return float(low + (high - low) * q_low / (q_low - q_high))
+    zero = knots[0] - values[0] / fit["dn"]
+    if zero < knots[0]:
+        return float(zero)
     raise MeasureError("the fit's two sides have no zero: its slopes differ in sign")
 
 

@@ -302,6 +302,54 @@ def test_kinked_line_at_refuses_a_kink_without_two_points_a_side():
         measure.kinked_line_at(phase, np.where(phase > 0, np.nan, phase), 0.0)
 
 
+def steeper_about_kink(phase, up, dn, mid, reach, kink, offset):
+    x = phase - kink
+    return offset + np.where(x > 0, up * x, dn * x) + mid * np.clip(x, -reach, reach)
+
+
+def test_kinked_line_with_a_reach_recovers_the_slope_about_the_kink():
+    phase = np.linspace(-150e-12, 150e-12, 13)
+    charge = steeper_about_kink(phase, 200e-6, 215e-6, 26e-6, 35e-12, 15e-12, 1.2e-15)
+    fit = measure.kinked_line(phase, charge, reach=35e-12)
+    assert fit["up"] == pytest.approx(200e-6, rel=2e-3)
+    assert fit["dn"] == pytest.approx(215e-6, rel=2e-3)
+    assert fit["mid"] == pytest.approx(26e-6, rel=2e-2)
+    assert fit["kink"] == pytest.approx(15e-12, abs=1e-12)
+    assert fit["reach"] == 35e-12
+    # without the reach the same points give no mid term, and the kinked line misses them
+    plain = measure.kinked_line(phase, charge)
+    assert plain["mid"] == 0.0
+
+
+def test_kinked_line_at_with_a_reach_keeps_a_negative_mid_term():
+    phase = np.linspace(-150e-12, 150e-12, 13)
+    charge = steeper_about_kink(phase, 210e-6, 190e-6, -30e-6, 35e-12, 0.0, 0.0)
+    fit = measure.kinked_line_at(phase[::-1], charge[::-1], 0.0, 35e-12)
+    assert fit["mid"] == pytest.approx(-30e-6, rel=1e-6)
+    assert fit["up"] == pytest.approx(210e-6, rel=1e-6)
+    assert fit["dn"] == pytest.approx(190e-6, rel=1e-6)
+
+
+def test_kinked_charge_and_zero_inside_and_beyond_the_reach():
+    fit = dict(up=2.0, dn=1.0, mid=3.0, reach=1.0, kink=0.0, offset=-4.0)
+    assert measure.kinked_charge(fit, 0.5) == pytest.approx(-1.5)
+    assert measure.kinked_charge(fit, 3.0) == pytest.approx(5.0)
+    assert measure.kinked_charge(fit, -3.0) == pytest.approx(-10.0)
+    # at +1 the charge is 1, so the zero lies inside the reach, at 0.8
+    assert measure.kinked_zero(fit) == pytest.approx(0.8)
+    assert measure.kinked_zero({**fit, "offset": -9.0}) == pytest.approx(3.0)
+    assert measure.kinked_zero({**fit, "offset": 5.0}) == pytest.approx(-2.0)
+
+
+def test_kinked_line_refuses_a_negative_or_unknown_reach():
+    phase = np.linspace(-150e-12, 150e-12, 13)
+    for reach in (-1e-12, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.kinked_line(phase, 80e-6 * phase, reach=reach)
+        with pytest.raises(measure.MeasureError):
+            measure.kinked_line_at(phase, 80e-6 * phase, 0.0, reach)
+
+
 # COUNTS AND RATIOS
 def test_counts_between_counts_each_interval():
     clock = np.arange(100) * 1.0 - 0.5

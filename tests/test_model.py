@@ -90,9 +90,9 @@ def test_every_harness_case_has_a_run_length():
 
 # DETECTOR ZERO AND STATIC ERROR
 def test_kinked_zero_on_either_side_of_the_kink():
-    assert measure.kinked_zero(dict(up=2.0, dn=1.0, kink=0.0, offset=-4.0)) == pytest.approx(2.0)
-    assert measure.kinked_zero(dict(up=2.0, dn=1.0, kink=0.0, offset=4.0)) == pytest.approx(-4.0)
-    assert measure.kinked_zero(dict(up=-2.0, dn=-1.0, kink=1.0, offset=-4.0)) == pytest.approx(-3.0)
+    assert measure.kinked_zero(dict(up=2.0, dn=1.0, mid=0.0, reach=0.0, kink=0.0, offset=-4.0)) == pytest.approx(2.0)
+    assert measure.kinked_zero(dict(up=2.0, dn=1.0, mid=0.0, reach=0.0, kink=0.0, offset=4.0)) == pytest.approx(-4.0)
+    assert measure.kinked_zero(dict(up=-2.0, dn=-1.0, mid=0.0, reach=0.0, kink=1.0, offset=-4.0)) == pytest.approx(-3.0)
 
 
 def test_kinked_zero_of_a_fit_to_a_known_curve():
@@ -103,9 +103,9 @@ def test_kinked_zero_of_a_fit_to_a_known_curve():
 
 def test_kinked_zero_refuses_a_flat_or_folded_fit():
     with pytest.raises(measure.MeasureError):
-        measure.kinked_zero(dict(up=0.0, dn=1.0, kink=0.0, offset=1.0))
+        measure.kinked_zero(dict(up=0.0, dn=1.0, mid=0.0, reach=0.0, kink=0.0, offset=1.0))
     with pytest.raises(measure.MeasureError):
-        measure.kinked_zero(dict(up=1.0, dn=-1.0, kink=0.0, offset=1.0))
+        measure.kinked_zero(dict(up=1.0, dn=-1.0, mid=0.0, reach=0.0, kink=0.0, offset=1.0))
 
 
 def test_values_at_lock_vctrl_interpolate_and_pick_each_channel():
@@ -191,31 +191,31 @@ def test_worst_static_refuses_no_channel_or_a_garbled_error():
 
 
 def test_charge_shift_moves_the_view_zero_to_the_channel_error():
-    fit = dict(up=90e-6 / 200e6, dn=75e-6 / 200e6, kink=-40e-12, offset=0.0)  # C per s of phase
+    fit = dict(up=90e-6 / 200e6, dn=75e-6 / 200e6, mid=0.0, reach=0.0, kink=-40e-12, offset=0.0)  # C per s of phase
     flat = np.zeros(8)
     for target in (-30e-12, 25e-12):
         shift = model.charge_shift_for_error(fit, flat, target)
         # on a flat pattern the zero lies where the line plus the shift crosses zero
-        line = np.array([model.charge_at(fit, p) for p in model.VIEW_GRID_S]) + shift
+        line = np.array([measure.kinked_charge(fit, p) for p in model.VIEW_GRID_S]) + shift
         zero = measure.pattern_response(model.VIEW_GRID_S, line, flat)["zero"]
         assert zero == pytest.approx(target, abs=0.2e-12)
     # the known answer above the kink: a zero later by 20 ps takes 20 ps of the up slope's charge away
     assert model.charge_shift_for_error(fit, flat, 20e-12) == pytest.approx(-fit["up"] * 20e-12, rel=0.02)
     # and below it the dn slope's charge added
     assert model.charge_shift_for_error(fit, flat, -60e-12) == pytest.approx(
-        -(model.charge_at(fit, -60e-12)), rel=0.02)
+        -(measure.kinked_charge(fit, -60e-12)), rel=0.02)
 
 
 def test_charge_shift_follows_a_channel_pattern():
-    fit = dict(up=90e-6 / 200e6, dn=75e-6 / 200e6, kink=-40e-12, offset=0.0)
+    fit = dict(up=90e-6 / 200e6, dn=75e-6 / 200e6, mid=0.0, reach=0.0, kink=-40e-12, offset=0.0)
     pattern = measure.phase_pattern(1, 5, 29.625 * 200e6)
     shift = model.charge_shift_for_error(fit, pattern, -16e-12)
-    line = np.array([model.charge_at(fit, p) for p in model.VIEW_GRID_S]) + shift
+    line = np.array([measure.kinked_charge(fit, p) for p in model.VIEW_GRID_S]) + shift
     assert measure.pattern_response(model.VIEW_GRID_S, line, pattern)["zero"] == pytest.approx(-16e-12, abs=0.2e-12)
 
 
 def test_charge_shift_refuses_an_error_beyond_the_view():
-    fit = dict(up=90e-6 / 200e6, dn=75e-6 / 200e6, kink=-40e-12, offset=0.0)
+    fit = dict(up=90e-6 / 200e6, dn=75e-6 / 200e6, mid=0.0, reach=0.0, kink=-40e-12, offset=0.0)
     with pytest.raises(measure.MeasureError):
         model.charge_shift_for_error(fit, np.zeros(8), 2e-9)
 
