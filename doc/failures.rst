@@ -781,6 +781,9 @@ Pump view's slope about the zero (row model_pump_slope):
   sweep at that step stopped on a time step too small at fast, and the term's gate has 5 ps edges. The pump view
   bench then reads 0.55 % at tt, 1.64 % at slow (hand runs with 1 ps edges on the term) and 1.78 % at fast (5 ps
   edges), against 3 %.
+- In the sign-off run of CI on 5f92f52 the view's sweep of trim code 0 at tt stalled on a time step too small at
+  a quarter of the loop's step, with 5 ps edges on the term; the same deck ran at 0.9 and at 0.8 of that step (hand
+  runs). A view sweep that stalls now runs again at 0.9 and then 0.8 of its step.
 
 Model's correction (row model_correction):
 

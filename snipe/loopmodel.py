@@ -288,6 +288,9 @@ def transistor_sweep(folder, files, trim, vctrl, c_vctrl, fast=0):
     return top.detector_curve(sub, files, entry, vctrl, c_vctrl, fast=fast)
 
 
+VIEW_STEP_FACTORS = (1.0, 0.9, 0.8)
+
+
 def view_sweep(folder, files, params, trim, vctrl, first_phase, step=top.SWEEP_STEP_S, cycles=top.SWEEP_CYCLES,
                name=None, tstep=top.STEP_S):
     """A transistor sweep's cycles on the detector and pump view, from the same first phase and by the same step,
@@ -298,7 +301,17 @@ def view_sweep(folder, files, params, trim, vctrl, first_phase, step=top.SWEEP_S
                  phase=first_phase - params["fb_rise"] / 2, tstep=tstep,
                  tstop=top.SWEEP_START_S + (cycles + 0.5) * period,
                  **dict(zip(["t0", "t1"], top.bits(trim, 2))))
-    spice.run(spice.fill(VIEW_SWEEP_DECK, files, {**params, **sweep}), folder / name, name)
+    # A view sweep below the loop's step stalled now and then on a time step too small by the view's digital edges,
+    # where the same deck ran at 0.9 and 0.8 of the step (pump view bench at tt and fast)
+    for factor in VIEW_STEP_FACTORS:
+        sweep["tstep"] = tstep * factor
+        try:
+            spice.run(spice.fill(VIEW_SWEEP_DECK, files, {**params, **sweep}), folder / name, name)
+            break
+        except spice.StalledError:
+            if factor == VIEW_STEP_FACTORS[-1]:
+                raise
+            print(f"* {name}: stalled at {sweep['tstep'] * 1e12:.3f} ps, run again at a smaller step", file=sys.stderr)
     table = spice.read_table(folder / name / "detector.txt")
     half = spice.corner()["vdd"] / 2
     t = table["time"]

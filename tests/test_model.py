@@ -1,9 +1,11 @@
+import re
+
 import numpy as np
 import pytest
 
 from benches import model as bench
 from snipe import loopmodel as model
-from snipe import measure, top
+from snipe import measure, spice, top
 
 
 def kinked(phase, up, dn, kink, offset):
@@ -253,3 +255,27 @@ def test_vctrl_before_standby_reads_the_locked_span_before_hold():
     assert model.vctrl_before_standby(result, 1.2, 7e-6) == pytest.approx(0.47, abs=1e-4)
     with pytest.raises(measure.MeasureError):
         model.vctrl_before_standby(result, 1.2, 4e-6)
+
+
+def test_view_sweep_runs_a_stalled_sweep_again_at_a_smaller_step(monkeypatch, tmp_path):
+    steps = []
+
+    def run(deck, folder, name, **kwargs):
+        steps.append(float(re.search(r"^\.param tstep=(\S+)$", deck, re.M)[1]))
+        if len(steps) < 3:
+            raise spice.StalledError("time step too small")
+
+    monkeypatch.setattr(model.spice, "run", run)
+    monkeypatch.setattr(model.spice, "read_table", lambda path: {"time": np.array([0.0, 1.0]),
+                                                                 "v(ref)": np.zeros(2), "v(fb)": np.zeros(2),
+                                                                 "i(vsense)": np.zeros(2)})
+    monkeypatch.setattr(model.top, "cycle_charges", lambda *args: ([], []))
+    model.view_sweep(tmp_path, [], {"fb_rise": 80e-12}, 1, 0.6, 0.0, tstep=1e-12)
+    assert steps == pytest.approx([1e-12, 0.9e-12, 0.8e-12])
+    steps.clear()
+    monkeypatch.setattr(model.spice, "run", lambda *args, **kwargs: (_ for _ in ()).throw(spice.StalledError("x")))
+    with pytest.raises(spice.StalledError):
+        model.view_sweep(tmp_path, [], {"fb_rise": 80e-12}, 1, 0.6, 0.0, tstep=1e-12)
+    monkeypatch.setattr(model.spice, "run", lambda *args, **kwargs: (_ for _ in ()).throw(spice.SimulationError("x")))
+    with pytest.raises(spice.SimulationError):
+        model.view_sweep(tmp_path, [], {"fb_rise": 80e-12}, 1, 0.6, 0.0, tstep=1e-12)
