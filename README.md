@@ -22,83 +22,86 @@ accumulation varactor (svaricap) stops a transient above 50 °C.
 
 ## Results
 
-The wake path, the pump's start and the filter were mended after the review of the repaired loop core (cases Q1
-to Q11 in doc/design_review.rst): a release flip-flop in the top retimes the logic's run on REF, the pump's
-reference, cascode bias and mirror gates run whenever the bias block runs, the filter's second pole sits near
-7.6 MHz (R1 2.94 kohm, C1 550 pF, C2 0.5 pF, R3 0.89 kohm, C3 6.6 pF) with about 2.2 times the detector gain, the
-oscillator's Kvco is flatter over its tuning range, and the pump trim raises the detector gain with the channel.
-Every figure below comes from the schematic or from the loop model fitted to it (no block is drawn yet), and names
-the run that made it. "CI" is the sign-off run of `.ci/run` on a clean clone of commit ff606f5, with every bench at
-the corners that the locked rows name. Rows that miss stand in signoff/pending with their causes.
+The wake path, the pump's start and the filter were mended after the review of the repaired loop core (cases Q1 to
+Q11 in doc/design_review.rst): a release flip-flop in the top retimes the logic's run on REF, the pump's reference,
+cascode bias and mirror gates run whenever the bias block runs, the filter's second pole sits near 7.6 MHz (R1 2.94
+kohm, C1 550 pF, C2 0.5 pF, R3 0.89 kohm, C3 6.6 pF) with about 2.2 times the detector gain, the oscillator's Kvco
+is flatter over its tuning range, and the pump trim raises the detector gain with the channel. The loop model's pump
+view has a slope of its own within 50 ps of its kink, where the transistors' charge is steeper than beyond it. Every
+figure below comes from the schematic or from the loop model fitted to it (no block is drawn yet), and names the run
+that made it. "CI" is the sign-off run of `.ci/run` on a clean clone of commit c74efe2, with every bench at the
+corners that the locked rows name. Rows that miss stand in signoff/pending with their causes.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (GHz) | at most 5.80 | 5.3805 / 5.3802 | 5.1639 / 5.1639 | 5.6196 / 5.6184 | vco bench, schematic, CI; at -20 / 85 C |
-| range_high, highest frequency (GHz) | at least 6.05 | 6.3935 / 6.3842 | 6.1793 / 6.1675 | 6.6425 / 6.6313 | vco bench, schematic, CI; at -20 / 85 C |
-| band_overlap (%) | at least 20 | 45.60 / 45.63 | 49.81 / 47.62 | 40.06 / 42.28 | vco bench, schematic, CI; at -20 / 85 C |
-| vco_drift (MHz) | at most 0.3 | 0.143 | 0.108 | 0.095 | loop bench, the top at its preset with the pump off, 10 to 40 ns, schematic, CI |
-| ref_spur (dBc) | at most -40 | -97.735 | -94.370 | -99.618 | pump bench, schematic, CI |
-| ref_spur_mismatch (dBc) | at most -40 | -94.22 (worst of 8) | | | pump bench, 8 fixed-seed samples, schematic, CI |
-| pump_zero (ps) | -20 to 20 | -2.535 | -13.534 | 5.271 | pump bench, loop's own edges, vctrl 0.60 V, schematic, CI |
-| pump_zero_spread (ps) | at most 20 | 9.422 | 5.725 | 11.210 | pump bench, vctrl 0.40 and 0.80 V, schematic, CI |
-| pump_slope_split (%) | at most 5 | 2.19 | 2.83 | 2.37 | pump bench, +-5 and +-10 ps about the zero, schematic, CI; at most 3.00 over 8 samples |
-| follower_error (mV) | at most 4 | 0.673 | 1.137 | 0.528 | follower bench, schematic, CI |
+| range_low, lowest frequency (GHz) | at most 5.80 | 5.3636 / 5.365 | 5.1515 / 5.1532 | 5.6029 / 5.6034 | vco bench, schematic, CI; at -20 / 85 C |
+| range_high, highest frequency (GHz) | at least 6.05 | 6.404 / 6.3917 | 6.1847 / 6.1726 | 6.666 / 6.6477 | vco bench, schematic, CI; at -20 / 85 C |
+| band_overlap (%) | at least 20 | 42.43 / 42.51 | 48.11 / 46.03 | 39.56 / 41.0 | vco bench, schematic, CI; at -20 / 85 C |
+| vco_drift (MHz) | at most 0.3 | 0.411 | 0.363 | 0.399 | loop bench, the top at its preset with the pump off, 10 to 40 ns, schematic, CI; open |
+| ref_spur (dBc) | at most -40 | -90.658 | -85.514 | -95.663 | pump bench, schematic, CI |
+| ref_spur_mismatch (dBc) | at most -40 | -84.574 (worst of 8) |  |  | pump bench, fixed-seed samples, schematic, CI |
+| pump_zero (ps) | -20 to 20 | -3.323 | -1.747 | 4.475 | pump bench, loop's own edges, vctrl 0.60 V, schematic, CI |
+| pump_zero_spread (ps) | at most 20 | 16.024 | 9.612 | 15.902 | pump bench, vctrl 0.40 and 0.80 V, schematic, CI |
+| pump_slope_split (%) | at most 5 | 2.62 | 1.44 | 0.91 | pump bench, +-5 and +-10 ps about the zero, schematic, CI |
+| pump_trim_steps (%) | at most 20 | 1.45 | 4.02 | 0.85 | pump bench, every trim step at DC and 0.60 V, schematic, CI |
+| pump_start (%) | at most 3 | 9.87 | 16.96 | 7.35 | pump bench, first ten cycles after wake with fb 100 ps late and early, schematic, CI; open |
+| follower_error (mV) | at most 4 | 0.592 | 1.031 | 0.164 | follower bench, schematic, CI |
 | output_swing (mV pp) | at least 400 | 529.8 | 463.0 | 595.6 | outbuf bench, schematic, CI |
-| divider_speed (GHz) | at least 6.5 | 7.0 (top of grid) | stopped, see doc/failures.rst | stopped | divider bench, schematic, CI; 7.0 at every corner in the sign-off run of CI on 7c57c9c |
-| bandwidth_low (MHz) | at least 1.5 | 2.092 | 2.045 | 1.592 | model bench, loop model fitted to the schematic, loop gain about each channel's lock point, CI |
-| bandwidth_high (MHz) | at most 2.5 | 2.437 | 2.317 | 2.420 | as above |
-| peaking (dB) | at most 1.5 | 0.928 | 1.384 | 0.538 | as above |
-| cold_start (us) | at most 20 | 10.21 | 11.26 | 10.24 | as above, worst of 29.000, 29.625 and 30.250, with the logic and the acquisition boost |
-| relock (us) | at most 1.5 | 0.710 | 0.690 | 0.980 | relock bench at 85 C, loop model with the droop and wake error of the schematic, on the landing with the largest static error, CI |
-| model_pump_slope (%) | at most 3 | 1.28 | 1.34 | 0.72 | pump view bench, view against schematic, kinked fits at every trim code and the slope about the zero, CI |
-| model_pump_offset (%) | at most 3 | 0.68 | 0.33 | 0.27 | as above |
-| model_table_long (%) | at most 0.05 | 0.0003 | 0.0003 | 0.0011 | model bench, loop model, CI |
-| lock_typical (ps) | at most 50 | 22.87 | | | loop bench, loop model fitted to the schematic, CI |
-| lock_corners (ps) | at most 50 | 22.87 | 38.15 | 10.76 | as above |
-| model_agreement (%) | at most 20 | 2.77 | 4.09 | 2.74 | loop bench, model against schematic, every reference cycle, CI |
-| active_power (mW) | at most 45 | 33.03 | | | loop bench, transistor top from lock, schematic, CI |
-| transistor_counts (cycles) | 0 | 0 of 19 | 0 of 19 | 0 of 19 | loop bench, transistor top from lock, schematic, CI |
-| transistor_correction (ps) | at least 20 | 29.2 | 29.2 | 27.5 | as above |
-| model_table (%) | at most 0.05 | 0.0002 | 0.0004 | 0.0004 | loop bench, model, CI |
-| vctrl_ripple (mV) | at most 10 | 6.495 | 5.380 | 8.531 | loop bench, transistor top from lock, schematic, CI |
-| standin_failures, standin_reset | 0, 0 | 0 of 16 cases, 0 | | | stand-in bench, Icarus, CI |
-| logic_cases, logic_failures, logic_reset | at least 8, 0, 0 | 16, 0, 0 | | | logic bench, loop model with the logic, CI |
+| divider_speed (GHz) | at least 6.5 | 7.0 / 7.0 | 0.0 / 7.0 | 7.0 / stopped | divider bench, schematic, CI; at -20 / 85 C, 7.0 is the top of its grid; open |
+| bandwidth_low (MHz) | at least 1.5 | 1.888 | 1.982 | 1.634 | model bench, loop model fitted to the schematic, loop gain about each landing's lock point, CI |
+| bandwidth_high (MHz) | at most 2.5 | 2.158 | 2.308 | 1.867 | as above |
+| peaking (dB) | at most 1.5 | 0.504 | 0.424 | 0.656 | as above |
+| phase_margin (deg) | at least 55 | 70.4 | 67.6 | 73.0 | as above, smallest over every landing |
+| cold_start (us) | at most 20 | 9.23 | 9.47 | 9.47 | as above, worst of 29.000, 29.625 and 30.250, with the logic and the acquisition boost |
+| relock (us) | at most 1.5 | 0.8 | 0.335 | 0.995 | relock bench at 85 C, loop model with the droop and wake error of the schematic, on the landing with the largest static error, CI |
+| model_pump_slope (%) | at most 3 | 0.41 | 1.65 | 1.78 | pump view bench, view against schematic, fits with the slope about the kink at every trim code and the slope about the zero, CI |
+| model_pump_offset (%) | at most 3 | 1.11 | 0.84 | 0.77 | as above |
+| model_table_long (%) | at most 0.05 | 0.0003 | 0.0003 | 0.0017 | model bench, loop model, CI |
+| lock_typical (ps) | at most 50 | 10.12 |  |  | loop bench, loop model fitted to the schematic, CI |
+| lock_corners (ps) | at most 50 | 10.12 | 3.02 | 5.62 | as above |
+| model_agreement (%) | at most 20 | 3.53 | 4.65 | 2.79 | loop bench, model against schematic, every reference cycle, CI |
+| model_correction (%) | at most 10 | 7.55 | 5.6 | 4.21 | loop bench, the model's correction of the 200 ps step against the transistors', CI |
+| active_power (mW) | at most 45 | 33.69 |  |  | loop bench, transistor top from lock, schematic, CI |
+| transistor_counts (cycles) | 0 | 0 | 0 | 0 | loop bench, transistor top from lock, schematic, CI |
+| transistor_correction (ps) | at least 20 | 40.3 | 37.9 | 37.4 | as above |
+| model_table (%) | at most 0.05 | 0.0005 | 0.0007 | 0.0004 | loop bench, model, CI |
+| vctrl_ripple (mV) | at most 10 | 7.144 | 5.904 | 9.222 | loop bench, transistor top from lock, schematic, CI |
+| standin_failures, standin_reset | 0, 0 | 0 of 16 cases, 0 |  |  | stand-in bench, Icarus, CI |
+| logic_cases, logic_failures, logic_reset | at least 8, 0, 0 | 16, 0, 0 |  |  | logic bench, loop model with the logic, CI |
 
-Other figures, of the sign-off run of CI on b6ba6d5, before the relock repairs:
+Other figures, of the same run:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| band and vctrl preset of the loop bench on 29.625 (V) | 4, 0.6938 | 6, 0.6562 | 2, 0.6584 | loop bench, schematic, CI |
-| detector fit of the loop bench, up and down slopes (uA) | 83.98, 79.82 | 75.71, 73.50 | 97.06, 83.26 | loop bench, schematic, CI |
-| largest static error over the channels' phase patterns at their lock vctrl (ps) | -8.0 on 30.250 | -16.0 on 29.000 | +12.7 on 30.250 | model bench, schematic sweeps, CI |
-| smallest phase margin of the linear loop (deg) | 54.8 | 51.1 | 58.8 | model bench, loop model, CI |
+| band and vctrl preset of the loop bench on 29.625 (V) | 4, 0.6983 | 6, 0.6486 | 2, 0.6650 | loop bench, schematic, CI |
+| detector fit of the loop bench, up and down slopes (uA) | 180.00, 201.48 | 168.15, 178.51 | 193.26, 220.65 | loop bench, schematic, CI |
+| largest static error over the channels' phase patterns at their lock vctrl (ps) | +4.7 on 29.125 | +3.4 on 29.875 | +13.4 on 29.750 | model bench, schematic sweeps, CI |
 | lock window's threshold on UP and DN (ps) | 392.5 | 497.5 | 312.5 | model bench, lock window alone on transistors, CI |
-| acquisition boost's added slopes, up and down (uA) | 275.0, 174.4 | 274.2, 230.1 | 317.5, 169.3 | model bench, detector sweep with the boost on, schematic, CI |
-| cold starts on 29.000, 29.625, 30.250 (us) | 8.78, 10.05, 8.86 | 9.06, 10.65, 10.94 | 9.34, 10.08, 9.74 | model bench, loop model with the logic, CI |
-| committed fit against the bench's own (%) | 0.000 | | | model bench, CI |
-| Kvco over vctrl 0.43 to 0.77 V on the landing band (MHz/V) | 443 to 495 (-20 C), 427 to 467 (85 C) | 449 to 503 (-20 C), 430 to 466 (85 C) | 443 to 515 (-20 C), 428 to 487 (85 C) | vco bench, schematic, CI |
-| divider restart error (ps) | -64.7 | +51.9 | -143.4 | divider bench, schematic, CI |
+| acquisition boost's added slopes, up and down (uA) | 793.2, 764.0 | 710.3, 688.8 | 888.9, 843.6 | model bench, detector sweep with the boost on, schematic, CI |
+| cold starts on 29.000, 29.625, 30.250 (us) | 9.00, 9.23, 8.91 | 9.24, 9.18, 9.47 | 9.14, 8.99, 9.47 | model bench, loop model with the logic, CI |
+| committed fit against the bench's own (%) | 0.000 |  |  | model bench, CI |
+| divider restart error (ps) | -47.3 / -74.8 | -19.2 / 51.9 | -143.4 / - | divider bench, schematic, CI; at -20 / 85 C |
 
 ### CPU
 
-CPU minutes of each bench run in the sign-off run of CI on commit 0e2f462 (clean clone, 8 cores), as the benches
+CPU minutes of each bench run in the sign-off run of CI on commit c74efe2 (clean clone, 8 cores), as the benches
 print them, with the benches' own side-by-side runs sharing the machine (wall minutes in brackets):
 
 | bench | tt | slow | fast | other runs |
 |---|---|---|---|---|
-| loop | 18.3 (28.4) | 20.8 (31.5) | 21.3 (25.8) | |
-| model | 24.3 (18.9) | 26.7 (24.5) | 26.7 (21.2) | |
-| relock, at 85 C | 38.9 (34.7) | 30.2 (35.0) | 39.8 (37.4) | |
-| logic | 29.6 (14.9) | | | |
-| pump view | 10.0 (7.4) | 9.8 (7.6) | 9.3 (5.6) | |
-| divider | 4.9 (3.5) | - | - | |
-| vco | 1.2, 1.1 | 1.1, 1.1 | 1.3, 1.1 | at -20 and 85 C |
-| pump | 0.9 | 0.9 | 1.1 | 0.9 to 1.1 for each of 8 samples |
-| follower | 0.02 | 0.02 | 0.02 | |
-| stand-in | 0.05 | | | |
+| loop | 20.38 (31.98) | 23.06 (38.22) | 25.31 (31.93) |  |
+| model | 29.15 (25.82) | 30.66 (29.46) | 31.45 (27.90) |  |
+| relock, at 85 C | 46.33 (42.14) | 33.00 (36.68) | 51.16 (43.39) |  |
+| logic | 36.79 (18.35) |  |  |  |
+| pump view | 15.23 (12.67) | 15.14 (12.22) | 13.42 (9.63) |  |
+| divider | 6.27 (4.67) | 5.32 (3.92) | 5.41 (3.20) | at -20 C; at 85 C 5.73, 4.75, - |
+| vco | 1.77 (2.37) | 1.74 (2.19) | 1.86 (2.46) | at -20 C; at 85 C 1.57, 1.53, 1.62 |
+| pump | 2.56 (2.35) | 2.55 (2.55) | 2.65 (2.62) | 2.59 to 2.88 for each of 8 samples |
+| follower | 0.02 (0.03) | 0.02 (0.04) | 0.03 (0.05) |  |
+| stand-in | 0.09 (-) |  |  |  |
 
-The spec step took 2683 s and 328 CPU minutes, and all of .ci/run 46.9 minutes, against the 45
-minutes and 330 CPU minutes aimed at (signoff/pending, ci_budget).
+The spec step took 3504 s and 438 CPU minutes, and all of .ci/run 61.1 minutes, against the near 70
+minutes of the plan's budget for the whole sign-off step (signoff/pending, ci_budget).
 
 ### Hand runs
 
@@ -133,20 +136,22 @@ minutes and 330 CPU minutes aimed at (signoff/pending, ci_budget).
 
   Before the flip-flop, the same slow landing gave 162.3 ps with 300 ps of logic delay and 879.7 ps with 1000 ps
   (review Q2).
-- The pump bench's start from standby (schematic): the first reference cycle after wake misses the settled charge
-  by 9.87 % at tt with fb 100 ps late (pump of commit 4fb6fa0), and by 10.50, 16.27 and 7.72 % at tt, slow and
-  fast, 11.49 % at slow_cold and 20.33 % at fast_hot on the pump of commit dd7ad29, against the 3 % of row
-  pump_start (open); cycles 2 to 10 are within 1.5 % at tt. The pump draws 33.6, 30.6 and 37.4 uA in standby at
-  tt, slow and fast (its reference, cascode bias and mirror gates run with the bias block).
-- The loop bench's drift deck at tt reads 0.411 MHz from 10 to 40 ns (commit 4fb6fa0) against the 0.3 MHz of row
-  vco_drift (open): the oscillator's start lifts vctrl by about 1.5 mV, which relaxes into C1 with a time constant
-  near 30 ns (doc/failures.rst).
+- The pump bench's start from standby (schematic): 11.49 % at slow_cold and 20.33 % at fast_hot on the pump of
+  commit dd7ad29, against the 3 % of row pump_start (open); at tt, on commit 91e7724, cycles 2 to 10 are within
+  1.5 % and the pump draws 33.6 uA in standby (its reference, cascode bias and mirror gates run with the bias
+  block). Under the pump_trim_leg fault's patch the bench reads trim_step_error_pct 187.90, 185.43 and 193.04 % at
+  tt, slow and fast against the 20 % of pump_trim_steps (hand runs with the benches of commit 91e7724).
+- The oscillator's drift (row vco_drift, open): the oscillator's start lifts vctrl by about 1.5 mV, which relaxes
+  into C1 with a time constant near 30 ns, inside the 10 to 40 ns window (doc/failures.rst).
+- The pump view bench with the view's slope about the kink (commit 5f92f52, hand runs): 0.55 % at tt and 1.64 % at
+  slow with 1 ps edges on the new term, 1.78 % at fast with 5 ps edges. Before it, on commit cc6a98c at fast, the
+  transistors' slope about the zero read 231.7 uA against a kinked view's 212.1 uA (doc/failures.rst).
 - The relock bench at 85 C on commit 904fcdc (hand runs; loop model with the droop and wake error of the schematic):
   slow relocks 29.875 on band 7 in 0.320 us (wake error +159.9 ps, droop +0.04 mV, 25.3 CPU minutes) and fast
   30.250 on band 4 in 0.980 us (wake error -437.7 ps, droop +0.11 mV, 38.5 CPU minutes); at tt on commit 5a4bafc
   with the deck repairs, 29.125 on band 4 in 0.520 us.
-- `make cold-start` on the views fitted at tt to commit c789188: 10.40 us on 29.625 with 0 failures (loop model
-  with the logic and the acquisition boost), against 19.88 us without the boost on earlier blocks.
+- `make cold-start` on the views fitted at tt to commit 5f92f52: 9.23 us on 29.625 with 0 failures and a lock error
+  of 8.14 ps (loop model with the logic and the acquisition boost, 0.94 CPU minutes).
 - The pump bench at the crossings (schematic, on commit a6e9ff8, before the boost and the 22-unit reference):
   zero_spread_ps 2.61 at slow_cold and 10.31 at fast_hot, with the zero at -13.45 and -1.21 ps and slope splits of
   0.5 and 1.6 %; the follower's error is 1.48 and 0.21 mV there.
@@ -158,7 +163,7 @@ been made again.
 
 | command | what it does |
 |---|---|
-| `make cold-start` | the loop model's cold start at typical on 29.625, with the logic, from the views fitted at tt in model/fitted_tt.spice; prints its checks and figures in a few minutes. That file is generated and committed; `make fit` writes it again after a circuit change (about 20 minutes on two cores), and the model bench at tt prints how far it lies from its own fit |
+| `make cold-start` | the loop model's cold start at typical on 29.625, with the logic, from the views fitted at tt in model/fitted_tt.spice; prints its checks and figures in a few minutes. That file is generated and committed; `make fit` writes it again after a circuit change (12.4 CPU minutes on commit 5f92f52), and the model bench at tt prints how far it lies from its own fit |
 | `make test` | runs the unit tests and `signoff run signoff/snipe.toml` |
 
 Every bench has its own entry point, `python3 -m benches.NAME`, and is also a make target at one corner
