@@ -177,9 +177,9 @@ def bias_guess(folder, files):
     return guess
 
 
-def start_run(env, folder, files, name, applied, c_vctrl, loads):
+def start_run(env, folder, files, name, applied, c_vctrl, loads, guess):
     """Charge of each whole reference cycle after the release of a start from standby with fb at one applied phase,
-    and the pump's supply current in standby before the wake."""
+    and the pump's supply current in standby before the wake. guess is the bias block's .nodeset file."""
     run_folder = folder / name
     run_folder.mkdir(parents=True, exist_ok=True)
     edges = edges_file(run_folder / "edges.spice", [applied] * (WAKE_EDGE + START_CYCLES + 2), env["vdd"])
@@ -188,10 +188,6 @@ def start_run(env, folder, files, name, applied, c_vctrl, loads):
                   run_rise=wake + PERIOD_S, t0=TRIM_CODE & 1, t1=TRIM_CODE >> 1 & 1, tstep=STEP_S,
                   tstop=START_S + (WAKE_EDGE + START_CYCLES + 1.6) * PERIOD_S,
                   **{key: value for key, value in loads.items() if key.startswith("c_")})
-    # the solver starts the bias block from its own operating point: from nothing, the start deck's operating point
-    # failed at slow and 85 C on a pump with one trim leg resized (the pump_trim_leg fault's copy)
-    guess = run_folder / "bias_nodeset.spice"
-    guess.write_text(spice.nodeset(bias_guess(run_folder, files)))
     spice.run(spice.fill(START_DECK, files + [edges, guess], params), run_folder, name, timeout_s=1200)
     table = spice.read_table(run_folder / "start.txt")
     t = table["time"]
@@ -289,8 +285,12 @@ def main():
         _, applied, _ = centre
 
         # START FROM STANDBY AND PRESET
+        # the start runs take the bias block's own operating point as their guess: from nothing, the start deck's
+        # operating point failed at slow and 85 C on a pump with one trim leg resized (the pump_trim_leg fault's copy)
+        guess = folder / "bias_nodeset.spice"
+        guess.write_text(spice.nodeset(bias_guess(folder / "bias_op", files)))
         starts = {side: pool.submit(start_run, env, folder, files, f"start_{side}", applied + sign * START_OFFSET_S,
-                                    c_vctrl, loads)
+                                    c_vctrl, loads, guess)
                   for side, sign in (("late", 1), ("early", -1))}
 
         # ZERO AT THE ENDS, LOCKED ROW AND SLOPES ABOUT THE CENTRE'S ZERO

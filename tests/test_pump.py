@@ -85,9 +85,10 @@ def start_table(charges, standby_a=33e-6, step=2e-12):
 def test_start_run_takes_the_cycles_after_the_release_and_the_standby_current(monkeypatch, tmp_path):
     charges = [10e-15 + k * 1e-15 for k in range(pump.START_CYCLES)]
     monkeypatch.setattr(pump.spice, "run", lambda *args, **kwargs: None)
-    monkeypatch.setattr(pump, "bias_guess", lambda folder, files: {"vmid": 0.6, "xbias.vref": 0.59})
     monkeypatch.setattr(pump.spice, "read_table", lambda path: start_table(charges))
-    found, standby = pump.start_run({"vdd": 1.2}, tmp_path, [], "start", 0.0, 0.8e-12, {"c_fb": 1e-15})
+    guess = tmp_path / "guess.spice"
+    guess.write_text(".nodeset v(vmid)=0.6\n")
+    found, standby = pump.start_run({"vdd": 1.2}, tmp_path, [], "start", 0.0, 0.8e-12, {"c_fb": 1e-15}, guess)
     assert found == pytest.approx(charges, rel=0.02)
     assert standby == pytest.approx(33e-6)
 
@@ -107,7 +108,8 @@ def test_start_run_refuses_a_run_without_its_release(monkeypatch, tmp_path):
     table = start_table([10e-15] * pump.START_CYCLES)
     table["v(run)"] = np.zeros_like(table["time"])
     monkeypatch.setattr(pump.spice, "run", lambda *args, **kwargs: None)
-    monkeypatch.setattr(pump, "bias_guess", lambda folder, files: {"vmid": 0.6, "xbias.vref": 0.59})
     monkeypatch.setattr(pump.spice, "read_table", lambda path: table)
+    guess = tmp_path / "guess.spice"
+    guess.write_text(".nodeset v(vmid)=0.6\n")
     with pytest.raises(MeasureError):
-        pump.start_run({"vdd": 1.2}, tmp_path, [], "start", 0.0, 0.8e-12, {})
+        pump.start_run({"vdd": 1.2}, tmp_path, [], "start", 0.0, 0.8e-12, {}, guess)
