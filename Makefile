@@ -37,7 +37,7 @@ loop:
 	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.loop
 
 transistor-loop:
-	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.loop transistor
+	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.loop transistor $(LOOP_ARGS)
 
 swaps:
 	SNIPE_CORNER=$(CORNER) $(PYTHON) -m benches.swap

@@ -17,6 +17,7 @@ SHORT_RUN_S = 0.1e-6  # twenty reference cycles of the transistor top from lock
 MODEL_RUN_S = 0.6e-6  # the model has settled by 0.3 us, and 64 reference cycles follow
 RIPPLE_WINDOW_S = 20e-9
 DRIFT_STOP_S = 40.5e-9  # the oscillator's drift from 10 to 40 ns after start, pump off and filter held
+SETTLED_CYCLES = 64  # the settled error is the mean of the transistor loop's last 64 reference cycles
 AGREEMENT_LIMIT_PCT = 20.0  # a lock figure from the model stands only where the model agrees with the transistors
 
 
@@ -38,10 +39,10 @@ def vctrl_ripple(table, window_s=RIPPLE_WINDOW_S):
     return measure.tone_peak(t, table["v(xs.vctrl)"], 2 * f, t[-1] - window_s, t[-1])
 
 
-def transistor_setup(folder, entry):
+def transistor_setup(folder, entry, band=None):
     files = top.bench_files(folder)
     solved = {}
-    preset = top.preset_from_tuning(folder, files, solved, entry)
+    preset = top.preset_from_tuning(folder, files, solved, entry, band)
     print(f"* band frequencies at {top.BAND_PROBE_V} V: "
           + " ".join(f"{band}:{f / 1e9:.4f}" for band, f in sorted(preset["at_mid"].items())), file=sys.stderr)
     params = top.deck_params(entry, preset["band"], preset["vctrl"], ref_delay=top.RELEASE_EDGE_S)
@@ -137,16 +138,23 @@ def run_two(env, folder, entry):
     print(f"drift_mhz = {drift_hz / 1e6:.3f}")
 
 
-def run_transistor(env, folder, entry):
+def run_transistor(env, folder, entry, band=None, run_s=top.RUN_S):
     """The whole transistor loop from its tuned preset."""
-    files, solved, preset, params = transistor_setup(folder, entry)
-    figures = top.lock_figures(env, top.run_top(folder, "loop", files, params, solved, timeout_s=3 * 3600))
+    files, solved, preset, params = transistor_setup(folder, entry, band)
+    table = top.run_top(folder, "loop", files, {**params, "tstop": top.RELEASE_S + run_s}, solved,
+                        timeout_s=6 * 3600)
+    figures = top.lock_figures(env, table)
+    errors, _ = top.phase_errors(env, table)
+    means = errors[-SETTLED_CYCLES:].reshape(-1, 8).mean(axis=1)
+    print("* means of the last eight groups of eight reference cycles: "
+          + " ".join(f"{1e12 * mean:+.2f}" for mean in means) + " ps", file=sys.stderr)
     print(f"band = {preset['band']}")
     print(f"vctrl_preset_v = {preset['vctrl']:.4f}")
     print(f"preset_error_mhz = {preset['error_hz'] / 1e6:.3f}")
     print(f"start_error_ps = {figures['start_error_ps']:.1f}")
     print(f"reference_cycles = {figures['cycles']}")
     print(f"lock_error_ps = {figures['lock_error_ps']:.2f}")
+    print(f"settled_error_ps = {1e12 * errors[-SETTLED_CYCLES:].mean():+.2f}")
     print(f"power_mw = {figures['power_mw']:.2f}")
 
 
@@ -155,13 +163,19 @@ def main():
     parser.add_argument("mode", nargs="?", default="two", choices=["two", "transistor"],
                         help="two: the model's settling run and the transistor top from lock; transistor: the whole "
                              "transistor loop")
+    parser.add_argument("--channel", type=float, default=top.N_FRAC, help="N_frac of the transistor loop")
+    parser.add_argument("--band", type=int, help="band of the transistor loop, instead of the nearest one")
+    parser.add_argument("--run-us", type=float, default=top.RUN_S * 1e6, help="length of the transistor loop's run")
     args = parser.parse_args()
     env = spice.corner()
-    entry = codes(top.N_FRAC)
+    entry = codes(args.channel if args.mode == "transistor" else top.N_FRAC)
     if args.mode == "two":
         run_two(env, spice.workdir("loop"), entry)
-    else:
-        run_transistor(env, spice.workdir("transistor"), entry)
+        return
+    name = "transistor"
+    if args.channel != top.N_FRAC or args.band is not None:
+        name += f"_{args.channel:.3f}" + (f"_b{args.band}" if args.band is not None else "")
+    run_transistor(env, spice.workdir(name), entry, args.band, args.run_us * 1e-6)
 
 
 if __name__ == "__main__":

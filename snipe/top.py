@@ -292,11 +292,14 @@ def oscillator_frequency(folder, files, solved, entry, band, vctrl):
     return measure.frequency(table["time"], table["v(xs.tp)"] - table["v(xs.tn)"], 0.0, t_from=TUNING_FROM_S)
 
 
-def preset_from_tuning(folder, files, solved, entry):
-    """Band whose mid-range frequency lies nearest the channel, and vctrl on its curve."""
+def preset_from_tuning(folder, files, solved, entry, band=None):
+    """Band whose mid-range frequency lies nearest the channel, or the band given, and vctrl on its curve."""
     target = entry["f_out_hz"]
-    band, at_mid = measure.nearest_band(
-        lambda code: oscillator_frequency(folder, files, solved, entry, code, BAND_PROBE_V), target)
+    if band is None:
+        band, at_mid = measure.nearest_band(
+            lambda code: oscillator_frequency(folder, files, solved, entry, code, BAND_PROBE_V), target)
+    else:
+        at_mid = {band: oscillator_frequency(folder, files, solved, entry, band, BAND_PROBE_V)}
     curve = [at_mid[band] if v == BAND_PROBE_V else oscillator_frequency(folder, files, solved, entry, band, v)
              for v in TUNING_POINTS_V]
     points = np.array(TUNING_POINTS_V)
