@@ -25,14 +25,14 @@ BENCHES = {
     "divider": ["-m", "benches.divider"],
     "vco": ["-m", "benches.vco"],
     "pump": ["-m", "benches.pump"],
-    "outbuf": ["-m", "benches.crossings", "outbuf"],
+    "outbuf": ["-m", "benches.outbuf"],
 }
 WORKERS = 2
 # the model bench runs only its linear loop here, with the crossing's own band table and detector sweeps, so its
 # other figures are not expected
 PRINTED = {"model": ("bw_min_mhz", "bw_max_mhz", "peaking_db", "phase_margin_min_deg")}
 TIMEOUT_FACTOR = 3     # times the bench's minutes in the sign-off configuration
-DECK_MINUTES = 10      # a deck bench has no minutes there
+DEFAULT_MINUTES = 10   # a bench with no minutes in the configuration
 POLL_S = 2.0
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
@@ -40,23 +40,6 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
 
 class CrossingError(RuntimeError):
     pass
-
-
-# OUTPUT BUFFER DECK
-def outbuf():
-    """The output buffer deck at the corner of this process, its measures printed as figures."""
-    folder = spice.workdir("outbuf")
-    deck_path = ROOT / "benches" / "outbuf.sp"
-    deck = spice.fill(deck_path, spice.write_includes(folder))
-    names = re.findall(r"^\.meas\s+tran\s+(\w+)", deck, flags=re.MULTILINE | re.IGNORECASE)
-    if not names:
-        raise spice.SimulationError(f"{deck_path} has no measures")
-    values = spice.measures(spice.run(deck, folder, "outbuf", timeout_s=DECK_MINUTES * 60))
-    for name in names:
-        # a failed .meas leaves no number in the log
-        if name.lower() not in values or not math.isfinite(values[name.lower()]):
-            raise spice.SimulationError(f"measure {name} failed")
-        print(f"{name.lower()} = {values[name.lower()]:.6g}")
 
 
 # LIMITS
@@ -142,7 +125,7 @@ def minutes(bench, config_path=CONFIG):
     for entry in entries:
         if entry.get("name") == bench and "minutes" in entry:
             return float(entry["minutes"])
-    return float(DECK_MINUTES)
+    return float(DEFAULT_MINUTES)
 
 
 def bench_environment(crossing, folder):
@@ -301,14 +284,7 @@ def main():
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] == ["outbuf"]:
-        try:
-            outbuf()
-        except spice.SimulationError as error:
-            print(f"outbuf bench failed: {error}", file=sys.stderr)
-            sys.exit(1)
-    elif sys.argv[1:]:
-        print(f"unknown arguments {sys.argv[1:]}; give none, or outbuf", file=sys.stderr)
+    if sys.argv[1:]:
+        print(f"unknown arguments {sys.argv[1:]}; give none", file=sys.stderr)
         sys.exit(2)
-    else:
-        sys.exit(main())
+    sys.exit(main())

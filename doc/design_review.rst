@@ -381,9 +381,12 @@ stand in ``signoff/pending`` until they exist.
      - The output buffer bench drove the buffer from 1.5 times the oscillator buffer's swing at a common mode
        0.23 V too low, so output_swing was signed on the wrong drive.
      - high
-     - *Not built yet*: the bench is to drive the output buffer from the oscillator buffer itself, with the
-       prescaler's input as its other load.
-     - row output_swing; outbuf_drive in signoff/pending
+     - The output buffer bench runs the transistor oscillator on the band and vctrl nearest 6.05 GHz at its corner
+       into the oscillator buffer, which drives the output buffer and the prescaler, enabled at /4 with its
+       converter, through the top's wire loads. The oscillator buffer then gives 746 to 901 mV pp differential
+       around VDDC - 0.16 V, and output_swing reads 503.9, 447.4 and 559.7 mV at tt, slow and fast against 400 mV
+       (outbuf bench, hand runs, schematic), so no block was changed.
+     - row output_swing: outbuf bench
    * - Q5
      - L5's largest Vce of the prescaler's npn13G2 (1.57 V in the supply ramp at fast, against 1.5 V) is neither
        a row nor listed.

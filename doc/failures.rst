@@ -793,3 +793,32 @@ Model's correction (row model_correction):
   of the row, while its per-cycle agreement reads 8.39 %, under the 20 % of model_agreement. The fitted view reads
   4.22 % and 3.33 % in the same run. The row therefore fails a view with 30 % too little gain, which the agreement
   alone could not.
+
+Divider at the crossings, prescaler stress and output buffer drive
+------------------------------------------------------------------
+
+Output buffer drive (review Q4):
+
+- The output buffer bench drove the buffer from a 0.25 V sine on each side through 350 ohm around VDDC - 0.4 V,
+  about 1.5 times the oscillator buffer's swing at a common mode 0.23 V too low. The bench (benches/outbuf.py) now
+  runs the transistor oscillator on the band and vctrl nearest 6.05 GHz at its corner, with the bias block, the
+  oscillator buffer, the prescaler enabled at /4 with its converter, the output buffer and the top's wire loads. In
+  that chain the oscillator buffer gives 746, 845 and 901 mV pp differential around VDDC - 0.156 to 0.163 V at slow,
+  tt and fast (outbuf bench, hand runs, schematic).
+- The old deck read the swing 3.3 to 5 ns after its operating point, before the output stage had settled. The
+  stage's current and swing fall from the operating point with a time constant near 20 ns as its mirror gate iob
+  moves: at tt the swing went from 543 mV at 2 to 6 ns to 509 mV at 38 to 42 ns and 504 mV at 112 to 116 ns, and
+  the current from 8.20 to 7.69 mA (a 120 ns copy of the old deck, hand run, schematic). The swing run now lasts
+  120 ns and fails unless its last 4 ns window agrees within 2 mV with the one 20 ns earlier.
+- A sine of the tank's differential amplitude in place of the oscillator understated the oscillator buffer's output,
+  752 against 847 mV pp at tt, and 511 against 520 mV at the output, although the sine was 3 % larger than the
+  tank: the real tank carries harmonics and a common-mode swing that the sine leaves out (hand runs, schematic, same
+  chain and loads). The bench therefore drives the chain from the oscillator itself.
+- With the bias block and the prescaler in one deck no operating point was found at slow and fast (the search ended
+  in the bias block's xqa). A .nodeset from the stand-in bias and the bias block's own point did not serve, and a DC
+  sweep of temperature from 25 C or -20.5 C did not reach fast; without the prescaler the deck converged at slow. A
+  DC sweep of the prescaler's supply from zero reaches the corner's point, and a run whose operating point fails now
+  starts with every node but the coil's held there by .ic.
+- With the oscillator's own drive output_swing reads 503.9, 447.4 and 559.7 mV at tt, slow and fast (outbuf bench,
+  hand runs, schematic; outbuf_current_ma 7.688, 6.889 and 8.729), against 529.8, 463.0 and 595.6 mV from the old
+  bench, so no block was changed.

@@ -46,7 +46,7 @@ corners that the locked rows name. Rows that miss stand in signoff/pending with 
 | pump_trim_steps (%) | at most 20 | 1.45 | 4.02 | 0.85 | pump bench, every trim step at DC and 0.60 V, schematic, CI |
 | pump_start (%) | at most 3 | 9.87 | 16.96 | 7.35 | pump bench, first ten cycles after wake with fb 100 ps late and early, schematic, CI; open |
 | follower_error (mV) | at most 4 | 0.592 | 1.031 | 0.164 | follower bench, schematic, CI |
-| output_swing (mV pp) | at least 400 | 529.8 | 463.0 | 595.6 | outbuf bench, schematic, CI |
+| output_swing (mV pp) | at least 400 | 503.9 | 447.4 | 559.7 | outbuf bench, schematic, hand runs |
 | divider_speed (GHz) | at least 6.5 | 7.0 / 7.0 | 0.0 / 7.0 | 7.0 / stopped | divider bench, schematic, CI; at -20 / 85 C, 7.0 is the top of its grid; open |
 | bandwidth_low (MHz) | at least 1.5 | 1.888 | 1.982 | 1.634 | model bench, loop model fitted to the schematic, loop gain about each landing's lock point, CI |
 | bandwidth_high (MHz) | at most 2.5 | 2.158 | 2.308 | 1.867 | as above |
@@ -249,7 +249,7 @@ edges), checking that run never rises while standby is set.
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and synth.spice, the top |
-| benches/ | the benches, one entry point each (`python3 -m benches.NAME`: loop, model, pumpview, logic, logic.standin, relock, vco, divider, pump, follower, and the hand runs wake, swap and crossings), their plain decks, the logic harness and the stand-ins |
+| benches/ | the benches, one entry point each (`python3 -m benches.NAME`: loop, model, pumpview, logic, logic.standin, relock, vco, divider, pump, follower, outbuf, and the hand runs wake, swap and crossings), their plain decks, the logic harness and the stand-ins |
 | model/ | the loop model: its top, the views' cards, the oscillator view in Verilog-A and the fitted views at tt |
 | rtl/ | the logic in SystemVerilog |
 | snipe/ | what the benches share: runs of the transistor top (top.py), the loop model and its fit (loopmodel.py), standby and wake runs (wake.py), the linear loop (bandwidth.py), Icarus runs (verilog.py), detector measurements (detector.py), and the measurement code (edges, frequency, band overlap, Kvco, phase error, power, channel codes) |
