@@ -1,10 +1,14 @@
+import re
 import sys
 
 import numpy as np
 
 from snipe import measure, spice
 
-GRID_GHZ = (6.0, 6.5, 7.0)  # the channels, the row, and one step of margin
+FIRST_GHZ = (6.0, 6.5, 7.0)  # the channels, the row, and one step of margin
+STEP_GHZ = 0.5
+BATCH = 3  # points run side by side past the first three
+TOP_GHZ = 15.0  # a divider still counting here means the search, not the divider, set the figure
 RESTART_GHZ = 6.0
 PROGRAM = 7
 MAX_STEP_S = 3.3e-12
@@ -14,6 +18,7 @@ FIRST_RELEASE_S = 1.5e-9
 HOLD_S = 1.0e-9
 EDGE_S = 30e-12
 TOLERANCE_PERIODS = 0.3  # a count is right when the fb period is within this many input periods of it
+COLUMNS = ("time", "v(fb)", "v(run)", "v(q0)", "v(q1)", "i(vcp)", "i(vcc)", "i(vdc)", "i(vdl)")  # as written by the deck
 
 # oscillator buffer seen by the prescaler, per side
 SOURCE_OHM = 300.0
@@ -29,6 +34,10 @@ SEQUENCE = ((1, 5), (1, 5), (1, 5), (2, 7), (3, 0), (1, 1), (1, 1), (3, 0), (1, 
 
 JOHNSON = ((1, 1), (0, 1), (0, 0), (1, 0))  # q0 q1 after 0, 1, 2, 3 fb edges from the held state
 
+# blocks whose npn13G2 are checked for collector-emitter stress
+PRESCALER = "xprescaler VDDCP VDDL 0 en ipsc bp bn mc prst pp pn prescaler"
+CONVERTER = "xcml2cmos VDDCC VDDC2C 0 en ic2c pp pn pclk cml2cmos"
+
 
 def expected_ratios():
     """Ratio of each fb period after the restart, from the accumulator's own rule."""
@@ -39,6 +48,87 @@ def expected_ratios():
         ratios.append(4 * PROGRAM + s + carry)
         acc = (acc + f) % 8
     return ratios
+
+
+def subcircuits(netlist):
+    """Ports and instance lines of every subcircuit in a netlist, continuation lines joined."""
+    lines = []
+    for line in netlist.splitlines():
+        line = re.split(r";|\s\$", line)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    found = {}
+    body = None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            body = found[words[1]] = dict(ports=[w for w in words[2:] if "=" not in w], lines=[])
+        elif words[0] == ".ends":
+            body = None
+        elif body is not None:
+            body["lines"].append(words)
+    return found
+
+
+def npn_devices(netlist, instances):
+    """(name, collector, emitter) of every npn13G2 below the given top-level instance lines, as ngspice names them."""
+    found = subcircuits(netlist)
+    devices = []
+
+    def expand(words, prefix, nodes):
+        words = [w for w in words if "=" not in w]
+        name, pins, cell = words[0], words[1:-1], words[-1]
+        pins = [nodes.get(pin, pin if pin == "0" else prefix + pin) for pin in pins]
+        if cell == "npn13g2":
+            devices.append((prefix + name, pins[0], pins[2]))
+        elif cell in found and name.startswith("x"):
+            inner = dict(zip(found[cell]["ports"], pins))
+            for line in found[cell]["lines"]:
+                expand(line, f"{prefix}{name}.", inner)
+
+    for line in instances:
+        expand(line.lower().split(), "", {})
+    return devices
+
+
+def stress_checked(f_hz):
+    """Vce is read in the runs of the first points only, which hold the channels and the row."""
+    return round(f_hz / 1e9, 3) in FIRST_GHZ
+
+
+def stressed_devices():
+    return npn_devices(spice.cells(), (PRESCALER, CONVERTER))
+
+
+def vce_vectors(devices):
+    nodes = sorted({node for _, collector, emitter in devices for node in (collector, emitter)} - {"0"})
+    return " ".join(f"v({node})" for node in nodes)
+
+
+def largest_vce(table, devices):
+    """Largest collector-emitter voltage over the run: volts, device and time."""
+    t = np.asarray(table["time"], dtype=float)
+
+    def voltage(node, name):
+        if node == "0":
+            return np.zeros_like(t)
+        if f"v({node})" not in table:
+            raise measure.MeasureError(f"no vector v({node}) for {name}")
+        return np.asarray(table[f"v({node})"], dtype=float)
+
+    worst = None
+    for name, collector, emitter in devices:
+        vce = voltage(collector, name) - voltage(emitter, name)
+        if vce.shape != t.shape or t.size == 0 or not np.all(np.isfinite(vce)):
+            raise measure.MeasureError(f"Vce of {name} is empty, misshapen or not finite")
+        index = int(np.argmax(vce))
+        if worst is None or vce[index] > worst[0]:
+            worst = (float(vce[index]), name, float(t[index]))
+    if worst is None:
+        raise measure.MeasureError("no npn13G2 to check")
+    return worst
 
 
 def pwl(points):
@@ -71,6 +161,7 @@ def schedule(f_hz):
 def deck(env, f_hz, name, max_step_s):
     plan = schedule(f_hz)
     vdd, vcml = env["vdd"], env["vdd_cml"]
+    stressed = stressed_devices() if stress_checked(f_hz) else []
     source_cm = vcml - SOURCE_BELOW_RAIL_V
 
     run_times = [FIRST_RELEASE_S, plan["hold"], plan["release"]]
@@ -134,8 +225,8 @@ xdf2 f2_src f2 VDRV 0 divider_bench_driver
 xrst run prst VDRV 0 divider_bench_driver
 
 * DIVIDER
-xprescaler VDDCP VDDL 0 en ipsc bp bn mc prst pp pn prescaler
-xcml2cmos VDDCC VDDC2C 0 en ic2c pp pn pclk cml2cmos
+{PRESCALER}
+{CONVERTER}
 xcounters VDDL 0 pclk run sa0 sa1 carry mc fb counters
 xaccumulator VDDL 0 fb run load s0 s1 f0 f1 f2 sa0 sa1 carry accumulator
 xfbdiv4 VDDL 0 fb run q0 q1 fbdiv4
@@ -158,7 +249,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p {plan['stop']:.6e} 0 {max_step_s} uic
-wrdata {name}.txt v(fb) v(run) v(q0) v(q1) i(vcp) i(vcc) i(vdc) i(vdl)
+wrdata {name}.txt v(fb) v(run) v(q0) v(q1) i(vcp) i(vcc) i(vdc) i(vdl) {vce_vectors(stressed)}
 .endc
 .end
 """
@@ -177,6 +268,9 @@ def simulate(env, folder, f_hz):
 
 def check(table, f_hz, vdd):
     """Whether every count and every step of the divide-by-4 is right; the restart error and the currents."""
+    missing = [column for column in COLUMNS if column not in table]
+    if missing:
+        raise measure.MeasureError(f"table at {f_hz / 1e9:.1f} GHz lacks {', '.join(missing)}")
     plan = schedule(f_hz)
     period = 1 / f_hz
     t = table["time"]
@@ -218,28 +312,55 @@ def check(table, f_hz, vdd):
     return result
 
 
+def search(run_points):
+    """Results of every point run and the highest input that passes below the first failing one.
+
+    run_points takes a list of input frequencies in GHz and returns the check of each.
+    """
+    results = {}
+    batch = list(FIRST_GHZ)
+    while True:
+        for f_ghz, result in zip(batch, run_points(batch), strict=True):
+            results[f_ghz] = result
+        failing = [f_ghz for f_ghz in batch if not results[f_ghz]["passed"]]
+        if failing:
+            break
+        if batch[-1] >= TOP_GHZ:
+            raise measure.MeasureError(f"the divider still counts at {TOP_GHZ:.1f} GHz, the top of the search")
+        steps = range(1, BATCH + 1)
+        batch = [f_ghz for f_ghz in (round(batch[-1] + k * STEP_GHZ, 3) for k in steps) if f_ghz <= TOP_GHZ]
+    first_failure = min(failing)
+    passing = [f_ghz for f_ghz in results if f_ghz < first_failure]
+    return results, max(passing) if passing else None
+
+
 def main():
     env = spice.corner()
     folder = spice.workdir("divider")
-    tables = spice.side_by_side(lambda f_ghz: simulate(env, folder, f_ghz * 1e9), [(f,) for f in GRID_GHZ],
-                                len(GRID_GHZ))
-    highest = None
-    restart_s = None
-    current_a = None
-    failed = False
-    for f_ghz, table in zip(GRID_GHZ, tables):
-        result = check(table, f_ghz * 1e9, env["vdd"])
-        if f_ghz == RESTART_GHZ:
-            restart_s = result["restart_s"]
-            current_a = result["current_a"]
+    stressed = stressed_devices()
+    stress = []
+
+    def run_points(batch):
+        tables = spice.side_by_side(lambda f_ghz: simulate(env, folder, f_ghz * 1e9), [(f,) for f in batch],
+                                    len(batch))
+        stress.extend(largest_vce(table, stressed) + (f_ghz,) for f_ghz, table in zip(batch, tables)
+                      if stress_checked(f_ghz * 1e9))
+        return [check(table, f_ghz * 1e9, env["vdd"]) for f_ghz, table in zip(batch, tables)]
+
+    results, highest = search(run_points)
+    for f_ghz, result in sorted(results.items()):
         for note in result["notes"]:
             print(f"{f_ghz:.1f} GHz: {note}", file=sys.stderr)
-        failed = failed or not result["passed"]
-        if not failed:
-            highest = f_ghz
+    if len(stress) != len(FIRST_GHZ):
+        raise measure.MeasureError(f"Vce read in {len(stress)} runs, expected {len(FIRST_GHZ)}")
+    vce = max(stress)
+    print(f"max_vce_v = {vce[0]:.3f}")
+    print(f"* largest Vce: {vce[1]} at {vce[2] * 1e9:.3f} ns of the {vce[3]:.1f} GHz run", file=sys.stderr)
+    restart_s = results[RESTART_GHZ]["restart_s"]
+    current_a = results[RESTART_GHZ]["current_a"]
     if restart_s is None or current_a is None:
         raise measure.MeasureError(f"no restart edge or current at {RESTART_GHZ} GHz")
-    # no grid point passing is a measured result, printed as zero
+    # no point passing is a measured result, printed as zero
     print(f"max_input_ghz = {highest if highest is not None else 0.0:.1f}")
     print(f"restart_error_ps = {restart_s * 1e12:.1f}")
     print(f"divider_current_ma = {current_a * 1e3:.3f}")

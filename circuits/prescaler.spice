@@ -50,19 +50,23 @@ xrbn ckn vcb VSS rppd w=0.5u l=19.18u
 * States q1 q2 q3: 000 100 110 010 with mc=0, 000 100 110 011 001 with mc=1. The output is q1.
 xtail ctail ib etail VSS npn13G2 Nx=4
 xrtail etail vssx VSS rppd w=4u l=0.71u
-xm1 q2 q3 vref m1 m1n ckn ckp ctail VDDC VSS prescaler_norlatch
+xm1 q2 q3 vrefc m1 m1n ckn ckp ctail VDDC VSS prescaler_norlatch
 xs1 m1 m1n q1 q1n ckp ckn ctail VDDC VSS prescaler_latch
 xm2 q1 q1n m2 m2n ckn ckp ctail VDDC VSS prescaler_latch
 xs2 m2 m2n q2 q2n ckp ckn ctail VDDC VSS prescaler_latch
-xm3 q2n mcrn vref m3 m3n ckn ckp ctail VDDC VSS prescaler_norlatch
+xm3 q2n mcrn vrefc m3 m3n ckn ckp ctail VDDC VSS prescaler_norlatch
 xs3 m3 m3n q3 q3n ckp ckn ctail VDDC VSS prescaler_latch
 
-* GATE REFERENCE AND RESET
-* vref sits at mid swing between q2 and q2n; rst pulls it low, which forces both gates and
-* flushes the core to 000
+* GATE REFERENCES AND RESET
+* vrefc sits at mid swing between q3 and q3n and feeds both gates; rst pulls it low, which forces
+* them and flushes the core to 000. vref, at mid swing between q2 and q2n, serves the retiming
+* latch only. Keep rst off vref: with mc high in reset, a pulled-down vref left about 1.6 V across
+* the retiming latch's off side at fast.
 xvrp q2 vref VSS rppd w=0.5u l=19.18u
 xvrn q2n vref VSS rppd w=0.5u l=19.18u
-xrst vref rst vssx VSS sg13_hv_nmos w=2u l=0.45u
+xvcp q3 vrefc VSS rppd w=0.5u l=19.18u   ; a divider of its own, so rst leaves vref alone
+xvcn q3n vrefc VSS rppd w=0.5u l=19.18u
+xrst vrefc rst vssx VSS sg13_hv_nmos w=2u l=0.45u
 
 * OUTPUT FOLLOWERS
 * A diode below each follower brings outp and outn two base-emitter drops below q1, the level the
@@ -76,10 +80,13 @@ xrfp outp vssx VSS rppd w=1u l=30u
 xrfn outn vssx VSS rppd w=1u l=30u
 
 * MODE SHIFTER
-* Single ended against vref: mc=1 pulls mcs 0.35 V (slow) to 0.8 V (fast) below VDDC.
+* Single ended against vref: mc=1 pulls mcs about 0.4 V below VDDC at slow and -20 C. The
+* shifter has its own footer: returned to vssx, its current lifted vssx by 16 mV and with it
+* pclk's low level.
 xmcs mcs mc nmcs VSS sg13_hv_nmos w=10u l=0.45u
-xrmcs nmcs vssx VSS rppd w=1u l=7.5u
-xrmcl mcs VDDC VSS rppd w=1u l=19.18u
+xrmcs nmcs nmcsf VSS rppd w=1u l=2u   ; 7.5 um left mcs 40 mV under vref at slow and -20 C
+xrmcl mcs VDDC VSS rppd w=1u l=12.5u   ; lower load for a faster rise of mcs
+xmcsf nmcsf en VSS VSS sg13_hv_nmos w=10u l=0.45u   ; as wide as the shifter
 
 * MODE RETIMING
 * Clocked by the rising edge of q1, the output edge. The mode is read at the second and third

@@ -160,8 +160,9 @@ stand in ``signoff/pending`` until they exist.
    * - L5
      - One prescaler npn13G2 reaches 1.57 V of Vce during the supply ramp at fast.
      - medium
-     - Not built yet: it belongs to the prescaler's layout.
-     - a project row on the divider bench's largest Vce (not built yet)
+     - The core's gates take a reference of their own, which the reset pulls, so the retiming latch's reference
+       stays at mid swing in reset (see Q5).
+     - project row prescaler_vce: divider bench
    * - L6
      - The varactor ladder, its replica and vmid have no decoupling, so noise on vmid moves every slice at once.
      - medium
@@ -391,8 +392,15 @@ stand in ``signoff/pending`` until they exist.
      - L5's largest Vce of the prescaler's npn13G2 (1.57 V in the supply ramp at fast, against 1.5 V) is neither
        a row nor listed.
      - medium
-     - *Not built yet*: the divider bench is to print the largest Vce as a project row.
-     - prescaler_vce in signoff/pending
+     - The reset pulled vref, which the mode retiming latch compares mcs against, while the counters raised mc in
+       the ramp, so the latch's reference device xrm.xdr took 1.57 V. The core's two gates now take vrefc, from a
+       divider of their own between q3 and q3n, and the reset pulls that node. The divider bench prints the largest
+       Vce of every npn13G2 of the prescaler and converter over the supply ramp and the counting at 6.0, 6.5 and 7.0
+       GHz: 1.416 / 1.357 V at tt, 1.320 / 1.329 V at slow and 1.454 / 1.365 V at fast (-20 / 85 C), each on the
+       core's tail device in the bench's 0.3 ns ramp (divider bench, hand runs, schematic). With the oscillator
+       buffer's real common mode and impedance the same ramp gives 1.628 V at slow and -20 C, which stays open until
+       the drawn prescaler is driven through that impedance.
+     - project row prescaler_vce: divider bench; divider_bench_drive in signoff/pending
    * - Q6
      - A reference gap of 40 to 140 ns inside a search window ends the start-up with search failed and the loop
        open, with no retry.
@@ -402,9 +410,13 @@ stand in ``signoff/pending`` until they exist.
    * - Q7
      - The divider miscounts at 6.0 GHz at the slow and cold crossing, which the sign-off did not run.
      - high
-     - The locked divider_speed row now runs at both temperature ends. *Not built yet*: the mode shifter, converter
-       and counters mended.
-     - row divider_speed (open at the cold end of slow and the hot end of fast, signoff/pending)
+     - The mode shifter returns through its own footer and pulls mcs 0.41 V below VDDC at slow and -20 C. The
+       converter's pair has a tail at 20 times ib, which a thick-oxide copy of ib feeds from VDD, and 10 um inputs, so
+       that it switches at fast and 85 C, where its inputs sit 0.93 to 1.16 V above ground, and q1 to pclk no longer
+       moves with the pattern at slow and -20 C. The divider bench searches in 0.5 GHz steps to the first failing
+       input: 10.5 / 8.5 GHz at tt, 7.0 / 7.0 at slow and 12.5 / 8.5 at fast (-20 / 85 C, divider bench, hand runs,
+       schematic). The counters were left as they were; at slow the mode timing sets the next limit.
+     - row divider_speed at both temperature ends; make crossings (doc/crossings.rst)
    * - Q8
      - The low second pole compressed the bandwidth's spread; moved out of band, the loop gain's spread (Kvco 340
        to 510 MHz/V with the detector gain's spread) exceeds the 1.67:1 between the bandwidth rows, which the 2-bit

@@ -822,3 +822,65 @@ Output buffer drive (review Q4):
 - With the oscillator's own drive output_swing reads 503.9, 447.4 and 559.7 mV at tt, slow and fast (outbuf bench,
   hand runs, schematic; outbuf_current_ma 7.688, 6.889 and 8.729), against 529.8, 463.0 and 595.6 mV from the old
   bench, so no block was changed.
+
+Divider at both temperature ends (review Q7):
+
+- At fast and 85 C the divider bench stopped with no fb edge after the restart at 6.0, 6.5 and 7.0 GHz (sign-off run
+  of CI on c74efe2). At 6.0 GHz the converter's inputs sat at 0.93 and 1.16 V, since two base-emitter drops are
+  small when hot, so both NMOS of its tailless pair conducted hard and sank more than the diode PMOS could source:
+  b swung only from 0.21 to 0.59 V, pclk never fell below 1.0 V and the counters never moved (hand run,
+  schematic). The pair now has a tail at 20 times ib, so that the off side turns off at a high common mode; b then
+  swings from 0.41 to 1.16 V and pclk from 0 to 1.18 V.
+- At slow and -20 C the bench miscounted at 6.0 GHz: most fb periods after the restart were 28.0 input periods,
+  with the prescaler left at /4, because the mode shifter pulled mcs only about 40 mV under vref. The shifter now
+  returns through its own footer gated by en, with its rppd at 2 and 12.5 um, and pulls mcs 0.41 V below VDDC
+  there (hand run, schematic). Returned to vssx instead, its current lifted vssx by 16 mV and with it pclk's low
+  level (crossings record).
+- With the shifter alone the bench still failed at slow and -20 C (fb periods of 30.43 and 28.56 input periods
+  where 30 and 29 were due, hand run at 6.0 GHz), because q1 to pclk took 296 to 342 ps depending on the pattern:
+  the converter's 2.5 um input NMOS see only 0.4 to 0.7 V on their gates there. The pair is now 10 um with 8 um
+  PMOS loads, and the tail, which runs in triode at slow and cold, is 40 um so that it drops little; q1 to pclk
+  then takes 259 to 266 ps at 7.5 GHz and the worst fb period at 7.0 GHz is 0.03 input periods off its ratio (hand
+  runs, schematic).
+- A tail at 13 times ib cut the converter's current at slow and 85 C from 0.58 to 0.44 mA (0.30 mA before the
+  tail), but the bench fell from 7.0 to 6.5 GHz at slow and 85 C and from 8.0 to 7.0 GHz at fast and 85 C; at 10
+  times ib it lost 7.0 GHz at slow and -20 C (hand runs). The tail stays at 20 times ib.
+- The first tail mirror took ib straight onto thin-oxide gates. With en low the pin carries no current and rises to
+  the bias block's PMOS level, about VDDC, so those gates would have seen 2.4 V in standby. A thick-oxide cascode
+  with its gate on VDD could not pass ib at slow and -20 C (its source sat near 0.52 V, and the bench then
+  miscounted at 6.0 GHz, hand runs). ib is now copied one to one by a thick-oxide device into a PMOS mirror on VDD,
+  which feeds the thin-oxide diode of the tail, so no thin-oxide gate rises above VDD.
+- At slow the next limit is the mode timing, not the converter. At 7.5 GHz and -20 C every count is whole but some
+  fb periods take one /5 cycle too few or too many: mc falls 233 ps after the rising edge of pclk, and mcs crosses
+  vref only 40 to 45 ps before the q1 edge that samples it. Wider mode register devices and a stronger mc driver
+  moved the rise of mc up to 35 ps earlier but not its fall, and did not pass 7.5 GHz; one such set, with the 13
+  times tail, broke the counts at slow, 85 C and 7.0 GHz (hand runs). The counters are left as they were.
+- The divider bench's grid stopped at 7.0 GHz, so at tt and fast its figure was the top of its grid. It now goes on
+  in 0.5 GHz steps, three points at a time, to the first failing point, and fails if the divider still counts at 15
+  GHz. At fast and -20 C the divider counted at 12.0 GHz (hand run), past a first cap of 12 GHz.
+- With these repairs the divider bench reads max_input_ghz 10.5 / 8.5 at tt, 7.0 / 7.0 at slow and 12.5 / 8.5 at
+  fast (-20 / 85 C), with divider_current_ma 2.747 / 2.595, 2.286 / 2.221 and 3.095 / 2.901 (2.371 / 2.335, 2.072 /
+  1.895 and 2.756 / - before), and 68.3 CPU minutes for the six points (divider bench, hand runs, schematic).
+
+Prescaler stress in the supply ramp (review Q5, L5):
+
+- While the supplies ramp with the prescaler held in reset, the counters raise mc for about 0.3 ns, which pulled
+  mcs 0.7 V below VDDC at fast, while rst pulled vref, the level that the mode retiming latch compares mcs against,
+  0.9 V below VDDC. That latch's emitter node then fell to mcs less one Vbe while its off-side collector stayed at
+  VDDC, and its reference device xrm.xdr reached 1.57 V of Vce at fast and -20 C, 0.70 ns into the 6.5 GHz run,
+  and 1.37 V at tt and -20 C (divider bench, hand runs, schematic). The core's two gates now take vrefc, from a
+  divider of their own between q3 and q3n, and rst pulls that node instead; vref serves the retiming latch alone
+  and stays at mid swing in reset. The retiming latches then stay at or under 1.21 V at all six points.
+- A first repair fed vrefc from vref through a resistor and pulled it through a second resistor under the switch.
+  The thick-oxide NMOS then acted as a source follower again and pulled vrefc only 0.15 V below mid swing, too
+  little to flush the core (fast and -20 C, first 3 ns of the divider deck). With the resistor above the switch the
+  stress was gone (1.45 V at most), but the series resistors slowed the release of vrefc: the first count after the
+  restart came two to three input periods late, and the restart error went from -143.4 to +189.8 ps at fast and
+  -20 C and from -47.3 to +452.5 ps at tt and -20 C. A 2.5 kohm series resistor in place of 5.7 kohm still left it
+  one to two periods late (hand runs). The separate divider keeps the release within 1 ps of where it was.
+- The largest Vce left is the core tail device xtail's in the bench's 0.3 ns ramp: the oscillator buffer's common
+  mode reaches the clock inputs through the coupling capacitors before ib has turned the tail on, so the clock
+  pair's emitters sit near 1.5 V above vssx for about 0.1 ns. With the divider bench's source at its common mode
+  of VDDC - 0.165 V read by the outbuf bench, ramped with the supplies, and 220 ohm, the same device read 1.628 V at
+  slow and -20 C (hand run), so the bench keeps its 300 ohm source at VDDC - 0.3 V until the prescaler is drawn and
+  driven through the oscillator buffer's own impedance.
