@@ -150,8 +150,8 @@ minutes of the plan's budget for the whole sign-off step (signoff/pending, ci_bu
   slow relocks 29.875 on band 7 in 0.320 us (wake error +159.9 ps, droop +0.04 mV, 25.3 CPU minutes) and fast
   30.250 on band 4 in 0.980 us (wake error -437.7 ps, droop +0.11 mV, 38.5 CPU minutes); at tt on commit 5a4bafc
   with the deck repairs, 29.125 on band 4 in 0.520 us.
-- `make cold-start` on the views fitted at tt to commit 5f92f52: 9.23 us on 29.625 with 0 failures and a lock error
-  of 8.14 ps (loop model with the logic and the acquisition boost, 0.94 CPU minutes).
+- `make cold-start` on the views fitted at tt to commit 936917b (the mended divider): 9.23 us on 29.625 with 0
+  failures and a lock error of 10.91 ps (loop model with the logic and the acquisition boost, 0.88 CPU minutes).
 - The pump bench at the crossings (schematic, on commit a6e9ff8, before the boost and the 22-unit reference):
   zero_spread_ps 2.61 at slow_cold and 10.31 at fast_hot, with the zero at -13.45 and -1.21 ps and slope splits of
   0.5 and 1.6 %; the follower's error is 1.48 and 0.21 mV there.
@@ -163,7 +163,7 @@ been made again.
 
 | command | what it does |
 |---|---|
-| `make cold-start` | the loop model's cold start at typical on 29.625, with the logic, from the views fitted at tt in model/fitted_tt.spice; prints its checks and figures in a few minutes. That file is generated and committed; `make fit` writes it again after a circuit change (12.4 CPU minutes on commit 5f92f52), and the model bench at tt prints how far it lies from its own fit |
+| `make cold-start` | the loop model's cold start at typical on 29.625, with the logic, from the views fitted at tt in model/fitted_tt.spice; prints its checks and figures in a few minutes. That file is generated and committed; `make fit` writes it again after a circuit change (11.1 CPU minutes on commit 936917b), and the model bench at tt prints how far it lies from its own fit |
 | `make test` | runs the unit tests and `signoff run signoff/snipe.toml` |
 
 Every bench has its own entry point, `python3 -m benches.NAME`, and is also a make target at one corner
