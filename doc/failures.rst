@@ -822,6 +822,10 @@ Output buffer drive (review Q4):
 - With the oscillator's own drive output_swing reads 503.9, 447.4 and 559.7 mV at tt, slow and fast (outbuf bench,
   hand runs, schematic; outbuf_current_ma 7.688, 6.889 and 8.729), against 529.8, 463.0 and 595.6 mV from the old
   bench, so no block was changed.
+- In make crossings on commit 936917b the outbuf bench found no operating point at slow_cold and fast_rc_worst, both at
+  -20 C: the plain start failed, and the held start's DC sweep of the prescaler's supply stopped at 1.9 V with a time
+  step too small in the bias block's xqa. At fast and -20 C, the sign-off corner, the same start served (hand run).
+  The bench's start is not yet mended (signoff/pending, outbuf_cold_crossings).
 
 Divider at both temperature ends (review Q7):
 
