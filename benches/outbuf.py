@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from snipe import measure, spice
+from snipe import measure, spice, top
 
 TARGET_HZ = 6.05e9
 BAND_PROBE_V = 0.6
@@ -164,22 +164,39 @@ def vctrl_for(points, target, low=VCTRL_RANGE[0], high=VCTRL_RANGE[1]):
 
 # RUNS
 # The bias block and the prescaler's latches together defeat the operating-point search at slow and fast, as in the
-# top, and at fast a DC sweep of temperature from 25 C fails as well. A run whose operating point fails starts again
-# with every node but the coil's held by .ic at the end of a DC sweep of the prescaler's supply from zero, whose
-# points each start from the last. Once one run has needed it, the later runs of the bench take the held start at once.
-HELD = []
-
-
+# top. A run whose operating point fails starts again from the top's partial guess: a .nodeset from the deck's
+# operating point with the stand-in bias and from the bias block's own. Where that fails too, every node but the
+# coil's is held by .ic at the end of a DC sweep of the prescaler's supply from zero, whose points each start from
+# the last. At fast and -20 C the sweep stopped on the mended divider while the partial guess served (hand runs).
 def simulate(text, folder, name, timeout_s=1800):
-    if not HELD:
-        try:
-            spice.run(text, folder / name, name, timeout_s=timeout_s)
-            return folder / name
-        except spice.OperatingPointError:
-            HELD.append(name)
-    spice.run(text.replace(".options", held_start(text, folder / name, name) + ".options", 1), folder / name, name,
-              timeout_s=timeout_s)
-    return folder / name
+    run = folder / name
+    try:
+        spice.run(text, run, name, timeout_s=timeout_s)
+        return run
+    except spice.SimulationError as error:
+        if not isinstance(error, (spice.OperatingPointError, spice.StalledError)):
+            raise
+    try:
+        spice.run(text.replace(".options", partial_guess(text, run, name) + ".options", 1), run, name,
+                  timeout_s=timeout_s)
+        return run
+    except spice.SimulationError as error:
+        if not isinstance(error, (spice.OperatingPointError, spice.StalledError)):
+            raise
+    spice.run(text.replace(".options", held_start(text, run, name) + ".options", 1), run, name, timeout_s=timeout_s)
+    return run
+
+
+def partial_guess(text, folder, name):
+    """.nodeset lines from the deck with the stand-in bias and from the bias block alone."""
+    header, cells = spice.write_includes(folder)
+    standin = top.with_standin_bias(text).replace(".options", top.STANDINS + "\n.options", 1)
+    guess = {node: value for node, value in spice.operating_point(standin, folder, f"{name}_guess").items()
+             if not node.startswith("xbias.")}
+    guess.update({node: value for node, value in
+                  spice.operating_point(spice.fill(top.BIAS_DECK, [header, cells]), folder, f"{name}_bias").items()
+                  if node.startswith("xbias.")})
+    return spice.nodeset(guess)
 
 
 def held_start(text, folder, name, steps=20):

@@ -823,9 +823,14 @@ Output buffer drive (review Q4):
   hand runs, schematic; outbuf_current_ma 7.688, 6.889 and 8.729), against 529.8, 463.0 and 595.6 mV from the old
   bench, so no block was changed.
 - In make crossings on commit 936917b the outbuf bench found no operating point at slow_cold and fast_rc_worst, both at
-  -20 C: the plain start failed, and the held start's DC sweep of the prescaler's supply stopped at 1.9 V with a time
-  step too small in the bias block's xqa. At fast and -20 C, the sign-off corner, the same start served (hand run).
-  The bench's start is not yet mended (signoff/pending, outbuf_cold_crossings).
+  -20 C, and in the sign-off run of CI on 2603a27 it found none at fast: the plain start failed, and the held start's
+  DC sweep of the prescaler's supply stopped at 1.8 to 1.9 V with a time step too small (the bias block's xqa, the
+  oscillator's xq1). The earlier hand run at fast had passed on the divider before its repair. A run whose plain start
+  fails now starts from the top's partial guess, the deck's operating point with the stand-in bias and the bias
+  block's own, ahead of the held start; the bench then reads 503.9, 447.4 and 559.7 mV at tt, slow and fast and
+  438.3 mV at slow_cold (hand runs on the mended divider, schematic). At fast_rc_worst the stand-in deck's own
+  operating point fails too (the output buffer's xq3n), and the bench still stops there (signoff/pending,
+  outbuf_cold_crossings).
 
 Divider at both temperature ends (review Q7):
 
