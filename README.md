@@ -27,7 +27,11 @@ Q11 in doc/design_review.rst): a release flip-flop in the top retimes the logic'
 cascode bias and mirror gates run whenever the bias block runs, the filter's second pole sits near 7.6 MHz (R1 2.94
 kohm, C1 550 pF, C2 0.5 pF, R3 0.89 kohm, C3 6.6 pF) with about 2.2 times the detector gain, the oscillator's Kvco
 is flatter over its tuning range, and the pump trim raises the detector gain with the channel. The loop model's pump
-view has a slope of its own within 50 ps of its kink, where the transistors' charge is steeper than beyond it. Every
+view has a slope of its own within 50 ps of its kink, where the transistors' charge is steeper than beyond it. The
+divider was then mended for both temperature ends (the mode shifter on its own footer, the converter's pair with a
+tail fed from a copy of ib on VDD), the prescaler's core gates take a reset reference of their own so that no
+npn13G2 passes 1.5 V of Vce, and the output buffer bench drives the buffer from the transistor oscillator through
+the oscillator buffer, with the prescaler on the same nodes. Every
 figure below comes from the schematic or from the loop model fitted to it (no block is drawn yet), and names the run
 that made it. "CI" is the sign-off run of `.ci/run` on a clean clone of commit c74efe2, with every bench at the
 corners that the locked rows name. Rows that miss stand in signoff/pending with their causes.
@@ -105,6 +109,11 @@ minutes of the plan's budget for the whole sign-off step (signoff/pending, ci_bu
 
 ### Hand runs
 
+- The whole transistor loop at fast on the landing with the largest static error in the model bench there (29.750 on
+  band 3, preset 0.4797 V; `make transistor-loop CORNER=fast LOOP_ARGS="--channel 29.75 --band 3 --run-us 1.2"`,
+  schematic, on commit d900dd4, before the divider's repair): the means of the last eight groups of eight reference
+  cycles fall from +9.66 to +8.95 ps, a settled error of +9.30 ps over the last 64 cycles and still falling about
+  0.1 ps a group, against +13.4 ps that the model bench gives for that landing (CI on c74efe2); 85.5 CPU minutes.
 - `make transistor-loop` at fast (the whole transistor loop for 0.6 us on 29.625, schematic, on the blocks of commit
   c789188, with the acquisition boost's fast input held low by the loop deck, the 22-unit pump reference and C3 of 6.6
   pF): band 2 at 0.6584 V, 174.3 ps of first error, lock error 4.73 ps over the last 64 reference cycles, 39.85 mW,
