@@ -109,6 +109,11 @@ minutes of the plan's budget for the whole sign-off step (signoff/pending, ci_bu
 
 ### Hand runs
 
+- The whole transistor loop at fast on the same landing on the mended blocks (commit 936917b, `--run-us 1.6`,
+  schematic): the group means fall from +8.57 to +8.09 ps, a settled error of +8.32 ps over the last 64 of 319
+  reference cycles, still falling about 0.07 ps a group, against +13.4 ps from the model bench for that landing
+  (sign-off run of CI on 3985911, loop model fitted to the schematic); lock error 8.57 ps, 41.25 mW, 129.3 CPU
+  minutes.
 - The whole transistor loop at fast on the landing with the largest static error in the model bench there (29.750 on
   band 3, preset 0.4797 V; `make transistor-loop CORNER=fast LOOP_ARGS="--channel 29.75 --band 3 --run-us 1.2"`,
   schematic, on commit d900dd4, before the divider's repair): the means of the last eight groups of eight reference
