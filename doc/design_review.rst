@@ -405,8 +405,10 @@ stand in ``signoff/pending`` until they exist.
      - A reference gap of 40 to 140 ns inside a search window ends the start-up with search failed and the loop
        open, with no retry.
      - high
-     - *Not built yet*: a gap over about 10 ns is to be flagged and re-arm the search from its first bit.
-     - search_reference_gap in signoff/pending
+     - The sequencer flags an lclk cycle in which the fb count moves by more than three, a gap of about 10 ns or
+       longer, and re-arms the search from its first bit, as a loss of the reference does.
+     - Stand-in sweeps of 15, 40, 80 and 120 ns gaps over every lclk cycle from enable to lock
+       (tests/test_logic.py), and the case gap_sample in the stand-in and logic benches
    * - Q7
      - The divider miscounts at 6.0 GHz at the slow and cold crossing, which the sign-off did not run.
      - high
@@ -446,6 +448,8 @@ stand in ``signoff/pending`` until they exist.
    * - Q11
      - The logic has no clock gating, so 209 flip-flops switch in standby, some 0.6 mA.
      - high
-     - *Not built yet*: lclk gated with sg13g2_lgcp_1 to every flip-flop that standby does not need, and the
-       standby budget written block by block.
-     - logic_clock_gate in signoff/pending; row standby_current
+     - Two sg13g2_lgcp_1 cells gate lclk to every flip-flop of the logic, the register bank's opening for each
+       bus write and the core's for the edges after it, so that in standby and off only the two cells' clock pins
+       see lclk. The standby budget is in the README, block by block.
+     - The harness's check that the gated clock stands still in standby, in every stand-in and logic case, with a
+       CHANNEL write in standby (standby_write); row standby_current once the standby bench is built

@@ -893,3 +893,22 @@ Prescaler stress in the supply ramp (review Q5, L5):
   of VDDC - 0.165 V read by the outbuf bench, ramped with the supplies, and 220 ohm, the same device read 1.628 V at
   slow and -20 C (hand run), so the bench keeps its 300 ohm source at VDDC - 0.3 V until the prescaler is drawn and
   driven through the oscillator buffer's own impedance.
+
+Reference gaps, clock gating and standby
+----------------------------------------
+
+Logic (reviews Q6, Q11):
+
+- A reference gap shorter than the loss detector's wait of eight fb4 cycles lengthened a search window, and the
+  search kept a code from the inflated count. In the stand-in, a 40 ns gap inside the first window of 29.625 (the
+  lclk cycle ending 300 edges after the enable) left the search on band 3 in place of band 4, and the loop locked
+  there (stand-in case gap_sample with the gap's re-arm taken out, as tests/test_logic.py plants it). The sequencer
+  now compares the fb count with its value one lclk cycle earlier and takes a move of more than three counts as a
+  gap. A gap in the search re-arms it as a loss of the reference does, through the preparation and from its first
+  bit. Gaps of 15, 40, 80 and 120 ns on every one of the 1014 lclk cycles from enable to lock now end locked on a
+  search whose windows held no gap (tests/test_logic.py, stand-in).
+- The harness's first check of the gated clock counted edges from the standby write. A write during the bias
+  settling keeps the sequencer in BIAS for up to 150 edges before it rests in STANDBY, so the standby sweep failed
+  on its first 145 edges while the clock rightly ran. The check now counts from the sequencer's entry into
+  standby.
+

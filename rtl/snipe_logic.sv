@@ -30,6 +30,9 @@ module snipe_logic (
     output logic       fast               // the pump's acquisition boost
 );
     logic       reset_n;
+    logic       core_clk;
+    logic       bus_clk;
+    logic       asleep, touched, awake;
     logic       fb_reset_n;
     logic       near_sync;
     logic       missing;
@@ -51,56 +54,66 @@ module snipe_logic (
 
     // RESETS
     // The fb4 domain is cleared while run is low, because the Johnson pair is forced to 11 then.
-    snipe_sync reset_sync (.clk(lclk), .rst_n(rst_n), .d(1'b1), .q(reset_n));
+    snipe_sync reset_sync (.clk(core_clk), .rst_n(rst_n), .d(1'b1), .q(reset_n));
     assign fb_reset_n = reset_n & run;
 
+    // CLOCK GATING
+    // In standby and off every flip-flop stops once the pins have settled. A bus write opens the register bank's
+    // gate on its own edge and the core's for the edges after it, and a reset opens both, since it clears the
+    // sequencer's rest count.
+    assign awake = !asleep || touched;
+
+    sg13g2_lgcp_1 core_gate (.GCLK(core_clk), .CLK(lclk), .GATE(awake));
+    sg13g2_lgcp_1 bus_gate (.GCLK(bus_clk), .CLK(lclk), .GATE(awake || we));
+
     // CROSSINGS
-    snipe_sync near_sync_stage (.clk(lclk), .rst_n(reset_n), .d(near), .q(near_sync));
-    snipe_sync ref_sync_stage (.clk(lclk), .rst_n(reset_n), .d(missing), .q(ref_lost));
+    snipe_sync near_sync_stage (.clk(core_clk), .rst_n(reset_n), .d(near), .q(near_sync));
+    snipe_sync ref_sync_stage (.clk(core_clk), .rst_n(reset_n), .d(missing), .q(ref_lost));
 
     snipe_fb_count counter (
-        .lclk(lclk), .rst_n(reset_n), .fb_rst_n(fb_reset_n), .fb4s0(fb4s0), .fb4s1(fb4s1), .count(fb_count)
+        .lclk(core_clk), .rst_n(reset_n), .fb_rst_n(fb_reset_n), .fb4s0(fb4s0), .fb4s1(fb4s1), .count(fb_count)
     );
 
     snipe_ref_monitor reference (
-        .lclk(lclk), .rst_n(reset_n), .fb_rst_n(fb_reset_n), .fb4s0(fb4s0), .missing(missing)
+        .lclk(core_clk), .rst_n(reset_n), .fb_rst_n(fb_reset_n), .fb4s0(fb4s0), .missing(missing)
     );
 
     // REGISTERS
     snipe_registers registers (
-        .lclk(lclk), .rst_n(reset_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
+        .lclk(bus_clk), .rst_n(reset_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .enable(enable), .standby(standby), .override(override), .override_band(override_band),
-        .channel_n(channel_n), .channel_f(channel_f), .channel_written(channel_written),
+        .channel_n(channel_n), .channel_f(channel_f), .channel_written(channel_written), .touched(touched),
         .locked(locked), .lock_lost(lock_lost), .search_done(done_flag), .search_failed(failed_flag),
         .ref_lost(ref_lost), .phase(phase), .band(band)
     );
 
     // SEQUENCE, SEARCH AND LOCK
     snipe_sequencer sequencer (
-        .lclk(lclk), .rst_n(reset_n), .enable(enable), .standby(standby),
+        .lclk(core_clk), .rst_n(reset_n), .enable(enable), .standby(standby),
         .channel_n(channel_n), .channel_f(channel_f), .channel_written(channel_written),
         .fb_count(fb_count), .ref_lost(ref_lost), .search_done(search_done), .search_failed(search_failed),
+        .touched(touched),
         .bias_en(bias_en), .osc_en(osc_en), .cml_en(cml_en), .pump_en(pump_on), .hold(hold_on),
         .preset(preset), .run(run), .load(load), .s(s), .f(f), .trim(trim),
         .search_start(search_start), .search_stop(search_stop), .closed(closed),
-        .done_flag(done_flag), .failed_flag(failed_flag), .phase(phase)
+        .done_flag(done_flag), .failed_flag(failed_flag), .phase(phase), .asleep(asleep)
     );
 
     snipe_band_search search (
-        .lclk(lclk), .rst_n(reset_n), .start(search_start), .stop(search_stop), .fb_count(fb_count),
+        .lclk(core_clk), .rst_n(reset_n), .start(search_start), .stop(search_stop), .fb_count(fb_count),
         .override(override), .override_band(override_band), .band(band), .busy(search_busy),
         .done(search_done), .failed(search_failed)
     );
 
     snipe_lock_detect lock (
-        .lclk(lclk), .rst_n(reset_n), .enable(closed), .near(near_sync), .drop(ref_lost),
+        .lclk(core_clk), .rst_n(reset_n), .enable(closed), .near(near_sync), .drop(ref_lost),
         .locked(locked), .lost(lock_lost)
     );
 
     // ACQUISITION BOOST
     // The boost runs from the cycle after the loop closes until the lock detector has qualified lock, and again
     // after a loss of lock, so the slow tail of each acquisition shortens; a locked loop runs without it.
-    always_ff @(posedge lclk or negedge reset_n)
+    always_ff @(posedge core_clk or negedge reset_n)
         if (!reset_n)
             fast_on <= 1'b0;
         else

@@ -14,6 +14,7 @@ module snipe_registers (
     output logic [4:0] channel_n,
     output logic [2:0] channel_f,
     output logic       channel_written,   // one-cycle pulse on an accepted write
+    output logic       touched,           // one-cycle pulse after any write
 
     input  logic       locked,
     input  logic       lock_lost,         // one-cycle pulse
@@ -51,11 +52,13 @@ module snipe_registers (
             channel_n <= N_LOW;
             channel_f <= 3'd0;
             channel_written <= 1'b0;
+            touched <= 1'b0;
             lost_flag <= 1'b0;
             ref_flag <= 1'b0;
             refused_flag <= 1'b0;
         end else begin
             channel_written <= we && addr == CHANNEL && channel_valid;
+            touched <= we;
             if (we && addr == CTRL)
                 {override, standby, enable} <= wdata[2:0];
             if (we && addr == CHANNEL && channel_valid)

@@ -11,6 +11,7 @@ module snipe_sequencer (
     input  logic       ref_lost,          // synchronised
     input  logic       search_done,
     input  logic       search_failed,
+    input  logic       touched,           // a bus write was taken on the last edge
 
     output logic       bias_en,
     output logic       osc_en,
@@ -28,13 +29,16 @@ module snipe_sequencer (
     output logic       closed,
     output logic       done_flag,
     output logic       failed_flag,
-    output logic [1:0] phase
+    output logic [1:0] phase,
+    output logic       asleep             // the logic's clock may stop
 );
     localparam int BIAS_CYCLES = 150;    // 1.5 us bias settling
     localparam int OSC_CYCLES = 15;      // 150 ns oscillator and CML start
     localparam int PRESET_CYCLES = 30;   // vctrl to vmid with the dividers running
     localparam int LOAD_EDGES = 2;
     localparam int LOAD_LIMIT = 32;
+    localparam int GAP_EDGES = 3;        // fb edges in one lclk cycle, at most, with the reference running
+    localparam int REST_EDGES = 3;       // edges in standby or off before the clock stops
 
     typedef enum logic [3:0] {
         OFF, BIAS, START, PREPARE, SEARCH, CLOSED, FAILED, SLEEP, STANDBY, WAKE
@@ -54,12 +58,21 @@ module snipe_sequencer (
     logic       changed;
     logic       resume;
     logic [9:0] load_edges;
+    logic [9:0] count_before;
+    logic       gap;
+    logic [1:0] rest;
 
     // A write is acted on from the edge that brings its pulse until its load, whatever the state then.
     assign ref_event = ref_lost && !ref_seen;
     assign changed = channel_written || load_pending;
     assign resume = search_pending || changed || failed_flag;
     assign load_edges = fb_count - load_base;
+
+    // REFERENCE GAP
+    // A gap in the reference stretches an lclk cycle while fb runs on, so a search window that holds one counts
+    // high. The search's margin is about 2.3 counts, so a cycle in which the count moves by more than the 1 to 3
+    // of normal running marks a gap of about 10 ns or longer, which the loss detector's 8 fb4 cycles would miss.
+    assign gap = fb_count - count_before > 10'(GAP_EDGES);
 
     // PUMP TRIM
     // Icp rises by one unit of the pump in each of four steps over the eleven channels, because the oscillator's
@@ -92,6 +105,7 @@ module snipe_sequencer (
             f <= 3'd0;
             trim <= 2'd0;
             ref_seen <= 1'b0;
+            count_before <= '0;
             search_start <= 1'b0;
             search_stop <= 1'b0;
             done_flag <= 1'b0;
@@ -100,6 +114,7 @@ module snipe_sequencer (
             search_start <= 1'b0;
             search_stop <= 1'b0;
             ref_seen <= ref_lost;
+            count_before <= fb_count;
 
             if (!enable) begin
                 if (state == SEARCH)
@@ -194,13 +209,14 @@ module snipe_sequencer (
                             endcase
                         end
 
-                    // A search cut short is owed again.
+                    // A search cut short is owed again, and one that saw a gap or a loss of the reference starts again
+                    // from its first bit once the reference is back.
                     SEARCH:
                         if (standby) begin
                             state <= STANDBY;
                             search_stop <= 1'b1;
                             search_pending <= 1'b1;
-                        end else if (changed || ref_event) begin
+                        end else if (changed || ref_event || gap) begin
                             state <= PREPARE;
                             timer <= 8'(PRESET_CYCLES - 1);
                             search_stop <= 1'b1;
@@ -263,6 +279,20 @@ module snipe_sequencer (
                 failed_flag <= 1'b0;
             end
         end
+
+    // CLOCK STOP
+    // In standby and off the clock runs for REST_EDGES more edges, so that every pin and flag reaches its resting
+    // level, and again after each bus write.
+    always_ff @(posedge lclk or negedge rst_n)
+        if (!rst_n)
+            rest <= '0;
+        else if ((state == STANDBY || state == OFF) && !touched) begin
+            if (rest != 2'(REST_EDGES))
+                rest <= rest + 2'd1;
+        end else
+            rest <= '0;
+
+    assign asleep = (state == STANDBY || state == OFF) && rest == 2'(REST_EDGES);
 
     // OUTPUTS
     // Decoded from the state one cycle late, so that every control pin comes straight from a flip-flop. In the

@@ -545,7 +545,7 @@ LOGIC_STEP_S = 20 * top.STEP_S  # the UP and DN pulses of a fractional channel s
 CASE_LENGTH_US = {"cold_29000": 30, "cold_29625": 30, "cold_30250": 30, "search_fails": 30, "channel_moves": 60,
                   "write_refused": 45, "after_f0": 45, "standby_wake": 30, "standby_search": 40,
                   "standby_write": 45, "frequency_step": 30, "reference_stop": 30, "reset_mid": 30,
-                  "window_wrap": 70, "write_sweep_sample": 45, "standby_sweep_sample": 30}
+                  "window_wrap": 70, "write_sweep_sample": 45, "standby_sweep_sample": 30, "gap_sample": 35}
 LOGIC_CHANNELS = (29.0, 29.125, 29.625, 29.875, 30.0, 30.125, 30.25)  # the channels that the cases visit
 
 

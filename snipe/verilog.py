@@ -1,8 +1,10 @@
 """Compile and run the RTL in Icarus."""
 
+import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,11 +24,48 @@ def tool(name):
     return path
 
 
+# KIT CELLS
+# The RTL instantiates the kit's clock-gating cell. Icarus cannot read the kit's whole cell file (its edge-sensitive
+# ifnone paths), so the cells used are cut from it into build/kit and compiled with the kit's primitives.
+KIT_CELLS = ("sg13g2_lgcp_1",)
+
+
+def kit_verilog():
+    folder = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    cells, primitives = folder / "sg13g2_stdcell.v", folder / "sg13g2_udp.v"
+    for path in (cells, primitives):
+        if not path.is_file():
+            raise LogicError(f"the kit's cell model {path} is missing")
+    return cells, primitives
+
+
+def kit_cells(root=ROOT):
+    """The kit's models of the cells that the RTL instantiates, in one file written under build/kit, and the
+    kit's primitives."""
+    cells, primitives = kit_verilog()
+    text = cells.read_text()
+    parts = ["// Cut from the kit's sg13g2_stdcell.v by snipe/verilog.py (kit_cells); generated, not edited."]
+    for cell in KIT_CELLS:
+        found = re.search(rf"^module {cell} \(.*?^endmodule$", text, re.MULTILINE | re.DOTALL)
+        if found is None:
+            raise LogicError(f"the kit's cell model has no {cell}")
+        parts.append(found.group(0))
+    folder = root / "build" / "kit"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "sg13g2_cells.v"
+    content = "\n\n".join(parts) + "\n"
+    if not path.is_file() or path.read_text() != content:
+        staged = folder / f"sg13g2_cells.{os.getpid()}.{threading.get_ident()}.v"
+        staged.write_text(content)
+        os.replace(staged, path)
+    return [path, primitives]
+
+
 def rtl_files(root=ROOT):
     files = sorted((root / "rtl").glob("*.sv"))
     if not files:
         raise LogicError(f"no RTL in {root / 'rtl'}")
-    return files
+    return files + kit_cells(root)
 
 
 def compile_sim(sources, top, output, defines=()):

@@ -11,7 +11,8 @@ from snipe.verilog import ROOT, LogicError, compile_sim, rtl_files, simulate, to
 from snipe.channel import channels, codes
 
 FAULT = ROOT / "tests" / "cases" / "fault_logic.patch"
-SPANS = {"write_sweep": (950, 1200), "wake_write_sweep": (75, 95), "standby_sweep": (900, 1150)}
+SPANS = {"write_sweep": (950, 1200), "wake_write_sweep": (75, 95), "standby_sweep": (900, 1150),
+         **{f"gap_sweep_{gap}": (900, 1150) for gap in (15, 40, 80, 120)}}
 
 
 def scratch(tmp_path):
@@ -65,8 +66,8 @@ def test_missing_icarus_fails(tmp_path, monkeypatch):
 
 # CASES AROUND THE STAND-IN
 def test_case_list():
-    assert len(standin.CASES) == 16
-    assert len(set(standin.CASES)) == 16
+    assert len(standin.CASES) == 17
+    assert len(set(standin.CASES)) == 17
     assert not set(standin.CASES) & set(standin.SWEEPS)
 
 
@@ -158,6 +159,36 @@ def test_standby_sample_catches_a_release(tmp_path):
     assert any("pins go straight to standby" in line for line in result["lines"])
 
 
+def test_gap_sample_catches_a_search_through_a_gap(tmp_path):
+    root = scratch(tmp_path)
+    # a gap shorter than the loss detector's wait no longer re-arms the search
+    edit(root / "rtl" / "snipe_sequencer.sv", "changed || ref_event || gap)", "changed || ref_event)")
+    result = standin.run_case("gap_sample", tmp_path / "run", root)
+    assert any("a search whose window held a reference gap is not taken" in line for line in result["lines"])
+
+
+def test_gap_is_held_as_asked(tmp_path):
+    root = scratch(tmp_path)
+    edit(root / "benches" / "logic" / "harness.sv", "#((gap_ns + 2.5) * NS);", "#((gap_ns + 7.5) * NS);")
+    result = standin.run_case("gap_sample", tmp_path / "run", root)
+    assert any("longer, 40.0 asked" in line for line in result["lines"])
+
+
+def test_standby_catches_a_clock_left_running(tmp_path):
+    root = scratch(tmp_path)
+    edit(root / "rtl" / "snipe_logic.sv", "assign awake = !asleep || touched;", "assign awake = 1'b1;")
+    result = standin.run_case("standby_wake", tmp_path / "run", root)
+    assert any("the gated clock stops in standby" in line for line in result["lines"])
+
+
+def test_standby_write_is_taken_with_the_clock_stopped(tmp_path):
+    root = scratch(tmp_path)
+    # the bus bank's gate no longer opens for a write
+    edit(root / "rtl" / "snipe_logic.sv", ".GATE(awake || we)", ".GATE(awake)")
+    result = standin.run_case("standby_write", tmp_path / "run", root)
+    assert any("CHANNEL taken in standby" in line for line in result["lines"])
+
+
 def test_sweep_edge_is_required(tmp_path):
     compiled = standin.compile_case("standby_sweep", tmp_path)
     text = simulate(compiled, tmp_path / "bare.log")
@@ -208,7 +239,12 @@ def test_trim_follows_the_channel_table(tmp_path):
 
 # SYNTHESIS
 def test_rtl_synthesises_without_latches(tmp_path):
-    script = f"read_slang {' '.join(str(path) for path in sorted((ROOT / 'rtl').glob('*.sv')))}; " \
+    kit = os.environ.get("PDK_ROOT", "")
+    liberty = f"{kit}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    assert os.path.isfile(liberty), liberty
+    # the kit's clock-gating cell comes from its Liberty, as a black box
+    script = f"read_liberty -lib {liberty}; " \
+             f"read_slang {' '.join(str(path) for path in sorted((ROOT / 'rtl').glob('*.sv')))}; " \
              "synth -top snipe_logic; select -assert-none t:$dlatch t:$_DLATCH_*; stat"
     result = subprocess.run([tool("yosys"), "-p", script], capture_output=True, text=True, cwd=tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr

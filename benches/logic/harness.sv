@@ -216,6 +216,7 @@ module logic_harness (
     end
 
     // SEARCH REFERENCE
+    localparam int SEARCH_STATE = 4;           // the sequencer's SEARCH
     integer     windows = 0;                   // windows checked against the observer
     integer     windows_off = 0;               // of which one cycle off
     integer     searches = 0;
@@ -225,6 +226,9 @@ module logic_harness (
     logic [2:0] trial_band [0:7];
     integer     trial_count [0:7];
     integer     first_edges = 0;
+    integer     open_edge = 0;                 // lclk edge that opened the current window
+    integer     gap_edge = -1;                 // the last lclk edge before a reference gap
+    bit         search_gapped = 1'b0;          // a window of this search held the gap
 
     function automatic int distance(input int count);
         return count > TARGET ? count - TARGET : TARGET - count;
@@ -268,6 +272,8 @@ module logic_harness (
                $sformatf("search keeps code %0d, the nearer neighbour (kept %0d)", pick, dut.search.band));
         verify(dut.search.failed == (distance(pick == low ? low_count : high_count) > REACH),
                "search failure flag follows the reach of the kept code");
+        verify(!search_gapped || int'(dut.sequencer.state) != SEARCH_STATE,
+               "a search whose window held a reference gap is not taken");
         searches = searches + 1;
     endtask
 
@@ -417,10 +423,13 @@ module logic_harness (
 
         if (rst_n && dut.reset_n) begin
             // windows
-            if (dut.search.start && !dut.search.override && !dut.search.stop)
+            if (dut.search.start && !dut.search.override && !dut.search.stop) begin
                 trials = 0;
+                search_gapped = 1'b0;
+            end
             if (dut.search.opening && !dut.search.stop && !dut.search.start) begin
                 first_edges = edge_count[2];
+                open_edge = lclk_edges;
                 wrap_after = wrap_after + edge_after[2];
                 wrap_before = wrap_before + edge_before[2];
             end
@@ -433,6 +442,9 @@ module logic_harness (
                        $sformatf("window on code %0d counts %0d, %0d fb cycles seen", dut.search.band,
                                  dut.search.measured, counted));
                 windows = windows + 1;
+                // the window counts the fb edges from two edges before its opening to two before its closing
+                if (gap_edge >= 0 && open_edge - 2 <= gap_edge && gap_edge <= lclk_edges - 3)
+                    search_gapped = 1'b1;
                 if (dut.search.measured != counted)
                     windows_off = windows_off + 1;
                 if (trials < 8) begin
@@ -494,6 +506,34 @@ module logic_harness (
         pins_before = pins();
     end
 
+    // CLOCK GATING
+    // Once the sequencer rests in standby, with no bus write in the last few edges, the gated clock must stand still.
+    localparam int STANDBY_STATE = 8;          // the sequencer's STANDBY
+    localparam int QUIET_EDGES = 5;
+
+    integer core_edges = 0;
+    integer core_seen = 0;
+    integer resting = 0;                       // falling edges since the sequencer entered standby
+    integer stopped_edges = 0;
+    integer clock_leaks = 0;
+
+    always @(posedge dut.core_clk) core_edges = core_edges + 1;
+
+    always @(negedge lclk) begin
+        resting = int'(dut.sequencer.state) == STANDBY_STATE ? resting + 1 : 0;
+        if (rst_n && dut.reset_n && ctrl_reg[1:0] == 2'b11 && resting > QUIET_EDGES
+                && lclk_edges - written_edge > QUIET_EDGES) begin
+            stopped_edges = stopped_edges + 1;
+            if (core_edges != core_seen) begin
+                if (clock_leaks < 4)
+                    $display("logic_note %s at %0.3f us: the gated clock runs in standby", case_name,
+                             $realtime / US);
+                clock_leaks = clock_leaks + 1;
+            end
+        end
+        core_seen = core_edges;
+    end
+
     task automatic final_checks;
         $display("logic_note %s windows %0d, one cycle off %0d, edges just after a wrap %0d, just before %0d",
                  case_name, windows, windows_off, wrap_after, wrap_before);
@@ -504,6 +544,8 @@ module logic_harness (
         verify(stale_cycles == 0, $sformatf("pump on only with the codes of CHANNEL (%0d cycles apart)",
                                             stale_cycles));
         verify(standby_breaks == 0, $sformatf("pins go straight to standby (%0d cycles broken)", standby_breaks));
+        verify(clock_leaks == 0, $sformatf("the gated clock stops in standby (%0d of %0d edges ran)", clock_leaks,
+                                           stopped_edges));
     endtask
 
     // SEQUENCES
@@ -737,6 +779,7 @@ module logic_harness (
         read_reg(STATUS, word);
         verify((word & DONE) != 0, "no search at wake");
         verify(windows == windows_before && loads == loads_before, "no window and no load at wake");
+        verify(stopped_edges > 100, $sformatf("the gated clock stood still for %0d edges of standby", stopped_edges));
         verify_closed(channel(5));
     endtask
 
@@ -770,6 +813,9 @@ module logic_harness (
         cycles(50);
         enter_standby;
         loads_before = loads;
+        #(0.3 * US);
+        verify(stopped_edges > 10, $sformatf("the gated clock stood still for %0d edges before the write",
+                                             stopped_edges));
         write_reg(CHANNEL, channel(9));
         read_reg(CHANNEL, word);
         verify(word == channel(9), "CHANNEL taken in standby");
@@ -896,6 +942,62 @@ module logic_harness (
         verify(dut.locked && pump_en, "lock held after wake");
     endtask
 
+    // REFERENCE GAPS
+    // A gap case holds the reference low for gap_ns longer than its low phase, in the lclk cycle that ends on the
+    // edge +cycle=K after the one that took the enable, and must end locked on a search whose windows held no gap.
+    localparam int GAP_EIGHTHS = 5;            // 2.6 counts from the middle between its two bands in the stand-in
+    localparam int SAMPLE_GAP_CYCLE = 300;     // inside the first search window
+    localparam real SAMPLE_GAP_NS = 40.0;
+
+    function automatic real gap_of(input string name);
+        if (name == "gap_sweep_15")
+            return 15.0;
+        if (name == "gap_sweep_40")
+            return 40.0;
+        if (name == "gap_sweep_80")
+            return 80.0;
+        if (name == "gap_sweep_120")
+            return 120.0;
+        return SAMPLE_GAP_NS;
+    endfunction
+
+    // Called on the falling edge after the one that took the enable. The reference rose just before each falling
+    // edge of lclk, so it is stopped at once and let go half a reference period after the gap.
+    task automatic hold_reference(input int start, input int cycle, input real gap_ns);
+        real t_before, stretch;
+        repeat (cycle - 1) @(negedge lclk);
+        gap_edge = lclk_edges;
+        t_before = t_edge;
+        ref_stop = 1'b1;
+        #((gap_ns + 2.5) * NS);
+        ref_stop = 1'b0;
+        @(posedge lclk);
+        #(1 * NS);
+        stretch = t_edge - t_before - 10.0 * NS;
+        verify(gap_edge == start + cycle - 1, $sformatf("gap after edge %0d of the start, %0d asked",
+                                                        gap_edge - start, cycle - 1));
+        verify(stretch > (gap_ns - 0.5) * NS && stretch < (gap_ns + 0.5) * NS,
+               $sformatf("an lclk cycle %0.2f ns longer, %0.1f asked", stretch / NS, gap_ns));
+    endtask
+
+    task automatic case_gap(input int cycle, input real gap_ns);
+        logic [7:0] word;
+        int start;
+        write_reg(CHANNEL, channel(GAP_EIGHTHS));
+        write_reg(CTRL, ENABLE);
+        start = lclk_edges;
+        if (cycle > 0) begin
+            hold_reference(start, cycle, gap_ns);
+            wait_lock(COLD_START_LIMIT + 18.0, "lock after a reference gap");
+        end else begin
+            wait_lock(COLD_START_LIMIT, "cold start");
+            report_span(start);
+        end
+        read_reg(STATUS, word);
+        verify((word & (LOCKED | DONE | FAILED)) == (LOCKED | DONE), $sformatf("STATUS %h at lock", word));
+        verify_closed(channel(GAP_EIGHTHS));
+    endtask
+
     // SWEEPS
     // A sweep case takes one write on the lclk edge given by +cycle=K, counted from the edge that took the enable or
     // the wake. With K = 0 it runs without that write and reports its span, the edges from there to the lock flag.
@@ -1014,6 +1116,8 @@ module logic_harness (
         if (name == "write_sweep_sample" || name == "write_sweep" || name == "wake_write_sweep"
                 || name == "standby_sweep")
             return 40.0;
+        if (name == "gap_sample" || name.substr(0, 8) == "gap_sweep")
+            return 40.0;
         if (name == "window_wrap")
             return 65.0;
         if (name == "channel_moves")
@@ -1075,6 +1179,12 @@ module logic_harness (
             case_write_sweep_sample;
         else if (case_name == "standby_sweep_sample")
             case_standby_sweep(SAMPLE_STANDBY_CYCLE);
+        else if (case_name == "gap_sample")
+            case_gap(SAMPLE_GAP_CYCLE, SAMPLE_GAP_NS);
+        else if (case_name.substr(0, 8) == "gap_sweep") begin
+            check_sweep_cycle;
+            case_gap(sweep_cycle, gap_of(case_name));
+        end
         else if (case_name == "write_sweep") begin
             check_sweep_cycle;
             case_write_sweep(sweep_cycle);

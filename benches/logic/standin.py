@@ -14,9 +14,10 @@ from snipe.verilog import ROOT, LogicError, compile_sim, rtl_files, simulate, un
 CASES = (
     "cold_29000", "cold_29625", "cold_30250", "search_fails", "channel_moves", "write_refused", "after_f0",
     "standby_wake", "standby_search", "standby_write", "frequency_step", "reference_stop", "reset_mid",
-    "window_wrap", "write_sweep_sample", "standby_sweep_sample",
+    "window_wrap", "write_sweep_sample", "standby_sweep_sample", "gap_sample",
 )
-SWEEPS = ("write_sweep", "wake_write_sweep", "standby_sweep")
+SWEEPS = ("write_sweep", "wake_write_sweep", "standby_sweep", "gap_sweep_15", "gap_sweep_40", "gap_sweep_80",
+          "gap_sweep_120")
 SUMMARY = re.compile(r"^logic_case (\S+) checks (\d+) failures (\d+)$", re.MULTILINE)
 FAILURE = re.compile(r"^logic_fail .*$", re.MULTILINE)
 SWEEP_CYCLE = re.compile(r"^logic_sweep (\S+) cycle (\d+)$", re.MULTILINE)
