@@ -443,8 +443,13 @@ stand in ``signoff/pending`` until they exist.
    * - Q10
      - With REF stopped in standby, the reference divider's TSPC node floats to mid level and draws 26.2 uA.
      - high
-     - *Not built yet*: every node of the divider held at a rail with its clock stopped in either state.
-     - refdiv2_stopped in signoff/pending; row standby_current
+     - The divider is now a static master-slave flip-flop of transmission gates (circuits/refdiv2.spice), so every
+       node is driven at either clock level. With REF held low or high and q in either state every node sits at its
+       rail, and the block draws at most 0.015 uA (fast and 85 C), against 7.0 uA at tt and 25 C and 15.7 uA at fast
+       and 85 C for the TSPC toggle (refdiv2 bench, hand runs, schematic; Design failures, Reference divider
+       with REF stopped).
+     - project rows refdiv2_stopped_rail, refdiv2_stopped_current and refdiv2_toggle: refdiv2 bench at both
+       temperature ends; row standby_current
    * - Q11
      - The logic has no clock gating, so 209 flip-flops switch in standby, some 0.6 mA.
      - high

@@ -894,6 +894,43 @@ Prescaler stress in the supply ramp (review Q5, L5):
   slow and -20 C (hand run), so the bench keeps its 300 ohm source at VDDC - 0.3 V until the prescaler is drawn and
   driven through the oscillator buffer's own impedance.
 
+Reference divider with REF stopped
+----------------------------------
+
+Stopped reference (review Q10):
+
+- The TSPC toggle held its state only while REF ran. With REF low its output node qb had neither a pull-up nor a
+  pull-down, and with REF high node b floated, as did node a with qb low. Held at the operating point, qb settled at
+  0.75 V with REF low at tt and 25 C, the 2 um output inverter conducted, and the block drew 7.0 uA. With REF high b
+  sat at 0.62 V. The worst of the four stopped states drew 7.9 uA at tt and 85 C, 2.8 uA at slow and 85 C and 15.7
+  uA at fast and 85 C, and in two of the four the operating point no longer held q's state (refdiv2 bench, hand
+  runs, schematic, on the TSPC toggle of commit 33c61af). The review's transient of the whole top read 26.2 uA.
+- We replaced it with a static master-slave flip-flop of transmission gates with a local inverted clock. Each node is
+  an inverter output or reaches one through a conducting gate at either clock level, and the circuit has no series
+  stack whose middle could float. A TSPC with keepers on qb, b and a would need about the same 18 devices, and each
+  keeper would have to lose a ratioed fight at every edge.
+- The first static version drove the output inverter through a second inverter behind the slave, and lclk rose 214 ps
+  after REF at tt and 25 C, against 156 ps for the TSPC toggle. Its rising edge waited for ckb to open the PMOS half
+  of the slave's gate. The output inverter now takes s directly, and a small inverter from q gives the flip-flop its
+  data and the slave its keeper. The falling edge of s that raises lclk then passes through the NMOS half, which clk
+  turns on itself.
+- With REF held low or high and q in either state, every node now sits within 0.01 % of VDD of its rail. The block
+  draws at most 0.0001 / 0.0022 uA at tt, 0.0000 / 0.0002 uA at slow and 0.0004 / 0.0147 uA at fast (-20 / 85 C),
+  and lclk changes once in each of 20 reference cycles at 200 MHz at all six points (refdiv2 bench, hand runs,
+  schematic).
+- The bench loads lclk with 37 fF, an estimate of about 100 um of route and one sg13g2_buf_16 input at the root of
+  the logic's clock tree, since the top leaves lclk unloaded up to its port. With that load at tt and 25 C, lclk
+  rises 143.4 ps and falls 217.4 ps after the rising edge of REF, against 155.8 and 227.0 ps for the TSPC toggle.
+  Unloaded, as in the top, the figures are 71.0 and 125.8 ps against 79.5 and 147.8 ps (refdiv2 bench, hand runs,
+  schematic).
+- The pump bench's load deck reads 4.33 fF on REF at tt from the divider and the lock window, against 4.85 fF before
+  (hand runs, schematic).
+- For an inverter delay after each clock edge ckb lags clk, and gates of both latches conduct. The node that holds the
+  state, m on the rising edge and s on the falling one, moves by at most 12.3 % of VDD at tt and 25 C, fast at -20
+  and 85 C and slow at 85 C, and by at most 8.7 % with 500 ps reference edges. With 300 or 500 ps edges, or with the
+  lclk load at zero or doubled, the divider still toggles every cycle at tt and 25 C, fast and -20 C and slow and 85
+  C (hand runs, schematic).
+
 Reference gaps, clock gating and standby
 ----------------------------------------
 
