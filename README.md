@@ -206,7 +206,10 @@ SIGNOFF OPEN means that every failure is on the list of open items in `signoff/p
 
 The logic (rtl/, synthesisable SystemVerilog, top snipe_logic) runs on lclk, the reference divided by two, with
 an asynchronous rst_n. It sequences the start-up, searches the band, qualifies lock, holds the registers, controls
-standby and watches the reference from the feedback domain.
+standby and watches the reference from the feedback domain. Two of the kit's clock-gating cells (sg13g2_lgcp_1)
+stop the clock of all 198 lclk flip-flops in standby and off once the pins have settled. The register bank's
+gate opens for each bus write and the core's for the edges after it, so a write in standby is taken and acted on
+with the clock otherwise stopped.
 
 | port | direction | function |
 |---|---|---|
@@ -242,8 +245,9 @@ standby and watches the reference from the feedback domain.
 |---|---|---|
 | cold start | enable: bias, 1.5 us wait, oscillator and CML with vctrl preset to vmid, dividers 150 ns later, band search of three or four windows of 384 reference cycles, loop closed on one edge with the acquisition boost, lock after 64 clean logic cycles, boost off | 8.99 to 10.36 us to the lock flag over the logic bench's cases (logic bench, loop model fitted at tt, CI) |
 | channel change | CHANNEL write, in any state: load strobe timed to fb, the loop opened and preset, the search repeated, lock qualified again; a write that lands while a search starts or on the last edge of wake is held as pending and honoured | |
-| standby | with the loop closed, pump off and filter held, then oscillator, CML and dividers stopped one cycle later; from any start-up state, everything stopped at once, and no output leaves its standby level while standby is set; bias, reference divider and the standby controller keep running | |
+| standby | with the loop closed, pump off and filter held, then oscillator, CML and dividers stopped one cycle later; from any start-up state, everything stopped at once, and no output leaves its standby level while standby is set; bias and reference divider keep running, and the logic's clock stops three edges after standby is reached | |
 | wake | oscillator and CML on; 150 ns later the logic raises run on one lclk edge with the pump and the filter, and the top's release flip-flop passes it to the dividers and the detector on the next REF edge; a pending search (set on enable and every CHANNEL write) starts again from its first bit | |
+| reference gap | an lclk cycle in which the fb count moves by more than three (a gap of about 10 ns or longer, against the search's margin of about 2.3 counts) re-arms a search under way from its first bit, as a loss of the reference does | |
 | reference lost | a counter in the fb4 domain, cleared by lclk's toggles, flags a missing reference after 8 fb4 cycles, turns the pump off and holds the filter without the logic clock | pump off about 200 ns after the reference stops |
 
 The logic bench (`make logic`) runs the harness benches/logic/harness.sv around the RTL in the loop model fitted
@@ -251,12 +255,32 @@ at tt, through d_cosim in Icarus, one case a run and the cases side by side: col
 that cannot succeed, 29.875 to 30.000 and back, refused writes, F = 0 and a new channel, standby and wake, standby
 during a search, a write in standby, loss of lock from a frequency step, the reference stopped, reset during a
 search, search windows whose edges fall across the /4 wrap, a CHANNEL write on the edge where start-up hands over
-to the search and again on the last edge of wake, and standby 55 ns after the oscillator's enable. The stand-in bench
-(`make standin`) runs the same sixteen cases and the reset test on a behavioural stand-in of the loop in Icarus
+to the search and again on the last edge of wake, standby 55 ns after the oscillator's enable, and a 40 ns reference
+gap inside the first search window. Every case checks that the gated clock stands still in standby. The stand-in
+bench (`make standin`) runs the same seventeen cases and the reset test on a behavioural stand-in of the loop in Icarus
 alone, in seconds, and carries the planted slip of tests/cases/fault_logic.patch in the sign-off. tests/test_logic.py
 also sweeps a CHANNEL write over every lclk edge from enable until lock (1069 edges) and from wake until lock (83),
 checking s, f and trim against CHANNEL whenever the pump is on, and standby over every edge of the start-up (1014
-edges), checking that run never rises while standby is set.
+edges), checking that run never rises while standby is set, and reference gaps of 15, 40, 80 and 120 ns over every
+lclk cycle from enable until lock (1014 cycles each), checking that each start-up ends locked on a search whose
+windows held no gap.
+
+## Standby budget
+
+The standby row allows 100 uA from every supply at tt. The standby bench is not built yet (signoff/pending), so
+each part below carries its own run or estimate, all at tt and 25 C with the reference running, and is the target
+that the bench will hold it to.
+
+| part | supply | figure (uA) | target (uA) | source |
+|---|---|---|---|---|
+| bias block, every output on | VDDC | 51.9 | 52 | benches/droop.sp (bias, detector, pump, filter and the disabled oscillator) with its supply currents read after 10 us, hand run, schematic |
+| pump reference, cascode bias and mirror gates, detector and filter switches | VDD | 32.7 | 33 | the same run; the pump bench reads 33.6 for the pump alone (standby_ua, CI on commit 3985911, schematic) |
+| reference divide-by-2 into the lclk route | VDD | 7.5 | 8 | refdiv2 bench's running deck at 200 MHz with the estimated 37 fF of lclk route and clock-tree input, hand run, schematic; under 0.01 with REF stopped |
+| logic, clock stopped behind its gates | VDD | about 4 | 5 | estimate from the kit's typical Liberty: the two clock-gating cells' clock pins at 100 MHz (16.1 fJ a cycle inside and 4.9 fF each) and the leakage of the 1126 cells of a generic synthesis; the flow's power report will replace it |
+| oscillator, buffers, CML, counters, accumulator, /4 and output buffer, disabled | all | not run | 2 | leakage only once every TSPC node of the counters, accumulator and /4 is driven in standby (standby_tspc in signoff/pending) |
+| total | | 96.1 and the disabled blocks | 100 | |
+
+The bias block and the pump's bias take 85 % of the budget, so they are where any later cut must come from.
 
 ## Layout
 
