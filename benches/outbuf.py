@@ -169,34 +169,22 @@ def vctrl_for(points, target, low=VCTRL_RANGE[0], high=VCTRL_RANGE[1]):
 # coil's is held by .ic at the end of a DC sweep of the prescaler's supply from zero, whose points each start from
 # the last. At fast and -20 C the sweep stopped on the mended divider while the partial guess served (hand runs).
 def simulate(text, folder, name, timeout_s=1800):
+    """The deck's run from its own operating point, then from the top's partial guess, then from the held start."""
     run = folder / name
-    try:
-        spice.run(text, run, name, timeout_s=timeout_s)
-        return run
-    except spice.SimulationError as error:
-        if not isinstance(error, (spice.OperatingPointError, spice.StalledError)):
-            raise
-    try:
-        spice.run(text.replace(".options", partial_guess(text, run, name) + ".options", 1), run, name,
-                  timeout_s=timeout_s)
-        return run
-    except spice.SimulationError as error:
-        if not isinstance(error, (spice.OperatingPointError, spice.StalledError)):
-            raise
-    spice.run(text.replace(".options", held_start(text, run, name) + ".options", 1), run, name, timeout_s=timeout_s)
-    return run
+    starts = (lambda: "", lambda: partial_guess(text, run, name), lambda: held_start(text, run, name))
+    for index, start in enumerate(starts):
+        try:
+            spice.run(text.replace(".options", start() + ".options", 1), run, name, timeout_s=timeout_s)
+            return run
+        except (spice.OperatingPointError, spice.StalledError):
+            if index == len(starts) - 1:
+                raise
 
 
 def partial_guess(text, folder, name):
     """.nodeset lines from the deck with the stand-in bias and from the bias block alone."""
-    header, cells = spice.write_includes(folder)
     standin = top.with_standin_bias(text).replace(".options", top.STANDINS + "\n.options", 1)
-    guess = {node: value for node, value in spice.operating_point(standin, folder, f"{name}_guess").items()
-             if not node.startswith("xbias.")}
-    guess.update({node: value for node, value in
-                  spice.operating_point(spice.fill(top.BIAS_DECK, [header, cells]), folder, f"{name}_bias").items()
-                  if node.startswith("xbias.")})
-    return spice.nodeset(guess)
+    return top.partial_guess(folder, name, standin, spice.write_includes(folder), hold=False).read_text()
 
 
 def held_start(text, folder, name, steps=20):

@@ -265,13 +265,14 @@ def with_standin_bias(text):
     return re.sub(r"^(xbias .*) bias\s*$", r"\1 bias_standin", text, count=1, flags=re.MULTILINE)
 
 
-def partial_guess(folder, name, standin_deck, common, prefix=""):
+def partial_guess(folder, name, standin_deck, common, prefix="", hold=True):
     """.nodeset file from a deck's operating point with the stand-in bias and the bias block's own.
 
     prefix is the path of the bias instance's parent in the deck. common starts with the corner header and the block
-    netlist.
+    netlist. With hold the deck's .ic nodes are held by sources in its operating point; a deck without .ic takes
+    hold=False.
     """
-    held_deck, _ = held_initial_conditions(standin_deck)
+    held_deck = held_initial_conditions(standin_deck)[0] if hold else standin_deck
     guess = {key: value for key, value in spice.operating_point(held_deck, folder, f"{name}_guess").items()
              if not key.startswith(prefix + "xbias.")}
     for key, value in spice.operating_point(spice.fill(BIAS_DECK, common[:2]), folder, f"{name}_bias").items():
