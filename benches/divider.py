@@ -6,13 +6,15 @@ import numpy as np
 from snipe import measure, spice
 
 FIRST_GHZ = (6.0, 6.5, 7.0)  # the channels, the row, and one step of margin
-STEP_GHZ = 0.5
-BATCH = 3  # points run side by side past the first three
 TOP_GHZ = 15.0  # a divider still counting here means the search, not the divider, set the figure
+COARSE_GHZ = (8.5, 10.5, 12.5, 14.5, TOP_GHZ)
+STEP_GHZ = 0.5
 RESTART_GHZ = 6.0
 PROGRAM = 7
-MAX_STEP_S = 3.3e-12
-RETRY_STEP_S = 2.9e-12  # trap integration can stall at an edge; a second step size clears it
+# The step is a share of the input period, so every point takes about the same number of steps. At 1/12 of a
+# period the fb, q0 and q1 edges at 6.0 GHz move by at most 0.6 ps from a run at 3.3 ps, the old fixed step.
+# Trap integration stalls now and then in the retiming latch's xhn, mostly at 85 C, and a shorter step clears it.
+STEPS_PER_PERIOD = (12, 14, 20)
 RAMP_S = 0.3e-9
 FIRST_RELEASE_S = 1.5e-9
 HOLD_S = 1.0e-9
@@ -248,6 +250,7 @@ cl_q1 q1 0 4f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option klu
 tran 1p {plan['stop']:.6e} 0 {max_step_s} uic
 wrdata {name}.txt v(fb) v(run) v(q0) v(q1) i(vcp) i(vcc) i(vdc) i(vdl) {vce_vectors(stressed)}
 .endc
@@ -257,13 +260,14 @@ wrdata {name}.txt v(fb) v(run) v(q0) v(q1) i(vcp) i(vcc) i(vdc) i(vdl) {vce_vect
 
 def simulate(env, folder, f_hz):
     name = f"divider_{f_hz / 1e9:.2f}ghz".replace(".", "p")
-    try:
-        spice.run(deck(env, f_hz, name, MAX_STEP_S), folder, name)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        spice.run(deck(env, f_hz, name, RETRY_STEP_S), folder, name)
-    return spice.read_table(folder / f"{name}.txt")
+    for steps in STEPS_PER_PERIOD:
+        try:
+            spice.run(deck(env, f_hz, name, 1 / (f_hz * steps)), folder, name)
+        except spice.StalledError:
+            if steps == STEPS_PER_PERIOD[-1]:
+                raise
+        else:
+            return spice.read_table(folder / f"{name}.txt")
 
 
 def check(table, f_hz, vdd):
@@ -315,21 +319,35 @@ def check(table, f_hz, vdd):
 def search(run_points):
     """Results of every point run and the highest input that passes below the first failing one.
 
-    run_points takes a list of input frequencies in GHz and returns the check of each.
+    run_points takes a list of input frequencies in GHz and returns the check of each. Past the first points the
+    search runs the coarse points one at a time up to a failure, then goes up in fine steps from the last pass.
     """
     results = {}
-    batch = list(FIRST_GHZ)
-    while True:
-        for f_ghz, result in zip(batch, run_points(batch), strict=True):
-            results[f_ghz] = result
-        failing = [f_ghz for f_ghz in batch if not results[f_ghz]["passed"]]
-        if failing:
-            break
-        if batch[-1] >= TOP_GHZ:
+
+    def passes(batch):
+        checks = run_points(batch)
+        if len(checks) != len(batch) or not all(isinstance(check, dict) and isinstance(check.get("passed"), bool)
+                                                for check in checks):
+            raise measure.MeasureError(f"no check for some of {', '.join(f'{f:.1f}' for f in batch)} GHz")
+        results.update(zip(batch, checks))
+        return all(check["passed"] for check in checks)
+
+    if passes(list(FIRST_GHZ)):
+        # COARSE POINTS
+        last = FIRST_GHZ[-1]
+        for coarse in COARSE_GHZ:
+            if not passes([coarse]):
+                break
+            last = coarse
+        else:
             raise measure.MeasureError(f"the divider still counts at {TOP_GHZ:.1f} GHz, the top of the search")
-        steps = range(1, BATCH + 1)
-        batch = [f_ghz for f_ghz in (round(batch[-1] + k * STEP_GHZ, 3) for k in steps) if f_ghz <= TOP_GHZ]
-    first_failure = min(failing)
+
+        # FINE STEPS
+        f_ghz = round(last + STEP_GHZ, 3)
+        while f_ghz < coarse and passes([f_ghz]):
+            f_ghz = round(f_ghz + STEP_GHZ, 3)
+
+    first_failure = min(f_ghz for f_ghz, result in results.items() if not result["passed"])
     passing = [f_ghz for f_ghz in results if f_ghz < first_failure]
     return results, max(passing) if passing else None
 

@@ -949,3 +949,41 @@ Logic (reviews Q6, Q11):
   on its first 145 edges while the clock rightly ran. The check now counts from the sequencer's entry into
   standby.
 
+Sign-off budget
+---------------
+
+Divider bench cost:
+
+- In a sign-off run of a clean clone on eight cores the divider bench took 96 CPU minutes for its six runs, where
+  the plan allows 8 a run (20.3 / 14.9 at tt, 11.7 / 10.0 at slow and 25.2 / 13.9 at fast, at -20 / 85 C). Each
+  point cost about 1.7 CPU minutes. With the fixed 3.3 ps step a point's cost followed its length in time, so a
+  6.0 GHz point took 19,700 steps and 2.0 CPU minutes and a 10.0 GHz point 12,400 steps and 1.4 (tt and -20 C).
+  The search also ran three points at a time in 0.5 GHz steps, up to two of them past the first failure, for 12
+  points at tt and -20 C and 15 at fast and -20 C.
+- The step is now 1/12 of the input period, so a point takes 4,700 to 5,200 steps at any input. Against the 3.3 ps
+  step the fb, q0 and q1 edges at 6.0 GHz moved by 0.6 ps at most, the restart error by 0.4 ps and the supply
+  current by 0.02 % (tt and -20 C). KLU gave the same figures and the same steps as the default solver at 6.0 GHz,
+  for about 8 % less CPU.
+- The search still runs 6.0, 6.5 and 7.0 GHz first. It then runs 8.5, 10.5, 12.5, 14.5 and 15 GHz one at a time up
+  to the first failure, and goes up again in 0.5 GHz steps from the last pass. At fast and -20 C that is 8 points
+  in place of 15. Steps of 1 GHz with one refining point would need 10 points there.
+- We kept 7.0 GHz among the first points. The Vce of the core's xtail in the supply ramp rises with the input, to
+  1.429, 1.443 and 1.454 V at 6.0, 6.5 and 7.0 GHz at fast and -20 C (first 3 ns of the deck at 3.3 ps), and a search
+  without the 7.0 GHz run read max_vce_v 14 mV low there, 1.440 V.
+- The power-up, the first count with its slack, the hold and the 1 ns after the last due edge take 5, 11, 3 and 3 %
+  of the steps at 13.0 GHz, and less at lower inputs. We cut none of them. The applied registers wake in an unknown
+  state (the first count after power-up took 28 input periods at 6.0 GHz and 30 at 10.0 GHz, where 29 were
+  applied), so every point needs the first count and the restart. The first count after the restart comes up to
+  0.28 ns late at 10 to 13 GHz, which the time after the last due edge has to cover.
+- A step of 1/20 of the period, without the 7.0 GHz run, read 7.88 CPU minutes at fast and -20 C (hand run), too
+  close to the budget on a shared machine. At 1/16 the 6.0 GHz run there stopped with a time step too small at
+  33.6 ns in the retiming latch's xhn. ngspice then exits with 1, and the bench's retry looked for those words in
+  the error, which held only the exit code, so a stall would have stopped the bench. The retry now acts on the
+  stall itself.
+- At 1/12 the runs at 85 C stalled at 3 of the 6 points at tt and 4 of 6 at fast. Two that we ran again stopped in
+  the same device, at 0.27 ns in the supply ramp and at 9.35 ns just after the restart. The run at 1/14 cleared
+  every one, and 1/20 is kept behind it.
+- The bench now reads max_input_ghz 10.5 / 8.5 at tt, 7.0 at slow and -20 C and 12.5 / 8.5 at fast, as before,
+  with max_vce_v 1.415 / 1.356, 1.318 and 1.452 / 1.372 V, in 4.60 / 3.21, 2.97 and 5.47 / 3.45 CPU minutes (hand
+  runs, schematic). At slow and 85 C only single points were run. They pass at 7.0 GHz and fail at 7.5 and 8.5 GHz,
+  which gives 7.0 GHz as before.

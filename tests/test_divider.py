@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -72,18 +74,26 @@ def test_check_fails_a_silent_divider():
     assert result["notes"] == [f"0 fb edges after the restart, expected {len(divider.expected_ratios())}"]
 
 
-def test_search_stops_at_the_first_failure():
-    run_points, asked = passes_below(8.2)
+def test_search_steps_coarse_then_fine_to_the_first_failure():
+    run_points, asked = passes_below(10.7)
     results, highest = divider.search(run_points)
-    assert highest == 8.0
-    assert asked == [[6.0, 6.5, 7.0], [7.5, 8.0, 8.5]]
-    assert sorted(results) == [6.0, 6.5, 7.0, 7.5, 8.0, 8.5]
+    assert highest == 10.5
+    assert asked == [[6.0, 6.5, 7.0], [8.5], [10.5], [12.5], [11.0]]
+    assert sorted(results) == [6.0, 6.5, 7.0, 8.5, 10.5, 11.0, 12.5]
+
+
+def test_search_steps_fine_up_to_the_coarse_failure():
+    run_points, asked = passes_below(8.2)
+    assert divider.search(run_points)[1] == 8.0
+    assert asked == [[6.0, 6.5, 7.0], [8.5], [7.5], [8.0]]
 
 
 def test_search_takes_the_highest_pass_below_the_first_failure():
     def run_points(batch):
         return [dict(passed=f_ghz != 6.5, restart_s=0.0, current_a=2e-3, notes=[]) for f_ghz in batch]
-    assert divider.search(run_points)[1] == 6.0
+    results, highest = divider.search(run_points)
+    assert highest == 6.0
+    assert sorted(results) == [6.0, 6.5, 7.0]
 
 
 def test_search_reports_none_when_the_first_point_fails():
@@ -91,12 +101,36 @@ def test_search_reports_none_when_the_first_point_fails():
     assert divider.search(run_points)[1] is None
     assert asked == [[6.0, 6.5, 7.0]]
 
+    def run_points(batch):
+        return [dict(passed=f_ghz != 6.0, restart_s=0.0, current_a=2e-3, notes=[]) for f_ghz in batch]
+    assert divider.search(run_points)[1] is None
+
 
 def test_search_fails_past_its_top():
     run_points, asked = passes_below(100.0)
     with pytest.raises(MeasureError):
         divider.search(run_points)
-    assert asked[-1][-1] == divider.TOP_GHZ
+    assert asked[-2:] == [[14.5], [divider.TOP_GHZ]]
+
+
+def test_search_ends_one_step_below_its_top():
+    run_points, asked = passes_below(divider.TOP_GHZ)
+    assert divider.search(run_points)[1] == 14.5
+    assert asked[-1] == [divider.TOP_GHZ]
+
+
+def test_search_fails_on_a_missing_check():
+    def short(batch):
+        return [dict(passed=True, restart_s=0.0, current_a=2e-3, notes=[])][:len(batch) - 1]
+
+    def empty(batch):
+        return [None] * len(batch)
+
+    def unread(batch):
+        return [dict(restart_s=0.0, current_a=2e-3, notes=[]) for _ in batch]
+    for run_points in (short, empty, unread):
+        with pytest.raises(MeasureError):
+            divider.search(run_points)
 
 
 def test_search_raises_a_simulation_error():
@@ -104,6 +138,33 @@ def test_search_raises_a_simulation_error():
         raise spice.SimulationError("divider_7p50ghz: ngspice exited 1")
     with pytest.raises(spice.SimulationError):
         divider.search(run_points)
+
+
+def stalling_run(calls, stalls=1, error=spice.StalledError):
+    """Stands in for spice.run: logs each deck's largest step and stalls the first runs."""
+    def run(deck, folder, name):
+        calls.append(float(re.search(r"^tran 1p \S+ 0 (\S+) uic$", deck, re.MULTILINE).group(1)))
+        if len(calls) <= stalls:
+            raise error(f"{name}: ngspice exited 1")
+    return run
+
+
+def test_step_follows_the_input_period_and_shortens_after_a_stall(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "read_table", lambda path: {})
+    for stalls in range(len(divider.STEPS_PER_PERIOD)):
+        steps = []
+        monkeypatch.setattr(spice, "run", stalling_run(steps, stalls))
+        divider.simulate(spice.corner(), tmp_path, 8.0e9)
+        assert steps == pytest.approx([1 / (8.0e9 * n) for n in divider.STEPS_PER_PERIOD[:stalls + 1]])
+
+
+def test_a_stall_at_every_step_or_another_error_fails(monkeypatch, tmp_path):
+    for stalls, error in ((len(divider.STEPS_PER_PERIOD), spice.StalledError), (1, spice.SimulationError)):
+        steps = []
+        monkeypatch.setattr(spice, "run", stalling_run(steps, stalls, error))
+        with pytest.raises(error):
+            divider.simulate(spice.corner(), tmp_path, 8.0e9)
+        assert len(steps) == (stalls if error is spice.StalledError else 1)
 
 
 def test_garbled_table_fails(tmp_path):
