@@ -85,8 +85,10 @@ cloadn OUTN 0 200f
 
 * START
 * every capacitor of the filter sits at vctrl in lock, and the tank gets a small kick to start
+* The reference divider's flip-flop starts with lclk low, so that lclk rises on the first reference edge, as the
+* wake runs' length takes it; its operating point could settle in either state.
 .ic v(xs.vctrl)={vctrl} v(xs.cpout)={vctrl} v(xs.xfilter.net)={vctrl} v(xs.xfilter.zero)={vctrl}
-+ v(xs.tp)={vdd_osc+0.1} v(xs.tn)={vdd_osc-0.1}
++ v(xs.tp)={vdd_osc+0.1} v(xs.tn)={vdd_osc-0.1} v(xs.xrefdiv2.s)={vdd}
 
 .csparam tstep={tstep}
 .csparam tstop={tstop}

@@ -1,6 +1,6 @@
-"""The relock bench at one sign-off corner and 85 C, on the channel with the largest static error there: droop
+"""The relock bench at one sign-off corner and 85 C, on the landing with the largest static error there: droop
 over 200 us of standby and the wake path's first error on transistors, then standby and wake in the loop model
-with that droop and error, and with the pump view holding that channel's static error.
+with that droop and error, and with the pump view holding that landing's static error.
 
 Run from the project root as `SNIPE_TEMP=85 python3 -m benches.relock`.
 """
@@ -11,37 +11,129 @@ from snipe import loopmodel, measure, spice, top, wake
 from snipe.channel import REF_HZ, channels, codes
 
 RELEASE_TRIES = 3
+# Every held and stepped start of the top at 85 C stalls in Newton's search and reaches its operating point by gmin
+# stepping. At ngspice's factor of 10 the dynamic stepping wandered for dozens of steps near its end, failed, and
+# left it to true gmin stepping: 74 of the 97 s of CPU of a tuning run at tt. At a factor of 100, straight from
+# gmin stepping, it took 5 s on the same solution (hand runs). In the header the factor of 100 failed the partial
+# guess of the first wake run at slow, which the factor of 10 finds in 4 s, so it goes into the start files alone.
+HELD_OPTIONS = ("gminfactor=100", "noopiter")
+# The far end's sweep only has to show which end's zero is the larger. At three times the loop's step the zero at
+# 0.501 V moved by 0.15 ps and a run took under half the CPU (hand runs at tt and 85 C). The sweeps that the views
+# are fitted to stay at the loop's own step.
+LONG_SWEEP_STEP_S = 3 * top.STEP_S
+
+
+def in_parallel(*calls):
+    """Each call without arguments, side by side, and their results in the order given."""
+    return spice.side_by_side(lambda call: call(), [(call,) for call in calls])
 
 
 def main():
     env = spice.corner()
     folder = spice.workdir("relock")
-    model = loopmodel.fit_model(folder, [], channels())
-    common = model["common"]
+    files = top.bench_files(folder)
+    common = files[:2]
+    loopmodel.compile_views(folder)
+    entry = codes(loopmodel.SWEEP_CHANNEL)
+    # The stepped start tried 84.5 C first and failed there for every probe run at tt, at about 35 s of CPU each,
+    # and for the first wake run at fast, where 25 C failed too. The corner's own temperature served them all.
+    steering = dict(temp=spice.CORNERS.get(env["name"], {}).get("temp"), options=HELD_OPTIONS)
 
-    # THE LANDING WITH THE LARGEST STATIC ERROR
+    # PROBES ON THE SEARCH'S PATHS
+    probes, starts = loopmodel.search_probes(folder, files, channels(), steering)
+    vmid = starts[loopmodel.FIRST_BAND]["xs.vmid"]
+    curves = {band: [point] for band, point in probes.items()}
+
+    taken = {band: {top.BAND_PROBE_V} for band in probes}
+
+    # A band's curve leaves out the tuning point farthest from the landing near which it is read. That moved the
+    # lock point of the lowest landing by 0.3, 0.3 and 1.1 mV at tt, slow and fast, and of the highest by 1.0, 0.6
+    # and 1.0 mV (the tuning runs of the sign-off run of CI on 3985911). Returns the count of points taken.
+    def take_curve(band, near):
+        wanted = sorted(loopmodel.BAND_POINTS_V, key=lambda v: abs(v - near))[:-1]
+        jobs = [(folder, files, band, (v,), starts[band], steering) for v in wanted if v not in taken[band]]
+        runs = spice.side_by_side(loopmodel.band_curve, jobs)
+        curves[band] = sorted(curves[band] + [points[0] for points, _ in runs])
+        taken[band].update(wanted)
+        if any(b[1] <= a[1] or b[0] <= a[0] for a, b in zip(curves[band], curves[band][1:])):
+            raise measure.MeasureError(f"band {band} does not tune upward: {curves[band]}")
+        return len(jobs)
+
+    # THE ENDS OF THE LANDINGS
+    # The transistors' static error fell as the lock vctrl rose at all three corners, from +8.1 ps at 0.501 V to
+    # -3.1 ps at 0.758 V at tt (sign-off run of CI on 3985911), so the largest lies at an end of the landings' lock
+    # vctrl, and it lay at the lowest at every corner. That end's band takes the full curve first, and lends its
+    # shape to the bands measured at their probe alone.
+    deepest, shape_band = loopmodel.deepest_landing(probes, vmid, channels())
+    take_curve(shape_band, top.BAND_PROBE_V + (codes(deepest)["f_out_hz"] - probes[shape_band][1])
+               / loopmodel.PROBE_KVCO_HZ_V)
+    while True:
+        estimates = loopmodel.borrowed_curves(curves, shape_band)
+        landed, low, high = loopmodel.landing_ends(estimates, vmid, channels())
+        if not take_curve(low[1], landed[low]["vctrl"]):
+            break
+    print("* landings: " + ", ".join(f"{n_frac:.3f} on band {band} at {place['vctrl']:.3f} V"
+                                     for (n_frac, band), place in sorted(landed.items())), file=sys.stderr)
+
+    # Sweeps at the lowest end for the views and its static error, and at the highest end for its zero alone
+    place = landed[low]
+    c_vctrl = top.varactor_load(folder, files, place["band"], place["vctrl"])
+    far = landed[high]["vctrl"]
+    coarse, boost, check = in_parallel(
+        lambda: top.detector_curve(folder / f"zero_{place['vctrl']:.3f}", common, entry, place["vctrl"], c_vctrl),
+        lambda: top.detector_curve(folder / f"boost_{place['vctrl']:.3f}", common, entry, place["vctrl"], c_vctrl,
+                                   fast=1),
+        lambda: top.detector_curve(folder / f"check_{far:.3f}", common, entry, far, c_vctrl,
+                                   tstep=LONG_SWEEP_STEP_S))
+    zeros = {low: top.detector_zero(coarse), high: top.detector_zero(check)}
+    print("* detector zeros at the ends: " + ", ".join(
+        f"{n_frac:.3f} on band {band} at {landed[n_frac, band]['vctrl']:.3f} V {zero * 1e12:+.1f} ps"
+        for (n_frac, band), zero in zeros.items()), file=sys.stderr)
+    chosen, band = loopmodel.worst_static(zeros)
+
+    # the highest end, where its zero is the larger, takes its own curve and sweeps
+    if (chosen, band) == high:
+        if take_curve(band, landed[high]["vctrl"]):
+            estimates = loopmodel.borrowed_curves(curves, shape_band)
+            landed, _, _ = loopmodel.landing_ends(estimates, vmid, channels())
+            if high not in landed:
+                raise measure.MeasureError(f"{chosen:.3f} no longer lands on band {band} on its own curve")
+        place = landed[high]
+        c_vctrl = top.varactor_load(folder, files, place["band"], place["vctrl"])
+        coarse, boost = in_parallel(
+            lambda: top.detector_curve(folder / f"zero_{place['vctrl']:.3f}", common, entry, place["vctrl"], c_vctrl),
+            lambda: top.detector_curve(folder / f"boost_{place['vctrl']:.3f}", common, entry, place["vctrl"],
+                                       c_vctrl, fast=1))
+
+    # THE CHOSEN LANDING'S STATIC ERROR
     # A channel near the middle between two bands at vmid lands on either, as the search's counts fall; the case
     # overrides the search with the chosen band, which the logic's BAND register allows.
-    spread = loopmodel.channel_errors(folder, model, channels())
-    chosen, band = loopmodel.worst_static(spread["errors"])
-    place, static = spread["landed"][chosen, band], spread["errors"][chosen, band]
     channel = codes(chosen)
     defines = [f"RELOCK_EIGHTHS={round((chosen - 29) * 8)}", f"RELOCK_BAND={band}"]
-    print("* static errors: " + ", ".join(f"{n_frac:.3f} on band {code} {error * 1e12:+.1f} ps"
-                                          for (n_frac, code), error in spread["errors"].items()), file=sys.stderr)
+    fine, window, bias_delay = in_parallel(
+        lambda: top.fine_curve(folder / f"fine_{place['vctrl']:.3f}", common, entry, place["vctrl"], c_vctrl, coarse),
+        lambda: top.lock_window(folder, common),
+        lambda: loopmodel.bias_delay(folder, dict(common=common)))
+    pattern = measure.phase_pattern(channel["s"], channel["f"], channel["f_out_hz"])
+    static = measure.pattern_response(*top.merged_sweep(coarse, fine), pattern)["zero"]
     print(f"* relock on {chosen:.3f}, band {band}: lock point {place['vctrl']:.3f} V, static error "
           f"{static * 1e12:+.1f} ps", file=sys.stderr)
-    params = {**model["params"], "bias_delay": loopmodel.bias_delay(folder, model)}
+
+    # VIEWS AT THE CHOSEN LANDING
+    params, fit = loopmodel.fitted_views(folder, files, entry, curves, place, c_vctrl, coarse, boost, window)
+    print(loopmodel.fit_note(fit, params, window), file=sys.stderr)
+    model_files = common + [loopmodel.MODEL / "views.spice", loopmodel.MODEL / "synth_model.spice"]
+    params["bias_delay"] = bias_delay
 
     # The view takes the channel's codes and lock point, and its constant current moves its zero over the channel's
     # phase pattern to the transistors' static error there.
     params.update(top.deck_params(channel, place["band"], place["vctrl"]))
-    pattern = measure.phase_pattern(channel["s"], channel["f"], channel["f_out_hz"])
-    params["i_off"] += REF_HZ * loopmodel.charge_shift_for_error(model["fit"], pattern, static)
+    params["i_off"] += REF_HZ * loopmodel.charge_shift_for_error(fit, pattern, static)
 
     # TRANSISTOR STANDBY AND WAKE
     held = wake.droop(folder / "droop", common, place["vctrl"], band=place["band"])
-    path = wake.wake_errors(folder / "wake", common, place["band"], place["vctrl"], n_frac=chosen)
+    path = wake.wake_errors(folder / "wake", common, place["band"], place["vctrl"], n_frac=chosen,
+                            steering=steering)
     error = path["worst"]
     print("* droop over 200 us: " + ", ".join(f"{node} {change * 1e3:+.2f} mV"
                                              for node, change in held["changes"].items())
@@ -53,11 +145,11 @@ def main():
     # The release delay comes from a run of the view alone at the transistor step; the relock run, at the long step
     # of 33 ps, woke 20 to 36 ps later than that run at tt and 85 C. A run whose first error after wake misses the
     # transistors' by more than the agreement moves the delay by the miss and runs again, at most RELEASE_TRIES times.
-    params["release_delay"] = loopmodel.model_release_delay(folder, model["model_files"], params, error)
+    params["release_delay"] = loopmodel.model_release_delay(folder, model_files, params, error)
     params["droop_v"] = held["changes"]["zero"]
     misses = []
     for _ in range(RELEASE_TRIES):
-        result = loopmodel.logic_case(folder, model["model_files"] + [loopmodel.DROOP_INCLUDE], params, "relock",
+        result = loopmodel.logic_case(folder, model_files + [loopmodel.DROOP_INCLUDE], params, "relock",
                                       loopmodel.RELOCK_LENGTH_S, defines=defines)
         if result["failures"]:
             raise measure.MeasureError("relock: the harness found failures: " + "; ".join(result["notes"]))
@@ -81,7 +173,7 @@ def main():
         raise measure.MeasureError(f"relock: the held filter moved {moved * 1e3:.2f} mV in the model against "
                                    f"{held['changes']['zero'] * 1e3:.2f} mV on transistors")
     locked = loopmodel.vctrl_before_standby(result, env["vdd"], woke[0])
-    again = loopmodel.band_at_lock(model["curves"], top.BAND_PROBE_V, channel["f_out_hz"], locked)
+    again = loopmodel.band_at_lock(estimates, top.BAND_PROBE_V, channel["f_out_hz"], locked)
     if again["band"] != band:
         raise measure.MeasureError(f"relock: the model locked at {locked:.3f} V on band {again['band']}, not {band}")
     ref_edges, errors = loopmodel.closed_loop_errors(result, env["vdd"])

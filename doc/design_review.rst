@@ -437,8 +437,10 @@ stand in ``signoff/pending`` until they exist.
    * - Q9
      - The CPU budget left out the pump view bench and the divider's second temperature end.
      - medium
-     - *Not built yet*: relock is to fit the model at 85 C only where its choice of channel needs it, within 15 CPU
-       minutes a corner, and the budget table is to carry every bench.
+     - The relock bench fits the views at the chosen landing alone, from probes on the search's paths and the
+       detector's zeros at the two ends of the landings (14.0, 12.9 and 15.1 CPU minutes at tt, slow and fast, hand
+       runs), and the divider bench's step follows the input period with a coarse search (3.0 to 5.5 CPU minutes a
+       run). The README's CPU table carries every bench with its budget.
      - the CPU table of the README; ci_budget in signoff/pending
    * - Q10
      - With REF stopped in standby, the reference divider's TSPC node floats to mid level and draws 26.2 uA.

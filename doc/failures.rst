@@ -987,3 +987,26 @@ Divider bench cost:
   with max_vce_v 1.415 / 1.356, 1.318 and 1.452 / 1.372 V, in 4.60 / 3.21, 2.97 and 5.47 / 3.45 CPU minutes (hand
   runs, schematic). At slow and 85 C only single points were run. They pass at 7.0 GHz and fail at 7.5 and 8.5 GHz,
   which gives 7.0 GHz as before.
+
+Relock bench cost:
+
+- The relock bench took 129 CPU minutes for its three corners in the sign-off run of CI on 3985911 (49.8 at tt,
+  28.8 at slow and 50.2 at fast), where the plan allows 15 a corner. It fitted the whole loop model at 85 C over
+  every channel (24 runs of the top for the band table, seven detector sweeps) only to choose one landing. At tt
+  the band runs cost 0.72 CPU minutes each at 85 C against 0.31 at 25 C, most of it in the starts of the top.
+- The transistors' static error fell as the lock vctrl rose at all three corners (from +8.1 ps at 0.501 V to
+  -3.1 ps at 0.758 V at tt in that run), so the largest lies at an end of the landings' lock vctrl. The bench now
+  probes only the bands on the search's paths, takes four tuning points on the band of the lowest landing and
+  lends that band's shape to the bands measured at their probe alone, until the lowest landing's own band is
+  measured. It sweeps the detector at the lowest and the highest landing, the far one at three times the loop's
+  step because only the sign of the difference of the two zeros is read, and fits the views at the chosen landing
+  at the loop's own step. The lock points moved by 1.1 mV at most against the full curves.
+- Every held and stepped start of the top at 85 C stalled in Newton's search and reached its operating point by
+  gmin stepping, which at ngspice's factor of 10 wandered for dozens of steps and took 74 of the 97 s of CPU of a
+  tuning run at tt. The start files now carry gminfactor=100 and noopiter, and the stepped start tries first the
+  temperature that served the bench's last run (hand runs).
+- With the static reference divider the operating point of the top settled with lclk high, so lclk rose on the
+  second reference edge of the wake runs, the release was retimed a period later and the compared reference edge
+  fell after the run's end (relock bench at tt, slow and fast, hand runs: no reference edge one period after the
+  release edge). The TSPC toggle had settled with lclk low. benches/loop.sp now starts the divider's slave node
+  high, so lclk rises on the first reference edge as before.

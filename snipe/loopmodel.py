@@ -185,21 +185,23 @@ BAND_FROM_S = 2.5e-9  # within 0.4 MHz of the frequency from 4 to 8 ns at tt
 BAND_STOP_S = 4.5e-9
 
 
-def band_curve(folder, files, band, points_v=BAND_POINTS_V, start=None):
+def band_curve(folder, files, band, points_v=BAND_POINTS_V, start=None, steering=None):
     """Tuning points of one band, and its last run's initial solution.
 
-    start, where given, is another run's initial solution to begin from."""
+    start, where given, is another run's initial solution to begin from; steering goes to top.run_top."""
     entry = codes(SWEEP_CHANNEL)
     solved = dict(start or {})
     points = []
     for vctrl in points_v:
         try:
             table = top.run_top(folder, f"band{band}_{vctrl:.3f}", files,
-                                 top.deck_params(entry, band, vctrl, pump_en=0, stop=BAND_STOP_S), solved)
+                                 top.deck_params(entry, band, vctrl, pump_en=0, stop=BAND_STOP_S), solved,
+                                 steering=steering)
         except (spice.OperatingPointError, spice.StalledError):
             vctrl += BAND_NUDGE_V
             table = top.run_top(folder, f"band{band}_{vctrl:.3f}", files,
-                                 top.deck_params(entry, band, vctrl, pump_en=0, stop=BAND_STOP_S), solved)
+                                 top.deck_params(entry, band, vctrl, pump_en=0, stop=BAND_STOP_S), solved,
+                                 steering=steering)
         t = table["time"]
         inside = t >= BAND_FROM_S
         f = measure.frequency(t[inside], (table["v(xs.tp)"] - table["v(xs.tn)"])[inside], 0.0)
@@ -357,6 +359,12 @@ def fitted_views(folder, files, entry, curves, landed, c_vctrl, curve, boost, wi
     return params, fit
 
 
+def fit_note(fit, params, window):
+    return (f"* detector fit: up {fit['up'] * 1e6:.1f} uA, dn {fit['dn'] * 1e6:.1f} uA, kink "
+            f"{fit['kink'] * 1e12:.1f} ps, reset pulse {params['reset_pulse'] * 1e12:.0f} ps; boost up "
+            f"{params['b_up'] * 1e6:.1f} uA, dn {params['b_dn'] * 1e6:.1f} uA; lock window {window * 1e12:.1f} ps")
+
+
 def fit_model(folder, trims, channels_used=None):
     """The loop model's parameters at the bench's corner, and the transistor runs they come from.
 
@@ -379,9 +387,7 @@ def fit_model(folder, trims, channels_used=None):
     sweeps = dict(zip(trims, runs))
     window = top.lock_window(folder, common)
     params, fit = fitted_views(folder, files, entry, curves, landed, c_vctrl, sweeps[entry["trim"]], boost, window)
-    print(f"* detector fit: up {fit['up'] * 1e6:.1f} uA, dn {fit['dn'] * 1e6:.1f} uA, kink {fit['kink'] * 1e12:.1f} ps"
-          f", reset pulse {params['reset_pulse'] * 1e12:.0f} ps; boost up {params['b_up'] * 1e6:.1f} uA, dn "
-          f"{params['b_dn'] * 1e6:.1f} uA; lock window {window * 1e12:.1f} ps", file=sys.stderr)
+    print(fit_note(fit, params, window), file=sys.stderr)
     return dict(files=files, common=common, model_files=common + [MODEL / "views.spice",
                                                                  MODEL / "synth_model.spice"],
                 curves=curves, entry=entry, landed=landed, c_vctrl=c_vctrl, sweeps=sweeps, params=params, fit=fit,
@@ -491,6 +497,109 @@ def charge_shift_for_error(fit, pattern, error, tolerance=0.1e-12):
         shift -= response["slope"] * (error - response["zero"])
     raise measure.MeasureError(f"the pump view's zero did not reach {error * 1e12:.1f} ps over the pattern")
 
+
+# LANDINGS FROM THE SEARCH'S PROBES
+# The relock bench fits the views at one landing only. The search reads a band at vmid, so probe runs follow its
+# paths, and a band measured at its probe alone takes a fully measured band's shape through it.
+PROBE_KVCO_HZ_V = 450e6  # near 0.6 V: 408 to 500 MHz/V over the corners' bands (model bench)
+
+
+class _Unprobed(Exception):
+    def __init__(self, band):
+        super().__init__(f"band {band} has no probe")
+        self.band = band
+
+
+def probe_frequency(probes, band):
+    """A band's probe frequency; probes maps a band to its probe point (vctrl, frequency)."""
+    if band not in probes:
+        raise _Unprobed(band)
+    return probes[band][1]
+
+
+def unprobed_bands(probes, n_fracs, slack=1):
+    """Bands without a probe that some channel's search reads next on the probes given, with search_outcomes'
+    slack."""
+    wanted = set()
+    for n_frac in n_fracs:
+        try:
+            measure.search_outcomes(lambda band: probe_frequency(probes, band), codes(n_frac)["f_out_hz"], slack=slack)
+        except _Unprobed as missing:
+            wanted.add(missing.band)
+    return sorted(wanted)
+
+
+def search_probes(folder, files, n_fracs, steering=None):
+    """Probe points of the bands that the search reads for the channels given, with a count of slack as band_table
+    takes it, and each probe's initial solution.
+
+    The middle band's probe goes first and starts every other. The rest go side by side a round at a time, until no
+    channel's search reads a band without a probe.
+    """
+    first, solved = band_curve(folder, files, FIRST_BAND, (top.BAND_PROBE_V,), steering=steering)
+    probes, starts = {FIRST_BAND: first[0]}, {FIRST_BAND: solved}
+    while wanted := unprobed_bands(probes, n_fracs):
+        jobs = [(folder, files, band, (top.BAND_PROBE_V,), solved, steering) for band in wanted]
+        for band, (points, start) in zip(wanted, spice.side_by_side(band_curve, jobs)):
+            probes[band], starts[band] = points[0], start
+    return probes, starts
+
+
+def deepest_landing(probes, vmid, n_fracs, kvco=PROBE_KVCO_HZ_V):
+    """The landing, as (channel, band), whose channel lies farthest below its band's frequency at vmid, of the bands
+    that the search lands each channel on. On bands of one tuning shape it is the landing with the lowest lock vctrl.
+
+    Each band's frequency at vmid is its probe's moved by kvco over the few mV between the probe's vctrl and vmid.
+    """
+    at_vmid = {}
+
+    def frequency_of(band):
+        if band not in at_vmid:
+            v, f = probes[band] if band in probes else (np.nan, np.nan)
+            at_vmid[band] = f + kvco * (vmid - v)
+            if not np.isfinite(at_vmid[band]):
+                raise measure.MeasureError(f"band {band} has no probe point at a finite frequency")
+        return at_vmid[band]
+
+    offsets = {}
+    for n_frac in n_fracs:
+        target = codes(n_frac)["f_out_hz"]
+        for band in measure.search_outcomes(frequency_of, target):
+            offsets[n_frac, band] = target - frequency_of(band)
+    if not offsets:
+        raise measure.MeasureError("the search lands no channel on the probes")
+    return min(offsets, key=offsets.get)
+
+
+def borrowed_curves(curves, shape_band):
+    """Every band's tuning points, a band measured at one point taking shape_band's curve moved through that point,
+    as oscillator_params fills the view."""
+    shape = curves[shape_band]
+    if len(shape) < 2:
+        raise measure.MeasureError(f"band {shape_band} has {len(shape)} tuning point, no shape to lend")
+    result = {}
+    for band, points in curves.items():
+        if len(points) > 1:
+            result[band] = list(points)
+            continue
+        (v, f), = points
+        moved = f - curve_frequency(shape, top.BAND_PROBE_V, v)
+        if not np.isfinite(moved):
+            raise measure.MeasureError(f"band {band}'s probe point {points} is not finite")
+        result[band] = [(point_v, point_f + moved) for point_v, point_f in shape]
+    return result
+
+
+def landing_ends(curves, vmid, n_fracs):
+    """Every landing that the search can make of the channels, keyed by (channel, band) as in channel_errors, and the
+    keys of the landings with the lowest and the highest lock vctrl."""
+    try:
+        landed = {(n_frac, place["band"]): place for n_frac in n_fracs
+                  for place in landings(curves, top.BAND_PROBE_V, vmid, codes(n_frac))}
+    except KeyError as missing:
+        raise measure.MeasureError(f"the search reads band {missing}, which has no probe") from missing
+    order = sorted(landed, key=lambda key: landed[key]["vctrl"])
+    return landed, order[0], order[-1]
 
 
 # LOGIC IN THE MODEL

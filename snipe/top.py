@@ -63,7 +63,7 @@ def bench_files(folder, top_text=None):
     return files + [top]
 
 
-def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK):
+def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK, steering=None):
     """One run of benches/loop.sp in its own folder, and its table.
 
     The run starts from the bench's last initial solution where it has one, then from the two partial operating
@@ -76,8 +76,13 @@ def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK)
     (about 7 s) served. Ahead of it goes the held start, every node held at the bench's last initial solution as the
     stepped start holds them, where that solution comes from a run with the same static control pins (see
     held_start): only vctrl and the filter differ, and the deck's own .ic sets those.
+
+    steering, where given, is a dict that a bench's runs share. The stepped start keeps in "temp" the start
+    temperature that served and tries it first (see guess_for), and "options", where present, are .option lines
+    that the held and stepped starts' files carry.
     """
     starts = ["solved", "partial", "stepped"] if solved else ["partial", "stepped"]
+    held_options = (steering or {}).get("options", ())
     env = spice.corner()
     if env["temp"] != spice.CORNERS.get(env["name"], {}).get("temp", env["temp"]):
         starts = ["stepped"] + [start for start in starts if start != "stepped"]
@@ -90,9 +95,9 @@ def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK)
                 guess = folder / f"{name}_nodeset.spice"
                 guess.write_text(spice.nodeset(solved))
             elif start == "held":
-                guess = held_start(folder, name, files, params, solved, deck_path)
+                guess = held_start(folder, name, files, params, solved, deck_path, held_options)
             else:
-                guess = guess_for(folder, name, files, params, stepped=start == "stepped")
+                guess = guess_for(folder, name, files, params, stepped=start == "stepped", steering=steering)
                 if guess is None and start == "stepped":
                     raise failure
             deck = spice.fill(deck_path, files + ([guess] if guess else []), params)
@@ -117,9 +122,13 @@ def run_top(folder, name, files, params, solved, timeout_s=3600, deck_path=DECK)
 # at tt the top converges at 25 C and stalls at 26 C. The stepped start therefore finds the top's operating point
 # at a start temperature, follows it with a DC temperature sweep, whose points start from the previous one, and
 # holds every node at the result with .ic, under which gmin stepping settles each device alone.
-def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
+def guess_for(folder, name, files, params, stepped=False, step_c=5.0, steering=None):
     """A start file for one run of the top: a .nodeset from the two partial operating points, or with stepped an .ic
-    on every node from the top's own operating point carried to the corner's temperature in steps of step_c."""
+    on every node from the top's own operating point carried to the corner's temperature in steps of step_c.
+
+    steering, where given, is a dict that keeps in "temp" the start temperature that served, which a later stepped
+    start with the same dict tries first; its "options" go into the start file as .option lines.
+    """
     *common, top = files
     text = top.read_text()
     standin = with_standin_bias(text)
@@ -139,8 +148,12 @@ def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
     # target goes first: at slow and 85 C a wake run's start from the partial guess failed in the transient's
     # operating point, and so did a DC point at 85 C itself and every sweep from 25 C and -20 C, while DC points at
     # 84.5, 85.0001 and 85.3 C served from the same guess (hand runs); the stepping is a numerical aid only.
-    for start in sorted((t for t in dict.fromkeys((target - 0.5, nominal, 25.0, -20.0)) if t != target),
-                        key=lambda t: abs(t - target)):
+    order = sorted((t for t in dict.fromkeys((target - 0.5, nominal, 25.0, -20.0)) if t != target),
+                   key=lambda t: abs(t - target))
+    # the bench's own first start, or the one that served it last
+    if steering and steering.get("temp") in order:
+        order.insert(0, order.pop(order.index(steering["temp"])))
+    for start in order:
         tried.append(start)
         header = folder / f"{name}_start_header.spice"
         header.write_text(re.sub(r"^\.temp .*$", f".temp {start:g}", common[0].read_text(), flags=re.MULTILINE))
@@ -165,7 +178,10 @@ def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
             continue
 
         values.pop("temp-sweep")
-        return every_node_held(folder / f"{name}_start.spice", files, params, values)
+        if steering is not None:
+            steering["temp"] = start
+        return every_node_held(folder / f"{name}_start.spice", files, params, values,
+                               options=steering.get("options", ()) if steering else ())
     raise spice.OperatingPointError(f"{name}: no operating point from the start temperatures "
                                     + ", ".join(f"{t:g}" for t in tried) + f" C carried to {target:g} C")
 
@@ -178,9 +194,9 @@ def guess_for(folder, name, files, params, stepped=False, step_c=5.0):
 STATIC_PINS = ("t0", "t1", "b0", "b1", "b2", "s0", "s1", "f0", "f1", "f2")  # set by constant sources from params
 
 
-def every_node_held(path, files, params, values, deck_path=DECK, free_ic_blocks=False):
+def every_node_held(path, files, params, values, deck_path=DECK, free_ic_blocks=False, options=()):
     """An .ic file at path holding every node that may be held at its value in values; with free_ic_blocks, none of
-    a block that holds one of the deck's .ic nodes either."""
+    a block that holds one of the deck's .ic nodes either. options go into the file as .option lines."""
     *common, top = files
     deck = spice.fill(deck_path, files, params)
     _, pinned = held_initial_conditions(deck)
@@ -200,7 +216,8 @@ def every_node_held(path, files, params, values, deck_path=DECK, free_ic_blocks=
     if not pairs:
         raise spice.SimulationError(f"{path.name}: no node to hold")
     path.write_text("".join(("+ " if index else ".ic ") + " ".join(pairs[index:index + 8]) + "\n"
-                            for index in range(0, len(pairs), 8)))
+                            for index in range(0, len(pairs), 8))
+                    + "".join(f".option {option}\n" for option in options))
     return path
 
 
@@ -215,11 +232,12 @@ def same_controls(solved, params):
     return True
 
 
-def held_start(folder, name, files, params, solved, deck_path=DECK):
+def held_start(folder, name, files, params, solved, deck_path=DECK, options=()):
     """The held start: every node held at solved, the bench's last initial solution, but those of a block that holds
     one of the deck's .ic nodes. The filter's capacitors have inner nodes that sit at the last run's vctrl, and held
-    there they pulled a point of 0.35 V to 0.575 V in the window at fast and 85 C."""
-    return every_node_held(folder / f"{name}_held.spice", files, params, solved, deck_path, free_ic_blocks=True)
+    there they pulled a point of 0.35 V to 0.575 V in the window at fast and 85 C. options as in every_node_held."""
+    return every_node_held(folder / f"{name}_held.spice", files, params, solved, deck_path, free_ic_blocks=True,
+                           options=options)
 
 
 def held_initial_conditions(deck):
@@ -464,18 +482,18 @@ SWEEP_START_S = 1e-9
 
 
 def detector_curve(folder, files, entry, vctrl, c_vctrl, first=SWEEP_FIRST_S, step=SWEEP_STEP_S,
-                   cycles=SWEEP_CYCLES, fast=0):
+                   cycles=SWEEP_CYCLES, fast=0, tstep=STEP_S):
     """Net charge per reference cycle against the phase of fb, on transistors with the loop's own edges.
 
     The applied fb offset starts at first and moves by step a cycle. A sweep that never takes fb 50 ps late has
     no reset pulse of its own, and returns nan for it. With fast the pump's acquisition boost is on, and its own
-    charge into C1 comes back as boost.
+    charge into C1 comes back as boost. tstep is the run's largest time step.
     """
     period = 1 / REF_HZ
     common = files[:2]
     folder.mkdir(parents=True, exist_ok=True)
     params = dict(vctrl=vctrl, c_vctrl=c_vctrl, start=SWEEP_START_S, phase=first, period=period,
-                  sweep_step=step, x3_edge=X3_EDGE_S, tstep=STEP_S, fast=fast,
+                  sweep_step=step, x3_edge=X3_EDGE_S, tstep=tstep, fast=fast,
                   tstop=SWEEP_START_S + (cycles + 0.5) * period)
     params.update(zip(["t0", "t1"], bits(entry["trim"], 2)))
     params.update(zip(["s0", "s1"], bits(entry["s"], 2)))

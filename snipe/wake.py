@@ -208,12 +208,12 @@ def standby_start(folder, name, includes, params):
 
 
 # WAKE PATH
-def wake_sweep(folder, includes, band=None, vctrl=None, delays=LOGIC_DELAYS_S, n_frac=top.N_FRAC):
+def wake_sweep(folder, includes, band=None, vctrl=None, delays=LOGIC_DELAYS_S, n_frac=top.N_FRAC, steering=None):
     """The first fb edge's error after wake at four oscillator phases, for each of the logic's delays.
 
     The top runs on channel n_frac with the filter held at vctrl on band until the logic's run. Without band and
     vctrl, they come from the loop bench's tuning of the top at the corner. The reference and with it lclk move by a
-    quarter of the oscillator period from one phase to the next.
+    quarter of the oscillator period from one phase to the next. steering goes to top.run_top.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -236,7 +236,7 @@ def wake_sweep(folder, includes, band=None, vctrl=None, delays=LOGIC_DELAYS_S, n
         params = top.deck_params(entry, band, vctrl, pump_en=0, ref_delay=edge,
                                  stop=edge + 2 * period + WAKE_TAIL_S)
         params.update(logic_sync=1, logic_delay=delay, logic_arm=0.0)
-        table = top.run_top(folder, f"wake{index}_{phase}", files, params, start)
+        table = top.run_top(folder, f"wake{index}_{phase}", files, params, start, steering=steering)
         t = table["time"]
         run = wake_error(*(measure.crossings(t, table[column], half)
                            for column in ("v(ref)", "v(lclk)", "v(run)", "v(xs.release)", "v(xs.fb)")), period)
@@ -258,9 +258,10 @@ def wake_sweep(folder, includes, band=None, vctrl=None, delays=LOGIC_DELAYS_S, n
     return dict(sweep=sweep, change=change, band=band, vctrl=vctrl, preset=preset)
 
 
-def wake_errors(folder, includes, band=None, vctrl=None, logic_delay=LOGIC_DELAY_S, n_frac=top.N_FRAC):
+def wake_errors(folder, includes, band=None, vctrl=None, logic_delay=LOGIC_DELAY_S, n_frac=top.N_FRAC,
+                steering=None):
     """Phase error of the first fb edge after release at four oscillator phases, and the worst, at one logic delay."""
-    result = wake_sweep(folder, includes, band, vctrl, (logic_delay,), n_frac)
+    result = wake_sweep(folder, includes, band, vctrl, (logic_delay,), n_frac, steering)
     row, = result["sweep"]
     return dict(errors=row["errors"], worst=row["worst"], delays=row["wake_delays"], retime_delays=row["retime_delays"],
                 band=result["band"], vctrl=result["vctrl"], preset=result["preset"])

@@ -247,6 +247,72 @@ def test_band_at_lock_refuses_a_vctrl_far_from_every_lock_point():
         model.band_at_lock({6: [(0.6, 6.1e9)]}, 0.6, 5.925e9, 0.6)
 
 
+# LANDINGS FROM THE SEARCH'S PROBES
+def even_probes():
+    # bands 100 MHz apart at the probe, band 3 at 5.8 GHz
+    return {band: (0.6, 5.5e9 + band * 0.1e9) for band in range(8)}
+
+
+def test_unprobed_bands_follow_the_search_round_by_round():
+    probes = even_probes()
+    assert model.unprobed_bands({4: probes[4]}, [29.0, 30.0]) == [2, 6]
+    assert model.unprobed_bands({band: probes[band] for band in (4, 2, 6)}, [29.0, 30.0]) == [3, 5]
+    assert model.unprobed_bands({band: probes[band] for band in (4, 2, 6, 3, 5)}, [29.0, 30.0]) == []
+    # 30.000 alone never reads below band 4
+    assert model.unprobed_bands({4: probes[4]}, [30.0]) == [6]
+
+
+def test_unprobed_bands_refuse_a_garbled_probe():
+    with pytest.raises(measure.MeasureError):
+        model.unprobed_bands({4: (0.6, float("nan"))}, [29.0])
+
+
+def test_deepest_landing_is_the_channel_farthest_below_its_band():
+    ghz = {0: 5.5, 1: 5.62, 2: 5.74, 3: 5.86, 4: 5.99, 5: 6.11, 6: 6.23, 7: 6.35}
+    probes = {band: (0.6, f * 1e9) for band, f in ghz.items()}
+    # 29.250 lies 10 MHz below band 3 and 29.750 40 MHz below band 4, at the probe and at a vmid 10 mV above it
+    assert model.deepest_landing(probes, 0.6, [29.25, 29.75]) == (29.75, 4)
+    assert model.deepest_landing(probes, 0.61, [29.75, 29.25]) == (29.75, 4)
+
+
+def test_deepest_landing_refuses_a_missing_or_garbled_probe():
+    probes = even_probes()
+    with pytest.raises(measure.MeasureError):
+        model.deepest_landing({4: probes[4]}, 0.6, [29.0])
+    with pytest.raises(measure.MeasureError):
+        model.deepest_landing({**probes, 3: (0.6, float("nan"))}, 0.6, [29.0])
+
+
+def test_borrowed_curves_move_the_shape_through_each_probe():
+    shape = [(0.35, 5.8e9), (0.6, 5.9e9), (0.85, 5.98e9)]
+    curves = model.borrowed_curves({4: shape, 5: [(0.61, 6.01e9)]}, 4)
+    assert curves[4] == shape
+    # the quadratic through the shape reads 5.903584 GHz at 0.61 V
+    assert [f for _, f in curves[5]] == pytest.approx([f + 106.416e6 for _, f in shape])
+    assert model.curve_frequency(curves[5], 0.6, 0.61) == pytest.approx(6.01e9)
+
+
+def test_borrowed_curves_refuse_a_shape_of_one_point_or_a_garbled_probe():
+    with pytest.raises(measure.MeasureError):
+        model.borrowed_curves({4: [(0.6, 5.9e9)], 5: [(0.6, 6.0e9)]}, 4)
+    with pytest.raises(measure.MeasureError):
+        model.borrowed_curves({4: [(0.35, 5.8e9), (0.85, 6.0e9)], 5: [(0.6, float("nan"))]}, 4)
+
+
+def test_landing_ends_are_the_lowest_and_highest_lock_vctrl():
+    landed, low, high = model.landing_ends(two_bands(), 0.6, [29.625])
+    # 5.925 GHz lands on band 4 at 0.719 V or on band 5 at 0.457 V
+    assert set(landed) == {(29.625, 4), (29.625, 5)}
+    assert (low, high) == ((29.625, 5), (29.625, 4))
+    assert landed[low]["vctrl"] == pytest.approx(0.35 + 0.045e9 / 0.42e9)
+
+
+def test_landing_ends_refuse_a_band_without_a_probe():
+    curves = two_bands()
+    with pytest.raises(measure.MeasureError):
+        model.landing_ends({4: curves[4]}, 0.6, [29.625])
+
+
 def test_vctrl_before_standby_reads_the_locked_span_before_hold():
     t = np.linspace(0, 10e-6, 10001)
     vctrl = np.where(t < 5.5e-6, 0.47 + 0.01 * np.sin(2 * np.pi * t / 5e-9), 0.40)

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -83,12 +85,68 @@ def test_held_start_serves_only_the_same_static_pins(monkeypatch):
     assert not top.same_controls(solved, {"b0": 1, "b2": 0})
 
 
+def test_held_start_carries_the_options_given(tmp_path):
+    deck, files = held_files(tmp_path)
+    solved = {"xs.xbias.vref": 0.604}
+    plain = top.held_start(tmp_path, "plain", files, {"vctrl": 0.35, "b0": 1}, solved, deck).read_text()
+    held = top.held_start(tmp_path, "run", files, {"vctrl": 0.35, "b0": 1}, solved, deck, ("noopiter",)).read_text()
+    assert ".option" not in plain and held == plain + ".option noopiter\n"
+
+
 def test_held_start_leaves_behavioural_sources_free(tmp_path):
     deck, files = held_files(tmp_path)
     deck.write_text(HELD_DECK.replace("vdd VDD 0 1.2\n", "vdd VDD 0 1.2\nb_hold hold_src 0 V = {vdd} - v(lclk)\n"))
     solved = {"hold_src": 1.2, "xs.xbias.vref": 0.604}
     held = top.held_start(tmp_path, "run", files, {"vctrl": 0.35, "b0": 1}, solved, deck).read_text()
     assert "v(xs.xbias.vref)=0.604" in held and "hold_src" not in held
+
+
+# STEPPED START
+def test_stepped_start_tries_the_temperature_that_served_first(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("SNIPE_CORNER", "tt")
+    monkeypatch.setenv("SNIPE_TEMP", "85")
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 85\n")
+    cells.write_text("* cells\n")
+    top_file = tmp_path / "top.spice"
+    top_file.write_text("xbias a b bias\nxfilter vctrl filter\n")
+    tried = []
+
+    def partial(folder, name, deck, common, prefix=""):
+        # only the sweep from 25 C serves, as at tt for the relock bench's probe runs
+        temp = float(re.search(r"^\.temp (\S+)", common[0].read_text(), flags=re.MULTILINE)[1])
+        tried.append(temp)
+        if temp != 25.0:
+            raise spice.OperatingPointError("no operating point")
+        path = folder / f"{name}_nodeset.spice"
+        path.write_text(".nodeset v(xs.xbias.vref)=0.6\n")
+        return path
+
+    def run(deck, folder, name, timeout_s=3600, tolerated=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "steps.txt").write_text("temp-sweep xs.xbias.vref\n25 0.6\n85 0.61\n")
+        return folder / f"{name}.log"
+
+    monkeypatch.setattr(top, "partial_guess", partial)
+    monkeypatch.setattr(spice, "run", run)
+    files = [header, cells, top_file]
+    params = top.deck_params(dict(trim=2, s=1, f=5), 4, 0.6, pump_en=0)
+    steering = {"options": ("noopiter",)}
+    held = top.guess_for(tmp_path, "first", files, params, stepped=True, steering=steering)
+    assert tried == [84.5, 25.0] and steering["temp"] == 25.0
+    assert "v(xs.xbias.vref)=0.61" in held.read_text() and held.read_text().endswith(".option noopiter\n")
+    tried.clear()
+    top.guess_for(tmp_path, "second", files, params, stepped=True, steering=steering)
+    assert tried == [25.0]
+    # without a memory every start goes in its own order
+    tried.clear()
+    top.guess_for(tmp_path, "third", files, params, stepped=True)
+    assert tried == [84.5, 25.0]
+    # a temperature that is not a start of this corner changes nothing
+    tried.clear()
+    top.guess_for(tmp_path, "fourth", files, params, stepped=True, steering={"temp": 40.0})
+    assert tried == [84.5, 25.0]
 
 
 # FIRST EDGE AFTER RELEASE
