@@ -41,71 +41,80 @@ corners that the locked rows name. Rows that miss stand in signoff/pending with 
 | range_low, lowest frequency (GHz) | at most 5.80 | 5.3636 / 5.365 | 5.1515 / 5.1532 | 5.6029 / 5.6034 | vco bench, schematic, CI; at -20 / 85 C |
 | range_high, highest frequency (GHz) | at least 6.05 | 6.404 / 6.3917 | 6.1847 / 6.1726 | 6.666 / 6.6477 | vco bench, schematic, CI; at -20 / 85 C |
 | band_overlap (%) | at least 20 | 42.43 / 42.51 | 48.11 / 46.03 | 39.56 / 41.0 | vco bench, schematic, CI; at -20 / 85 C |
-| vco_drift (MHz) | at most 0.3 | 0.411 | 0.363 | 0.399 | loop bench, the top at its preset with the pump off, 10 to 40 ns, schematic, CI; open |
-| ref_spur (dBc) | at most -40 | -90.658 | -85.514 | -95.663 | pump bench, schematic, CI |
-| ref_spur_mismatch (dBc) | at most -40 | -84.574 (worst of 8) |  |  | pump bench, fixed-seed samples, schematic, CI |
-| pump_zero (ps) | -20 to 20 | -3.323 | -1.747 | 4.475 | pump bench, loop's own edges, vctrl 0.60 V, schematic, CI |
-| pump_zero_spread (ps) | at most 20 | 16.024 | 9.612 | 15.902 | pump bench, vctrl 0.40 and 0.80 V, schematic, CI |
-| pump_slope_split (%) | at most 5 | 2.62 | 1.44 | 0.91 | pump bench, +-5 and +-10 ps about the zero, schematic, CI |
+| vco_drift (MHz) | at most 0.3 | 0.417 | 0.364 | 0.408 | loop bench, the top at its preset with the pump off, 10 to 40 ns, schematic, CI; open |
+| ref_spur (dBc) | at most -40 | -90.659 | -85.514 | -95.661 | pump bench, schematic, CI |
+| ref_spur_mismatch (dBc) | at most -40 | -84.606 (worst of 8) |  |  | pump bench, fixed-seed samples, schematic, CI |
+| pump_zero (ps) | -20 to 20 | -3.315 | -1.745 | 4.473 | pump bench, loop's own edges, vctrl 0.60 V, schematic, CI |
+| pump_zero_spread (ps) | at most 20 | 15.946 | 9.61 | 15.903 | pump bench, vctrl 0.40 and 0.80 V, schematic, CI |
+| pump_slope_split (%) | at most 5 | 1.5 | 1.42 | 0.91 | pump bench, +-5 and +-10 ps about the zero, schematic, CI |
 | pump_trim_steps (%) | at most 20 | 1.45 | 4.02 | 0.85 | pump bench, every trim step at DC and 0.60 V, schematic, CI |
-| pump_start (%) | at most 3 | 9.87 | 16.96 | 7.35 | pump bench, first ten cycles after wake with fb 100 ps late and early, schematic, CI; open |
+| pump_start (%) | at most 3 | 9.89 | 16.91 | 7.36 | pump bench, first ten cycles after wake with fb 100 ps late and early, schematic, CI; open |
 | follower_error (mV) | at most 4 | 0.592 | 1.031 | 0.164 | follower bench, schematic, CI |
-| output_swing (mV pp) | at least 400 | 503.9 | 447.4 | 559.7 | outbuf bench, schematic, hand runs |
-| divider_speed (GHz) | at least 6.5 | 7.0 / 7.0 | 0.0 / 7.0 | 7.0 / stopped | divider bench, schematic, CI; at -20 / 85 C, 7.0 is the top of its grid; open |
+| output_swing (mV pp) | at least 400 | 503.9 | 447.4 | 559.7 | outbuf bench, the transistor oscillator at 6.05 GHz through the oscillator buffer, with the prescaler on the same nodes, schematic, CI |
+| divider_speed (GHz) | at least 6.5 | 10.5 / 8.5 | 7.0 / 7.0 | 12.5 / 8.5 | divider bench, schematic, CI; at -20 / 85 C, highest input below the first that miscounts: 6.0, 6.5 and 7.0 GHz, then 8.5 to 14.5 GHz in 2 GHz steps up to a failure and 0.5 GHz steps above the last pass |
+| prescaler_vce (V) | at most 1.5 | 1.415 / 1.356 | 1.318 / 1.329 | 1.452 / 1.372 | divider bench, every npn13G2 of the prescaler and converter over the 0.3 ns supply ramp and the counting at 6.0 to 7.0 GHz, schematic, CI; at -20 / 85 C |
+| refdiv2_stopped_rail (%) | at most 10 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | refdiv2 bench, REF held low and high with q in either state, operating point, schematic, CI; at -20 / 85 C |
+| refdiv2_stopped_current (uA) | at most 1 | 0.0001 / 0.0022 | 0.0 / 0.0002 | 0.0004 / 0.0147 | as above |
+| refdiv2_toggle | 1 | 1.0 / 1.0 | 1.0 / 1.0 | 1.0 / 1.0 | refdiv2 bench, 20 reference cycles at 200 MHz into the estimated lclk route, schematic, CI; at -20 / 85 C |
 | bandwidth_low (MHz) | at least 1.5 | 1.888 | 1.982 | 1.634 | model bench, loop model fitted to the schematic, loop gain about each landing's lock point, CI |
-| bandwidth_high (MHz) | at most 2.5 | 2.158 | 2.308 | 1.867 | as above |
+| bandwidth_high (MHz) | at most 2.5 | 2.158 | 2.307 | 1.866 | as above |
 | peaking (dB) | at most 1.5 | 0.504 | 0.424 | 0.656 | as above |
 | phase_margin (deg) | at least 55 | 70.4 | 67.6 | 73.0 | as above, smallest over every landing |
-| cold_start (us) | at most 20 | 9.23 | 9.47 | 9.47 | as above, worst of 29.000, 29.625 and 30.250, with the logic and the acquisition boost |
-| relock (us) | at most 1.5 | 0.8 | 0.335 | 0.995 | relock bench at 85 C, loop model with the droop and wake error of the schematic, on the landing with the largest static error, CI |
-| model_pump_slope (%) | at most 3 | 0.41 | 1.65 | 1.78 | pump view bench, view against schematic, fits with the slope about the kink at every trim code and the slope about the zero, CI |
-| model_pump_offset (%) | at most 3 | 1.11 | 0.84 | 0.77 | as above |
-| model_table_long (%) | at most 0.05 | 0.0003 | 0.0003 | 0.0017 | model bench, loop model, CI |
+| cold_start (us) | at most 20 | 9.23 | 9.47 | 9.73 | as above, worst of 29.000, 29.625 and 30.250, with the logic and the acquisition boost |
+| relock (us) | at most 1.5 | 0.21 | 0.34 | 1.035 | relock bench at 85 C, loop model with the droop and wake error of the schematic, on the landing with the largest static error, CI |
+| model_pump_slope (%) | at most 3 | 0.37 | 2.76 | 1.74 | pump view bench, view against schematic, fits with the slope about the kink at every trim code and the slope about the zero, CI |
+| model_pump_offset (%) | at most 3 | 1.13 | 0.87 | 0.74 | as above |
+| model_table_long (%) | at most 0.05 | 0.0007 | 0.0008 | 0.0035 | model bench, loop model, CI |
 | lock_typical (ps) | at most 50 | 10.12 |  |  | loop bench, loop model fitted to the schematic, CI |
-| lock_corners (ps) | at most 50 | 10.12 | 3.02 | 5.62 | as above |
-| model_agreement (%) | at most 20 | 3.53 | 4.65 | 2.79 | loop bench, model against schematic, every reference cycle, CI |
-| model_correction (%) | at most 10 | 7.55 | 5.6 | 4.21 | loop bench, the model's correction of the 200 ps step against the transistors', CI |
-| active_power (mW) | at most 45 | 33.69 |  |  | loop bench, transistor top from lock, schematic, CI |
+| lock_corners (ps) | at most 50 | 10.12 | 2.72 | 5.92 | as above |
+| model_agreement (%) | at most 20 | 3.67 | 4.45 | 3.05 | loop bench, model against schematic, every reference cycle, CI |
+| model_correction (%) | at most 10 | 6.62 | 5.72 | 5.1 | loop bench, the model's correction of the 200 ps step against the transistors', CI |
+| active_power (mW) | at most 45 | 34.15 |  |  | loop bench, transistor top from lock, schematic, CI |
 | transistor_counts (cycles) | 0 | 0 | 0 | 0 | loop bench, transistor top from lock, schematic, CI |
-| transistor_correction (ps) | at least 20 | 40.3 | 37.9 | 37.4 | as above |
+| transistor_correction (ps) | at least 20 | 40.4 | 37.9 | 37.4 | as above |
 | model_table (%) | at most 0.05 | 0.0005 | 0.0007 | 0.0004 | loop bench, model, CI |
 | vctrl_ripple (mV) | at most 10 | 7.144 | 5.904 | 9.222 | loop bench, transistor top from lock, schematic, CI |
-| standin_failures, standin_reset | 0, 0 | 0 of 16 cases, 0 |  |  | stand-in bench, Icarus, CI |
-| logic_cases, logic_failures, logic_reset | at least 8, 0, 0 | 16, 0, 0 |  |  | logic bench, loop model with the logic, CI |
+| standin_failures, standin_reset | 0, 0 | 0 of 17 cases, 0 |  |  | stand-in bench, Icarus, CI |
+| logic_cases, logic_failures, logic_reset | at least 8, 0, 0 | 17, 0, 0 |  |  | logic bench, loop model with the logic, CI |
 
 Other figures, of the same run:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| band and vctrl preset of the loop bench on 29.625 (V) | 4, 0.6983 | 6, 0.6486 | 2, 0.6650 | loop bench, schematic, CI |
-| detector fit of the loop bench, up and down slopes (uA) | 180.00, 201.48 | 168.15, 178.51 | 193.26, 220.65 | loop bench, schematic, CI |
+| band and vctrl preset of the loop bench on 29.625 (V) | 4, 0.6983 | 6, 0.6486 | 2, 0.6649 | loop bench, schematic, CI |
+| detector fit of the loop bench, up and down slopes (uA) | 180.03, 201.49 | 168.18, 178.53 | 193.30, 220.67 | loop bench, schematic, CI |
 | largest static error over the channels' phase patterns at their lock vctrl (ps) | +4.7 on 29.125 | +3.4 on 29.875 | +13.4 on 29.750 | model bench, schematic sweeps, CI |
 | lock window's threshold on UP and DN (ps) | 392.5 | 497.5 | 312.5 | model bench, lock window alone on transistors, CI |
-| acquisition boost's added slopes, up and down (uA) | 793.2, 764.0 | 710.3, 688.8 | 888.9, 843.6 | model bench, detector sweep with the boost on, schematic, CI |
-| cold starts on 29.000, 29.625, 30.250 (us) | 9.00, 9.23, 8.91 | 9.24, 9.18, 9.47 | 9.14, 8.99, 9.47 | model bench, loop model with the logic, CI |
-| committed fit against the bench's own (%) | 0.000 |  |  | model bench, CI |
-| divider restart error (ps) | -47.3 / -74.8 | -19.2 / 51.9 | -143.4 / - | divider bench, schematic, CI; at -20 / 85 C |
+| acquisition boost's added slopes, up and down (uA) | 793.2, 764.1 | 710.4, 688.8 | 889.0, 843.6 | model bench, detector sweep with the boost on, schematic, CI |
+| cold starts on 29.000, 29.625, 30.250 (us) | 9.00, 9.23, 8.93 | 9.20, 9.14, 9.47 | 9.14, 9.73, 9.47 | model bench, loop model with the logic, CI |
+| committed fit against the bench's own (%), largest on osc_k2_3, a curvature term of band 3's curve; model/fitted_tt.spice was written before the top's deck started the reference divider with lclk low | 23.328 |  |  | model bench, CI |
+| divider restart error (ps) | -37.5 / 8.8 | 103.8 / 94.8 | -102.9 / -28.6 | divider bench, schematic, CI; at -20 / 85 C |
 
 ### CPU
 
-CPU minutes of each bench run in the sign-off run of CI on commit c74efe2 (clean clone, 8 cores), as the benches
+CPU minutes of each bench run in the sign-off run of CI on commit 7a9ae35 (clean clone, 8 cores), as the benches
 print them, with the benches' own side-by-side runs sharing the machine (wall minutes in brackets):
 
-| bench | tt | slow | fast | other runs |
-|---|---|---|---|---|
-| loop | 20.38 (31.98) | 23.06 (38.22) | 25.31 (31.93) |  |
-| model | 29.15 (25.82) | 30.66 (29.46) | 31.45 (27.90) |  |
-| relock, at 85 C | 46.33 (42.14) | 33.00 (36.68) | 51.16 (43.39) |  |
-| logic | 36.79 (18.35) |  |  |  |
-| pump view | 15.23 (12.67) | 15.14 (12.22) | 13.42 (9.63) |  |
-| divider | 6.27 (4.67) | 5.32 (3.92) | 5.41 (3.20) | at -20 C; at 85 C 5.73, 4.75, - |
-| vco | 1.77 (2.37) | 1.74 (2.19) | 1.86 (2.46) | at -20 C; at 85 C 1.57, 1.53, 1.62 |
-| pump | 2.56 (2.35) | 2.55 (2.55) | 2.65 (2.62) | 2.59 to 2.88 for each of 8 samples |
-| follower | 0.02 (0.03) | 0.02 (0.04) | 0.03 (0.05) |  |
-| stand-in | 0.09 (-) |  |  |  |
+| bench | tt | slow | fast | other runs | budget |
+|---|---|---|---|---|---|
+| loop | 17.33 (21.72) | 16.39 (20.05) | 22.34 (24.05) |  | 35 a corner |
+| model | 26.10 (20.48) | 24.81 (19.94) | 29.75 (25.48) |  | 25 a corner |
+| relock, at 85 C | 15.23 (15.48) | 14.27 (14.44) | 16.38 (17.64) |  | 15 a corner |
+| logic | 33.30 (14.94) |  |  |  | 25 |
+| pump view | 12.73 (9.75) | 12.88 (9.69) | 12.09 (9.10) |  | 35 in all |
+| divider | 4.27 (5.34) | 3.08 (2.91) | 5.14 (4.95) | at -20 C; at 85 C 3.32, 2.86, 3.42 | 8 a run |
+| vco | 1.74 (3.36) | 1.72 (3.17) | 1.82 (3.45) | at -20 C; at 85 C 1.56, 1.50, 1.59 | 3 a run |
+| pump | 2.26 (2.49) | 2.22 (2.61) | 2.26 (2.56) | 2.25 to 2.28 for each of 8 samples | 25 in all, with the follower |
+| follower | 0.02 (0.04) | 0.02 (0.03) | 0.02 (0.04) |  | with the pump |
+| outbuf | 4.64 (7.52) | 4.57 (7.51) | 5.88 (8.96) |  | 7 a corner |
+| refdiv2 | 0.12 (0.19) | 0.13 (0.16) | 0.13 (0.16) | at -20 C; at 85 C 0.12, 0.12, 0.12 | 0.5 a run |
+| stand-in | 0.06 (-) |  |  |  | 1 |
 
-The spec step took 3504 s and 438 CPU minutes, and all of .ci/run 61.1 minutes, against the near 70
-minutes of the plan's budget for the whole sign-off step (signoff/pending, ci_budget).
+The spec step took 2641 s (44.0 minutes) and 326.4 CPU minutes, and all of .ci/run 49.0 minutes, within the 50
+minutes on 8 cores that the sign-off step may take before the layout, the flow, standby and the noise budget add
+their runs (the budgets above sum to about 400 CPU minutes). For its first 20 minutes a hand run of the relock bench
+shared the machine. Over their own budgets are relock at tt and fast, the model bench at tt and fast, and the logic
+bench, whose seventeen cases in the model take 33.3 CPU minutes against 25.
 
 ### Hand runs
 
@@ -189,7 +198,7 @@ Every bench has its own entry point, `python3 -m benches.NAME`, and is also a ma
 | `make transistor-loop` | the whole transistor loop for 0.6 us |
 | `make model` | the model bench: band table, the views fitted at the landing point with the acquisition boost and the lock window measured on transistors, detector sweeps at the channels' lowest, landing and highest lock vctrl with fine sweeps of 5 ps steps about each zero, the static error and loop gain of every landing over its channel's own phase pattern (a channel near the middle between two bands at vmid lands on either, as the search's counts fall, and each such band is a landing), the linear loop on every landing, and three cold starts with the logic |
 | `make pumpview` | the pump view bench: detector sweeps for every trim code against the pump view, and the slope about the zero from a fine sweep against the view's |
-| `make relock` | the relock bench at 85 C: every landing's static error as in the model bench, then on the landing with the largest, the droop and wake path on transistors and standby and wake in the model, with the search overridden to that landing's band and the pump view holding its static error |
+| `make relock` | the relock bench at 85 C: probes of the bands on the search's paths, the detector's zero at the lowest and highest landing, then on the end with the larger static error the views fitted there, the droop and wake path on transistors and standby and wake in the model, with the search overridden to that landing's band and the pump view holding its static error |
 | `make logic` | the logic bench: the reset test and sixteen cases of the harness in the model fitted at tt |
 | `make standin` | the stand-in bench: the reset test and the sixteen cases around a behavioural stand-in of the loop in Icarus |
 | `make fit` | fits the views at tt again and writes model/fitted_tt.spice, which `make cold-start` reads |
