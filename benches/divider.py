@@ -1,4 +1,3 @@
-import re
 import sys
 
 import numpy as np
@@ -52,31 +51,9 @@ def expected_ratios():
     return ratios
 
 
-def subcircuits(netlist):
-    """Ports and instance lines of every subcircuit in a netlist, continuation lines joined."""
-    lines = []
-    for line in netlist.splitlines():
-        line = re.split(r";|\s\$", line)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line.strip())
-    found = {}
-    body = None
-    for line in lines:
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            body = found[words[1]] = dict(ports=[w for w in words[2:] if "=" not in w], lines=[])
-        elif words[0] == ".ends":
-            body = None
-        elif body is not None:
-            body["lines"].append(words)
-    return found
-
-
 def npn_devices(netlist, instances):
     """(name, collector, emitter) of every npn13G2 below the given top-level instance lines, as ngspice names them."""
-    found = subcircuits(netlist)
+    found = spice.subcircuits(netlist)
     devices = []
 
     def expand(words, prefix, nodes):

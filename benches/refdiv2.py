@@ -1,4 +1,3 @@
-import re
 import sys
 
 import numpy as np
@@ -49,25 +48,15 @@ def reference_points():
 
 def inner_nodes(netlist):
     """Nets of the divider's subcircuit other than its ports."""
-    lines = []
-    for line in netlist.splitlines():
-        line = re.split(r";|\s\$", line)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line.strip())
-    ports, nets, inside = None, set(), False
-    for line in lines:
-        words = [word for word in line.lower().split() if "=" not in word]
-        if words[0] == ".subckt" and words[1] == CELL:
-            ports, inside = words[2:], True
-        elif words[0] == ".ends" and inside:
-            break
-        elif inside and words[0][0] in "xm":
+    cell = spice.subcircuits(netlist).get(CELL)
+    nets = set()
+    for words in cell["lines"] if cell else ():
+        words = [word for word in words if "=" not in word]
+        if words[0][0] in "xm":
             nets.update(words[1:-1] if words[0][0] == "x" else words[1:5])
-    if ports is None or not nets:
+    if not nets:
         raise measure.MeasureError(f"no subcircuit {CELL} with devices in the netlist")
-    return sorted(nets - set(ports))
+    return sorted(nets - set(cell["ports"]))
 
 
 def vectors(inner):

@@ -272,6 +272,28 @@ def operating_point(deck, folder, name):
     return values
 
 
+def subcircuits(netlist):
+    """Ports and instance lines of every subcircuit in a netlist, continuation lines joined."""
+    lines = []
+    for line in netlist.splitlines():
+        line = re.split(r";|\s\$", line)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    found = {}
+    body = None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            body = found[words[1]] = dict(ports=[w for w in words[2:] if "=" not in w], lines=[])
+        elif words[0] == ".ends":
+            body = None
+        elif body is not None:
+            body["lines"].append(words)
+    return found
+
+
 def nodeset(values):
     """.nodeset lines that start the solver from the given node voltages."""
     pairs = [f"v({key})={value:.6g}" for key, value in values.items()]
