@@ -75,14 +75,18 @@ def main():
     print("* landings: " + ", ".join(f"{n_frac:.3f} on band {band} at {place['vctrl']:.3f} V"
                                      for (n_frac, band), place in sorted(landed.items())), file=sys.stderr)
 
+    # the sweeps that the views are fitted to, and that give a landing's static error
+    def view_sweeps(place, c_vctrl):
+        vctrl = place["vctrl"]
+        return (lambda: top.detector_curve(folder / f"zero_{vctrl:.3f}", common, entry, vctrl, c_vctrl),
+                lambda: top.detector_curve(folder / f"boost_{vctrl:.3f}", common, entry, vctrl, c_vctrl, fast=1))
+
     # Sweeps at the lowest end for the views and its static error, and at the highest end for its zero alone
     place = landed[low]
     c_vctrl = top.varactor_load(folder, files, place["band"], place["vctrl"])
     far = landed[high]["vctrl"]
     coarse, boost, check = in_parallel(
-        lambda: top.detector_curve(folder / f"zero_{place['vctrl']:.3f}", common, entry, place["vctrl"], c_vctrl),
-        lambda: top.detector_curve(folder / f"boost_{place['vctrl']:.3f}", common, entry, place["vctrl"], c_vctrl,
-                                   fast=1),
+        *view_sweeps(place, c_vctrl),
         lambda: top.detector_curve(folder / f"check_{far:.3f}", common, entry, far, c_vctrl,
                                    tstep=LONG_SWEEP_STEP_S))
     zeros = {low: top.detector_zero(coarse), high: top.detector_zero(check)}
@@ -100,10 +104,7 @@ def main():
                 raise measure.MeasureError(f"{chosen:.3f} no longer lands on band {band} on its own curve")
         place = landed[high]
         c_vctrl = top.varactor_load(folder, files, place["band"], place["vctrl"])
-        coarse, boost = in_parallel(
-            lambda: top.detector_curve(folder / f"zero_{place['vctrl']:.3f}", common, entry, place["vctrl"], c_vctrl),
-            lambda: top.detector_curve(folder / f"boost_{place['vctrl']:.3f}", common, entry, place["vctrl"],
-                                       c_vctrl, fast=1))
+        coarse, boost = in_parallel(*view_sweeps(place, c_vctrl))
 
     # THE CHOSEN LANDING'S STATIC ERROR
     # A channel near the middle between two bands at vmid lands on either, as the search's counts fall; the case
