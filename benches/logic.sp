@@ -23,9 +23,11 @@ ascenario [ref_stop_d osc_shift_d freq_step_d phase_pull_d finished_d] [ref_stop
 .model logic_view d_cosim simulation="ivlng" sim_args=["../logic.vvp"] delay=1e-12
 
 * TEST KNOBS
-* detune moves the oscillator view in volts of frequency, 1 GHz a volt
+* detune moves the oscillator view in volts of frequency, 1 GHz a volt; wake_drift is the relock bench's, from
+* benches/wake_drift.spice, and rests at 0 V in every other case
 bdetune detune 0 V = {shift_hz} * 1e-9 * v(osc_shift) + {step_hz} * 1e-9 * v(freq_step)
-+ + {pull_hz} * 1e-9 * v(phase_pull)
++ + {pull_hz} * 1e-9 * v(phase_pull) + v(wake_drift)
+rwake_drift wake_drift 0 1meg
 
 * MODEL AND LOAD
 xs VDDO VDDC VDD 0 REF OUTP OUTN bias_en osc_en cml_en pump_en t0 t1 hold preset run load

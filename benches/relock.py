@@ -1,11 +1,14 @@
 """The relock bench at one sign-off corner and 85 C, on the landing with the largest static error there: droop
-over 200 us of standby and the wake path's first error on transistors, then standby and wake in the loop model
-with that droop and error, and with the pump view holding that landing's static error.
+over 200 us of standby, vmid and the oscillator's frequency after its enable at wake, and the wake path's first
+error on transistors, then standby and wake in the loop model with that droop, drift and error, and with the pump
+view holding that landing's static error.
 
 Run from the project root as `SNIPE_TEMP=85 python3 -m benches.relock`.
 """
 
+import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from snipe import loopmodel, measure, spice, top, wake
 from snipe.channel import REF_HZ, channels, codes
@@ -28,7 +31,8 @@ def in_parallel(*calls):
     return spice.side_by_side(lambda call: call(), [(call,) for call in calls])
 
 
-def main():
+def main(landing=None):
+    """The bench; landing, a channel and band, takes the place of the landing with the largest static error."""
     env = spice.corner()
     folder = spice.workdir("relock")
     files = top.bench_files(folder)
@@ -81,30 +85,52 @@ def main():
         return (lambda: top.detector_curve(folder / f"zero_{vctrl:.3f}", common, entry, vctrl, c_vctrl),
                 lambda: top.detector_curve(folder / f"boost_{vctrl:.3f}", common, entry, vctrl, c_vctrl, fast=1))
 
-    # Sweeps at the lowest end for the views and its static error, and at the highest end for its zero alone
-    place = landed[low]
-    c_vctrl = top.varactor_load(folder, files, place["band"], place["vctrl"])
-    far = landed[high]["vctrl"]
-    coarse, boost, check = in_parallel(
-        *view_sweeps(place, c_vctrl),
-        lambda: top.detector_curve(folder / f"check_{far:.3f}", common, entry, far, c_vctrl,
-                                   tstep=LONG_SWEEP_STEP_S))
-    zeros = {low: top.detector_zero(coarse), high: top.detector_zero(check)}
-    print("* detector zeros at the ends: " + ", ".join(
-        f"{n_frac:.3f} on band {band} at {landed[n_frac, band]['vctrl']:.3f} V {zero * 1e12:+.1f} ps"
-        for (n_frac, band), zero in zeros.items()), file=sys.stderr)
-    chosen, band = loopmodel.worst_static(zeros)
+    if landing is None:
+        # Sweeps at the lowest end for the views and its static error, and at the highest end for its zero alone
+        place = landed[low]
+        c_vctrl = top.varactor_load(folder, files, place["band"], place["vctrl"])
+        far = landed[high]["vctrl"]
+        coarse, boost, check = in_parallel(
+            *view_sweeps(place, c_vctrl),
+            lambda: top.detector_curve(folder / f"check_{far:.3f}", common, entry, far, c_vctrl,
+                                       tstep=LONG_SWEEP_STEP_S))
+        zeros = {low: top.detector_zero(coarse), high: top.detector_zero(check)}
+        print("* detector zeros at the ends: " + ", ".join(
+            f"{n_frac:.3f} on band {band} at {landed[n_frac, band]['vctrl']:.3f} V {zero * 1e12:+.1f} ps"
+            for (n_frac, band), zero in zeros.items()), file=sys.stderr)
+        chosen, band = loopmodel.worst_static(zeros)
 
-    # the highest end, where its zero is the larger, takes its own curve and sweeps
-    if (chosen, band) == high:
-        if take_curve(band, landed[high]["vctrl"]):
+        # the highest end, where its zero is the larger, takes its own curve and sweeps
+        if (chosen, band) == high:
+            if take_curve(band, landed[high]["vctrl"]):
+                estimates = loopmodel.borrowed_curves(curves, shape_band)
+                landed, _, _ = loopmodel.landing_ends(estimates, vmid, channels())
+                if high not in landed:
+                    raise measure.MeasureError(f"{chosen:.3f} no longer lands on band {band} on its own curve")
+            place = landed[high]
+            c_vctrl = top.varactor_load(folder, files, place["band"], place["vctrl"])
+            coarse, boost = in_parallel(*view_sweeps(place, c_vctrl))
+    else:
+        # a landing named on the command line takes its own curve and sweeps
+        chosen, band = landing
+        if (chosen, band) not in landed:
+            raise measure.MeasureError(f"{chosen:.3f} does not land on band {band}")
+        if take_curve(band, landed[landing]["vctrl"]):
             estimates = loopmodel.borrowed_curves(curves, shape_band)
             landed, _, _ = loopmodel.landing_ends(estimates, vmid, channels())
-            if high not in landed:
+            if landing not in landed:
                 raise measure.MeasureError(f"{chosen:.3f} no longer lands on band {band} on its own curve")
-        place = landed[high]
+        place = landed[landing]
         c_vctrl = top.varactor_load(folder, files, place["band"], place["vctrl"])
         coarse, boost = in_parallel(*view_sweeps(place, c_vctrl))
+
+    # OSCILLATOR START AT WAKE
+    # vmid and the tank's frequency after the enable on the chosen landing, with vctrl held; the long run goes on
+    # beside the sweeps, the fit and the standby runs
+    background = ThreadPoolExecutor(1)
+    started = background.submit(wake.oscillator_start, folder / "start", common, place["band"], place["vctrl"],
+                                (loopmodel.BAND_FROM_S, loopmodel.BAND_STOP_S))
+    background.shutdown(wait=False)
 
     # THE CHOSEN LANDING'S STATIC ERROR
     # A channel near the middle between two bands at vmid lands on either, as the search's counts fall; the case
@@ -142,7 +168,16 @@ def main():
     print("* wake errors at four oscillator phases: "
           + ", ".join(f"{value * 1e12:.1f}" for value in path["errors"]) + " ps", file=sys.stderr)
 
+    start = started.result()
+    print("* oscillator after its enable, against the enabled start's "
+          f"{start['reference'] / 1e9:.6f} GHz: " + ", ".join(
+              f"{when * 1e9:.0f} ns {offset / 1e6:+.2f}" for when, offset in zip(start["times"], start["drift"]))
+          + f" MHz; vmid {start['vmid_standby']:.4f} V in standby, {start['vmid_peak'] * 1e3:+.1f} mV from it at most "
+          f"after the enable, {start['vmid_end']:.4f} V at the end", file=sys.stderr)
+
     # MODEL
+    # The view takes the transistors' drift from the model's own enable on (benches/wake_drift.spice).
+    params.update(loopmodel.wake_drift_params(start["times"], start["drift"]))
     # The release delay comes from a run of the view alone at the transistor step; the relock run, at the long step
     # of 33 ps, woke 20 to 36 ps later than that run at tt and 85 C. A run whose first error after wake misses the
     # transistors' by more than the agreement moves the delay by the miss and runs again, at most RELEASE_TRIES times.
@@ -150,8 +185,8 @@ def main():
     params["droop_v"] = held["changes"]["zero"]
     misses = []
     for _ in range(RELEASE_TRIES):
-        result = loopmodel.logic_case(folder, model_files + [loopmodel.DROOP_INCLUDE], params, "relock",
-                                      loopmodel.RELOCK_LENGTH_S, defines=defines)
+        result = loopmodel.logic_case(folder, model_files + [loopmodel.DROOP_INCLUDE, loopmodel.WAKE_DRIFT_INCLUDE],
+                                      params, "relock", loopmodel.RELOCK_LENGTH_S, defines=defines)
         if result["failures"]:
             raise measure.MeasureError("relock: the harness found failures: " + "; ".join(result["notes"]))
         woke = [float(value) * 1e-6 for value in loopmodel.WAKE_NOTE.findall(result["text"])]
@@ -190,7 +225,15 @@ def main():
     print(f"model_wake_error_ps = {own * 1e12:.1f}")
     print(f"model_droop_mv = {moved * 1e3:.3f}")
     print(f"relock_us = {(settled - woke[0]) * 1e6:.3f}")
+    print(f"wake_vmid_mv = {abs(start['vmid_move']) * 1e3:.2f}")
+    print(f"wake_drift_mhz = {abs(start['drift_move']) / 1e6:.3f}")
+    print(f"wake_drift_peak_mhz = {start['drift_peak'] / 1e6:.3f}")
 
 
 if __name__ == "__main__":
-    spice.bench("relock", main)
+    parser = argparse.ArgumentParser(description="The relock bench at SNIPE_CORNER and SNIPE_TEMP.")
+    parser.add_argument("--landing", nargs=2, type=float, metavar=("CHANNEL", "BAND"),
+                        help="a hand run on this landing in place of the one with the largest static error")
+    args = parser.parse_args()
+    spice.bench("relock", lambda: main(None if args.landing is None
+                                       else (args.landing[0], int(args.landing[1]))))

@@ -1,7 +1,8 @@
 """Hand runs on transistors at the corner of SNIPE_CORNER and SNIPE_TEMP: the held filter's droop in standby, the
-first fb edge's error after wake, or the bias block's start-up.
+first fb edge's error after wake, vmid and the oscillator's frequency after its enable at wake, or the bias block's
+start-up.
 
-Run from the project root as `python3 -m benches.wake droop|wake|bias`.
+Run from the project root as `python3 -m benches.wake droop|wake|start|bias`.
 """
 
 import argparse
@@ -9,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from snipe import measure, spice, wake
+from snipe import loopmodel, measure, spice, wake
 
 # HAND RUNS
 def print_droop(folder, includes, levels, oscillator):
@@ -47,6 +48,19 @@ def print_wake(folder, includes, band, vctrl, delays):
         print(f"wake_error_change_ps = {result['change'] * 1e12:.2f}")
 
 
+def print_start(folder, includes, band, vctrl):
+    result = wake.oscillator_start(folder, includes, band, vctrl, (loopmodel.BAND_FROM_S, loopmodel.BAND_STOP_S))
+    print(f"reference_ghz = {result['reference'] / 1e9:.6f}")
+    for when, offset in zip(result["times"], result["drift"]):
+        print(f"drift_mhz_{when * 1e9:.0f}ns = {offset / 1e6:.3f}")
+    print(f"vmid_standby_v = {result['vmid_standby']:.5f}")
+    print(f"vmid_end_v = {result['vmid_end']:.5f}")
+    print(f"wake_vmid_mv = {abs(result['vmid_move']) * 1e3:.2f}")
+    print(f"wake_vmid_peak_mv = {result['vmid_peak'] * 1e3:.2f}")
+    print(f"wake_drift_mhz = {abs(result['drift_move']) / 1e6:.3f}")
+    print(f"wake_drift_peak_mhz = {result['drift_peak'] / 1e6:.3f}")
+
+
 def print_bias(folder, includes):
     result = wake.bias_ready(folder, includes)
     print(f"bias_ready_us = {result['ready'] * 1e6:.4f}")
@@ -58,12 +72,12 @@ def print_bias(folder, includes):
 
 def main():
     parser = argparse.ArgumentParser(description="Droop of the held filter in standby, error of the first fb edge "
-                                                 "after wake, or bias start-up, at the corner of SNIPE_CORNER and "
-                                                 "SNIPE_TEMP.")
-    parser.add_argument("figure", choices=["droop", "wake", "bias"])
+                                                 "after wake, the oscillator's start at wake, or bias start-up, at "
+                                                 "the corner of SNIPE_CORNER and SNIPE_TEMP.")
+    parser.add_argument("figure", choices=["droop", "wake", "start", "bias"])
     parser.add_argument("--folder", help="run folder, by default under build/hand/wake")
     parser.add_argument("--vctrl", type=float, nargs="+", help="droop: held levels; wake: vctrl with --band")
-    parser.add_argument("--band", type=int, help="wake: band, with --vctrl, instead of the tuning runs")
+    parser.add_argument("--band", type=int, help="wake: band, with --vctrl, instead of the tuning runs; start: band")
     parser.add_argument("--alone", action="store_true", help="droop: the filter and pump without the oscillator")
     parser.add_argument("--logic-delay-ps", type=float, nargs="+",
                         default=[delay * 1e12 for delay in wake.LOGIC_DELAYS_S],
@@ -71,6 +85,8 @@ def main():
     args = parser.parse_args()
     if args.figure == "wake" and ((args.band is None) != (args.vctrl is None) or (args.vctrl and len(args.vctrl) != 1)):
         parser.error("wake takes --band and one --vctrl together, or neither")
+    if args.figure == "start" and (args.band is None or args.vctrl is None or len(args.vctrl) != 1):
+        parser.error("start takes --band and one --vctrl")
     started = time.time()
     try:
         env = spice.corner()
@@ -83,6 +99,8 @@ def main():
         elif args.figure == "wake":
             print_wake(folder, includes, args.band, args.vctrl[0] if args.vctrl else None,
                        [delay * 1e-12 for delay in args.logic_delay_ps])
+        elif args.figure == "start":
+            print_start(folder, includes, args.band, args.vctrl[0])
         else:
             print_bias(folder, includes)
     except (spice.SimulationError, measure.MeasureError) as error:

@@ -709,6 +709,27 @@ WAKE_AGREEMENT_S = 20e-12
 DROOP_AGREEMENT = 0.2
 
 
+WAKE_DRIFT_INCLUDE = spice.ROOT / "benches" / "wake_drift.spice"
+WAKE_DRIFT_POINTS = 16  # the table of benches/wake_drift.spice
+
+
+def wake_drift_params(times, drift):
+    """.param values of benches/wake_drift.spice from a drift table: times after the enable in seconds and the
+    oscillator's offset in Hz. The first point goes to the enable itself."""
+    times = np.asarray(times, dtype=float)
+    drift = np.asarray(drift, dtype=float)
+    if times.shape != drift.shape or times.size != WAKE_DRIFT_POINTS - 1:
+        raise measure.MeasureError(f"the drift table needs {WAKE_DRIFT_POINTS - 1} times and offsets")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(drift))) or times[0] <= 0 \
+            or np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("the drift table's times must be positive and increasing, its offsets finite")
+    params = {"wake_drift_0": drift[0] * 1e-9}
+    for index, (when, offset) in enumerate(zip(times, drift), start=1):
+        params[f"wake_age_{index}"] = when * 1e6
+        params[f"wake_drift_{index}"] = offset * 1e-9
+    return params
+
+
 def standby_droop(result, vdd, wake_s):
     """Change of the held filter's C1 node from standby entry to the wake write in the model's run."""
     table = result["table"]

@@ -327,6 +327,37 @@ def drift(time, tank, windows=DRIFT_WINDOWS):
     return float(np.max(np.abs(changes))), frequencies
 
 
+def frequency_track(time, tank, centres, width):
+    """Mean frequency of the tank over a window of width about each centre."""
+    if not width > 0:
+        raise MeasureError("the window width must be positive")
+    centres = np.asarray(centres, dtype=float)
+    if centres.ndim != 1 or centres.size == 0 or not np.all(np.isfinite(centres)) or np.any(np.diff(centres) <= 0):
+        raise MeasureError("the centres must be finite and increasing")
+    time, tank = _checked(time, tank)
+    track = []
+    for centre in centres:
+        start, stop = centre - width / 2, centre + width / 2
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"the window about {centre * 1e9:g} ns lies outside the run")
+        inside = (time >= start) & (time <= stop)
+        track.append(frequency(time[inside], tank[inside], 0.0, start))
+    return np.array(track)
+
+
+def largest_offset(times, values, reference, start):
+    """The value farthest from reference among those at or after start, as its offset with its sign."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or not np.all(np.isfinite(values)) \
+            or not np.isfinite(reference):
+        raise MeasureError("times and values must be finite and of equal length")
+    offsets = values[times >= start] - reference
+    if offsets.size == 0:
+        raise MeasureError(f"no value at or after {start:g}")
+    return float(offsets[np.argmax(np.abs(offsets))])
+
+
 def kinked_zero(fit):
     """Phase at which a kinked_line fit's charge is zero."""
     for side in ("up", "dn"):

@@ -1,6 +1,7 @@
 """Standby droop of the held filter, the wake path's first error at the detector, and the bias block's start-up,
 on transistors."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ from snipe.channel import REF_HZ, codes
 
 DROOP_DECK = spice.ROOT / "benches" / "droop.sp"
 BIAS_DECK = spice.ROOT / "benches" / "bias_start.sp"
+START_DECK = spice.ROOT / "benches" / "wake_drift.sp"
 
 # STANDBY DROOP
 HELD_NODES = {"vctrl": "v(vctrl)", "net": "v(xfilter.net)", "zero": "v(xfilter.zero)"}
@@ -34,6 +36,19 @@ LOGIC_DELAY_TOLERANCE_S = 10e-12
 WAKE_REF_S = 3e-9
 WAKE_TAIL_S = 1e-9  # run goes on this long after the reference edge that the first fb edge meets
 PHASES = 4
+
+# OSCILLATOR START AT WAKE
+# The enables rise on the standby operating point, and the run goes on past the loop's closing. The tank's frequency
+# is read in windows about each point of the drift table, against the frequency of the same deck started with the
+# oscillator enabled, read where the views' tuning runs are read. Both runs take twice the loop's step: the trapezoidal
+# error that this adds to both (about 0.5 %) drops out of the drift.
+START_ENABLE_S = 2e-9
+START_AFTER_S = 300e-9
+START_STEP_S = 2 * top.STEP_S
+LOOP_CLOSES_S = 150e-9  # the logic raises run this long after the enables at wake
+DRIFT_WINDOW_S = 10e-9
+DRIFT_TABLE_S = (10e-9, 20e-9, 30e-9, 40e-9, 60e-9, 80e-9, 100e-9, 125e-9, 150e-9, 175e-9, 200e-9, 225e-9,
+                 250e-9, 275e-9, 294e-9)  # after the enables; the last window ends 1 ns before the run
 
 # BIAS START-UP
 ENABLE_S = 100e-9
@@ -195,16 +210,17 @@ def standby_run(folder, name, includes, params):
     return table
 
 
-def standby_start(folder, name, includes, params):
-    """Log of one run of benches/droop.sp, retried from the loop bench's two partial operating points."""
+def standby_start(folder, name, includes, params, deck=DROOP_DECK):
+    """Log of one run of a deck of the bias block and the held filter (benches/droop.sp unless deck is given),
+    retried from the loop bench's two partial operating points."""
     try:
-        return spice.run(spice.fill(DROOP_DECK, includes, params), folder / name, name)
+        return spice.run(spice.fill(deck, includes, params), folder / name, name)
     except spice.OperatingPointError:
         standins = folder / "standins.spice"
         standins.write_text(top.STANDINS)
-        standin = top.with_standin_bias(spice.fill(DROOP_DECK, includes + [standins], params))
+        standin = top.with_standin_bias(spice.fill(deck, includes + [standins], params))
         nodeset = top.partial_guess(folder, name, standin, includes)
-        return spice.run(spice.fill(DROOP_DECK, includes + [nodeset], params), folder / name, name)
+        return spice.run(spice.fill(deck, includes + [nodeset], params), folder / name, name)
 
 
 # WAKE PATH
@@ -265,6 +281,150 @@ def wake_errors(folder, includes, band=None, vctrl=None, logic_delay=LOGIC_DELAY
     row, = result["sweep"]
     return dict(errors=row["errors"], worst=row["worst"], delays=row["wake_delays"], retime_delays=row["retime_delays"],
                 band=result["band"], vctrl=result["vctrl"], preset=result["preset"])
+
+
+# OSCILLATOR START AT WAKE
+def oscillator_start(folder, includes, band, vctrl, reference_window):
+    """vmid and the oscillator's frequency after its enable at wake, on band with vctrl held by the filter.
+
+    Returns the drift table (times after the enables and the frequency's offset in Hz from the enabled start's, read
+    over reference_window), vmid's standby level and its level at the run's end, the largest offset of vmid from its
+    level at the end and of the frequency from the loop's closing on, and the largest over the whole run of vmid from
+    its standby level and of the frequency. The oscillator's own load moves vmid's level by a few mV from standby,
+    and the lock before standby was taken at the enabled level.
+    """
+    folder = Path(folder)
+    entry = codes(top.N_FRAC)
+    params = dict(vctrl=vctrl, tstep=START_STEP_S)
+    params.update(zip(["t0", "t1"], top.bits(entry["trim"], 2)))
+    params.update(zip(["b0", "b1", "b2"], top.bits(band, 3)))
+    name = f"start_b{band}_{vctrl:.3f}".replace(".", "p")
+    held = bias_core_held(folder, includes)
+    runs = spice.side_by_side(
+        lambda run, extra, stepped_first: start_run(folder, f"{name}_{run}", includes, {**params, **extra}, held,
+                                                    stepped_first),
+        [("wake", dict(standby=1, t_wake=START_ENABLE_S, tstop=START_ENABLE_S + START_AFTER_S), True),
+         ("enabled", dict(standby=0, t_wake=0.0, tstop=reference_window[1] + 1e-9), False)])
+    woken, enabled = runs
+    return start_figures(woken, enabled, reference_window)
+
+
+def start_figures(woken, enabled, reference_window, enable_s=START_ENABLE_S):
+    """The drift table and vmid's moves from the tables of the woken run and the enabled start (see
+    oscillator_start); the woken run's enables rise at enable_s."""
+    for table in (woken, enabled):
+        missing = [column for column in ("time", "v(tp)", "v(tn)", "v(vmid)") if column not in table]
+        if missing:
+            raise measure.MeasureError(f"table lacks {missing}")
+    reference = measure.frequency_track(enabled["time"], enabled["v(tp)"] - enabled["v(tn)"],
+                                        [sum(reference_window) / 2], reference_window[1] - reference_window[0])[0]
+    t = woken["time"] - enable_s
+    vmid = woken["v(vmid)"]
+    standby = value_at(t, vmid, -0.1e-9)
+    settled = float(vmid[-1])
+    after = t >= 0
+    times = np.array(DRIFT_TABLE_S)
+    drift = measure.frequency_track(t, woken["v(tp)"] - woken["v(tn)"], times, DRIFT_WINDOW_S) - reference
+    return dict(times=times, drift=drift, reference=float(reference), vmid_standby=standby, vmid_end=settled,
+                vmid_move=measure.largest_offset(t, vmid, settled, LOOP_CLOSES_S),
+                vmid_peak=measure.largest_offset(t[after], vmid[after], standby, 0.0),
+                drift_move=measure.largest_offset(times, drift, 0.0, LOOP_CLOSES_S),
+                drift_peak=measure.largest_offset(times, drift, 0.0, 0.0))
+
+
+# The deck's operating point stalls in the bandgap's diode xqa at slow and 85 C, with and without a .nodeset of the
+# bias block's own operating point, and at tt and 85 C with gminfactor=100 (hand runs). With every node of the bias
+# block held at the block's own operating point but those of the output branches, which follow the outputs' loads,
+# it converged at every corner in standby and enabled; with the vmid buffer's nodes free as well it stalled again at
+# slow in standby. Which solver options serve still changes with a small change of the bias block (at slow in
+# standby, one held start converged plainly and with noopiter but not with gminfactor=100, another only with
+# gminfactor=100), so the held start tries each in turn.
+BIAS_FREE = ("xbias.picp", "xbias.pvco", "xbias.pbuf", "xbias.ppsc", "xbias.pc2c", "xbias.pob")
+HELD_OPTIONS = ((), ("gminfactor=100", "noopiter"), ("itl1=500", "itl6=500"), ("noopiter",))
+
+
+def bias_core_held(folder, includes):
+    """An .ic file holding the bias block at the block's own operating point with diode loads, but its output
+    branches."""
+    values = spice.operating_point(spice.fill(top.BIAS_DECK, list(includes)[:2]), folder, "bias_core")
+    held = {key: value for key, value in values.items() if key.startswith("xbias.") and key not in BIAS_FREE}
+    if not held:
+        raise spice.SimulationError("the bias block's operating point holds no node of its core")
+    pairs = [f"v({key})={value:.10g}" for key, value in held.items()]
+    path = Path(folder) / "bias_core.spice"
+    path.write_text("".join(("+ " if index else ".ic ") + " ".join(pairs[index:index + 8]) + "\n"
+                            for index in range(0, len(pairs), 8)))
+    return path
+
+
+def start_run(folder, name, includes, params, held, stepped_first):
+    """One run of benches/wake_drift.sp, and its table: from the stepped start and from the held bias block with each
+    of HELD_OPTIONS, the stepped start first where stepped_first is set.
+
+    The stepped start holds the deck's own operating point. The held start holds the bias block where the block
+    alone sits, and vmid there lay 8 mV above the deck's own standby level at slow and 85 C and relaxed from it for
+    microseconds, so the standby run takes the stepped start first. The enabled start's operating point was found
+    from neither start temperature in hand runs at slow, and it reads only the frequency at the views' window.
+    """
+    def stepped():
+        return [stepped_start(folder, name, includes, params)]
+
+    def held_with(options, index):
+        chosen = Path(folder) / f"{name}_options_{index}.spice"
+        chosen.write_text("".join(f".option {option}\n" for option in options) or "* no option\n")
+        return lambda: [held, chosen]
+
+    starts = [held_with(options, index) for index, options in enumerate(HELD_OPTIONS)]
+    starts = [stepped] + starts if stepped_first else starts + [stepped]
+    for start in starts:
+        try:
+            spice.run(spice.fill(START_DECK, list(includes) + start(), params), folder / name, name)
+            break
+        except (spice.OperatingPointError, spice.StalledError):
+            if start is starts[-1]:
+                raise
+    table = spice.read_table(folder / name / "wake_drift.txt")
+    if abs(table["time"][-1] - params["tstop"]) > 1e-12:
+        raise spice.SimulationError(f"{name}: the run stopped at {table['time'][-1]:.4g} s")
+    return table
+
+
+STEP_TEMPS_C = (25.0, -20.0)
+STEP_C = 5.0
+
+
+def stepped_start(folder, name, includes, params):
+    """An .ic file holding every node of benches/wake_drift.sp but the coil's at its operating point found at a start
+    temperature and carried to the corner's by a DC sweep of temperature, as the top's stepped start does."""
+    folder = Path(folder)
+    header, netlist = list(includes)[:2]
+    target = spice.corner()["temp"]
+    for start in STEP_TEMPS_C:
+        tag = f"{name}_from_{start:g}".replace("-", "m")
+        moved = folder / f"{tag}_header.spice"
+        moved.write_text(re.sub(r"^\.temp .*$", f".temp {start:g}", Path(header).read_text(), flags=re.MULTILINE))
+        deck = top.held_initial_conditions(spice.fill(START_DECK, [moved, netlist], params))[0]
+        steps = max(1, int(np.ceil(abs(target - start) / STEP_C)))
+        control = (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption rshunt=1e12\n"
+                   f"dc temp {start:g} {target:g} {(target - start) / steps:.10g}\nwrdata steps.txt all\n.endc\n.end\n")
+        try:
+            spice.run(re.sub(r"^\.control.*", control, deck, flags=re.MULTILINE | re.DOTALL), folder / tag, tag)
+        except spice.SimulationError:
+            continue
+        lines = (folder / tag / "steps.txt").read_text().splitlines()
+        if len(lines) < 2 or lines[0].split()[0] != "temp-sweep" or len(lines[0].split()) != len(lines[-1].split()):
+            raise spice.SimulationError(f"{tag}: unreadable temperature sweep")
+        values = dict(zip(lines[0].lower().split(), map(float, lines[-1].split())))
+        if abs(values.pop("temp-sweep") - target) > 1e-6 or not np.all(np.isfinite(list(values.values()))):
+            continue
+        pairs = [f"v({key})={value:.10g}" for key, value in values.items()
+                 if "#" not in key and not key.startswith("xcoil.")]
+        path = folder / f"{tag}.spice"
+        path.write_text("".join(("+ " if index else ".ic ") + " ".join(pairs[index:index + 8]) + "\n"
+                                for index in range(0, len(pairs), 8)))
+        return path
+    raise spice.OperatingPointError(f"{name}: no operating point from "
+                                    + ", ".join(f"{t:g}" for t in STEP_TEMPS_C) + f" C carried to {target:g} C")
 
 
 # BIAS START-UP

@@ -80,3 +80,46 @@ def test_drift_refuses_a_garbled_waveform():
 
 
 # DECK PARAMETERS
+
+
+# FREQUENCY TRACK
+def test_track_follows_a_known_step():
+    time, tank = tone(stepped([(20e-9, 12e6)]))
+    track = measure.frequency_track(time, tank, [10e-9, 30e-9], 10e-9)
+    assert track[0] == pytest.approx(F0, abs=20e3)
+    assert track[1] - track[0] == pytest.approx(12e6, abs=20e3)
+
+
+def test_track_reads_a_drop_with_its_sign():
+    time, tank = tone(stepped([(20e-9, -3e6)]))
+    track = measure.frequency_track(time, tank, [10e-9, 30e-9], 10e-9)
+    assert track[1] - track[0] == pytest.approx(-3e6, abs=20e3)
+
+
+def test_track_refuses_a_window_outside_the_run_or_a_garbled_input():
+    time, tank = tone(stepped([]))
+    with pytest.raises(MeasureError):
+        measure.frequency_track(time, tank, [10e-9, 38e-9], 10e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency_track(time, tank, [20e-9, 10e-9], 5e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency_track(time, tank, [10e-9], 0.0)
+    tank[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.frequency_track(time, tank, [10e-9], 5e-9)
+
+
+# LARGEST OFFSET
+def test_largest_offset_keeps_its_sign_in_either_order():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert measure.largest_offset(times, [9.0, 1.0, -2.0, 0.5], 0.0, 1.0) == -2.0
+    assert measure.largest_offset(times, [9.0, -2.0, 1.0, 0.5], 0.0, 1.0) == -2.0
+    assert measure.largest_offset(times, [9.0, 2.0, -2.5, 0.0], 0.0, 1.0) == -2.5
+    assert measure.largest_offset(times, [9.0, 2.0, -2.5, 0.0], -1.0, 1.0) == 3.0
+
+
+def test_largest_offset_needs_a_value_after_its_start():
+    with pytest.raises(MeasureError):
+        measure.largest_offset([0.0, 1.0], [1.0, 2.0], 0.0, 2.0)
+    with pytest.raises(MeasureError):
+        measure.largest_offset([0.0, 1.0], [1.0, np.nan], 0.0, 0.0)

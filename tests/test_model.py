@@ -1,4 +1,5 @@
 import re
+import shutil
 
 import numpy as np
 import pytest
@@ -345,3 +346,70 @@ def test_view_sweep_runs_a_stalled_sweep_again_at_a_smaller_step(monkeypatch, tm
     monkeypatch.setattr(model.spice, "run", lambda *args, **kwargs: (_ for _ in ()).throw(spice.SimulationError("x")))
     with pytest.raises(spice.SimulationError):
         model.view_sweep(tmp_path, [], {"fb_rise": 80e-12}, 1, 0.6, 0.0, tstep=1e-12)
+
+
+# WAKE DRIFT TABLE
+TABLE_S = np.array([10, 20, 30, 40, 60, 80, 100, 125, 150, 175, 200, 225, 250, 275, 294]) * 1e-9
+
+
+def test_wake_drift_params_carry_the_table_in_microseconds_and_volts():
+    drift = np.linspace(-24e6, 14e6, TABLE_S.size)
+    params = model.wake_drift_params(TABLE_S, drift)
+    assert params["wake_drift_0"] == pytest.approx(-24e6 * 1e-9)
+    assert params["wake_age_1"] == pytest.approx(0.01)
+    assert params["wake_age_15"] == pytest.approx(0.294)
+    assert params["wake_drift_15"] == pytest.approx(14e6 * 1e-9)
+    assert len(params) == 2 * model.WAKE_DRIFT_POINTS - 1
+
+
+def test_wake_drift_params_refuse_a_short_or_garbled_table():
+    with pytest.raises(measure.MeasureError):
+        model.wake_drift_params(TABLE_S[:-1], np.zeros(TABLE_S.size - 1))
+    with pytest.raises(measure.MeasureError):
+        model.wake_drift_params(TABLE_S[::-1], np.zeros(TABLE_S.size))
+    drift = np.zeros(TABLE_S.size)
+    drift[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        model.wake_drift_params(TABLE_S, drift)
+
+
+def test_wake_drift_include_holds_the_table_of_the_bench():
+    text = model.WAKE_DRIFT_INCLUDE.read_text()
+    drifts = {int(n) for n in re.findall(r"\{wake_drift_(\d+)\}", text)}
+    ages = {int(n) for n in re.findall(r"\{wake_age_(\d+)\}", text)}
+    assert drifts == set(range(model.WAKE_DRIFT_POINTS))
+    assert ages == set(range(1, model.WAKE_DRIFT_POINTS))
+
+
+WAKE_DECK = """wake drift include alone
+.param vdd=1.2
+* the loop runs, standby from 2 to 3 us, then the enable ends it
+vrun run 0 pwl(0 0 0.5u 0 0.5001u 1.2 1.9u 1.2 1.9001u 0)
+vstandby standby 0 pwl(0 1 0.2u 1 0.2001u 0 2u 0 2.0001u 1 3u 1 3.0001u 0)
+.control
+set num_threads=1
+tran 1n 4u 0 1n
+meas tran cold find v(wake_drift) at=1u
+meas tran standby find v(wake_drift) at=2.5u
+meas tran early find v(wake_drift) at=3.0051u
+meas tran middle find v(wake_drift) at=3.1625u
+meas tran late find v(wake_drift) at=3.9u
+.endc
+.end
+"""
+
+
+def test_wake_drift_include_moves_the_view_only_after_a_standby(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    drift = np.linspace(-10e6, 5e6, TABLE_S.size)
+    lines = WAKE_DECK.splitlines()
+    params = [f".param {key}={value:.10g}" for key, value in model.wake_drift_params(TABLE_S, drift).items()]
+    text = "\n".join([lines[0], *params, f".include {model.WAKE_DRIFT_INCLUDE}", *lines[1:]]) + "\n"
+    log = spice.run(text, tmp_path, "wake_drift")
+    values = spice.measures(log)
+    assert values["cold"] == pytest.approx(0.0, abs=1e-6)
+    assert values["standby"] == pytest.approx(0.0, abs=1e-6)
+    assert values["early"] == pytest.approx(drift[0] * 1e-9, rel=0.01)
+    # 162.5 ns after the enable, half way between the table's points at 150 and 175 ns
+    assert values["middle"] == pytest.approx((drift[8] + drift[9]) / 2 * 1e-9, rel=0.02)
+    assert values["late"] == pytest.approx(drift[-1] * 1e-9, rel=0.01)
