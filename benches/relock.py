@@ -85,6 +85,18 @@ def main(landing=None):
         return (lambda: top.detector_curve(folder / f"zero_{vctrl:.3f}", common, entry, vctrl, c_vctrl),
                 lambda: top.detector_curve(folder / f"boost_{vctrl:.3f}", common, entry, vctrl, c_vctrl, fast=1))
 
+    # a landing away from the shape band: its own curve, then its place, varactor load and the views' sweeps
+    def own_sweeps(key):
+        nonlocal estimates, landed
+        if take_curve(key[1], landed[key]["vctrl"]):
+            estimates = loopmodel.borrowed_curves(curves, shape_band)
+            landed, _, _ = loopmodel.landing_ends(estimates, vmid, channels())
+            if key not in landed:
+                raise measure.MeasureError(f"{key[0]:.3f} no longer lands on band {key[1]} on its own curve")
+        own = landed[key]
+        load = top.varactor_load(folder, files, own["band"], own["vctrl"])
+        return (own, load, *in_parallel(*view_sweeps(own, load)))
+
     if landing is None:
         # Sweeps at the lowest end for the views and its static error, and at the highest end for its zero alone
         place = landed[low]
@@ -102,34 +114,19 @@ def main(landing=None):
 
         # the highest end, where its zero is the larger, takes its own curve and sweeps
         if (chosen, band) == high:
-            if take_curve(band, landed[high]["vctrl"]):
-                estimates = loopmodel.borrowed_curves(curves, shape_band)
-                landed, _, _ = loopmodel.landing_ends(estimates, vmid, channels())
-                if high not in landed:
-                    raise measure.MeasureError(f"{chosen:.3f} no longer lands on band {band} on its own curve")
-            place = landed[high]
-            c_vctrl = top.varactor_load(folder, files, place["band"], place["vctrl"])
-            coarse, boost = in_parallel(*view_sweeps(place, c_vctrl))
+            place, c_vctrl, coarse, boost = own_sweeps(high)
     else:
         # a landing named on the command line takes its own curve and sweeps
         chosen, band = landing
-        if (chosen, band) not in landed:
+        if landing not in landed:
             raise measure.MeasureError(f"{chosen:.3f} does not land on band {band}")
-        if take_curve(band, landed[landing]["vctrl"]):
-            estimates = loopmodel.borrowed_curves(curves, shape_band)
-            landed, _, _ = loopmodel.landing_ends(estimates, vmid, channels())
-            if landing not in landed:
-                raise measure.MeasureError(f"{chosen:.3f} no longer lands on band {band} on its own curve")
-        place = landed[landing]
-        c_vctrl = top.varactor_load(folder, files, place["band"], place["vctrl"])
-        coarse, boost = in_parallel(*view_sweeps(place, c_vctrl))
+        place, c_vctrl, coarse, boost = own_sweeps(landing)
 
     # OSCILLATOR START AT WAKE
     # vmid and the tank's frequency after the enable on the chosen landing, with vctrl held; the long run goes on
     # beside the sweeps, the fit and the standby runs
     background = ThreadPoolExecutor(1)
-    started = background.submit(wake.oscillator_start, folder / "start", common, place["band"], place["vctrl"],
-                                (loopmodel.BAND_FROM_S, loopmodel.BAND_STOP_S))
+    started = background.submit(wake.oscillator_start, folder / "start", common, place["band"], place["vctrl"])
     background.shutdown(wait=False)
 
     # THE CHOSEN LANDING'S STATIC ERROR
@@ -169,8 +166,8 @@ def main(landing=None):
           + ", ".join(f"{value * 1e12:.1f}" for value in path["errors"]) + " ps", file=sys.stderr)
 
     start = started.result()
-    print("* oscillator after its enable, against the enabled start's "
-          f"{start['reference'] / 1e9:.6f} GHz: " + ", ".join(
+    print("* oscillator after its enable, against its "
+          f"{start['settled'] / 1e9:.6f} GHz at the run's end: " + ", ".join(
               f"{when * 1e9:.0f} ns {offset / 1e6:+.2f}" for when, offset in zip(start["times"], start["drift"]))
           + f" MHz; vmid {start['vmid_standby']:.4f} V in standby, {start['vmid_peak'] * 1e3:+.1f} mV from it at most "
           f"after the enable, {start['vmid_end']:.4f} V at the end", file=sys.stderr)
@@ -178,15 +175,18 @@ def main(landing=None):
     # MODEL
     # The view takes the transistors' drift from the model's own enable on (benches/wake_drift.spice).
     params.update(loopmodel.wake_drift_params(start["times"], start["drift"]))
-    # The release delay comes from a run of the view alone at the transistor step; the relock run, at the long step
-    # of 33 ps, woke 20 to 36 ps later than that run at tt and 85 C. A run whose first error after wake misses the
-    # transistors' by more than the agreement moves the delay by the miss and runs again, at most RELEASE_TRIES times.
+    # The release delay comes from a run of the view alone at the transistor step. A run whose first error after wake
+    # misses the transistors' by more than the agreement moves the delay by the miss and runs again, at most
+    # RELEASE_TRIES times. The relock run takes the loop's own step: at the model's long step of 33 ps the loop at
+    # fast settled 46 ps from the reference edges, on a landing where the view's zero over the channel's pattern lies
+    # at 22 ps, and the lock window never qualified after wake (doc/failures.rst).
     params["release_delay"] = loopmodel.model_release_delay(folder, model_files, params, error)
     params["droop_v"] = held["changes"]["zero"]
     misses = []
     for _ in range(RELEASE_TRIES):
         result = loopmodel.logic_case(folder, model_files + [loopmodel.DROOP_INCLUDE, loopmodel.WAKE_DRIFT_INCLUDE],
-                                      params, "relock", loopmodel.RELOCK_LENGTH_S, defines=defines)
+                                      params, "relock", loopmodel.RELOCK_LENGTH_S, step=top.STEP_S,
+                                      defines=defines)
         if result["failures"]:
             raise measure.MeasureError("relock: the harness found failures: " + "; ".join(result["notes"]))
         woke = [float(value) * 1e-6 for value in loopmodel.WAKE_NOTE.findall(result["text"])]

@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from snipe import loopmodel, measure, spice, wake
+from snipe import measure, spice, wake
 
 # HAND RUNS
 def print_droop(folder, includes, levels, oscillator):
@@ -49,8 +49,8 @@ def print_wake(folder, includes, band, vctrl, delays):
 
 
 def print_start(folder, includes, band, vctrl):
-    result = wake.oscillator_start(folder, includes, band, vctrl, (loopmodel.BAND_FROM_S, loopmodel.BAND_STOP_S))
-    print(f"reference_ghz = {result['reference'] / 1e9:.6f}")
+    result = wake.oscillator_start(folder, includes, band, vctrl)
+    print(f"settled_ghz = {result['settled'] / 1e9:.6f}")
     for when, offset in zip(result["times"], result["drift"]):
         print(f"drift_mhz_{when * 1e9:.0f}ns = {offset / 1e6:.3f}")
     print(f"vmid_standby_v = {result['vmid_standby']:.5f}")

@@ -7,11 +7,10 @@ vdd VDD 0 {vdd}
 
 * CONTROLS
 * standby levels through the 1 kohm output resistance of a logic gate; the oscillator and CML enables rise at
-* t_wake from standby, or are high from the start with standby at 0, and run stays low, so the prescaler stays in
-* reset as in the top until the release
+* t_wake, and run stays low, so the prescaler stays in reset as in the top until the release
 v_high high_src 0 {vdd}
 v_low low_src 0 0
-v_wake wake_src 0 pwl(0 {(1-standby)*vdd} {t_wake+1p} {(1-standby)*vdd} {t_wake+51p} {vdd})
+v_wake wake_src 0 pwl(0 0 {t_wake} 0 {t_wake+50p} {vdd})
 r_bias_en high_src bias_en 1k
 r_osc_en wake_src osc_en 1k
 r_cml_en wake_src cml_en 1k

@@ -45,12 +45,26 @@ xaout amp ngate VSS VSS sg13_hv_nmos w=2u l=2u             $ matches xaload
 xdrv pgate amp VSS VSS sg13_hv_nmos w=4u l=1u              $ turns amp into mirror current, about 5 uA
 xdiode pgate pgate VDDC VDDC sg13_hv_pmos w=8u l=1u        $ one unit, keeps the pgate pole above the loop crossover
 xcomp amp VSS cap_cmim w=40u l=40u                        $ 2.4 pF dominant pole, at least 65 deg of phase margin at every corner
-cwgate pgate VSS 30f                                      $ wire load estimate, mirror gate bus along the output row
+cwgate pgate VSS 30f                                      $ wire load estimate, mirror gate bus along the core
+
+* OUTPUT MIRROR GATE
+* The outputs' mirrors take a gate line of their own, a copy of pgate from a second driver and diode on amp. The
+* pin of an output floats up to VDDC while the block it feeds is disabled, and at the block's enable the mirror's
+* drain falls and kicks its gate by some 55 mV. On pgate that moved the core and vmid's reference with it, and vmid
+* rose 0.13 V and took some 450 ns to return (slow, 85 C).
+xdrvo pgateo amp VSS VSS sg13_hv_nmos w=4u l=1u            $ matches xdrv, so pgateo sits at pgate
+xdiodeo pgateo pgateo VDDC VDDC sg13_hv_pmos w=8u l=1u      $ matches xdiode, restores a kick within some 50 ns
+cwgateo pgateo VSS 30f                                    $ wire load estimate, mirror gate bus along the output row
 
 * CASCODE BIAS
-xcascd pcasc pcasc VDDC VDDC sg13_hv_pmos w=1u l=4u        $ long, puts the mirror drains about 0.3 V below VDDC
-xcascs pcasc ngate VSS VSS sg13_hv_nmos w=2u l=2u          $ copies xaload, about 1.3 uA
-cwcasc pcasc VSS 30f                                      $ wire load estimate, cascode bus along the output row
+* The outputs' cascodes have their own line as well, because an enable pulls it down by up to 0.75 V, which its
+* diode restores over some 400 ns. The core's line is not kicked, so it runs at half the current.
+xcascd pcasc pcasc VDDC VDDC sg13_hv_pmos w=0.5u l=4u      $ long, puts the mirror drains about 0.3 V below VDDC
+xcascs pcasc ngate VSS VSS sg13_hv_nmos w=1u l=2u          $ half of xaload, about 0.65 uA
+cwcasc pcasc VSS 30f                                      $ wire load estimate, cascode bus along the core
+xcascod pcasco pcasco VDDC VDDC sg13_hv_pmos w=1u l=4u     $ twice xcascd at twice its current, the same level
+xcascos pcasco ngate VSS VSS sg13_hv_nmos w=2u l=2u        $ copies xaload, about 1.3 uA
+cwcasco pcasco VSS 30f                                    $ wire load estimate, cascode bus along the output row
 
 * VMID
 * xreplica and xfollow run at the same current density, so vmid copies vref. xfeed and the
@@ -61,10 +75,10 @@ xpvc vgate pcasc pv VDDC sg13_hv_pmos w=8u l=1u            $ cascode, same unit
 xreplica vgate vgate vref VSS sg13_hv_nmos w=5u l=1u       $ 1 uA/um, density shared with xfollow
 xrmid vref VSS VSS rppd w=1u l=467.1u                      $ 120 kohm, 5 uA gives 0.6 V
 xfollow drive vgate vmid VSS sg13_hv_nmos w=8.5u l=1u      $ carries about 8.5 uA at 1 uA/um
-xfeed drive pgate VDDC VDDC sg13_hv_pmos w=12u l=1u        $ 7.5 uA, sets the follower gm and so the output resistance
+xfeed drive pgate VDDC VDDC sg13_hv_pmos w=12.96u l=1u     $ 8.1 uA, sets the follower gm and so the output resistance; with xdrived's 1.2 uA the follower sits at the replica's density
 xdrived drive drive VDDC VDDC sg13_hv_pmos w=1u l=0.5u     $ about 1 uA, the low-impedance node of the local loop
 xdrive vmid drive VDDC VDDC sg13_hv_pmos w=10u l=0.5u      $ ten times xdrived, sources the preset charge
-xsink vmid ngate VSS VSS sg13_hv_nmos w=28u l=2u           $ about 18 uA, sets the sink capability
+xsink vmid ngate VSS VSS sg13_hv_nmos w=18.7u l=2u         $ about 12 uA, sets the sink capability
 xcmid vmid VSS cap_cmim w=100u l=100u                     $ 15 pF, keeps the local loop stable with no load
 cwvmid vmid VSS 100f                                      $ wire load estimate, vmid route to filter, pump and oscillator
 
@@ -72,14 +86,14 @@ cwvmid vmid VSS 100f                                      $ wire load estimate, 
 xpicp picp pgate VDDC VDDC sg13_hv_pmos w=16u l=1u         $ two units, 10 uA
 xpicpc icp pcasc picp VDDC sg13_hv_pmos w=16u l=1u         $ cascode, same width
 xclampicp icp icp VSS VSS sg13_hv_nmos w=2u l=1u           $ off at the pump's 0.27 V, holds icp near 0.9 V when the pump is off
-xpvco pvco pgate VDDC VDDC sg13_hv_pmos w=128u l=1u ng=8   $ sixteen units, 80 uA
-xpvcoc ivco pcasc pvco VDDC sg13_hv_pmos w=128u l=1u ng=8  $ cascode, same width
-xpbuf pbuf pgate VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2    $ four units, 20 uA
-xpbufc ibuf pcasc pbuf VDDC sg13_hv_pmos w=32u l=1u ng=2   $ cascode, same width
-xppsc ppsc pgate VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2    $ four units, 20 uA
-xppscc ipsc pcasc ppsc VDDC sg13_hv_pmos w=32u l=1u ng=2   $ cascode, same width
-xpc2c pc2c pgate VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2    $ four units, 20 uA
-xpc2cc ic2c pcasc pc2c VDDC sg13_hv_pmos w=32u l=1u ng=2   $ cascode, same width
-xpob pob pgate VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2      $ four units, 20 uA
-xpobc iob pcasc pob VDDC sg13_hv_pmos w=32u l=1u ng=2      $ cascode, same width
+xpvco pvco pgateo VDDC VDDC sg13_hv_pmos w=128u l=1u ng=8   $ sixteen units, 80 uA
+xpvcoc ivco pcasco pvco VDDC sg13_hv_pmos w=128u l=1u ng=8  $ cascode, same width
+xpbuf pbuf pgateo VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2    $ four units, 20 uA
+xpbufc ibuf pcasco pbuf VDDC sg13_hv_pmos w=32u l=1u ng=2   $ cascode, same width
+xppsc ppsc pgateo VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2    $ four units, 20 uA
+xppscc ipsc pcasco ppsc VDDC sg13_hv_pmos w=32u l=1u ng=2   $ cascode, same width
+xpc2c pc2c pgateo VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2    $ four units, 20 uA
+xpc2cc ic2c pcasco pc2c VDDC sg13_hv_pmos w=32u l=1u ng=2   $ cascode, same width
+xpob pob pgateo VDDC VDDC sg13_hv_pmos w=32u l=1u ng=2      $ four units, 20 uA
+xpobc iob pcasco pob VDDC sg13_hv_pmos w=32u l=1u ng=2      $ cascode, same width
 .ends

@@ -460,3 +460,9 @@ stand in ``signoff/pending`` until they exist.
        see lclk. The standby budget is in the README, block by block.
      - The harness's check that the gated clock stands still in standby, in every stand-in and logic case, with a
        CHANNEL write in standby (standby_write); row standby_current once the standby bench is built
+   * - Q12
+     - At wake, enabling the outputs kicked the bias block's mirror and cascode lines: vmid rose 0.13 V, the
+       oscillator 19 MHz off at the loop's closing.
+     - medium
+     - Outputs' mirrors and cascodes on own lines.
+     - rows wake_vmid, wake_drift, relock

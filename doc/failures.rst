@@ -1010,3 +1010,78 @@ Relock bench cost:
   fell after the run's end (relock bench at tt, slow and fast, hand runs: no reference edge one period after the
   release edge). The TSPC toggle had settled with lclk low. benches/loop.sp now starts the divider's slave node
   high, so lclk rises on the first reference edge as before.
+
+Oscillator start at wake
+------------------------
+
+- The relock bench's loop model took vmid from an ideal source, and its oscillator view depends on vctrl alone, so
+  the model never saw the oscillator's start after standby. The start run (benches/wake_drift.sp: the bias block,
+  the oscillator, its buffer, the prescaler held in reset with its converter and the output buffer into its load,
+  the pump off and the filter held, enabled from the standby operating point) on the blocks of commit 881e79c at
+  slow and 85 C on band 5 at 0.67 V: vmid rose 0.13 V and was still 41 mV above standby 150 ns after the enable,
+  where the loop closes. Against its start enabled from its operating point the tank ran 86 MHz high at 30 ns,
+  51 MHz low at 60 ns and 19 MHz low at 150 ns, and at 150 ns it ran 33 MHz below its frequency at 294 ns (hand
+  runs, schematic).
+- The cause was in the bias block, not in the oscillator's varactor ladder. An output's pin floats up to VDDC while
+  the block it feeds is disabled. At the enable the output mirrors' drains fall and kick the shared mirror gate
+  pgate down by 55 mV, which the bandgap loop restores over some 60 ns, and the shared cascode line down by
+  0.67 V, which its 1.3 uA diode restores over some 450 ns. Both moved the current of vmid's reference branch, and
+  vref rose 0.18 V at 30 ns; vmid followed it, and its buffer, which sinks about 18 uA, brought it back slowly. The
+  ladder's replica, which returns 40 uA into vmid after xvmid has started to sink them, pulls vmid down by some
+  40 mV in the first 30 ns, and that dip is over before the loop closes.
+- The relock bench now runs the start at its landing and carries the drift into the model
+  (benches/wake_drift.spice), with project rows wake_vmid and wake_drift. On the blocks of commit 881e79c the
+  relock bench at slow and 85 C on 29.000 on band 5 (`--landing 29.0 5`, hand run) read 0.915 us, with the drift
+  against the enabled start 19.5 MHz at 150 ns and vmid 41 mV off standby there. On the bench's own landing at
+  slow, 29.875 on band 7, the drift was 25.4 MHz at 150 ns, and the bench's model run read 0.910 us with it against
+  0.340 us without it (hand runs of the model deck on the bench's views, with the first release delay). The 1.5 us
+  of the relock row held at both landings in this model, so the rows of the start show the fault.
+- The drift was first read against the oscillator's start enabled from its operating point, where the views'
+  tuning runs read it. At fast that start runs 4.4 MHz below the settled oscillator, which the model then took as
+  a step at wake that the lock before standby never had, and the relock case failed its lock within 3 us (hand run
+  on the repaired bias block). The drift is now read against the run's last window, as the settled oscillator that
+  locked before standby.
+- The model first woke the table through sources with comparisons, and the relock case stopped on a time step too
+  small where the cold start enabled the oscillator. The sources take products of levels now.
+- The start deck's operating point stalled in the bandgap's diode xqa at slow and 85 C, with and without a
+  .nodeset of the bias block's own operating point, and at tt with gminfactor=100. Held at the bias block's own
+  operating point it converged, but with the wrong standby level of vmid (8 mV above the deck's own), and which
+  solver options served changed with a millivolt of vctrl. The run now takes the operating point at 25 or -20 C,
+  carries it to the corner by a DC sweep of temperature and holds every node there, the coil's included, with the
+  held bias block behind it. The standby level of vmid then follows the landing: at fast and 85 C it was 0.593 V
+  on band 4 at 0.469 V and 0.649 V on band 3 at 0.801 V, and at tt 0.600 and 0.626 V on bands 4 and 3. The
+  disabled oscillator's ladder floats, and its leakage reaches vmid through the replica. That is why wake_vmid
+  reads vmid against its level at the run's end, not against standby.
+- At twice the loop's step (6.6 ps) the run stopped 8 ns after the enable at tt and 85 C, with the output buffer's
+  npn13G2 xq3n at a time step too small and its self-heating node at NaN, from every start. Runs of 6 ns had
+  passed and misled us into blaming the start. At the loop's own step, and with gear at twice it, the same start
+  ran on; the run takes the loop's own step, as the views' tuning runs do.
+- On the repaired bias block the relock bench at fast and 85 C chose 30.250 on band 4, at 0.464 V, with a static
+  error of +21.8 ps on transistors. Its model run at the long step of 33 ps settled before standby and again after
+  wake with a mean error of 45 to 48 ps, and the cycle of the channel's pattern 107 to 111 ps after the reference
+  edge, with the 197 ps reset pulse, outlasted the 307.5 ps lock window now and then, so the lock never qualified
+  after wake and the relock case failed. The view alone, swept at the loop's step with that run's parameters, puts
+  its zero over the channel's pattern at 22.0 ps. The same deck at 11 ps settled at 46 ps and failed as well; at
+  the loop's own step of 3.3 ps it relocked, its mean error falling from 43 to 29 ps over 1.6 us after wake (hand
+  runs of the bench's deck, 14 CPU minutes against 2 at the long step). The relock run takes the loop's own step
+  since.
+
+The attempts on the bias block, each with the start run at slow and 85 C on band 5 at 0.67 V (hand runs,
+schematic, drift against the enabled start):
+
+- The outputs' cascodes on a line of their own: from 150 ns the tank drifted from -14.0 to +15.6 MHz and vmid was
+  33 mV off, because pgate's kick alone lifted vref by 0.2 V.
+- With that line, an RC low-pass (500 kohm, 2 pF) on the gate of vmid's reference mirror: the drift from 150 ns
+  stayed within 1.1 MHz, but vmid took over 5 us to start after bias_en (0.23 V at 3 us against 0.61 V at 1.1 us).
+  With the buffer's feed on the low-pass as well (4 pF), vmid was at 0.30 V after 6 us. Both were left out.
+- With that line, the outputs' mirrors on a gate line of their own, pgateo, from a second driver and diode on the
+  amplifier: the drift from 150 ns stayed within 0.45 MHz and vmid within 1.3 mV of standby. The second driver's
+  5 uA is then paid for by the fixed sink of vmid's buffer, 12 uA in place of 18, and by the core's cascode line,
+  which is no longer kicked, at half its current: the drift from 150 ns stays within 0.84 MHz and vmid within
+  2.8 mV, the bias block is ready 3.00 us after bias_en against 3.09 us and draws 51.97 uA in standby at tt
+  against 51.92 uA (droop deck, hand runs). vmid sat 7 mV higher in the bias block's own operating point at slow
+  and 85 C and the landings' lock points 5 mV higher, because the follower carried less current with the smaller
+  sink. The pump bench's start then read 9.06 % at fast against 7.36 % (row pump_start, a listed miss, 23 % worse)
+  and 10.84 % at tt against 9.89 %. The feed xfeed at 8.1 uA in place of 7.5 uA gives the follower its current
+  back: 7.70 % at fast and 10.05 % at tt, the preset of C1 2244 ns against 2175 ns at fast and 2979 ns against
+  2901 ns at tt (pump bench, hand runs), and 51.96 uA in standby at tt. This is in the netlist.

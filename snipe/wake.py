@@ -39,12 +39,13 @@ PHASES = 4
 
 # OSCILLATOR START AT WAKE
 # The enables rise on the standby operating point, and the run goes on past the loop's closing. The tank's frequency
-# is read in windows about each point of the drift table, against the frequency of the same deck started with the
-# oscillator enabled, read where the views' tuning runs are read. Both runs take twice the loop's step: the trapezoidal
-# error that this adds to both (about 0.5 %) drops out of the drift.
+# is read in windows about each point of the drift table, against the last window: the oscillator was settled when
+# the loop locked before standby, and the views read a start within a few MHz of it. The run takes the loop's own
+# step: at twice that step the output buffer's npn13G2 stalled 8 ns after the enable at tt and 85 C, its
+# self-heating node at NaN.
 START_ENABLE_S = 2e-9
 START_AFTER_S = 300e-9
-START_STEP_S = 2 * top.STEP_S
+START_STEP_S = top.STEP_S
 LOOP_CLOSES_S = 150e-9  # the logic raises run this long after the enables at wake
 DRIFT_WINDOW_S = 10e-9
 DRIFT_TABLE_S = (10e-9, 20e-9, 30e-9, 40e-9, 60e-9, 80e-9, 100e-9, 125e-9, 150e-9, 175e-9, 200e-9, 225e-9,
@@ -284,48 +285,40 @@ def wake_errors(folder, includes, band=None, vctrl=None, logic_delay=LOGIC_DELAY
 
 
 # OSCILLATOR START AT WAKE
-def oscillator_start(folder, includes, band, vctrl, reference_window):
-    """vmid and the oscillator's frequency after its enable at wake, on band with vctrl held by the filter.
-
-    Returns the drift table (times after the enables and the frequency's offset in Hz from the enabled start's, read
-    over reference_window), vmid's standby level and its level at the run's end, the largest offset of vmid from its
-    level at the end and of the frequency from the loop's closing on, and the largest over the whole run of vmid from
-    its standby level and of the frequency. The oscillator's own load moves vmid's level by a few mV from standby,
-    and the lock before standby was taken at the enabled level.
-    """
+def oscillator_start(folder, includes, band, vctrl):
+    """vmid and the oscillator's frequency after its enable at wake, on band with vctrl held by the filter (see
+    start_figures)."""
     folder = Path(folder)
     entry = codes(top.N_FRAC)
-    params = dict(vctrl=vctrl, tstep=START_STEP_S)
+    params = dict(vctrl=vctrl, tstep=START_STEP_S, t_wake=START_ENABLE_S,
+                  tstop=START_ENABLE_S + START_AFTER_S)
     params.update(zip(["t0", "t1"], top.bits(entry["trim"], 2)))
     params.update(zip(["b0", "b1", "b2"], top.bits(band, 3)))
     name = f"start_b{band}_{vctrl:.3f}".replace(".", "p")
-    held = bias_core_held(folder, includes)
-    runs = spice.side_by_side(
-        lambda run, extra, stepped_first: start_run(folder, f"{name}_{run}", includes, {**params, **extra}, held,
-                                                    stepped_first),
-        [("wake", dict(standby=1, t_wake=START_ENABLE_S, tstop=START_ENABLE_S + START_AFTER_S), True),
-         ("enabled", dict(standby=0, t_wake=0.0, tstop=reference_window[1] + 1e-9), False)])
-    woken, enabled = runs
-    return start_figures(woken, enabled, reference_window)
+    return start_figures(start_run(folder, name, includes, params, bias_core_held(folder, includes)))
 
 
-def start_figures(woken, enabled, reference_window, enable_s=START_ENABLE_S):
-    """The drift table and vmid's moves from the tables of the woken run and the enabled start (see
-    oscillator_start); the woken run's enables rise at enable_s."""
-    for table in (woken, enabled):
-        missing = [column for column in ("time", "v(tp)", "v(tn)", "v(vmid)") if column not in table]
-        if missing:
-            raise measure.MeasureError(f"table lacks {missing}")
-    reference = measure.frequency_track(enabled["time"], enabled["v(tp)"] - enabled["v(tn)"],
-                                        [sum(reference_window) / 2], reference_window[1] - reference_window[0])[0]
+def start_figures(woken, enable_s=START_ENABLE_S):
+    """The drift table and vmid's moves from the woken run's table, whose enables rise at enable_s.
+
+    The drift table holds the times after the enables and the frequency's offset in Hz from the last window. vmid's
+    standby level and its level at the run's end come with the largest offset of vmid from its level at the end and
+    of the frequency from the loop's closing on, and the largest over the whole run of vmid from its standby level
+    and of the frequency. The oscillator's own load moves vmid's level by a few mV from standby, and the lock before
+    standby was taken at the enabled level.
+    """
+    missing = [column for column in ("time", "v(tp)", "v(tn)", "v(vmid)") if column not in woken]
+    if missing:
+        raise measure.MeasureError(f"table lacks {missing}")
     t = woken["time"] - enable_s
     vmid = woken["v(vmid)"]
     standby = value_at(t, vmid, -0.1e-9)
     settled = float(vmid[-1])
     after = t >= 0
     times = np.array(DRIFT_TABLE_S)
-    drift = measure.frequency_track(t, woken["v(tp)"] - woken["v(tn)"], times, DRIFT_WINDOW_S) - reference
-    return dict(times=times, drift=drift, reference=float(reference), vmid_standby=standby, vmid_end=settled,
+    track = measure.frequency_track(t, woken["v(tp)"] - woken["v(tn)"], times, DRIFT_WINDOW_S)
+    drift = track - track[-1]
+    return dict(times=times, drift=drift, settled=float(track[-1]), vmid_standby=standby, vmid_end=settled,
                 vmid_move=measure.largest_offset(t, vmid, settled, LOOP_CLOSES_S),
                 vmid_peak=measure.largest_offset(t[after], vmid[after], standby, 0.0),
                 drift_move=measure.largest_offset(times, drift, 0.0, LOOP_CLOSES_S),
@@ -357,31 +350,37 @@ def bias_core_held(folder, includes):
     return path
 
 
-def start_run(folder, name, includes, params, held, stepped_first):
-    """One run of benches/wake_drift.sp, and its table: from the stepped start and from the held bias block with each
-    of HELD_OPTIONS, the stepped start first where stepped_first is set.
+def start_run(folder, name, includes, params, held):
+    """One run of benches/wake_drift.sp, and its table: from the stepped start, then from the held bias block, each
+    with its sets of solver options in turn.
 
-    The stepped start holds the deck's own operating point. The held start holds the bias block where the block
-    alone sits, and vmid there lay 8 mV above the deck's own standby level at slow and 85 C and relaxed from it for
-    microseconds, so the standby run takes the stepped start first. The enabled start's operating point was found
-    from neither start temperature in hand runs at slow, and it reads only the frequency at the views' window.
+    The stepped start holds the deck's own operating point. The held start holds the bias block where the block alone
+    sits, and vmid there lay 8 mV above the deck's own standby level at slow and 85 C and relaxed from it for
+    microseconds, so it comes last.
     """
+    folder = Path(folder)
+    found = []
+
     def stepped():
-        return [stepped_start(folder, name, includes, params)]
+        if not found:
+            found.append(stepped_start(folder, name, includes, params))
+        return found[0]
 
-    def held_with(options, index):
-        chosen = Path(folder) / f"{name}_options_{index}.spice"
-        chosen.write_text("".join(f".option {option}\n" for option in options) or "* no option\n")
-        return lambda: [held, chosen]
+    def start(index, options, chosen):
+        path = folder / f"{name}_options_{index}.spice"
+        path.write_text("".join(f".option {option}\n" for option in options) or "* no option\n")
+        return lambda: [chosen(), path]
 
-    starts = [held_with(options, index) for index, options in enumerate(HELD_OPTIONS)]
-    starts = [stepped] + starts if stepped_first else starts + [stepped]
-    for start in starts:
+    held_starts = [start(index, options, lambda: held) for index, options in enumerate(HELD_OPTIONS)]
+    stepped_starts = [start(len(HELD_OPTIONS) + index, options, stepped)
+                      for index, options in enumerate(STEPPED_OPTIONS)]
+    starts = stepped_starts + held_starts
+    for attempt in starts:
         try:
-            spice.run(spice.fill(START_DECK, list(includes) + start(), params), folder / name, name)
+            spice.run(spice.fill(START_DECK, list(includes) + attempt(), params), folder / name, name)
             break
         except (spice.OperatingPointError, spice.StalledError):
-            if start is starts[-1]:
+            if attempt is starts[-1]:
                 raise
     table = spice.read_table(folder / name / "wake_drift.txt")
     if abs(table["time"][-1] - params["tstop"]) > 1e-12:
@@ -389,13 +388,18 @@ def start_run(folder, name, includes, params, held, stepped_first):
     return table
 
 
+# The stepped start holds every node, the coil's too, since the coil carries no current in standby; a shunt
+# capacitance on every node is its second try.
+STEPPED_OPTIONS = ((), ("cshunt=1e-17",))
+
+
 STEP_TEMPS_C = (25.0, -20.0)
 STEP_C = 5.0
 
 
 def stepped_start(folder, name, includes, params):
-    """An .ic file holding every node of benches/wake_drift.sp but the coil's at its operating point found at a start
-    temperature and carried to the corner's by a DC sweep of temperature, as the top's stepped start does."""
+    """An .ic file that holds every node of benches/wake_drift.sp at its operating point found at a start temperature
+    and carried to the corner's by a DC sweep of temperature, as the top's stepped start does."""
     folder = Path(folder)
     header, netlist = list(includes)[:2]
     target = spice.corner()["temp"]
@@ -417,8 +421,7 @@ def stepped_start(folder, name, includes, params):
         values = dict(zip(lines[0].lower().split(), map(float, lines[-1].split())))
         if abs(values.pop("temp-sweep") - target) > 1e-6 or not np.all(np.isfinite(list(values.values()))):
             continue
-        pairs = [f"v({key})={value:.10g}" for key, value in values.items()
-                 if "#" not in key and not key.startswith("xcoil.")]
+        pairs = [f"v({key})={value:.10g}" for key, value in values.items() if "#" not in key]
         path = folder / f"{tag}.spice"
         path.write_text("".join(("+ " if index else ".ic ") + " ".join(pairs[index:index + 8]) + "\n"
                                 for index in range(0, len(pairs), 8)))

@@ -195,7 +195,6 @@ def test_settling_refuses_an_unsettled_or_garbled_run():
 
 # OSCILLATOR START AT WAKE
 F0 = 6.0e9
-REFERENCE_WINDOW = (2.5e-9, 4.5e-9)
 
 
 def start_table(stop, frequency_at, vmid_at, step=1 / (50 * F0)):
@@ -207,17 +206,17 @@ def start_table(stop, frequency_at, vmid_at, step=1 / (50 * F0)):
 
 def test_start_figures_of_a_known_step_and_bump():
     enable = 2e-9
-    # 5 MHz up from 100 to 200 ns after the enable; the enabled start runs 1 MHz above the woken run's end
-    woken = start_table(enable + 300e-9, lambda t: F0 + 5e6 * ((t - enable >= 100e-9) & (t - enable < 200e-9)),
+    # 5 MHz up from 100 to 200 ns after the enable, and 1 MHz down from 220 ns to the end
+    woken = start_table(enable + 300e-9, lambda t: F0 + 5e6 * ((t - enable >= 100e-9) & (t - enable < 200e-9))
+                        - 1e6 * (t - enable >= 220e-9),
                         lambda t: 0.6 + 0.05 * (t > enable) * np.exp(-np.clip(t - enable, 0, None) / 50e-9))
-    enabled = start_table(5.5e-9, lambda t: np.full_like(t, F0 + 1e6), lambda t: np.full_like(t, 0.61))
-    figures = start_figures(woken, enabled, REFERENCE_WINDOW, enable)
-    assert figures["reference"] == pytest.approx(F0 + 1e6, abs=30e3)
+    figures = start_figures(woken, enable)
+    assert figures["settled"] == pytest.approx(F0 - 1e6, abs=30e3)
     drift = dict(zip(np.round(figures["times"] * 1e9), figures["drift"]))
-    assert drift[60] == pytest.approx(-1e6, abs=30e3)
-    assert drift[150] == pytest.approx(4e6, abs=30e3)
-    assert drift[250] == pytest.approx(-1e6, abs=30e3)
-    assert figures["drift_move"] == pytest.approx(4e6, abs=30e3)
+    assert drift[60] == pytest.approx(1e6, abs=30e3)
+    assert drift[150] == pytest.approx(6e6, abs=30e3)
+    assert drift[294] == 0.0
+    assert figures["drift_move"] == pytest.approx(6e6, abs=30e3)
     assert figures["vmid_standby"] == pytest.approx(0.6)
     assert figures["vmid_end"] == pytest.approx(0.6 + 0.05 * np.exp(-6), abs=1e-6)
     assert figures["vmid_peak"] == pytest.approx(0.05, rel=0.01)
@@ -227,11 +226,10 @@ def test_start_figures_of_a_known_step_and_bump():
 
 def test_start_figures_keep_the_sign_of_a_drop():
     enable = 2e-9
-    # vmid steps 20 mV down at the enable and 5 mV up at 200 ns
-    woken = start_table(enable + 300e-9, lambda t: F0 - 3e6 * (t - enable >= 160e-9),
+    # 3 MHz down from 160 to 240 ns; vmid steps 20 mV down at the enable and 5 mV up at 200 ns
+    woken = start_table(enable + 300e-9, lambda t: F0 - 3e6 * ((t - enable >= 160e-9) & (t - enable < 240e-9)),
                         lambda t: 0.6 - 0.02 * (t > enable) + 0.005 * (t - enable > 200e-9))
-    enabled = start_table(5.5e-9, lambda t: np.full_like(t, F0), lambda t: np.full_like(t, 0.6))
-    figures = start_figures(woken, enabled, REFERENCE_WINDOW, enable)
+    figures = start_figures(woken, enable)
     assert figures["drift_move"] == pytest.approx(-3e6, abs=30e3)
     assert figures["vmid_peak"] == pytest.approx(-0.02)
     assert figures["vmid_move"] == pytest.approx(-0.005)
@@ -240,9 +238,8 @@ def test_start_figures_keep_the_sign_of_a_drop():
 def test_start_figures_refuse_a_short_run_or_a_missing_column():
     enable = 2e-9
     short = start_table(enable + 200e-9, lambda t: np.full_like(t, F0), lambda t: np.full_like(t, 0.6))
-    enabled = start_table(5.5e-9, lambda t: np.full_like(t, F0), lambda t: np.full_like(t, 0.6))
     with pytest.raises(MeasureError):
-        start_figures(short, enabled, REFERENCE_WINDOW, enable)
-    del enabled["v(vmid)"]
+        start_figures(short, enable)
+    del short["v(vmid)"]
     with pytest.raises(MeasureError):
-        start_figures(short, enabled, REFERENCE_WINDOW, enable)
+        start_figures(short, enable)

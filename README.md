@@ -31,7 +31,9 @@ view has a slope of its own within 50 ps of its kink, where the transistors' cha
 divider was then mended for both temperature ends (the mode shifter on its own footer, the converter's pair with a
 tail fed from a copy of ib on VDD), the prescaler's core gates take a reset reference of their own so that no
 npn13G2 passes 1.5 V of Vce, and the output buffer bench drives the buffer from the transistor oscillator through
-the oscillator buffer, with the prescaler on the same nodes. Every
+the oscillator buffer, with the prescaler on the same nodes. The bias block's outputs take a mirror gate and a
+cascode line of their own, so that enabling the blocks they feed at wake leaves the bandgap core and vmid at rest,
+and the relock bench carries the oscillator's start at wake, measured on transistors, into its model. Every
 figure below comes from the schematic or from the loop model fitted to it (no block is drawn yet), and names the run
 that made it. "CI" is the sign-off run of `.ci/run` on a clean clone of commit c74efe2, with every bench at the
 corners that the locked rows name. Rows that miss stand in signoff/pending with their causes.
@@ -198,7 +200,7 @@ Every bench has its own entry point, `python3 -m benches.NAME`, and is also a ma
 | `make transistor-loop` | the whole transistor loop for 0.6 us |
 | `make model` | the model bench: band table, the views fitted at the landing point with the acquisition boost and the lock window measured on transistors, detector sweeps at the channels' lowest, landing and highest lock vctrl with fine sweeps of 5 ps steps about each zero, the static error and loop gain of every landing over its channel's own phase pattern (a channel near the middle between two bands at vmid lands on either, as the search's counts fall, and each such band is a landing), the linear loop on every landing, and three cold starts with the logic |
 | `make pumpview` | the pump view bench: detector sweeps for every trim code against the pump view, and the slope about the zero from a fine sweep against the view's |
-| `make relock` | the relock bench at 85 C: probes of the bands on the search's paths, the detector's zero at the lowest and highest landing, then on the end with the larger static error the views fitted there, the droop and wake path on transistors and standby and wake in the model, with the search overridden to that landing's band and the pump view holding its static error |
+| `make relock` | the relock bench at 85 C: probes of the bands on the search's paths, the detector's zero at the lowest and highest landing, then on the end with the larger static error the views fitted there, the droop, the oscillator's start at wake and the wake path on transistors and standby and wake in the model, with the search overridden to that landing's band, the pump view holding its static error and the oscillator view moved by the start's drift (`--landing CHANNEL BAND` names another landing) |
 | `make logic` | the logic bench: the reset test and sixteen cases of the harness in the model fitted at tt |
 | `make standin` | the stand-in bench: the reset test and the sixteen cases around a behavioural stand-in of the loop in Icarus |
 | `make fit` | fits the views at tt again and writes model/fitted_tt.spice, which `make cold-start` reads |
@@ -282,12 +284,12 @@ that the bench will hold it to.
 
 | part | supply | figure (uA) | target (uA) | source |
 |---|---|---|---|---|
-| bias block, every output on | VDDC | 51.9 | 52 | benches/droop.sp (bias, detector, pump, filter and the disabled oscillator) with its supply currents read after 10 us, hand run, schematic |
+| bias block, every output on | VDDC | 52.0 | 52 | benches/droop.sp (bias, detector, pump, filter and the disabled oscillator) with its supply currents read after 10 us, hand run, schematic |
 | pump reference, cascode bias and mirror gates, detector and filter switches | VDD | 32.7 | 33 | the same run; the pump bench reads 33.6 for the pump alone (standby_ua, CI on commit 3985911, schematic) |
 | reference divide-by-2 into the lclk route | VDD | 7.5 | 8 | refdiv2 bench's running deck at 200 MHz with the estimated 37 fF of lclk route and clock-tree input, hand run, schematic; under 0.01 with REF stopped |
 | logic, clock stopped behind its gates | VDD | about 4 | 5 | estimate from the kit's typical Liberty: the two clock-gating cells' clock pins at 100 MHz (16.1 fJ a cycle inside and 4.9 fF each) and the leakage of the 1126 cells of a generic synthesis; the flow's power report will replace it |
 | oscillator, buffers, CML, counters, accumulator, /4 and output buffer, disabled | all | not run | 2 | leakage only once every TSPC node of the counters, accumulator and /4 is driven in standby (standby_tspc in signoff/pending) |
-| total | | 96.1 and the disabled blocks | 100 | |
+| total | | 96.2 and the disabled blocks | 100 | |
 
 The bias block and the pump's bias take 85 % of the budget, so they are where any later cut must come from.
 
