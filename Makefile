@@ -4,7 +4,9 @@ CORNER ?= tt
 .PHONY: test unit signoff cold-start fit model pumpview relock logic standin loop transistor-loop swaps crossings \
 	plots clean
 
-test: unit signoff
+# the unit tests run beside the sign-off, on a core of their own
+test:
+	$(MAKE) -j2 unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -24,6 +24,7 @@ HELD_OPTIONS = ("gminfactor=100", "noopiter")
 # 0.501 V moved by 0.15 ps and a run took under half the CPU (hand runs at tt and 85 C). The sweeps that the views
 # are fitted to stay at the loop's own step.
 LONG_SWEEP_STEP_S = 3 * top.STEP_S
+RELOCK_STEP_S = 2 * top.STEP_S
 
 
 def in_parallel(*calls):
@@ -79,6 +80,17 @@ def main(landing=None):
     print("* landings: " + ", ".join(f"{n_frac:.3f} on band {band} at {place['vctrl']:.3f} V"
                                      for (n_frac, band), place in sorted(landed.items())), file=sys.stderr)
 
+    # OSCILLATOR START AT WAKE
+    # vmid and the tank's frequency after the enable on the chosen landing, with vctrl held. The long run goes on
+    # beside the sweeps, the fit and the standby runs. The lowest landing was chosen at every corner so far (the
+    # sign-off run of CI on b2d236f), so its run starts before the detector's zeros at the ends decide, and another
+    # landing takes a run of its own once it is chosen.
+    background = ThreadPoolExecutor(2)
+
+    def start_at(place):
+        return background.submit(wake.oscillator_start, folder / f"start_b{place['band']}", common, place["band"],
+                                 place["vctrl"])
+
     # the sweeps that the views are fitted to, and that give a landing's static error
     def view_sweeps(place, c_vctrl):
         vctrl = place["vctrl"]
@@ -100,6 +112,7 @@ def main(landing=None):
     if landing is None:
         # Sweeps at the lowest end for the views and its static error, and at the highest end for its zero alone
         place = landed[low]
+        early = start_at(place)
         c_vctrl = top.varactor_load(folder, files, place["band"], place["vctrl"])
         far = landed[high]["vctrl"]
         coarse, boost, check = in_parallel(
@@ -115,18 +128,16 @@ def main(landing=None):
         # the highest end, where its zero is the larger, takes its own curve and sweeps
         if (chosen, band) == high:
             place, c_vctrl, coarse, boost = own_sweeps(high)
+            started = start_at(place)
+        else:
+            started = early
     else:
         # a landing named on the command line takes its own curve and sweeps
         chosen, band = landing
         if landing not in landed:
             raise measure.MeasureError(f"{chosen:.3f} does not land on band {band}")
         place, c_vctrl, coarse, boost = own_sweeps(landing)
-
-    # OSCILLATOR START AT WAKE
-    # vmid and the tank's frequency after the enable on the chosen landing, with vctrl held; the long run goes on
-    # beside the sweeps, the fit and the standby runs
-    background = ThreadPoolExecutor(1)
-    started = background.submit(wake.oscillator_start, folder / "start", common, place["band"], place["vctrl"])
+        started = start_at(place)
     background.shutdown(wait=False)
 
     # THE CHOSEN LANDING'S STATIC ERROR
@@ -177,15 +188,16 @@ def main(landing=None):
     params.update(loopmodel.wake_drift_params(start["times"], start["drift"]))
     # The release delay comes from a run of the view alone at the transistor step. A run whose first error after wake
     # misses the transistors' by more than the agreement moves the delay by the miss and runs again, at most
-    # RELEASE_TRIES times. The relock run takes the loop's own step: at the model's long step of 33 ps the loop at
+    # RELEASE_TRIES times. The relock run takes twice the loop's step: at the model's long step of 33 ps the loop at
     # fast settled 46 ps from the reference edges, on a landing where the view's zero over the channel's pattern lies
-    # at 22 ps, and the lock window never qualified after wake (doc/failures.rst).
+    # at 22 ps, and the lock window never qualified after wake; at 6.6 and 3.3 ps it relocked, the mean errors of the
+    # two runs within 3 ps of each other after wake (doc/failures.rst).
     params["release_delay"] = loopmodel.model_release_delay(folder, model_files, params, error)
     params["droop_v"] = held["changes"]["zero"]
     misses = []
     for _ in range(RELEASE_TRIES):
         result = loopmodel.logic_case(folder, model_files + [loopmodel.DROOP_INCLUDE, loopmodel.WAKE_DRIFT_INCLUDE],
-                                      params, "relock", loopmodel.RELOCK_LENGTH_S, step=top.STEP_S,
+                                      params, "relock", loopmodel.RELOCK_LENGTH_S, step=RELOCK_STEP_S,
                                       defines=defines)
         if result["failures"]:
             raise measure.MeasureError("relock: the harness found failures: " + "; ".join(result["notes"]))

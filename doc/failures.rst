@@ -1063,8 +1063,15 @@ Oscillator start at wake
   after wake and the relock case failed. The view alone, swept at the loop's step with that run's parameters, puts
   its zero over the channel's pattern at 22.0 ps. The same deck at 11 ps settled at 46 ps and failed as well; at
   the loop's own step of 3.3 ps it relocked, its mean error falling from 43 to 29 ps over 1.6 us after wake (hand
-  runs of the bench's deck, 14 CPU minutes against 2 at the long step). The relock run takes the loop's own step
-  since.
+  runs of the bench's deck, 14 CPU minutes against 2 at the long step). At twice the loop's step, 6.6 ps, it
+  relocked as well, with its mean error within 3 ps of the 3.3 ps run's after wake, in 7 CPU minutes.
+- The sign-off run of CI on b2d236f, with the relock run at the loop's own step, held relock at 0.210, 0.335 and
+  1.045 us and the start's rows at every corner, but failed: the outbuf bench at fast had not finished after its
+  20 minutes. Every bench took about 2.3 times the CPU minutes of the run on 7a9ae35, with hand runs sharing the
+  machine, and the relock bench, whose start run (24 CPU minutes) and relock run (12) follow each other, took up to
+  82.6 wall minutes. The relock run now takes twice the loop's step, the start run of the lowest landing, which was
+  chosen at every corner, starts before the detector's zeros at the ends are swept, the unit tests run beside the
+  sign-off, and the outbuf bench's time-out is 30 minutes.
 
 The attempts on the bias block, each with the start run at slow and 85 C on band 5 at 0.67 V (hand runs,
 schematic, drift against the enabled start):

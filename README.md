@@ -43,14 +43,14 @@ corners that the locked rows name. Rows that miss stand in signoff/pending with 
 | range_low, lowest frequency (GHz) | at most 5.80 | 5.3636 / 5.365 | 5.1515 / 5.1532 | 5.6029 / 5.6034 | vco bench, schematic, CI; at -20 / 85 C |
 | range_high, highest frequency (GHz) | at least 6.05 | 6.404 / 6.3917 | 6.1847 / 6.1726 | 6.666 / 6.6477 | vco bench, schematic, CI; at -20 / 85 C |
 | band_overlap (%) | at least 20 | 42.43 / 42.51 | 48.11 / 46.03 | 39.56 / 41.0 | vco bench, schematic, CI; at -20 / 85 C |
-| vco_drift (MHz) | at most 0.3 | 0.417 | 0.364 | 0.408 | loop bench, the top at its preset with the pump off, 10 to 40 ns, schematic, CI; open |
+| vco_drift (MHz) | at most 0.3 | 0.42 | 0.367 | 0.416 | loop bench, the top at its preset with the pump off, 10 to 40 ns, schematic, CI on b2d236f; open |
 | ref_spur (dBc) | at most -40 | -90.659 | -85.514 | -95.661 | pump bench, schematic, CI |
 | ref_spur_mismatch (dBc) | at most -40 | -84.606 (worst of 8) |  |  | pump bench, fixed-seed samples, schematic, CI |
 | pump_zero (ps) | -20 to 20 | -3.315 | -1.745 | 4.473 | pump bench, loop's own edges, vctrl 0.60 V, schematic, CI |
 | pump_zero_spread (ps) | at most 20 | 15.946 | 9.61 | 15.903 | pump bench, vctrl 0.40 and 0.80 V, schematic, CI |
 | pump_slope_split (%) | at most 5 | 1.5 | 1.42 | 0.91 | pump bench, +-5 and +-10 ps about the zero, schematic, CI |
 | pump_trim_steps (%) | at most 20 | 1.45 | 4.02 | 0.85 | pump bench, every trim step at DC and 0.60 V, schematic, CI |
-| pump_start (%) | at most 3 | 9.89 | 16.91 | 7.36 | pump bench, first ten cycles after wake with fb 100 ps late and early, schematic, CI; open |
+| pump_start (%) | at most 3 | 10.05 | 16.8 | 7.7 | pump bench, first ten cycles after wake with fb 100 ps late and early, schematic, CI on b2d236f; open |
 | follower_error (mV) | at most 4 | 0.592 | 1.031 | 0.164 | follower bench, schematic, CI |
 | output_swing (mV pp) | at least 400 | 503.9 | 447.4 | 559.7 | outbuf bench, the transistor oscillator at 6.05 GHz through the oscillator buffer, with the prescaler on the same nodes, schematic, CI |
 | divider_speed (GHz) | at least 6.5 | 10.5 / 8.5 | 7.0 / 7.0 | 12.5 / 8.5 | divider bench, schematic, CI; at -20 / 85 C, highest input below the first that miscounts: 6.0, 6.5 and 7.0 GHz, then 8.5 to 14.5 GHz in 2 GHz steps up to a failure and 0.5 GHz steps above the last pass |
@@ -63,7 +63,9 @@ corners that the locked rows name. Rows that miss stand in signoff/pending with 
 | peaking (dB) | at most 1.5 | 0.504 | 0.424 | 0.656 | as above |
 | phase_margin (deg) | at least 55 | 70.4 | 67.6 | 73.0 | as above, smallest over every landing |
 | cold_start (us) | at most 20 | 9.23 | 9.47 | 9.73 | as above, worst of 29.000, 29.625 and 30.250, with the logic and the acquisition boost |
-| relock (us) | at most 1.5 | 0.21 | 0.34 | 1.035 | relock bench at 85 C, loop model with the droop and wake error of the schematic, on the landing with the largest static error, CI |
+| relock (us) | at most 1.5 | 0.21 | 0.335 | 1.045 | relock bench at 85 C, loop model with the droop, wake error and oscillator start of the schematic, on the landing with the largest static error, its relock run at the loop's own step, CI on b2d236f |
+| wake_vmid (mV) | at most 5 | 0.22 | 0.40 | 0.23 | relock bench's start run at 85 C, largest move of vmid from 150 to 300 ns after the oscillator's enable against its level at 300 ns, schematic, CI on b2d236f |
+| wake_drift (MHz) | at most 2 | 0.463 | 0.477 | 1.244 | as above, the oscillator's frequency in 10 ns windows against its last window, 289 to 299 ns |
 | model_pump_slope (%) | at most 3 | 0.37 | 2.76 | 1.74 | pump view bench, view against schematic, fits with the slope about the kink at every trim code and the slope about the zero, CI |
 | model_pump_offset (%) | at most 3 | 1.13 | 0.87 | 0.74 | as above |
 | model_table_long (%) | at most 0.05 | 0.0007 | 0.0008 | 0.0035 | model bench, loop model, CI |
@@ -112,11 +114,22 @@ print them, with the benches' own side-by-side runs sharing the machine (wall mi
 | refdiv2 | 0.12 (0.19) | 0.13 (0.16) | 0.13 (0.16) | at -20 C; at 85 C 0.12, 0.12, 0.12 | 0.5 a run |
 | stand-in | 0.06 (-) |  |  |  | 1 |
 
-The spec step took 2641 s (44.0 minutes) and 326.4 CPU minutes, and all of .ci/run 49.0 minutes, within the 50
-minutes on 8 cores that the sign-off step may take before the layout, the flow, standby and the noise budget add
-their runs (the budgets above sum to about 400 CPU minutes). For its first 20 minutes a hand run of the relock bench
-shared the machine. Over their own budgets are relock at tt and fast, the model bench at tt and fast, and the logic
-bench, whose seventeen cases in the model take 33.3 CPU minutes against 25.
+The spec step took 2641 s (44.0 minutes) and 326.4 CPU minutes, and all of .ci/run 49.0 minutes, within the 50 minutes
+on 8 cores that the sign-off step may take before the layout, the flow, standby and the noise budget add their runs (the
+budgets above sum to about 400 CPU minutes). For its first 20 minutes a hand run of the relock bench shared the machine.
+Over their own budgets are relock at tt and fast, the model bench at tt and fast, and the logic bench, whose seventeen
+cases in the model take 33.3 CPU minutes against 25.
+
+The sign-off run of CI on b2d236f, with the oscillator's start in the relock bench and its relock run at the loop's own
+step, did not pass: all of .ci/run took 7824 s and its spec step 7110 s, and the outbuf bench at fast had not finished
+after its 20 minutes. Every bench there took about 2.3 times the CPU minutes of the table above (loop 41.1, 40.8 and
+48.9; model 62.7, 59.9 and 71.6; pump view 27.9, 29.0 and 27.0), with hand runs of the relock bench, up to eight
+simulations at a time, sharing the machine for about 95 of its minutes. The relock bench took 69.7, 73.7 and 75.7 CPU
+minutes at tt, slow and fast (69.5, 72.2 and 82.6 wall), 24 of them in the start run, the longest single simulation of
+any bench, which starts once the landing is known. Its relock run now takes twice the loop's step, the start run of the
+lowest landing starts before the detector's zeros at the ends are swept, the unit tests run beside the sign-off, and the
+outbuf bench's time-out is 30 minutes. So changed, a hand run of the relock bench at tt relocked in 0.210 us with the
+same start figures, in 60.7 CPU and 33.3 wall minutes, its relock run 4.8 CPU minutes; CI has not run it yet.
 
 ### Hand runs
 
@@ -134,15 +147,21 @@ bench, whose seventeen cases in the model take 33.3 CPU minutes against 25.
   c789188, with the acquisition boost's fast input held low by the loop deck, the 22-unit pump reference and C3 of 6.6
   pF): band 2 at 0.6584 V, 174.3 ps of first error, lock error 4.73 ps over the last 64 reference cycles, 39.85 mW,
   106.0 CPU minutes. On commit 5f879e8 the same run ended at 10.64 ps, and on the first-cut blocks at 111.1 ps.
-- The relock bench at 85 C (`make relock`; figures of the sign-off run of CI on 0e2f462, loop model with the droop
-  and wake error of the schematic), on the landing with the largest static error at each corner:
+- The relock bench at 85 C (`make relock`; figures of the sign-off run of CI on b2d236f, loop model with the droop,
+  wake error and oscillator start of the schematic, its relock run at the loop's own step), on the landing with the
+  largest static error at each corner. The start run enables the oscillator and the CML blocks from standby with
+  vctrl held; vmid and the frequency are read against their levels 300 ns after the enable:
 
-  | corner | landing, static error | droop over 200 us, leakage | wake error, worst of four | relock | CPU minutes |
-  |---|---|---|---|---|---|
-  | tt | 30.250 on band 5, -13.2 ps | +0.01 mV, 0.02 nA | -164.0 ps | 0.710 us | 38.9 |
-  | slow | 29.000 on band 5, -20.2 ps | +0.02 mV, 0.04 nA | +284.6 ps | 0.690 us | 30.2 |
-  | fast | 30.250 on band 4, +9.1 ps | +0.10 mV, 0.16 nA | -312.7 ps | 0.980 us | 39.8 |
+  | corner | landing, static error | droop over 200 us, leakage | wake error, worst of four | vmid and frequency from 150 ns on | relock | CPU minutes, of them the start run |
+  |---|---|---|---|---|---|---|
+  | tt | 29.125 on band 4, +8.0 ps | +0.06 mV, 0.16 nA | +87.3 ps | 0.22 mV, 0.463 MHz | 0.210 us | 69.7, 24.3 |
+  | slow | 29.875 on band 7, +3.4 ps | +0.04 mV, 0.13 nA | +202.5 ps | 0.40 mV, 0.477 MHz | 0.335 us | 73.7, 24.2 |
+  | fast | 30.250 on band 4, +21.8 ps | +0.11 mV, 0.28 nA | -358.4 ps | 0.23 mV, 1.244 MHz | 1.045 us | 75.7, 24.7 |
 
+  On the bias block of commit 881e79c, whose outputs shared the core's mirror gate and cascode line, the start run
+  at slow on band 5 at 0.67 V left vmid 41 mV above standby 150 ns after the enable and the oscillator 33 MHz below
+  its frequency at 294 ns, and the relock model with the start of 29.875 on band 7 read 0.910 us against 0.340 us
+  without it (hand runs, doc/failures.rst).
   At tt and 85 C 29.125, 29.625 and 30.250 each land on either of two bands (the search's counts decide near the
   middle between them). On commit 6686334 fast read 2.065 us, with 4.73 nA of leakage from the pump's floating boost
   cascodes and a model detector that met an extra reference edge after a negative wake error (doc/failures.rst).
@@ -189,7 +208,7 @@ been made again.
 | command | what it does |
 |---|---|
 | `make cold-start` | the loop model's cold start at typical on 29.625, with the logic, from the views fitted at tt in model/fitted_tt.spice; prints its checks and figures in a few minutes. That file is generated and committed; `make fit` writes it again after a circuit change (11.1 CPU minutes on commit 936917b), and the model bench at tt prints how far it lies from its own fit |
-| `make test` | runs the unit tests and `signoff run signoff/snipe.toml` |
+| `make test` | runs the unit tests beside `signoff run signoff/snipe.toml` |
 
 Every bench has its own entry point, `python3 -m benches.NAME`, and is also a make target at one corner
 (`CORNER=slow` or `CORNER=fast`). Each prints its CPU and wall minutes last.
