@@ -132,10 +132,11 @@ xn_rest x enb rest VSS sg13_lv_nmos w=0.5u l=0.13u  ; small, passes no current
 xn_resta pa enb rest VSS sg13_lv_nmos w=0.5u l=0.13u  ; as xn_rest
 
 * INPUT PAIRS
-* The output runs 0.40 to 0.80 V, so a PMOS pair covers the bottom of the range and an NMOS pair the top. The NMOS
-* pair's drains sit near VDD and fold through PMOS cascodes into the PMOS pair's mirror, so both add at x. Every
-* branch runs at tens of uA so that the stage settles within a few ns of wake, and the pairs are no larger than
-* their offset needs, because their gates on the pump output pass the tail nodes' start to the filter.
+* 0.40 to 0.80 V is where the loop lands vctrl, not the output's range. A PMOS pair covers the bottom of it and an
+* NMOS pair the top. The NMOS pair's drains sit near VDD and fold through PMOS cascodes into the PMOS pair's mirror,
+* so both add at x. Every branch runs at tens of uA so that the stage settles within a few ns of wake, and the pairs
+* are no larger than their offset needs, because their gates on the pump output pass the tail nodes' start to the
+* filter.
 xp_tail ps vcp fvdd VDD sg13_lv_pmos w=3u l=2u m=8  ; 16 uA, mirrors the 2 uA vcp diode
 xp_fb pa y ps VDD sg13_lv_pmos w=14u l=0.7u  ; weak inversion for headroom
 xp_in x in ps VDD sg13_lv_pmos w=14u l=0.7u  ; matches xp_fb

@@ -466,3 +466,8 @@ stand in ``signoff/pending`` until they exist.
      - medium
      - Outputs' mirrors and cascodes on own lines.
      - rows wake_vmid, wake_drift, relock
+   * - Q13
+     - The README left unsaid the bands' vctrl span, which bandwidth the rows hold, and how lock error is read.
+     - low
+     - The README's rows and table text state each.
+     - README results table

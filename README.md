@@ -4,8 +4,8 @@ snipe-synth is a fractional-N clock synthesizer IP on IHP SG13G2. It makes the 5
 high-speed DAC from a 200 MHz reference. The feedback divider is a pulse-swallow divider: an HBT CML /4/5 prescaler
 feeds TSPC swallow and program counters (N = 4P + S, P = 7, S = 1 to 3), and a 3-bit accumulator adds F each
 reference cycle and selects N+1 on overflow, so N_frac = N + F/8 in eleven channels from 29.000 to 30.250. The loop
-is a charge-pump type-II loop with a third-order passive filter and a 2 MHz bandwidth. A cross-coupled npn13G2 LC
-oscillator with a 3-bit cap_cmim bank covers the range in eight overlapping bands.
+is a charge-pump type-II loop with a third-order passive filter and a 2 MHz closed-loop bandwidth. A cross-coupled
+npn13G2 LC oscillator with a 3-bit cap_cmim bank covers the range in eight overlapping bands.
 
 ```
  REF 200 MHz ──┬─────────────► PFD ──► pump ──► filter ──vctrl──► oscillator ──► osc buffer ──┬──► output buffer ──► OUTP/OUTN
@@ -36,13 +36,16 @@ cascode line of their own, so that enabling the blocks they feed at wake leaves 
 and the relock bench carries the oscillator's start at wake, measured on transistors, into its model. Every
 figure below comes from the schematic or from the loop model fitted to it (no block is drawn yet), and names the run
 that made it. "CI" is the sign-off run of `.ci/run` on a clean clone of commit c74efe2, with every bench at the
-corners that the locked rows name. Rows that miss stand in signoff/pending with their causes.
+corners that the locked rows name. Rows that miss stand in signoff/pending with their causes. Lock and relock error
+(lock_typical, lock_corners, relock, cold_start) is the mean of the detector's phase error over each accumulator
+cycle of eight reference cycles, not the error of one cycle, which carries the accumulator's pattern on a channel with
+odd F. Relock counts from the write that ends standby.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency (GHz) | at most 5.80 | 5.3636 / 5.365 | 5.1515 / 5.1532 | 5.6029 / 5.6034 | vco bench, schematic, CI; at -20 / 85 C |
-| range_high, highest frequency (GHz) | at least 6.05 | 6.404 / 6.3917 | 6.1847 / 6.1726 | 6.666 / 6.6477 | vco bench, schematic, CI; at -20 / 85 C |
-| band_overlap (%) | at least 20 | 42.43 / 42.51 | 48.11 / 46.03 | 39.56 / 41.0 | vco bench, schematic, CI; at -20 / 85 C |
+| range_low, lowest frequency (GHz) | at most 5.80 | 5.3636 / 5.365 | 5.1515 / 5.1532 | 5.6029 / 5.6034 | vco bench, a band's edges read at vctrl 0.30 and 0.90 V, schematic, CI; at -20 / 85 C |
+| range_high, highest frequency (GHz) | at least 6.05 | 6.404 / 6.3917 | 6.1847 / 6.1726 | 6.666 / 6.6477 | vco bench, a band's edges read at vctrl 0.30 and 0.90 V, schematic, CI; at -20 / 85 C |
+| band_overlap (%) | at least 20 | 42.43 / 42.51 | 48.11 / 46.03 | 39.56 / 41.0 | vco bench, a band's edges read at vctrl 0.30 and 0.90 V, schematic, CI; at -20 / 85 C |
 | vco_drift (MHz) | at most 0.3 | 0.42 | 0.367 | 0.416 | loop bench, the top at its preset with the pump off, 10 to 40 ns, schematic, CI on b2d236f; open |
 | ref_spur (dBc) | at most -40 | -90.659 | -85.514 | -95.661 | pump bench, schematic, CI |
 | ref_spur_mismatch (dBc) | at most -40 | -84.606 (worst of 8) |  |  | pump bench, fixed-seed samples, schematic, CI |
@@ -58,8 +61,8 @@ corners that the locked rows name. Rows that miss stand in signoff/pending with 
 | refdiv2_stopped_rail (%) | at most 10 | 0.0 / 0.0 | 0.0 / 0.0 | 0.0 / 0.0 | refdiv2 bench, REF held low and high with q in either state, operating point, schematic, CI; at -20 / 85 C |
 | refdiv2_stopped_current (uA) | at most 1 | 0.0001 / 0.0022 | 0.0 / 0.0002 | 0.0004 / 0.0147 | as above |
 | refdiv2_toggle | 1 | 1.0 / 1.0 | 1.0 / 1.0 | 1.0 / 1.0 | refdiv2 bench, 20 reference cycles at 200 MHz into the estimated lclk route, schematic, CI; at -20 / 85 C |
-| bandwidth_low (MHz) | at least 1.5 | 1.888 | 1.982 | 1.634 | model bench, loop model fitted to the schematic, loop gain about each landing's lock point, CI |
-| bandwidth_high (MHz) | at most 2.5 | 2.158 | 2.307 | 1.866 | as above |
+| bandwidth_low, smallest closed-loop -3 dB bandwidth (MHz) | at least 1.5 | 1.888 | 1.982 | 1.634 | model bench, loop model fitted to the schematic, loop gain about each landing's lock point, CI |
+| bandwidth_high, largest closed-loop -3 dB bandwidth (MHz) | at most 2.5 | 2.158 | 2.307 | 1.866 | as above |
 | peaking (dB) | at most 1.5 | 0.504 | 0.424 | 0.656 | as above |
 | phase_margin (deg) | at least 55 | 70.4 | 67.6 | 73.0 | as above, smallest over every landing |
 | cold_start (us) | at most 20 | 9.23 | 9.47 | 9.73 | as above, worst of 29.000, 29.625 and 30.250, with the logic and the acquisition boost |
@@ -129,7 +132,8 @@ minutes at tt, slow and fast (69.5, 72.2 and 82.6 wall), 24 of them in the start
 any bench, which starts once the landing is known. Its relock run now takes twice the loop's step, the start run of the
 lowest landing starts before the detector's zeros at the ends are swept, the unit tests run beside the sign-off, and the
 outbuf bench's time-out is 30 minutes. So changed, a hand run of the relock bench at tt relocked in 0.210 us with the
-same start figures, in 60.7 CPU and 33.3 wall minutes, its relock run 4.8 CPU minutes; CI has not run it yet.
+same start figures, in 60.7 CPU and 33.3 wall minutes, its relock run 4.8 CPU minutes. The project's CI passed on
+35032f6, but its bench figures are not kept here.
 
 ### Hand runs
 
